@@ -1,0 +1,35 @@
+# Build every view from source, run our tests and the sign-off.
+KIT ?= sky130
+CARGO ?= cargo
+RIGPAIR := target/debug/rigpair
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs kits/*.toml)
+
+.PHONY: all views test signoff check update-views clean
+
+all: views
+
+$(RIGPAIR): $(SOURCES)
+	$(CARGO) build --locked
+
+views: $(RIGPAIR)
+	rm -rf build/$(KIT)/gds build/$(KIT)/spice build/$(KIT)/lef
+	$(RIGPAIR) build --kit $(KIT) --out build/$(KIT)
+
+test:
+	$(CARGO) test --locked
+
+signoff: views
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+	signoff run signoff/s2d_$(KIT).toml
+
+check: test signoff
+
+# Copy freshly built text views over the committed ones, after a change that moves them.
+update-views: views
+	mkdir -p views/$(KIT)
+	rm -rf views/$(KIT)/spice views/$(KIT)/lef
+	cp -r build/$(KIT)/spice build/$(KIT)/lef views/$(KIT)/
+
+clean:
+	rm -rf build target

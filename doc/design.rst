@@ -1,0 +1,122 @@
+Design notes
+============
+
+The converter takes a single-ended input and gives a differential output current whose gain is set by a
+6-bit code. It follows the bipolar circuit of High-Frequency Linear Tunable Single-Ended Voltage to
+Differential Current Converter (sections II and III) in CMOS, as the architecture plan describes. These notes
+hold what we have built so far, the sizes we chose and why, and the changes we made to the plan.
+
+Cells built so far
+------------------
+
+Both cells are drawn by our own device code from the sizes in ``designs/s2d/sky130.toml`` and pass the
+sign-off's drc, lvs, pex and lef checks (``make check``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - ports
+   * - ``s2d_sink_pair``
+     - the two matched sinks that pull I0 from the ends of R, one centroid pair in a p-tap ring to VSS
+     - D1, D2 (drains, later X1 and X2), G1, G2 (gates, from the boost amplifiers), S1, S2 (sources, to the
+       R12 strips), VSS
+   * - ``s2d_rdeg``
+     - the degeneration resistor R, four res_xhigh_po units in series with a dummy strip at each end, in a
+       p-tap ring to VSS
+     - X1, X2, VSS
+
+Current sinks
+~~~~~~~~~~~~~
+
+Each sink is 32 um wide and 1 um long, drawn as four islands of two 4 um fingers. An island is source,
+gate, drain, gate, source, so the drain, which later sits on X1 or X2, has one diffusion per island and the
+least capacitance. The two devices are placed ABBA in the first row and BAAB in the second, with a dummy
+island at each end of each row, so they share one centroid in both directions. Gates, sources and drains
+leave on met2 tracks above and below each row, and the tracks of the two rows are joined on met3 outside
+the ring, where the ports are.
+
+The run ``doc/runs/sink_op.sp`` (ngspice, tt, 27 C, one 32/1 device at 0.2 V of drain voltage, which is X1
+at its negative peak less the drop on R12) gives the operating point that the headroom table needs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value at I0 = 100 uA
+   * - VGS
+     - 0.737 V
+   * - Vdsat
+     - 0.151 V
+   * - gm
+     - 1.14 mS
+   * - gds
+     - 61 uS
+
+The unboosted output resistance at that point is only about 16 kOhm, so the sink's boost loop has to supply
+nearly all of Ro1. That is the reason for the boost amplifiers, and the theory module will take these
+figures from the operating point at every corner.
+
+Degeneration resistor
+~~~~~~~~~~~~~~~~~~~~~
+
+R is 4 kOhm as four 1 kOhm units of ``sky130_fd_pr__res_xhigh_po_2p85``. The generator finds the unit's
+marker length from the model's own terms (sheet resistance, the length and width offsets and the head
+resistance), which gives 1.33 um for 1 kOhm. The test ``strip_formula_agrees_with_the_kit_model`` checks the
+formula against ngspice on the kit's model at two widths, driven with 10 mV because the model's voltage
+coefficient lowers R by about 3 % at 1 V. Only the total value of R sets gm, so the 2.85 um width was
+chosen for a short strip with little head resistance. A unit narrower than 1.41 um would need a body
+shorter than the 0.51 um that the extractor accepts.
+
+Each strip's heads are 2.08 um of contacted poly beyond the resistor marker, with 2.0 um contact slots as
+the kit's extraction expects. The dummies have both heads tied to the ring on li1, so they carry no current
+and the sign-off's comparison drops them.
+
+Changes to the plan
+-------------------
+
+A second reading of the plan raised four cases. The parts they concern are not built yet, so each change
+below is a rule for the part when it is built, and each stays on the pending list until then.
+
+Trim searched once per part
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan said the trim is set "once per code and part", and its dgm deck searched a fresh trim code for each
+end of the tuning range. A part has one trim code, though. If the search finds +9 at code 41 and +1 at code
+63, a part trimmed at the top and then tuned to code 41 is 8 LSB off, which is 8 x 0.04 % / 0.30 = 1.07 % of
+dgm, over the limit. The deck therefore searches the trim once, at 27 C and the bottom code of the tuning
+range (code 41, where the leak matters most), and holds that code for both ends and at every corner. The
+trim is set once per part. This also tests the plan's claim that one dump setting cancels the leak at every
+gm code, since the top-code figure is now measured with the bottom-code trim.
+
+One isolated p-well for each SKY130 follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each SKY130 follower has its body tied to its own source, and those sources are X1 and X2, the two ends of
+R. A single isolated p-well for both followers would join X1 to X2 through the well and short R. Each
+follower therefore gets its own isolated p-well with its own p-tap ring tied to its source, with n-well
+between the two wells, and both sit inside one n-tap ring to VDD (they may share the deep n-well). The two
+followers are matched side by side, mirrored about the line between them, not interleaved. Our guard-ring
+check requires both inner rings, each directly around its own follower, and the phase budget counts each
+well's junction capacitance on its own node (X1 or X2). On SG13G2 the followers' bodies stay at VSS and
+this does not arise.
+
+Every gm code is simulated
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's benches use only codes 41 and 63. In those two codes G5, G3 and G0 are always high and
+G4 and G2 are always equal, so a swapped pair of code bits or a driver stuck high would pass every bench,
+and LVS too, because the netlist and the layout come from one description. A project bench on the extracted
+netlist steps all 64 codes, compares gm with (2k - 63)/63 times the top-code gm within a stated tolerance,
+and requires gm to rise with every code. It runs in CI.
+
+Loop gain of every loop
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The step responses do not show a nearly unstable sink boost loop. A 0.2 V step at IN moves the sink's drain
+by 0.2 V, which through the unboosted output resistance disturbs the sink current by a few microamperes
+against 50 uA of signal, so even a slowly decaying ring stays far inside the 25 % overshoot limit. The bias
+block's loop, which sets the REF-derived voltage on the replica resistor, is driven by neither step. A
+project bench breaks each follower, boost, bias and CMFB loop in turn and measures its loop gain at every
+corner and crossing, and each must have at least 45 degrees of phase margin.

@@ -1,0 +1,73 @@
+//! The s2d converter's cells, built from the primitives with sizes from the design file.
+
+use crate::cell::Cell;
+use crate::device::{self, TapKind};
+use crate::geom::{nm, Rect, Transform};
+use crate::kit::Kit;
+use crate::prim::{self, ArraySpec, Drawn, Joining, MosNets, PairSpec};
+use crate::sizes::Sizes;
+use crate::Error;
+use std::rc::Rc;
+
+/// Every cell that `build` writes, in order.
+pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_rdeg"];
+
+pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
+    if sizes.kit != kit.name {
+        return Err(Error(format!("the sizes are for kit '{}', not '{}'", sizes.kit, kit.name)));
+    }
+    Ok(vec![sink_pair(kit, sizes)?, rdeg(kit, sizes)?])
+}
+
+/// The two matched current sinks of the Π degeneration, one centroid pair in a p-tap ring to VSS.
+pub fn sink_pair(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
+    let nets = |d: &str, g: &str, s: &str| MosNets { drain: d.into(), gate: g.into(), source: s.into() };
+    let spec = PairSpec {
+        model: kit.model("nfet").to_string(),
+        w: nm(sizes.sink.w),
+        l: nm(sizes.sink.l),
+        units: sizes.sink.units,
+        a: nets("D1", "G1", "S1"),
+        b: nets("D2", "G2", "S2"),
+        body: kit.substrate.clone(),
+        ring: TapKind::P,
+    };
+    let (core, drawn) = prim::centroid_pair(kit, "s2d_sink_pair_core", &spec)?;
+    Ok(top("s2d_sink_pair", &["D1", "D2", "G1", "G2", "S1", "S2", "VSS"], core, &drawn))
+}
+
+/// The degeneration resistor R between X1 and X2, equal xhigh-poly units in series with dummies.
+pub fn rdeg(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
+    let units = sizes.rdeg.units;
+    if units == 0 {
+        return Err(Error("rdeg.units must be at least 1".into()));
+    }
+    let w = nm(sizes.rdeg.w);
+    let spec = ArraySpec {
+        w,
+        body: device::xpoly_length(kit, w, sizes.rdeg.ohms / units as f64),
+        units,
+        joining: Joining::Series,
+        ends: ["X1".into(), "X2".into()],
+        sub: kit.substrate.clone(),
+    };
+    let (core, drawn) = prim::resistor_array(kit, "s2d_rdeg_core", &spec)?;
+    Ok(top("s2d_rdeg", &["X1", "X2", "VSS"], core, &drawn))
+}
+
+/// A top cell around one primitive: the primitive placed at the origin, pins labelled here, and a boundary.
+fn top(name: &str, ports: &[&str], core: Cell, drawn: &Drawn) -> Cell {
+    let mut cell = Cell::new(name);
+    let core = Rc::new(core);
+    let bbox = core.drawn_bbox().unwrap();
+    let shift = Transform::shift(-bbox.x0, -bbox.y0);
+    cell.place("X0", core, shift);
+    for port in ports {
+        for (net, layer, rect) in drawn.terminals.iter().filter(|(net, _, _)| net == port) {
+            cell.pin(net, layer, shift.apply(rect));
+        }
+    }
+    cell.ports = ports.iter().map(|p| p.to_string()).collect();
+    cell.add("boundary", Rect::new(0, 0, bbox.width(), bbox.height()));
+    cell
+}

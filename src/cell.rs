@@ -1,0 +1,123 @@
+//! A drawn cell: shapes, labelled pins, placed children and the devices they hold.
+
+use crate::geom::{Rect, Transform};
+use std::rc::Rc;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Shape {
+    pub layer: String,
+    pub rect: Rect,
+}
+
+/// A port's labelled piece of metal in this cell.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub net: String,
+    pub layer: String,
+    pub rect: Rect,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Param {
+    Num(f64),
+    Text(String),
+}
+
+/// One device instance of a kit model, on this cell's nets.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub model: String,
+    pub nets: Vec<String>,
+    pub params: Vec<(String, Param)>,
+    pub dummy: bool,
+}
+
+#[derive(Clone, Debug)]
+pub struct Instance {
+    pub name: String,
+    pub cell: Rc<Cell>,
+    pub at: Transform,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Cell {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+    pub instances: Vec<Instance>,
+    pub devices: Vec<Device>,
+}
+
+impl Cell {
+    pub fn new(name: &str) -> Cell {
+        Cell { name: name.to_string(), ..Default::default() }
+    }
+
+    pub fn add(&mut self, layer: &str, rect: Rect) -> Rect {
+        assert!(!rect.is_empty(), "empty {layer} shape in {}: {rect}", self.name);
+        self.shapes.push(Shape { layer: layer.to_string(), rect });
+        rect
+    }
+
+    pub fn pin(&mut self, net: &str, layer: &str, rect: Rect) {
+        self.pins.push(Pin { net: net.to_string(), layer: layer.to_string(), rect });
+        if !self.ports.iter().any(|port| port == net) {
+            self.ports.push(net.to_string());
+        }
+    }
+
+    pub fn device(&mut self, device: Device) {
+        self.devices.push(device);
+    }
+
+    /// Place a child. Its devices join this cell's netlist under the instance's name; the child is drawn on
+    /// this cell's net names, so no renaming is needed.
+    pub fn place(&mut self, name: &str, child: Rc<Cell>, at: Transform) {
+        for device in &child.devices {
+            let mut device = device.clone();
+            device.name = format!("{name}_{}", device.name);
+            self.devices.push(device);
+        }
+        self.instances.push(Instance { name: name.to_string(), cell: child, at });
+    }
+
+    /// Every shape of the hierarchy in this cell's coordinates.
+    pub fn flat_shapes(&self) -> Vec<Shape> {
+        let mut out = self.shapes.clone();
+        for instance in &self.instances {
+            for shape in instance.cell.flat_shapes() {
+                out.push(Shape { layer: shape.layer, rect: instance.at.apply(&shape.rect) });
+            }
+        }
+        out
+    }
+
+    pub fn flat_on(&self, layer: &str) -> Vec<Rect> {
+        self.flat_shapes().into_iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        self.flat_shapes().iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
+    }
+
+    /// Bounding box of the drawn layers, without the boundary marker.
+    pub fn drawn_bbox(&self) -> Option<Rect> {
+        self.flat_shapes().iter().filter(|s| s.layer != "boundary").map(|s| s.rect).reduce(|a, b| a.union(&b))
+    }
+
+    /// Every cell of the hierarchy once, children before parents.
+    pub fn hierarchy(&self) -> Vec<&Cell> {
+        let mut out: Vec<&Cell> = Vec::new();
+        for instance in &self.instances {
+            for cell in instance.cell.hierarchy() {
+                if !out.iter().any(|known| known.name == cell.name) {
+                    out.push(cell);
+                }
+            }
+        }
+        out.push(self);
+        out
+    }
+}

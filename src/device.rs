@@ -1,0 +1,381 @@
+//! Devices drawn by our own code: MOS islands, xhigh-poly strips, taps, contacts and vias.
+
+use crate::cell::{Cell, Device, Param};
+use crate::geom::{um, Coord, Rect};
+use crate::kit::Kit;
+
+/// Every rule that this module and the primitives read.
+pub const NEEDED_RULES: &[&str] = &[
+    "diff.width", "diff.space", "poly.width", "poly.space", "poly.endcap", "licon.size", "licon.space",
+    "licon.diff_enc", "licon.diff_enc_end", "licon.tap_enc_end", "licon.poly_enc", "licon.poly_enc_end",
+    "licon.gate_space", "licon.poly_space_diff", "npc.licon_enc", "npc.space_gate", "li.width", "li.space",
+    "li.licon_enc_end", "mcon.size", "mcon.space", "met1.width", "met1.space", "met1.mcon_enc", "met1.mcon_enc_end",
+    "via1.size", "via1.space", "via1.met1_enc", "via1.met1_enc_end", "via1.met2_enc", "via1.met2_enc_end",
+    "met2.width", "met2.space", "via2.size", "via2.space", "via2.met2_enc", "via2.met2_enc_end", "via2.met3_enc",
+    "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "xpoly.space_diff",
+    "xpoly.space", "xpoly.implant_enc", "xpoly.npc_enc", "xpoly.urpm_enc", "xpoly.slot_border", "xpoly.slot_width",
+    "xpoly.slot_space", "xpoly.slot_space_long", "npc.space",
+];
+
+/// Cuts of one size and pitch, as many as fit, centred in a region.
+pub fn cut_array(region: Rect, size: Coord, space: Coord) -> Vec<Rect> {
+    let count = |length: Coord| ((length + space) / (size + space)).max(1);
+    let (nx, ny) = (count(region.width()), count(region.height()));
+    let x0 = centre_on_grid(region.x0, region.width(), nx * size + (nx - 1) * space);
+    let y0 = centre_on_grid(region.y0, region.height(), ny * size + (ny - 1) * space);
+    let mut cuts = Vec::new();
+    for ix in 0..nx {
+        for iy in 0..ny {
+            let x = x0 + ix * (size + space);
+            let y = y0 + iy * (size + space);
+            cuts.push(Rect::new(x, y, x + size, y + size));
+        }
+    }
+    cuts
+}
+
+/// Start of a span centred in a length, on the 5 nm grid.
+fn centre_on_grid(start: Coord, length: Coord, span: Coord) -> Coord {
+    start + (length - span) / 2 / 5 * 5
+}
+
+const METALS: &[&str] = &["li1", "met1", "met2", "met3"];
+const CUTS: &[&str] = &["mcon", "via1", "via2"];
+
+/// Size, spacing and the enclosures by the metal below and above, for the cut above a metal.
+fn cut_rules(kit: &Kit, cut: &str) -> (Coord, Coord, Coord, Coord) {
+    match cut {
+        "mcon" => (kit.rule("mcon.size"), kit.rule("mcon.space"), 0, kit.rule("met1.mcon_enc_end")),
+        "via1" => (kit.rule("via1.size"), kit.rule("via1.space"), kit.rule("via1.met1_enc_end"), kit.rule("via1.met2_enc_end")),
+        _ => (kit.rule("via2.size"), kit.rule("via2.space"), kit.rule("via2.met2_enc_end"), kit.rule("via2.met3_enc")),
+    }
+}
+
+pub fn metal_index(layer: &str) -> usize {
+    METALS.iter().position(|m| *m == layer).unwrap_or_else(|| panic!("'{layer}' is not a routing metal"))
+}
+
+/// Cuts from one metal up to another inside `region`, with each metal drawn over them.
+/// The region must hold at least one cut of every level with its enclosures.
+pub fn via_stack(cell: &mut Cell, kit: &Kit, region: Rect, from: &str, to: &str) -> Rect {
+    let (low, high) = (metal_index(from), metal_index(to));
+    let mut top = region;
+    for level in low..high {
+        let (size, space, enc_low, enc_high) = cut_rules(kit, CUTS[level]);
+        let inner = region.grow(-enc_low.max(enc_high));
+        let cuts = cut_array(inner, size, space);
+        let span = cuts.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+        cell.add(METALS[level], span.grow(enc_low).union(&region_floor(kit, METALS[level], span.grow(enc_low))));
+        top = cell.add(METALS[level + 1], span.grow(enc_high).union(&region_floor(kit, METALS[level + 1], span.grow(enc_high))));
+        for cut in cuts {
+            cell.add(CUTS[level], cut);
+        }
+    }
+    top
+}
+
+/// Grow a small metal patch to the layer's minimum width.
+fn region_floor(kit: &Kit, layer: &str, rect: Rect) -> Rect {
+    let min = match layer {
+        "li1" => kit.rule("li.width"),
+        "met1" => kit.rule("met1.width"),
+        "met2" => kit.rule("met2.width"),
+        _ => kit.rule("met3.width"),
+    };
+    let dx = ((min - rect.width()).max(0) + 1) / 2;
+    let dy = ((min - rect.height()).max(0) + 1) / 2;
+    rect.grow_xy(dx, dy)
+}
+
+/// Where a MOS island leaves its nets for the caller to route.
+#[derive(Clone, Debug)]
+pub struct Island {
+    pub diff: Rect,
+    /// Met1 strap over each source or drain column, with its net.
+    pub columns: Vec<(String, Rect)>,
+    /// Met1 pad over the gate contacts.
+    pub gate: Rect,
+    /// Everything drawn, for spacing.
+    pub extent: Rect,
+}
+
+pub struct MosSpec<'a> {
+    pub model: &'a str,
+    pub w: Coord,
+    pub l: Coord,
+    /// Source and drain nets from left to right, one more than the fingers.
+    pub sd: Vec<&'a str>,
+    pub gate: &'a str,
+    pub body: &'a str,
+    pub dummy: bool,
+}
+
+/// Width of the outer and inner source or drain regions of a contacted island.
+pub fn sd_widths(kit: &Kit) -> (Coord, Coord) {
+    let outer = kit.rule("licon.gate_space") + kit.rule("licon.size") + kit.rule("licon.diff_enc_end");
+    let inner = 2 * kit.rule("licon.gate_space") + kit.rule("licon.size");
+    (outer, inner)
+}
+
+pub fn island_width(kit: &Kit, fingers: usize, l: Coord) -> Coord {
+    let (outer, inner) = sd_widths(kit);
+    2 * outer + fingers as Coord * l + (fingers as Coord - 1) * inner
+}
+
+/// Met1 strap width over a source or drain column, wide enough for a via1 landing.
+pub fn strap_width(kit: &Kit) -> Coord {
+    kit.rule("via1.size") + 2 * kit.rule("via1.met1_enc")
+}
+
+/// One diffusion island with its fingers side by side, the lower-left corner of the diffusion at (x, y).
+/// The gates of all fingers are joined by a poly head above the diffusion and contacted there.
+pub fn mos_island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec, name: &str) -> Island {
+    let fingers = spec.sd.len() - 1;
+    let (outer, inner) = sd_widths(kit);
+    let width = island_width(kit, fingers, spec.l);
+    let diff = cell.add("diff", Rect::new(x, y, x + width, y + spec.w));
+
+    // gate geometry
+    let licon = kit.rule("licon.size");
+    let head_y0 = y + spec.w + kit.rule("npc.space_gate") + kit.rule("npc.licon_enc") - kit.rule("licon.poly_enc_end");
+    let head_y0 = head_y0.max(y + spec.w + kit.rule("licon.poly_space_diff") - kit.rule("licon.poly_enc_end"));
+    let contact_y0 = head_y0 + kit.rule("licon.poly_enc_end");
+    let head_y1 = contact_y0 + licon + kit.rule("licon.poly_enc_end");
+    let mut gate_x = Vec::new();
+    let mut sd_x = Vec::new();
+    let mut cursor = x;
+    for finger in 0..=fingers {
+        let region = if finger == 0 || finger == fingers { outer } else { inner };
+        // the contact column sits a gate spacing away from its gate
+        let centre = if finger == 0 {
+            cursor + kit.rule("licon.diff_enc_end") + licon / 2
+        } else {
+            cursor + kit.rule("licon.gate_space") + licon / 2
+        };
+        sd_x.push(centre);
+        cursor += region;
+        if finger < fingers {
+            gate_x.push(cursor);
+            cell.add("poly", Rect::new(cursor, y - kit.rule("poly.endcap"), cursor + spec.l, head_y1));
+            cursor += spec.l;
+        }
+    }
+    let head = Rect::new(gate_x[0], head_y0, gate_x[fingers - 1] + spec.l, head_y1);
+    cell.add("poly", head);
+
+    // gate contacts, on the head only
+    let contact_row = Rect::new(
+        head.x0 + kit.rule("licon.poly_enc_end"),
+        contact_y0,
+        head.x1 - kit.rule("licon.poly_enc_end"),
+        contact_y0 + licon,
+    );
+    let cuts = cut_array(contact_row, licon, kit.rule("licon.space"));
+    let span = cuts.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+    for cut in &cuts {
+        cell.add("licon", *cut);
+    }
+    cell.add("npc", span.grow(kit.rule("npc.licon_enc")));
+    let gate_li = cell.add("li1", span.grow_xy(kit.rule("li.licon_enc_end"), 0));
+    let mcons = cut_array(gate_li, kit.rule("mcon.size"), kit.rule("mcon.space"));
+    let mspan = mcons.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+    for cut in mcons {
+        cell.add("mcon", cut);
+    }
+    let pad_half = strap_width(kit) / 2;
+    let gate = cell.add(
+        "met1",
+        Rect::new(mspan.x0 - kit.rule("met1.mcon_enc_end"), mspan.cy() - pad_half, mspan.x1 + kit.rule("met1.mcon_enc_end"), mspan.cy() + pad_half),
+    );
+
+    // source and drain columns
+    let mut columns = Vec::new();
+    let column_y = Rect::new(0, y + kit.rule("licon.diff_enc_end"), 0, y + spec.w - kit.rule("licon.diff_enc_end"));
+    for (index, net) in spec.sd.iter().enumerate() {
+        let cx = sd_x[index];
+        let region = Rect::new(cx - licon / 2, column_y.y0, cx + licon / 2, column_y.y1);
+        let cuts = cut_array(region, licon, kit.rule("licon.space"));
+        let span = cuts.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+        for cut in cuts {
+            cell.add("licon", cut);
+        }
+        let li = cell.add("li1", span.grow_xy(0, kit.rule("li.licon_enc_end")));
+        let mcons = cut_array(li, kit.rule("mcon.size"), kit.rule("mcon.space"));
+        let mspan = mcons.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+        for cut in mcons {
+            cell.add("mcon", cut);
+        }
+        let strap = cell.add(
+            "met1",
+            Rect::new(cx - pad_half, mspan.y0 - kit.rule("met1.mcon_enc_end"), cx + pad_half, mspan.y1 + kit.rule("met1.mcon_enc_end")),
+        );
+        columns.push((net.to_string(), strap));
+    }
+
+    // one device per finger
+    for finger in 0..fingers {
+        let (left, right) = (spec.sd[finger], spec.sd[finger + 1]);
+        let (drain, source) = if finger % 2 == 0 { (right, left) } else { (left, right) };
+        cell.device(Device {
+            name: format!("{name}_{finger}"),
+            model: spec.model.to_string(),
+            nets: vec![drain.to_string(), spec.gate.to_string(), source.to_string(), spec.body.to_string()],
+            params: vec![("w".into(), Param::Num(um(spec.w))), ("l".into(), Param::Num(um(spec.l)))],
+            dummy: spec.dummy,
+        });
+    }
+
+    let extent = diff.union(&head).union(&Rect::new(diff.x0, y - kit.rule("poly.endcap"), diff.x1, diff.y1));
+    Island { diff, columns, gate, extent }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum TapKind {
+    /// p+ tap in the substrate or a p-well
+    P,
+    /// n+ tap in an n-well
+    N,
+}
+
+/// Width of a contacted tap strip.
+pub fn tap_width(kit: &Kit) -> Coord {
+    kit.rule("licon.size") + 2 * kit.rule("licon.tap_enc_end")
+}
+
+/// A contacted tap strip with li1, mcon and met1 over it. Returns the met1.
+pub fn tap_strip(cell: &mut Cell, kit: &Kit, tap: Rect, kind: TapKind, contacts: Rect) -> Rect {
+    cell.add("tap", tap);
+    let implant = if kind == TapKind::P { "psdm" } else { "nsdm" };
+    cell.add(implant, tap.grow(kit.rule("implant.diff_enc")));
+    if kind == TapKind::N {
+        cell.add("nwell", tap.grow(kit.rule("nwell.tap_enc")));
+    }
+    for cut in cut_array(contacts, kit.rule("licon.size"), kit.rule("licon.space")) {
+        cell.add("licon", cut);
+    }
+    cell.add("li1", contacts.grow(kit.rule("li.licon_enc_end")));
+    let (_, m1_inset) = strip_insets(kit);
+    for cut in cut_array(contacts, kit.rule("mcon.size"), kit.rule("mcon.space")) {
+        cell.add("mcon", cut);
+    }
+    cell.add("met1", tap.grow(-m1_inset))
+}
+
+/// How far li1 and met1 stay inside a contacted tap strip.
+fn strip_insets(kit: &Kit) -> (Coord, Coord) {
+    let li = kit.rule("licon.tap_enc_end") - kit.rule("li.licon_enc_end");
+    let m1 = kit.rule("licon.tap_enc_end") - kit.rule("met1.mcon_enc_end") - kit.rule("met1.mcon_enc");
+    (li, m1.max(0))
+}
+
+/// A closed ring of tap around `inner`, with contacts, li1 and met1 all the way round.
+/// Returns the four met1 sides (bottom, top, left, right).
+pub fn tap_ring(cell: &mut Cell, kit: &Kit, inner: Rect, kind: TapKind) -> [Rect; 4] {
+    let width = tap_width(kit);
+    let outer = inner.grow(width);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ];
+    let enc = kit.rule("licon.tap_enc_end");
+    let corner_gap = kit.rule("licon.space").max(kit.rule("mcon.space"));
+    let mut metal = [Rect::new(0, 0, 1, 1); 4];
+    for (index, side) in sides.iter().enumerate() {
+        // left and right contacts stop short of the corners, which the bottom and top strips fill
+        let contacts = if index < 2 {
+            side.grow(-enc)
+        } else {
+            Rect::new(side.x0 + enc, side.y0 + corner_gap, side.x1 - enc, side.y1 - corner_gap)
+        };
+        metal[index] = tap_strip(cell, kit, *side, kind, contacts);
+    }
+    // close li1 and met1 over the corners
+    let (li_inset, m1_inset) = strip_insets(kit);
+    for (layer, inset) in [("li1", li_inset), ("met1", m1_inset)] {
+        cell.add(layer, Rect::new(outer.x0 + inset, outer.y0 + inset, inner.x0 - inset, outer.y1 - inset));
+        cell.add(layer, Rect::new(inner.x1 + inset, outer.y0 + inset, outer.x1 - inset, outer.y1 - inset));
+    }
+    metal
+}
+
+/// An xhigh-poly resistor strip, bottom-left corner of its poly at (x, y), running up.
+/// `body` is the length of the resistor marker, which is the model's l. Returns the poly and the li1 over
+/// the bottom and top heads.
+pub fn xpoly_strip(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, w: Coord, body: Coord, ends: [&str; 2], sub: &str, name: &str, dummy: bool) -> (Rect, [Rect; 2]) {
+    let head = crate::geom::nm(kit.resistor.head_len_um);
+    let poly = cell.add("poly", Rect::new(x, y, x + w, y + 2 * head + body));
+    cell.add("polyres", Rect::new(x, y + head, x + w, y + head + body));
+    cell.add("npc", poly.grow(kit.rule("xpoly.npc_enc")));
+
+    let border = kit.rule("xpoly.slot_border");
+    let slot_w = kit.rule("xpoly.slot_width");
+    let slot_l = crate::geom::nm(kit.resistor.contact_len_um);
+    let mut pads = [Rect::new(0, 0, 1, 1); 2];
+    for (end, head_y) in [(0usize, y), (1usize, y + head + body)] {
+        // the head region as the extractor sees it reaches slot_border into the marker
+        let region = if end == 0 {
+            Rect::new(x, head_y, x + w, head_y + head + border)
+        } else {
+            Rect::new(x, head_y - border, x + w, head_y + head)
+        };
+        let slots = slot_array(region.grow(-border), slot_w, slot_l, kit.rule("xpoly.slot_space"), kit.rule("xpoly.slot_space_long"));
+        let span = slots.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+        for slot in slots {
+            cell.add("licon", slot);
+        }
+        pads[end] = cell.add("li1", span.grow(kit.rule("li.licon_enc_end")));
+    }
+    cell.device(Device {
+        name: name.to_string(),
+        model: xpoly_model(kit, w),
+        nets: vec![ends[0].to_string(), ends[1].to_string(), sub.to_string()],
+        params: vec![("l".into(), Param::Num(um(body)))],
+        dummy,
+    });
+    (poly, pads)
+}
+
+/// Contact slots in a head: long across the strip where the head is wide enough, else along it.
+fn slot_array(region: Rect, slot_w: Coord, slot_l: Coord, space: Coord, space_long: Coord) -> Vec<Rect> {
+    let horizontal = region.width() >= slot_l && region.height() >= slot_l;
+    let (along_x, along_y, space_x, space_y) =
+        if horizontal { (slot_l, slot_w, space_long, space) } else { (slot_w, slot_l, space, space_long) };
+    let count = |length: Coord, size: Coord, gap: Coord| ((length + gap) / (size + gap)).max(1);
+    let (nx, ny) = (count(region.width(), along_x, space_x), count(region.height(), along_y, space_y));
+    let x0 = centre_on_grid(region.x0, region.width(), nx * along_x + (nx - 1) * space_x);
+    let y0 = centre_on_grid(region.y0, region.height(), ny * along_y + (ny - 1) * space_y);
+    let mut slots = Vec::new();
+    for ix in 0..nx {
+        for iy in 0..ny {
+            let sx = x0 + ix * (along_x + space_x);
+            let sy = y0 + iy * (along_y + space_y);
+            slots.push(Rect::new(sx, sy, sx + along_x, sy + along_y));
+        }
+    }
+    slots
+}
+
+/// The kit's fixed-width subcircuit for a strip of this width.
+pub fn xpoly_model(kit: &Kit, w: Coord) -> String {
+    let text = format!("{:.2}", um(w)).replace('.', "p");
+    format!("{}_{text}", kit.model("res_xhigh"))
+}
+
+/// Nominal resistance of one strip from the model's own terms.
+pub fn xpoly_ohms(kit: &Kit, w: Coord, body: Coord) -> f64 {
+    let data = &kit.resistor;
+    let weff = um(w) - data.dw_um;
+    let head = data.head_num / (weff + data.head_w_um);
+    data.sheet_ohms * (um(body) - data.dl_um) / weff + 2.0 * head
+}
+
+/// Marker length that gives a strip of this width the asked resistance, on the 5 nm grid.
+pub fn xpoly_length(kit: &Kit, w: Coord, ohms: f64) -> Coord {
+    let data = &kit.resistor;
+    let weff = um(w) - data.dw_um;
+    let head = data.head_num / (weff + data.head_w_um);
+    let length = (ohms - 2.0 * head) * weff / data.sheet_ohms + data.dl_um;
+    crate::geom::nm(length)
+}

@@ -1,0 +1,115 @@
+//! Process data, read from kits/*.toml and built into the binary.
+
+use crate::geom::{nm, Coord};
+use crate::Error;
+use serde::Deserialize;
+use std::collections::BTreeMap;
+
+const KITS: &[(&str, &str)] = &[("sky130", include_str!("../kits/sky130.toml"))];
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct LayerSpec {
+    pub gds: (i16, i16),
+    #[serde(default)]
+    pub label: Option<(i16, i16)>,
+    #[serde(default)]
+    pub pin: Option<(i16, i16)>,
+    #[serde(default)]
+    pub lef: Option<String>,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct ResistorData {
+    pub widths: Vec<f64>,
+    pub sheet_ohms: f64,
+    pub dl_um: f64,
+    pub dw_um: f64,
+    pub head_num: f64,
+    pub head_w_um: f64,
+    pub head_len_um: f64,
+    pub contact_len_um: f64,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Kit {
+    pub name: String,
+    pub grid_nm: Coord,
+    pub substrate: String,
+    pub layers: BTreeMap<String, LayerSpec>,
+    pub models: BTreeMap<String, String>,
+    pub resistor: ResistorData,
+    rules: BTreeMap<String, f64>,
+}
+
+/// Rules and layers that the drawing code reads; a kit file must give all of them.
+const NEEDED_LAYERS: &[&str] = &[
+    "nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "nsdm", "psdm",
+    "npc", "urpm", "polyres", "boundary",
+];
+const NEEDED_MODELS: &[&str] = &["nfet", "pfet", "res_xhigh", "mim"];
+
+impl Kit {
+    pub fn names() -> Vec<&'static str> {
+        KITS.iter().map(|(name, _)| *name).collect()
+    }
+
+    pub fn load(name: &str) -> Result<Kit, Error> {
+        let text = KITS
+            .iter()
+            .find(|(known, _)| *known == name)
+            .map(|(_, text)| *text)
+            .ok_or_else(|| Error(format!("unknown kit '{name}' (known: {})", Kit::names().join(", "))))?;
+        Kit::parse(text)
+    }
+
+    pub fn parse(text: &str) -> Result<Kit, Error> {
+        let kit: Kit = toml::from_str(text).map_err(|e| Error(format!("kit data: {e}")))?;
+        for layer in NEEDED_LAYERS {
+            if !kit.layers.contains_key(*layer) {
+                return Err(Error(format!("kit {}: layer '{layer}' is missing", kit.name)));
+            }
+        }
+        for model in NEEDED_MODELS {
+            if !kit.models.contains_key(*model) {
+                return Err(Error(format!("kit {}: model '{model}' is missing", kit.name)));
+            }
+        }
+        for rule in crate::device::NEEDED_RULES {
+            if !kit.rules.contains_key(*rule) {
+                return Err(Error(format!("kit {}: rule '{rule}' is missing", kit.name)));
+            }
+        }
+        Ok(kit)
+    }
+
+    /// A design rule in nanometres. Names come from the NEEDED_RULES list, which load() checks.
+    pub fn rule(&self, name: &str) -> Coord {
+        match self.rules.get(name) {
+            Some(value) => nm(*value),
+            None => panic!("rule '{name}' is read but not in NEEDED_RULES"),
+        }
+    }
+
+    /// An area rule in square micrometres.
+    pub fn area_rule(&self, name: &str) -> f64 {
+        self.rules[name]
+    }
+
+    pub fn layer(&self, name: &str) -> &LayerSpec {
+        match self.layers.get(name) {
+            Some(spec) => spec,
+            None => panic!("layer '{name}' is drawn but not in NEEDED_LAYERS"),
+        }
+    }
+
+    pub fn model(&self, key: &str) -> &str {
+        &self.models[key]
+    }
+
+    pub fn snap(&self, value: Coord) -> Coord {
+        crate::geom::snap_up(value, self.grid_nm)
+    }
+}

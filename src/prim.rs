@@ -1,0 +1,337 @@
+//! Primitives: centroid pairs, resistor arrays and guard rings.
+
+use crate::cell::Cell;
+use crate::device::{self, Island, MosSpec, TapKind};
+use crate::geom::{Coord, Rect};
+use crate::kit::Kit;
+use crate::Error;
+
+/// Nets of one MOS device.
+#[derive(Clone, Debug)]
+pub struct MosNets {
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct PairSpec {
+    pub model: String,
+    pub w: Coord,
+    pub l: Coord,
+    /// Two-finger islands for each device, split evenly over the two rows.
+    pub units: usize,
+    pub a: MosNets,
+    pub b: MosNets,
+    pub body: String,
+    pub ring: TapKind,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Slot {
+    A,
+    B,
+    Dummy,
+}
+
+/// What a primitive drew besides its cell, for the block and the tests.
+#[derive(Clone, Debug, Default)]
+pub struct Drawn {
+    /// Terminals for the level above: net, layer, rect.
+    pub terminals: Vec<(String, String, Rect)>,
+    /// Diffusion or poly body of every unit with its slot.
+    pub units: Vec<(Slot, Rect)>,
+    /// The ring's inner and outer edges.
+    pub ring: Option<(Rect, Rect)>,
+}
+
+/// Order of A and B in the first row: ABBA repeated, closed with AB when the count asks for it.
+/// The second row is the complement, so both devices share one centroid.
+pub fn row_pattern(units_per_row: usize) -> Vec<Slot> {
+    let mut row = Vec::new();
+    while row.len() + 4 <= 2 * units_per_row {
+        row.extend([Slot::A, Slot::B, Slot::B, Slot::A]);
+    }
+    if row.len() < 2 * units_per_row {
+        row.extend([Slot::A, Slot::B]);
+    }
+    row
+}
+
+fn complement(row: &[Slot]) -> Vec<Slot> {
+    row.iter().map(|slot| match slot {
+        Slot::A => Slot::B,
+        Slot::B => Slot::A,
+        Slot::Dummy => Slot::Dummy,
+    }).collect()
+}
+
+const TRACK_WIDTH: Coord = 300;
+const TRACK_PITCH: Coord = 500;
+const JOIN_PITCH: Coord = 800;
+const JOIN_WIDTH: Coord = 400;
+
+/// Two matched MOS devices in two rows, ABBA and BAAB, with a dummy island at each end of each row and a
+/// closed tap ring around them. Source, drain and gate leave on met2 tracks, and the tracks of the two rows
+/// are joined on met3 outside the ring.
+pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Drawn), Error> {
+    if spec.units == 0 || spec.units % 2 != 0 {
+        return Err(Error(format!("{name}: a centroid pair needs an even number of units per device, not {}", spec.units)));
+    }
+    let mut cell = Cell::new(name);
+    let mut drawn = Drawn::default();
+    let row1 = row_pattern(spec.units / 2);
+    let row2 = complement(&row1);
+
+    let island_w = device::island_width(kit, 2, spec.l);
+    let gap = kit.rule("diff.space").max(400);
+    let strap = device::strap_width(kit);
+    let body = spec.body.as_str();
+
+    let mut bottom_nets: Vec<&str> = Vec::new();
+    for net in [&spec.a.drain, &spec.a.source, &spec.b.drain, &spec.b.source, &spec.body] {
+        if !bottom_nets.contains(&net.as_str()) {
+            bottom_nets.push(net);
+        }
+    }
+    let top_nets: Vec<&str> = vec![&spec.a.gate, &spec.b.gate, body];
+    let mut tracks: Vec<(String, Rect)> = Vec::new();
+
+    let mut row_y = 0;
+    for row in [&row1, &row2] {
+        let mut slots = vec![Slot::Dummy];
+        slots.extend(row.iter().copied());
+        slots.push(Slot::Dummy);
+        let diff_y = row_y + 300 + TRACK_PITCH * bottom_nets.len() as Coord;
+        let mut islands: Vec<(Slot, Island)> = Vec::new();
+        for (index, slot) in slots.iter().enumerate() {
+            let x = index as Coord * (island_w + gap);
+            let nets = match slot {
+                Slot::A => &spec.a,
+                Slot::B => &spec.b,
+                Slot::Dummy => &MosNets { drain: spec.body.clone(), gate: spec.body.clone(), source: spec.body.clone() },
+            };
+            let mos = MosSpec {
+                model: &spec.model,
+                w: spec.w,
+                l: spec.l,
+                sd: vec![&nets.source, &nets.drain, &nets.source],
+                gate: &nets.gate,
+                body,
+                dummy: *slot == Slot::Dummy,
+            };
+            let unit_name = format!("M{}", drawn.units.len());
+            let island = device::mos_island(&mut cell, kit, x, diff_y, &mos, &unit_name);
+            drawn.units.push((*slot, island.diff));
+            islands.push((*slot, island));
+        }
+        let diffs = islands.iter().map(|(_, i)| i.diff).reduce(|a, b| a.union(&b)).unwrap();
+        let implant = if spec.ring == TapKind::P { "nsdm" } else { "psdm" };
+        cell.add(implant, diffs.grow(kit.rule("implant.diff_enc")));
+        if spec.ring == TapKind::N {
+            cell.add("nwell", diffs.grow(kit.rule("nwell.diff_enc")));
+        }
+
+        // met2 tracks below for sources and drains, above for gates
+        let row_x0 = diffs.x0 - 200;
+        let row_x1 = diffs.x1 + 200;
+        let mut row_tracks: Vec<(String, Rect)> = Vec::new();
+        for (index, net) in bottom_nets.iter().enumerate() {
+            let y1 = diff_y - 300 - index as Coord * TRACK_PITCH;
+            row_tracks.push((net.to_string(), Rect::new(row_x0, y1 - TRACK_WIDTH, row_x1, y1)));
+        }
+        let gate_top = islands.iter().map(|(_, i)| i.gate.y1).max().unwrap();
+        for (index, net) in top_nets.iter().enumerate() {
+            let y0 = gate_top + 300 + index as Coord * TRACK_PITCH;
+            row_tracks.push((net.to_string(), Rect::new(row_x0, y0, row_x1, y0 + TRACK_WIDTH)));
+        }
+        let find = |net: &str, below: bool| -> Rect {
+            let pool = if below { &row_tracks[..bottom_nets.len()] } else { &row_tracks[bottom_nets.len()..] };
+            pool.iter().find(|(n, _)| n == net).map(|(_, r)| *r).unwrap()
+        };
+        for (slot, island) in &islands {
+            for (net, column) in &island.columns {
+                let track = find(net, true);
+                let strap_rect = Rect::new(column.x0, track.y0, column.x1, column.y1);
+                cell.add("met1", strap_rect);
+                device::via_stack(&mut cell, kit, Rect::new(column.x0, track.y0, column.x1, track.y1), "met1", "met2");
+            }
+            let gate_net = match slot {
+                Slot::A => &spec.a.gate,
+                Slot::B => &spec.b.gate,
+                Slot::Dummy => &spec.body,
+            };
+            let track = find(gate_net, false);
+            let cx = island.gate.cx();
+            cell.add("met1", Rect::new(cx - strap / 2, island.gate.y0, cx + strap / 2, track.y1));
+            device::via_stack(&mut cell, kit, Rect::new(cx - strap / 2, track.y0, cx + strap / 2, track.y1), "met1", "met2");
+        }
+        for (_, track) in &row_tracks {
+            cell.add("met2", *track);
+        }
+        let row_extent = row_tracks.iter().map(|(_, r)| *r).fold(diffs, |a, b| a.union(&b));
+        tracks.extend(row_tracks);
+        row_y = row_extent.y1 + TRACK_PITCH;
+    }
+
+    // ring, clear of the rows' implants
+    let content = cell.drawn_bbox().unwrap();
+    let inner = content.grow(kit.rule("implant.diff_enc") + 200);
+    let sides = device::tap_ring(&mut cell, kit, inner, spec.ring);
+    let outer = inner.grow(device::tap_width(kit));
+    drawn.ring = Some((inner, outer));
+
+    // body tracks land on the ring; the others run out to their met3 joins
+    let mut join_x = outer.x1 + 600;
+    let mut nets: Vec<String> = tracks.iter().map(|(n, _)| n.clone()).filter(|n| n != body).collect();
+    nets.sort();
+    nets.dedup();
+    for (net, track) in &tracks {
+        if net == body {
+            let landing = Rect::new(sides[3].x0, track.y0, sides[3].x1, track.y1);
+            cell.add("met2", Rect::new(track.x1 - 10, track.y0, landing.x1, track.y1));
+            device::via_stack(&mut cell, kit, landing, "met1", "met2");
+        }
+    }
+    for net in &nets {
+        let mine: Vec<Rect> = tracks.iter().filter(|(n, _)| n == net).map(|(_, r)| *r).collect();
+        let x0 = join_x;
+        for track in &mine {
+            cell.add("met2", Rect::new(track.x1 - 10, track.y0, x0 + JOIN_WIDTH, track.y1));
+            device::via_stack(&mut cell, kit, Rect::new(x0, track.y0, x0 + JOIN_WIDTH, track.y1), "met2", "met3");
+        }
+        let y0 = mine.iter().map(|r| r.y0).min().unwrap();
+        let y1 = mine.iter().map(|r| r.y1).max().unwrap();
+        let join = cell.add("met3", Rect::new(x0, y0, x0 + JOIN_WIDTH, y1));
+        drawn.terminals.push((net.clone(), "met3".into(), join));
+        join_x += JOIN_PITCH;
+    }
+    drawn.terminals.push((spec.body.clone(), "met1".into(), sides[0]));
+    Ok((cell, drawn))
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Joining {
+    Series,
+    Parallel,
+}
+
+#[derive(Clone, Debug)]
+pub struct ArraySpec {
+    pub w: Coord,
+    /// Marker length of one unit, which is the model's l.
+    pub body: Coord,
+    pub units: usize,
+    pub joining: Joining,
+    pub ends: [String; 2],
+    pub sub: String,
+}
+
+/// Equal xhigh-poly strips side by side with a dummy strip at each end, joined in series or parallel, inside
+/// a closed p-tap ring on the substrate net.
+pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, Drawn), Error> {
+    if spec.units == 0 {
+        return Err(Error(format!("{name}: a resistor array needs at least one unit")));
+    }
+    if !kit.resistor.widths.iter().any(|w| crate::geom::nm(*w) == spec.w) {
+        return Err(Error(format!("{name}: {} um is not a width of {}", crate::geom::um(spec.w), kit.model("res_xhigh"))));
+    }
+    let mut cell = Cell::new(name);
+    let mut drawn = Drawn::default();
+    let gap = (kit.rule("npc.space") + 2 * kit.rule("xpoly.npc_enc")).max(kit.rule("xpoly.space"));
+    let pitch = spec.w + kit.snap(gap);
+    let sub = spec.sub.as_str();
+    let count = spec.units + 2;
+    let mut pads = Vec::new();
+    for index in 0..count {
+        let x = index as Coord * pitch;
+        let dummy = index == 0 || index == count - 1;
+        let unit = index.wrapping_sub(1);
+        let ends = if dummy {
+            [sub.to_string(), sub.to_string()]
+        } else {
+            series_nets(spec, unit)
+        };
+        let device_name = if dummy { format!("D{index}") } else { format!("R{unit}") };
+        let (poly, heads) = device::xpoly_strip(&mut cell, kit, x, 0, spec.w, spec.body, [&ends[0], &ends[1]], sub, &device_name, dummy);
+        drawn.units.push((if dummy { Slot::Dummy } else { Slot::A }, poly));
+        pads.push((ends, heads));
+    }
+    let strips = drawn.units.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).unwrap();
+    cell.add("urpm", strips.grow(kit.rule("xpoly.urpm_enc")));
+
+    // li1 joins between heads of one net
+    for index in 0..count - 1 {
+        for end in 0..2 {
+            let (nets_a, heads_a) = &pads[index];
+            let (nets_b, heads_b) = &pads[index + 1];
+            if nets_a[end] == nets_b[end] {
+                cell.add("li1", heads_a[end].union(&heads_b[end]));
+            }
+        }
+    }
+
+    // the implant fills the ring, so that it meets the ring's own with no narrow gap
+    let inner = strips.grow(kit.rule("xpoly.space_diff") + 20);
+    cell.add("psdm", inner);
+    let sides = device::tap_ring(&mut cell, kit, inner, TapKind::P);
+    let outer = inner.grow(device::tap_width(kit));
+    drawn.ring = Some((inner, outer));
+
+    // dummies tie to the ring on li1
+    let ring_li = |side: Rect| side.grow(-kit.rule("licon.tap_enc_end") / 2);
+    for (index, side) in [(0usize, sides[2]), (count - 1, sides[3])] {
+        for head in pads[index].1 {
+            let li = ring_li(side);
+            cell.add("li1", head.union(&Rect::new(li.x0, head.y0, li.x1, head.y1)));
+        }
+    }
+
+    // terminals on met1 over the end heads
+    for (net, heads, end) in terminal_heads(spec, &pads) {
+        let pad = device::via_stack(&mut cell, kit, heads[end], "li1", "met1");
+        drawn.terminals.push((net, "met1".into(), pad));
+    }
+    drawn.terminals.push((spec.sub.clone(), "met1".into(), sides[0]));
+    Ok((cell, drawn))
+}
+
+/// Nets at the bottom and top head of unit `index`.
+fn series_nets(spec: &ArraySpec, index: usize) -> [String; 2] {
+    let [a, b] = &spec.ends;
+    if spec.joining == Joining::Parallel {
+        return [a.clone(), b.clone()];
+    }
+    let node = |k: usize| -> String {
+        if k == 0 {
+            a.clone()
+        } else if k == spec.units {
+            b.clone()
+        } else {
+            format!("n{k}")
+        }
+    };
+    // unit 0 runs up from A, unit 1 back down, and so on
+    if index % 2 == 0 { [node(index), node(index + 1)] } else { [node(index + 1), node(index)] }
+}
+
+fn terminal_heads<'a>(spec: &ArraySpec, pads: &'a [([String; 2], [Rect; 2])]) -> Vec<(String, &'a [Rect; 2], usize)> {
+    let [a, b] = &spec.ends;
+    let first = &pads[1];
+    let last = &pads[spec.units];
+    let end_a = if first.0[0] == *a { 0 } else { 1 };
+    let end_b = if last.0[0] == *b { 0 } else { 1 };
+    vec![(a.clone(), &first.1, end_a), (b.clone(), &last.1, end_b)]
+}
+
+/// Centroid of the units in one slot, weighted by area, in nm.
+pub fn centroid(units: &[(Slot, Rect)], slot: Slot) -> (f64, f64) {
+    let mut sum = (0.0, 0.0, 0.0);
+    for (_, rect) in units.iter().filter(|(s, _)| *s == slot) {
+        let area = (rect.width() * rect.height()) as f64;
+        sum.0 += area * (rect.x0 + rect.x1) as f64 / 2.0;
+        sum.1 += area * (rect.y0 + rect.y1) as f64 / 2.0;
+        sum.2 += area;
+    }
+    (sum.0 / sum.2, sum.1 / sum.2)
+}

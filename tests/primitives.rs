@@ -1,0 +1,257 @@
+use rigpair::device::{self, TapKind};
+use rigpair::geom::{nm, Rect};
+use rigpair::kit::Kit;
+use rigpair::prim::{self, ArraySpec, Joining, MosNets, PairSpec, Slot};
+use std::collections::{BTreeMap, BTreeSet};
+
+fn kit() -> Kit {
+    Kit::load("sky130").unwrap()
+}
+
+fn pair_spec(units: usize) -> PairSpec {
+    let nets = |d: &str, g: &str, s: &str| MosNets { drain: d.into(), gate: g.into(), source: s.into() };
+    PairSpec {
+        model: "sky130_fd_pr__nfet_01v8".into(),
+        w: nm(4.0),
+        l: nm(1.0),
+        units,
+        a: nets("D1", "G1", "S1"),
+        b: nets("D2", "G2", "S2"),
+        body: "VSS".into(),
+        ring: TapKind::P,
+    }
+}
+
+/// True when the tap shapes cover every point of a loop through the middle of the ring.
+fn ring_closed(taps: &[Rect], inner: Rect, outer: Rect) -> bool {
+    let half = (outer.x1 - inner.x1) / 2;
+    let path = inner.grow(half);
+    let covered = |x: i64, y: i64| taps.iter().any(|r| r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1);
+    let step = 5;
+    let mut points = Vec::new();
+    for x in (path.x0..=path.x1).step_by(step) {
+        points.push((x, path.y0));
+        points.push((x, path.y1));
+    }
+    for y in (path.y0..=path.y1).step_by(step) {
+        points.push((path.x0, y));
+        points.push((path.x1, y));
+    }
+    points.iter().all(|(x, y)| covered(*x, *y))
+}
+
+#[test]
+fn row_pattern_is_abba_and_closes_with_ab() {
+    use Slot::{A, B};
+    assert_eq!(prim::row_pattern(1), vec![A, B]);
+    assert_eq!(prim::row_pattern(2), vec![A, B, B, A]);
+    assert_eq!(prim::row_pattern(3), vec![A, B, B, A, A, B]);
+    assert_eq!(prim::row_pattern(4), vec![A, B, B, A, A, B, B, A]);
+}
+
+#[test]
+fn centroid_pair_devices_share_one_centroid() {
+    let kit = kit();
+    for units in [2, 4, 6, 8] {
+        let (_, drawn) = prim::centroid_pair(&kit, "pair", &pair_spec(units)).unwrap();
+        let (ax, ay) = prim::centroid(&drawn.units, Slot::A);
+        let (bx, by) = prim::centroid(&drawn.units, Slot::B);
+        assert!((ax - bx).abs() < 1.0 && (ay - by).abs() < 1.0, "{units} units: A at ({ax}, {ay}), B at ({bx}, {by})");
+    }
+}
+
+#[test]
+fn centroid_pair_has_equal_fingers_and_dummies_at_both_ends() {
+    let kit = kit();
+    let (cell, drawn) = prim::centroid_pair(&kit, "pair", &pair_spec(4)).unwrap();
+    let count = |slot| drawn.units.iter().filter(|(s, _)| *s == slot).count();
+    assert_eq!((count(Slot::A), count(Slot::B), count(Slot::Dummy)), (4, 4, 4));
+
+    let fingers = |drain: &str| cell.devices.iter().filter(|d| d.nets[0] == drain && !d.dummy).count();
+    assert_eq!((fingers("D1"), fingers("D2")), (8, 8));
+    assert_eq!(cell.devices.iter().filter(|d| d.dummy).count(), 8);
+    assert!(cell.devices.iter().filter(|d| d.dummy).all(|d| d.nets.iter().all(|n| n == "VSS")));
+
+    // each row starts and ends with a dummy
+    let mut rows: BTreeMap<i64, Vec<(i64, Slot)>> = BTreeMap::new();
+    for (slot, rect) in &drawn.units {
+        rows.entry(rect.y0).or_default().push((rect.x0, *slot));
+    }
+    assert_eq!(rows.len(), 2);
+    for row in rows.values_mut() {
+        row.sort_by_key(|(x, _)| *x);
+        assert_eq!(row.first().unwrap().1, Slot::Dummy);
+        assert_eq!(row.last().unwrap().1, Slot::Dummy);
+    }
+}
+
+#[test]
+fn centroid_pair_refuses_an_odd_unit_count() {
+    let error = prim::centroid_pair(&kit(), "pair", &pair_spec(3)).unwrap_err();
+    assert!(error.0.contains("even number"), "{error}");
+    assert!(prim::centroid_pair(&kit(), "pair", &pair_spec(0)).is_err());
+}
+
+#[test]
+fn guard_ring_is_closed_on_tap_li1_and_met1() {
+    let kit = kit();
+    let (cell, drawn) = prim::centroid_pair(&kit, "pair", &pair_spec(4)).unwrap();
+    let (inner, outer) = drawn.ring.unwrap();
+    for layer in ["tap", "li1", "met1"] {
+        let shapes: Vec<Rect> = cell.flat_on(layer).into_iter().filter(|r| outer.contains(r) && !inner.contains(r)).collect();
+        assert!(ring_closed(&shapes, inner, outer), "{layer} ring is open");
+    }
+    // every device lies inside the ring
+    for (_, unit) in &drawn.units {
+        assert!(inner.contains(unit));
+    }
+}
+
+#[test]
+fn ring_test_sees_a_missing_side() {
+    let kit = kit();
+    let (cell, drawn) = prim::centroid_pair(&kit, "pair", &pair_spec(2)).unwrap();
+    let (inner, outer) = drawn.ring.unwrap();
+    let mut taps: Vec<Rect> = cell.flat_on("tap").into_iter().filter(|r| outer.contains(r) && !inner.contains(r)).collect();
+    let left = taps.iter().position(|r| r.x1 == inner.x0).unwrap();
+    taps.remove(left);
+    assert!(!ring_closed(&taps, inner, outer));
+}
+
+fn array(units: usize, joining: Joining, ohms: f64) -> (rigpair::cell::Cell, prim::Drawn) {
+    let kit = kit();
+    let w = nm(2.85);
+    let spec = ArraySpec {
+        w,
+        body: device::xpoly_length(&kit, w, ohms),
+        units,
+        joining,
+        ends: ["A".into(), "B".into()],
+        sub: "VSS".into(),
+    };
+    prim::resistor_array(&kit, "array", &spec).unwrap()
+}
+
+/// Resistance between two nets of a resistor netlist, by node elimination.
+fn resistance(devices: &[(String, String, f64)], from: &str, to: &str) -> f64 {
+    let mut nodes: BTreeSet<&str> = BTreeSet::new();
+    for (a, b, _) in devices {
+        nodes.insert(a);
+        nodes.insert(b);
+    }
+    let index: BTreeMap<&str, usize> = nodes.iter().enumerate().map(|(i, n)| (*n, i)).collect();
+    let n = nodes.len();
+    let mut g = vec![vec![0.0; n]; n];
+    for (a, b, ohms) in devices {
+        let (i, j) = (index[a.as_str()], index[b.as_str()]);
+        if i == j {
+            continue;
+        }
+        g[i][i] += 1.0 / ohms;
+        g[j][j] += 1.0 / ohms;
+        g[i][j] -= 1.0 / ohms;
+        g[j][i] -= 1.0 / ohms;
+    }
+    // ground `to`, drive 1 A into `from`, solve by Gaussian elimination
+    let ground = index[to];
+    let keep: Vec<usize> = (0..n).filter(|i| *i != ground).collect();
+    let m = keep.len();
+    let mut a: Vec<Vec<f64>> = keep.iter().map(|&i| keep.iter().map(|&j| g[i][j]).collect()).collect();
+    let mut rhs: Vec<f64> = keep.iter().map(|&i| if i == index[from] { 1.0 } else { 0.0 }).collect();
+    for col in 0..m {
+        let pivot = (col..m).max_by(|x, y| a[*x][col].abs().total_cmp(&a[*y][col].abs())).unwrap();
+        a.swap(col, pivot);
+        rhs.swap(col, pivot);
+        for row in col + 1..m {
+            let factor = a[row][col] / a[col][col];
+            for k in col..m {
+                a[row][k] -= factor * a[col][k];
+            }
+            rhs[row] -= factor * rhs[col];
+        }
+    }
+    let mut x = vec![0.0; m];
+    for row in (0..m).rev() {
+        let sum: f64 = (row + 1..m).map(|k| a[row][k] * x[k]).sum();
+        x[row] = (rhs[row] - sum) / a[row][row];
+    }
+    x[keep.iter().position(|&i| i == index[from]).unwrap()]
+}
+
+fn resistors(cell: &rigpair::cell::Cell) -> Vec<(String, String, f64)> {
+    let kit = kit();
+    cell.devices
+        .iter()
+        .filter(|d| !d.dummy)
+        .map(|d| {
+            let l = match d.params[0].1 {
+                rigpair::cell::Param::Num(v) => v,
+                _ => panic!("l is not a number"),
+            };
+            (d.nets[0].clone(), d.nets[1].clone(), device::xpoly_ohms(&kit, nm(2.85), nm(l)))
+        })
+        .collect()
+}
+
+#[test]
+fn resistor_array_has_the_units_and_series_value_asked_for() {
+    let (cell, drawn) = array(4, Joining::Series, 1000.0);
+    assert_eq!(cell.devices.iter().filter(|d| !d.dummy).count(), 4);
+    assert_eq!(cell.devices.iter().filter(|d| d.dummy).count(), 2);
+    assert_eq!(drawn.units.iter().filter(|(s, _)| *s == Slot::Dummy).count(), 2);
+    let total = resistance(&resistors(&cell), "A", "B");
+    assert!((total - 4000.0).abs() < 4000.0 * 0.005, "series value {total} ohms");
+}
+
+#[test]
+fn resistor_array_in_parallel_divides() {
+    let (cell, _) = array(4, Joining::Parallel, 1000.0);
+    let total = resistance(&resistors(&cell), "A", "B");
+    assert!((total - 250.0).abs() < 250.0 * 0.005, "parallel value {total} ohms");
+}
+
+#[test]
+fn resistor_array_dummies_sit_at_both_ends() {
+    let (_, drawn) = array(3, Joining::Series, 1000.0);
+    let mut strips = drawn.units.clone();
+    strips.sort_by_key(|(_, r)| r.x0);
+    assert_eq!(strips.first().unwrap().0, Slot::Dummy);
+    assert_eq!(strips.last().unwrap().0, Slot::Dummy);
+    assert!(strips[1..strips.len() - 1].iter().all(|(s, _)| *s != Slot::Dummy));
+}
+
+#[test]
+fn resistor_array_refuses_a_width_that_the_kit_lacks() {
+    let kit = kit();
+    let spec = ArraySpec { w: nm(2.0), body: nm(1.0), units: 2, joining: Joining::Series, ends: ["A".into(), "B".into()], sub: "VSS".into() };
+    let error = prim::resistor_array(&kit, "array", &spec).unwrap_err();
+    assert!(error.0.contains("not a width"), "{error}");
+}
+
+// Hand calculation from the model's terms at w = 2.85 um and l = 1.33 um:
+// weff = 2.794, head = 188.2 / (2.794 + 1.41) = 44.77 ohms, body = 2000 * 1.2708 / 2.794 = 909.66 ohms.
+#[test]
+fn strip_resistance_matches_the_hand_calculation() {
+    let kit = kit();
+    let ohms = device::xpoly_ohms(&kit, nm(2.85), nm(1.33));
+    assert!((ohms - 999.2).abs() < 0.5, "{ohms}");
+    assert_eq!(device::xpoly_length(&kit, nm(2.85), 1000.0), nm(1.33));
+}
+
+#[test]
+fn strip_model_name_follows_the_width() {
+    let kit = kit();
+    assert_eq!(device::xpoly_model(&kit, nm(2.85)), "sky130_fd_pr__res_xhigh_po_2p85");
+    assert_eq!(device::xpoly_model(&kit, nm(0.69)), "sky130_fd_pr__res_xhigh_po_0p69");
+}
+
+#[test]
+fn cut_array_stays_inside_and_on_grid() {
+    let region = Rect::new(0, 0, 1003, 507);
+    let cuts = device::cut_array(region, 170, 170);
+    assert_eq!(cuts.len(), 3 * 1);
+    for cut in cuts {
+        assert!(region.contains(&cut));
+        assert!(cut.x0 % 5 == 0 && cut.y0 % 5 == 0);
+    }
+}

@@ -1,0 +1,58 @@
+# rigpair
+
+rigpair is a generator, written in Rust, for analog blocks on open process kits. A block is described once
+in Rust, with its sizes in a TOML file for each kit, and rigpair writes from that description its SPICE
+netlist (the schematic for LVS), its GDS and its LEF abstract. The devices are drawn by our own code, not
+by kit PCells. The first block is `s2d`, a tunable single-ended-to-differential V-I converter after
+Wyszynski's bipolar design, on SKY130 and IHP SG13G2. The next is the fully differential OTA with CMFB that
+serves as its gm-C integrator.
+
+So far the SKY130 kit data and the first two cells of `s2d` are built: `s2d_sink_pair` (the two matched
+current sinks as a centroid pair in a guard ring) and `s2d_rdeg` (the degeneration resistor as four
+res_xhigh_po units with dummies in a guard ring). `doc/design.rst` explains them, and `signoff/pending`
+lists everything of the specification that is not built or not met yet.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make views` | builds the generator and writes `build/sky130/{gds,spice,lef}/CELL.*` for every cell |
+| `make check` | the test command: `cargo test`, then `make views`, prints `signoff/pending`, and runs `signoff run signoff/s2d_sky130.toml` |
+| `make update-views` | copies the freshly built SPICE and LEF views over the committed ones in `views/` |
+
+`make views` runs `target/debug/rigpair build --kit sky130 --out build/sky130`, which reads
+`designs/s2d/sky130.toml`. A kit that rigpair does not know, a missing sizes file or a garbled one ends the
+run with an error before anything is written.
+
+## The sign-off
+
+The project needs the `signoff` command of this machine, with Magic, Netgen, KLayout and ngspice, and the
+SKY130 kit under `$PDK_ROOT`. `signoff run` is the project's sign-off: it runs DRC, LVS, extraction, the LEF
+check, the comparison of the committed views with the rebuilt ones, and the specification's benches after
+extraction. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+is on the pending list, which is where the project stands until every row of the specification is built
+and met.
+
+The locked specification is copied from the shared lock with `rsync -rl --exclude pending` into `signoff/`
+and included by `signoff/s2d_sky130.toml`. Its limits are never changed here.
+
+## Continuous integration
+
+`.ci/run` installs what the build uses, sets a cargo home of its own so that an empty `HOME` works, and
+runs `make check`. It fails when the tests or the sign-off fail.
+
+## Crates
+
+The GDS and LEF writers use `gds21` and `lef21` at version 3.0.0-pre.2, as served by the registry.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| `src/` | the generator: `kit`, `geom`, `device`, `prim`, `block`, `write` |
+| `kits/sky130.toml` | SKY130 layers, rules, model names and resistor model terms, as data |
+| `designs/s2d/sky130.toml` | sizes of the converter on SKY130 |
+| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `views/` | committed SPICE and LEF views, compared with the rebuilt ones in CI |
+| `tests/`, `tests/cases/` | our tests and the inputs we wrote for them |
+| `doc/` | design notes, the review table and the runs they name |
