@@ -363,19 +363,21 @@ pub fn xpoly_model(kit: &Kit, w: Coord) -> String {
     format!("{}_{text}", kit.model("res_xhigh"))
 }
 
-/// Nominal resistance of one strip from the model's own terms.
-pub fn xpoly_ohms(kit: &Kit, w: Coord, body: Coord) -> f64 {
+/// Effective width of a strip and the resistance of its two heads, from the model's own terms.
+fn xpoly_terms(kit: &Kit, w: Coord) -> (f64, f64) {
     let data = &kit.resistor;
-    let weff = um(w) - data.dw_um;
-    let head = data.head_num / (weff + data.head_w_um);
-    data.sheet_ohms * (um(body) - data.dl_um) / weff + 2.0 * head
+    let weff = um(w) - data.dw_um - data.crowding * (data.crowding_below_um - um(w)).max(0.0);
+    (weff, 2.0 * data.head_num / (weff + data.head_w_um))
+}
+
+/// Nominal resistance of one strip.
+pub fn xpoly_ohms(kit: &Kit, w: Coord, body: Coord) -> f64 {
+    let (weff, heads) = xpoly_terms(kit, w);
+    kit.resistor.sheet_ohms * (um(body) - kit.resistor.dl_um) / weff + heads
 }
 
 /// Marker length that gives a strip of this width the asked resistance, on the 5 nm grid.
 pub fn xpoly_length(kit: &Kit, w: Coord, ohms: f64) -> Coord {
-    let data = &kit.resistor;
-    let weff = um(w) - data.dw_um;
-    let head = data.head_num / (weff + data.head_w_um);
-    let length = (ohms - 2.0 * head) * weff / data.sheet_ohms + data.dl_um;
-    crate::geom::nm(length)
+    let (weff, heads) = xpoly_terms(kit, w);
+    crate::geom::nm((ohms - heads) * weff / kit.resistor.sheet_ohms + kit.resistor.dl_um)
 }

@@ -28,8 +28,11 @@ pub struct ResistorData {
     pub dw_um: f64,
     pub head_num: f64,
     pub head_w_um: f64,
+    pub crowding: f64,
+    pub crowding_below_um: f64,
     pub head_len_um: f64,
     pub contact_len_um: f64,
+    pub min_body_um: f64,
 }
 
 #[derive(Debug, Deserialize, Clone)]

@@ -128,9 +128,6 @@ pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Dr
         let diffs = islands.iter().map(|(_, i)| i.diff).reduce(|a, b| a.union(&b)).unwrap();
         let implant = if spec.ring == TapKind::P { "nsdm" } else { "psdm" };
         cell.add(implant, diffs.grow(kit.rule("implant.diff_enc")));
-        if spec.ring == TapKind::N {
-            cell.add("nwell", diffs.grow(kit.rule("nwell.diff_enc")));
-        }
 
         // met2 tracks below for sources and drains, above for gates
         let row_x0 = diffs.x0 - 200;
@@ -180,6 +177,9 @@ pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Dr
     let sides = device::tap_ring(&mut cell, kit, inner, spec.ring);
     let outer = inner.grow(device::tap_width(kit));
     drawn.ring = Some((inner, outer));
+    if spec.ring == TapKind::N {
+        cell.add("nwell", outer.grow(kit.rule("nwell.tap_enc")));
+    }
 
     // body tracks land on the ring; the others run out to their met3 joins
     let mut join_x = outer.x1 + 600;
@@ -235,6 +235,14 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
     }
     if !kit.resistor.widths.iter().any(|w| crate::geom::nm(*w) == spec.w) {
         return Err(Error(format!("{name}: {} um is not a width of {}", crate::geom::um(spec.w), kit.model("res_xhigh"))));
+    }
+    let shortest = crate::geom::nm(kit.resistor.min_body_um);
+    if spec.body < shortest {
+        return Err(Error(format!(
+            "{name}: a unit of {} um is shorter than the {} um that the extractor accepts; use a narrower strip or fewer units",
+            crate::geom::um(spec.body),
+            crate::geom::um(shortest)
+        )));
     }
     let mut cell = Cell::new(name);
     let mut drawn = Drawn::default();

@@ -255,3 +255,39 @@ fn cut_array_stays_inside_and_on_grid() {
         assert!(cut.x0 % 5 == 0 && cut.y0 % 5 == 0);
     }
 }
+
+#[test]
+fn an_n_tap_ring_sits_in_nwell_with_its_implant() {
+    let kit = kit();
+    let mut spec = pair_spec(2);
+    spec.model = "sky130_fd_pr__pfet_01v8".into();
+    spec.body = "VDD".into();
+    spec.ring = TapKind::N;
+    let (cell, drawn) = prim::centroid_pair(&kit, "pmos_pair", &spec).unwrap();
+    let (inner, outer) = drawn.ring.unwrap();
+    let taps: Vec<Rect> = cell.flat_on("tap").into_iter().filter(|r| outer.contains(r) && !inner.contains(r)).collect();
+    assert!(ring_closed(&taps, inner, outer));
+    let nwell = cell.flat_on("nwell");
+    let nsdm = cell.flat_on("nsdm");
+    for tap in &taps {
+        assert!(nwell.iter().any(|w| w.contains(&tap.grow(kit.rule("nwell.tap_enc")))), "tap {tap} not in nwell");
+        assert!(nsdm.iter().any(|n| n.contains(tap)), "tap {tap} has no nsdm");
+    }
+    assert!(cell.flat_on("psdm").iter().all(|p| !taps.iter().any(|t| p.intersects(t))));
+
+    // one well holds the ring and every device, so the ring is their body contact
+    let well = outer.grow(kit.rule("nwell.tap_enc"));
+    assert!(nwell.contains(&well));
+    for (_, unit) in &drawn.units {
+        assert!(well.contains(&unit.grow(kit.rule("nwell.diff_enc"))));
+    }
+}
+
+#[test]
+fn resistor_array_refuses_a_unit_just_shorter_than_the_extractor_accepts() {
+    let kit = kit();
+    let spec = |body: f64| ArraySpec { w: nm(2.85), body: nm(body), units: 2, joining: Joining::Series, ends: ["A".into(), "B".into()], sub: "VSS".into() };
+    let error = prim::resistor_array(&kit, "array", &spec(0.505)).unwrap_err();
+    assert!(error.0.contains("shorter than the 0.51 um"), "{error}");
+    assert!(prim::resistor_array(&kit, "array", &spec(0.51)).is_ok());
+}

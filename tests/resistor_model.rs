@@ -47,7 +47,7 @@ fn simulate_strip(w: f64, l: f64) -> Result<f64, String> {
 #[test]
 fn strip_formula_agrees_with_the_kit_model() {
     let kit = Kit::load("sky130").unwrap();
-    for (w, l) in [(2.85, 1.33), (1.41, 0.645)] {
+    for (w, l) in [(2.85, 1.33), (1.41, 0.645), (0.35, 2.0)] {
         let simulated = simulate_strip(w, l).unwrap();
         let formula = device::xpoly_ohms(&kit, nm(w), nm(l));
         assert!((simulated - formula).abs() < 0.01 * simulated, "w = {w}, l = {l}: ngspice {simulated} ohms, formula {formula} ohms");
