@@ -19,19 +19,24 @@ pub const NEEDED_RULES: &[&str] = &[
 
 /// Cuts of one size and pitch, as many as fit, centred in a region.
 pub fn cut_array(region: Rect, size: Coord, space: Coord) -> Vec<Rect> {
-    let count = |length: Coord| ((length + space) / (size + space)).max(1);
-    let (nx, ny) = (count(region.width()), count(region.height()));
-    let x0 = centre_on_grid(region.x0, region.width(), nx * size + (nx - 1) * space);
-    let y0 = centre_on_grid(region.y0, region.height(), ny * size + (ny - 1) * space);
-    let mut cuts = Vec::new();
+    rect_array(region, (size, size), (space, space))
+}
+
+/// Rectangles of one size and spacing in x and y, as many as fit (at least one), centred in a region.
+fn rect_array(region: Rect, size: (Coord, Coord), space: (Coord, Coord)) -> Vec<Rect> {
+    let count = |length: Coord, size: Coord, gap: Coord| ((length + gap) / (size + gap)).max(1);
+    let (nx, ny) = (count(region.width(), size.0, space.0), count(region.height(), size.1, space.1));
+    let x0 = centre_on_grid(region.x0, region.width(), nx * size.0 + (nx - 1) * space.0);
+    let y0 = centre_on_grid(region.y0, region.height(), ny * size.1 + (ny - 1) * space.1);
+    let mut out = Vec::new();
     for ix in 0..nx {
         for iy in 0..ny {
-            let x = x0 + ix * (size + space);
-            let y = y0 + iy * (size + space);
-            cuts.push(Rect::new(x, y, x + size, y + size));
+            let x = x0 + ix * (size.0 + space.0);
+            let y = y0 + iy * (size.1 + space.1);
+            out.push(Rect::new(x, y, x + size.0, y + size.1));
         }
     }
-    cuts
+    out
 }
 
 /// Start of a span centred in a length, on the 5 nm grid.
@@ -339,22 +344,11 @@ pub fn xpoly_strip(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, w: Coord, bod
 
 /// Contact slots in a head: long across the strip where the head is wide enough, else along it.
 fn slot_array(region: Rect, slot_w: Coord, slot_l: Coord, space: Coord, space_long: Coord) -> Vec<Rect> {
-    let horizontal = region.width() >= slot_l && region.height() >= slot_l;
-    let (along_x, along_y, space_x, space_y) =
-        if horizontal { (slot_l, slot_w, space_long, space) } else { (slot_w, slot_l, space, space_long) };
-    let count = |length: Coord, size: Coord, gap: Coord| ((length + gap) / (size + gap)).max(1);
-    let (nx, ny) = (count(region.width(), along_x, space_x), count(region.height(), along_y, space_y));
-    let x0 = centre_on_grid(region.x0, region.width(), nx * along_x + (nx - 1) * space_x);
-    let y0 = centre_on_grid(region.y0, region.height(), ny * along_y + (ny - 1) * space_y);
-    let mut slots = Vec::new();
-    for ix in 0..nx {
-        for iy in 0..ny {
-            let sx = x0 + ix * (along_x + space_x);
-            let sy = y0 + iy * (along_y + space_y);
-            slots.push(Rect::new(sx, sy, sx + along_x, sy + along_y));
-        }
+    if region.width() >= slot_l && region.height() >= slot_l {
+        rect_array(region, (slot_l, slot_w), (space_long, space))
+    } else {
+        rect_array(region, (slot_w, slot_l), (space, space_long))
     }
-    slots
 }
 
 /// The kit's fixed-width subcircuit for a strip of this width.
