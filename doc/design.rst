@@ -90,6 +90,12 @@ range (code 41, where the leak matters most), and holds that code for both ends 
 trim is set once per part. This also tests the plan's claim that one dump setting cancels the leak at every
 gm code, since the top-code figure is now measured with the bottom-code trim.
 
+The review of this change (rows R1 to R3 of the review table) added three rules. The driven sink's Ro1 must
+be at least 1 MOhm at 27 C, so that the leak is at most 0.4 % and a code held from room temperature still
+passes at 125 C. The deck also searches the trim at code 63 and requires the same code within one LSB,
+because at the top code one LSB moves dgm by only 0.04 % and the held figure alone cannot show a wrong
+setting. The deck tightens the simulator's tolerances, since half an LSB at the bottom code is about 1 nA.
+
 One isolated p-well for each SKY130 follower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -102,6 +108,11 @@ check requires both inner rings, each directly around its own follower, and the 
 well's junction capacitance on its own node (X1 or X2). On SG13G2 the followers' bodies stay at VSS and
 this does not arise.
 
+Each well adds about 40 fF on X1 for a 40 um follower and about 65 fF for an 80 um one at tt, up to 82 fF at
+the slow and hot corner (row R4 of the review table). The phase row then holds only through the CMFB, so the
+followers stay near 40 um and the CMFB's fast path must cross over at 60 MHz or more at the slow and hot
+corner.
+
 Every gm code is simulated
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -110,6 +121,11 @@ G4 and G2 are always equal, so a swapped pair of code bits or a driver stuck hig
 and LVS too, because the netlist and the layout come from one description. A project bench on the extracted
 netlist steps all 64 codes, compares gm with (2k - 63)/63 times the top-code gm within a stated tolerance,
 and requires gm to rise with every code. It runs in CI.
+
+The tolerance is absolute, because f is only 1/63 near codes 31 and 32: each code's gm lies within a quarter
+LSB (0.8 % of the top-code gm) of its ideal value and each step within 1 ± 0.5 LSB, with no mismatch. The
+code pins are driven from bench sources changed with ``alter`` in one run, since ``alterparam`` with a
+``reset`` costs about 3 s a code.
 
 Loop gain of every loop
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -120,3 +136,8 @@ against 50 uA of signal, so even a slowly decaying ring stays far inside the 25 
 block's loop, which sets the REF-derived voltage on the replica resistor, is driven by neither step. A
 project bench breaks each follower, boost, bias and CMFB loop in turn and measures its loop gain at every
 corner and crossing, and each must have at least 45 degrees of phase margin.
+
+The loops are broken with Tian's probe, which leaves the DC point alone, in a probe variant of the extracted
+netlist that the generator writes beside the plain one. The bench runs at IN = REF and at REF ± 0.2 V. The
+CMFB's fast path at the fast and cold corner is the likeliest to miss the margin (row R7 of the review
+table).

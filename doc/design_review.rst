@@ -234,3 +234,124 @@ the design description must follow from now on.
        junction capacitance of each well enters the phase budget on its own
        node.
      - ``rigpair:review:split_wells``
+
+
+Review of the changes
+---------------------
+
+The four changes above alter the plan, so a reviewer who had only the
+specification and the changed plan worked concrete cases on them before any
+of it is built. Figures marked "hand" come from ``doc/runs/plan_review/budget.py``
+and the reviewer's arithmetic. The simulated figures come from the ngspice
+decks in ``doc/runs/plan_review/`` named in the table: the kit's p-well to deep
+n-well diode at each corner (``pw_cap_tt.cir``, ``pw_cap_ss.cir``,
+``pw_cap_ff.cir``), a 0.5/2 um steering pfet (``steer_unit_*.cir``), Tian's
+loop-gain probe against an exact break (``tian_check.cir``, ``tian_ref.cir``)
+and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Finding and case
+     - Severity
+     - Rule taken into the design
+     - Test or run that will cover it
+   * - R1
+     - A trim code found at 27 °C drifts off when Ro1 of the driven sink
+       moves with temperature. With the boost gain 25 % lower and the
+       unboosted ro 20 % lower at 125 °C, Ro1 is 0.6 times its room value.
+       The held error at the bottom code is then 0.99 % for a room leak of
+       0.42 % (Ro1 = 0.95 MOhm) and 1.39 % for 0.6 % (hand). R cancels from
+       R/Ro1, because I0 follows R, so the dropped temperature coefficient of
+       R does not hide this.
+     - major
+     - Ro1 of the driven sink is at least 1 MOhm at 27 °C, so that the leak is
+       at most 0.4 %, and the theory module reports the leak at -40, 27 and
+       125 °C and requires it to move by no more than 0.25 %.
+     - The dgm bench's raw and held figures at every corner and the
+       temperature crossings. Not built yet. Held by ``rigpair:theory``,
+       ``s2d_sky130:spec:dgm_trimmed`` and ``rigpair:crossing:r_temperature``.
+   * - R2
+     - At the top code one trim LSB moves dgm by only 0.04 %, so a held code
+       up to 24 LSB wrong still passes there, and the top-code figure alone
+       does not test that one setting serves every code.
+     - minor
+     - The dgm deck also searches the trim at 27 °C at code 63 and requires it
+       to match the bottom-code result within one LSB.
+     - The dgm deck. Not built yet. Held by ``rigpair:review:trim_once``.
+   * - R3
+     - Half a trim LSB at the bottom code is about 1 nA of difference between
+       the output currents, while ngspice's default tolerances allow tens of
+       nA on currents of tens of microamperes.
+     - minor
+     - The dgm deck tightens reltol, vntol and abstol (or takes g+ and g- from
+       an AC point), and the search gives the same code at two tolerance
+       settings.
+     - The dgm deck. Not built yet. Held by
+       ``s2d_sky130:spec:dgm_trimmed``.
+   * - R4
+     - Each follower's own p-well adds 38 to 40 fF on X1 for a 40 um
+       follower and 62 to 66 fF for an 80 um one at tt, and up to 50 and 82
+       fF at the slow and hot corner (``pw_cap_*.cir``). With the plan's
+       60 fF, the phase error at the bottom code without CMFB rises from 9.5°
+       to 15.5° for the 80 um follower at the slow corner. The CMFB fast path
+       brings it to 3.0° at 100 MHz and 4.9° at 60 MHz (hand), so the row
+       holds only through the CMFB.
+     - major
+     - The theory module counts each well's capacitance from its area,
+       perimeter and bias. The followers stay near 40 um, and the CMFB fast
+       path crosses over at 60 MHz or more at the slow and hot corner.
+     - The phase bench on the extracted netlist and the theory budget
+       compared with it. Not built yet. Held by
+       ``s2d_sky130:spec:phase_error``, ``rigpair:theory`` and
+       ``rigpair:review:split_wells``.
+   * - R5
+     - With the deep n-well at VDD, supply ripple reaches X1 through the well
+       capacitance, about -28 dB input-referred at 20 MHz and -54 dB at
+       1 MHz (hand). No row of the specification covers it.
+     - minor
+     - The datasheet states the supply rejection.
+     - A supply-rejection run for the datasheet. Not built yet. Held by
+       ``rigpair:datasheet``.
+   * - R6
+     - A relative tolerance on gm means nothing near codes 31 and 32, where f
+       is ±1/63. Unit mismatch gives 0.45 to 1.2 % of the top-code gm (hand),
+       comparable to any useful tolerance. ``alterparam`` with ``reset``
+       costs about 3 s a code (``alter_cost*.cir``), 3 to 4 minutes for 64
+       codes. With the outputs held at VOCM the steering devices' output
+       resistance is invisible, while into the 5 kOhm load it takes 0.9 to
+       3.8 % of gm at the bottom code (``steer_unit_*.cir``, hand).
+     - minor
+     - The code sweep runs without mismatch, checks
+       abs(gm(k) - f(k) gm(63)) against 0.25 LSB (0.8 % of the top-code gm) and
+       every step against 1 ± 0.5 LSB, and drives G5 to G0 from bench sources
+       changed with ``alter`` in one run. It adds one output-conductance AC
+       point for each code.
+     - The code-sweep bench. Not built yet. Held by
+       ``rigpair:review:code_sweep``.
+   * - R7
+     - The loop-gain bench needs a way to break each loop without moving its
+       DC point. Tian's probe (a zero-volt series source and a zero-ampere
+       shunt source, two AC runs) matched an exact break to four digits
+       (``tian_check.cir`` against ``tian_ref.cir``). The CMFB fast path is
+       the likeliest to miss 45° at the fast and cold corner, where its
+       crossover rises to about 130 MHz while the sense and gate poles move
+       less.
+     - major
+     - The generator writes a probe variant of the extracted netlist with
+       Tian probes between each OTA and its follower gate, each boost
+       amplifier and its sink gate, the bias amplifier and its replica gate,
+       and in both CMFB sense legs driven in phase. The bench runs at IN = REF
+       and REF ± 0.2 V. LVS stays on the plain netlist.
+     - The loop-gain bench. Not built yet. Held by
+       ``rigpair:review:loop_gain``.
+
+The reviewer also found that these hold, by hand unless a deck is named: one trim setting cancels the leak at
+every code to first order, since the dumped signal and the leak both scale
+with the input; steering-unit mismatch creates no dgm; half an LSB is 0.066 %
+of dgm at the bottom code and 0.02 % at the top; the deep n-well to p-well
+junction stays reverse biased by 1.00 to 1.76 V over the corners, with 0.1 nA
+of leakage at 125 °C (``pw_cap_ss.cir``); each follower's ring keeps every point within the kit's
+15 um tap distance; and the separate wells add no new start-up state.
