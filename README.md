@@ -41,6 +41,18 @@ and included by `signoff/s2d_sky130.toml`. Its limits are never changed here.
 `.ci/run` installs what the build uses, sets a cargo home of its own so that an empty `HOME` works, and
 runs `make check`. It fails when the tests or the sign-off fail.
 
+We time CI from a fresh clone of main, with the shared lock beside it, an empty `HOME`, and the whole run
+held to two cores by `taskset -c 0,1` on the `bash .ci/run` that we start.
+
+| run | wall time | of which |
+| --- | --- | --- |
+| `.ci/run` on commit 1ef3f64, two cores | 48 s | crate download and build 31 s, `cargo test` 12 s (three ngspice runs), `signoff run` about 6 s |
+
+One ngspice run that loads the SKY130 models takes about 3.9 s on one core here (the strip deck of
+`tests/resistor_model.rs`, timed three times), which is below the 5 to 10 s that the plan's CI budget
+assumes for each run. The budget of about 33 minutes of wall time for both kits therefore still holds as
+an upper bound, and we correct it from the next timed run once the benches exist.
+
 ## Crates
 
 The GDS and LEF writers use `gds21` and `lef21` at version 3.0.0-pre.2, as served by the registry.
