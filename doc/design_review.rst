@@ -241,7 +241,7 @@ Review of the changes
 
 The four changes above alter the plan, so a reviewer who had only the
 specification and the changed plan worked concrete cases on them before any
-of it is built. Figures marked "hand" come from ``doc/runs/plan_review/budget.py``
+of it is built. Figures marked "arithmetic" come from ``doc/runs/plan_review/budget.py``
 and the reviewer's arithmetic. The simulated figures come from the ngspice
 decks in ``doc/runs/plan_review/`` named in the table: the kit's p-well to deep
 n-well diode at each corner (``pw_cap_tt.cir``, ``pw_cap_ss.cir``,
@@ -263,7 +263,7 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
        moves with temperature. With the boost gain 25 % lower and the
        unboosted ro 20 % lower at 125 °C, Ro1 is 0.6 times its room value.
        The held error at the bottom code is then 0.99 % for a room leak of
-       0.42 % (Ro1 = 0.95 MOhm) and 1.39 % for 0.6 % (hand). R cancels from
+       0.42 % (Ro1 = 0.95 MOhm) and 1.39 % for 0.6 % (arithmetic). R cancels from
        R/Ro1, because I0 follows R, so the dropped temperature coefficient of
        R does not hide this.
      - major
@@ -297,7 +297,7 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
        fF at the slow and hot corner (``pw_cap_*.cir``). With the plan's
        60 fF, the phase error at the bottom code without CMFB rises from 9.5°
        to 15.5° for the 80 um follower at the slow corner. The CMFB fast path
-       brings it to 3.0° at 100 MHz and 4.9° at 60 MHz (hand), so the row
+       brings it to 3.0° at 100 MHz and 4.9° at 60 MHz (arithmetic), so the row
        holds only through the CMFB.
      - major
      - The theory module counts each well's capacitance from its area,
@@ -310,19 +310,19 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
    * - R5
      - With the deep n-well at VDD, supply ripple reaches X1 through the well
        capacitance, about -28 dB input-referred at 20 MHz and -54 dB at
-       1 MHz (hand). No row of the specification covers it.
+       1 MHz (arithmetic). No row of the specification covers it.
      - minor
      - The datasheet states the supply rejection.
      - A supply-rejection run for the datasheet. Not built yet. Held by
        ``rigpair:datasheet``.
    * - R6
      - A relative tolerance on gm means nothing near codes 31 and 32, where f
-       is ±1/63. Unit mismatch gives 0.45 to 1.2 % of the top-code gm (hand),
+       is ±1/63. Unit mismatch gives 0.45 to 1.2 % of the top-code gm (arithmetic),
        comparable to any useful tolerance. ``alterparam`` with ``reset``
        costs about 3 s a code (``alter_cost*.cir``), 3 to 4 minutes for 64
        codes. With the outputs held at VOCM the steering devices' output
        resistance is invisible, while into the 5 kOhm load it takes 0.9 to
-       3.8 % of gm at the bottom code (``steer_unit_*.cir``, hand).
+       3.8 % of gm at the bottom code (``steer_unit_*.cir`` and arithmetic).
      - minor
      - The code sweep runs without mismatch, checks
        abs(gm(k) - f(k) gm(63)) against 0.25 LSB (0.8 % of the top-code gm) and
@@ -348,7 +348,7 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
      - The loop-gain bench. Not built yet. Held by
        ``rigpair:review:loop_gain``.
 
-The reviewer also found that these hold, by hand unless a deck is named: one trim setting cancels the leak at
+The reviewer also found that these hold, by arithmetic unless a deck is named: one trim setting cancels the leak at
 every code to first order, since the dumped signal and the leak both scale
 with the input; steering-unit mismatch creates no dgm; half an LSB is 0.066 %
 of dgm at the bottom code and 0.02 % at the top; the deep n-well to p-well
