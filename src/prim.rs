@@ -239,7 +239,7 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
     let shortest = crate::geom::nm(kit.resistor.min_body_um);
     if spec.body < shortest {
         return Err(Error(format!(
-            "{name}: a unit of {} um is shorter than the {} um that the extractor accepts; use a narrower strip or fewer units",
+            "{name}: a unit of {} um is shorter than the {} um that the extractor accepts; use a wider strip or fewer units",
             crate::geom::um(spec.body),
             crate::geom::um(shortest)
         )));
