@@ -274,8 +274,8 @@ fn strip_insets(kit: &Kit) -> (Coord, Coord) {
 }
 
 /// A closed ring of tap around `inner`, with contacts, li1 and met1 all the way round.
-/// Returns the four met1 sides (bottom, top, left, right).
-pub fn tap_ring(cell: &mut Cell, kit: &Kit, inner: Rect, kind: TapKind) -> [Rect; 4] {
+/// Returns the four met1 sides (bottom, top, left, right) and the ring's outer edge.
+pub fn tap_ring(cell: &mut Cell, kit: &Kit, inner: Rect, kind: TapKind) -> ([Rect; 4], Rect) {
     let width = tap_width(kit);
     let outer = inner.grow(width);
     let sides = [
@@ -302,7 +302,7 @@ pub fn tap_ring(cell: &mut Cell, kit: &Kit, inner: Rect, kind: TapKind) -> [Rect
         cell.add(layer, Rect::new(outer.x0 + inset, outer.y0 + inset, inner.x0 - inset, outer.y1 - inset));
         cell.add(layer, Rect::new(inner.x1 + inset, outer.y0 + inset, outer.x1 - inset, outer.y1 - inset));
     }
-    metal
+    (metal, outer)
 }
 
 /// An xhigh-poly resistor strip, bottom-left corner of its poly at (x, y), running up.

@@ -174,8 +174,7 @@ pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Dr
     // ring, clear of the rows' implants
     let content = cell.drawn_bbox().unwrap();
     let inner = content.grow(kit.rule("implant.diff_enc") + 200);
-    let sides = device::tap_ring(&mut cell, kit, inner, spec.ring);
-    let outer = inner.grow(device::tap_width(kit));
+    let (sides, outer) = device::tap_ring(&mut cell, kit, inner, spec.ring);
     drawn.ring = Some((inner, outer));
     if spec.ring == TapKind::N {
         cell.add("nwell", outer.grow(kit.rule("nwell.tap_enc")));
@@ -282,8 +281,7 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
     // the implant fills the ring, so that it meets the ring's own with no narrow gap
     let inner = strips.grow(kit.rule("xpoly.space_diff") + 20);
     cell.add("psdm", inner);
-    let sides = device::tap_ring(&mut cell, kit, inner, TapKind::P);
-    let outer = inner.grow(device::tap_width(kit));
+    let (sides, outer) = device::tap_ring(&mut cell, kit, inner, TapKind::P);
     drawn.ring = Some((inner, outer));
 
     // dummies tie to the ring on li1
