@@ -22,6 +22,10 @@ sign-off's drc, lvs, pex and lef checks (``make check``).
      - the two matched sinks that pull I0 from the ends of R, one centroid pair in a p-tap ring to VSS
      - D1, D2 (drains, later X1 and X2), G1, G2 (gates, from the boost amplifiers), S1, S2 (sources, to the
        R12 strips), VSS
+   * - ``s2d_fold_pair``
+     - the two matched PMOS sources that feed IF into the folding nodes, one centroid pair in an n-tap ring
+       to VDD
+     - D1, D2 (drains, later the folding nodes), G (the common gate, from the bias block), VDD
    * - ``s2d_rdeg``
      - the degeneration resistor R, four res_xhigh_po units in series with a dummy strip at each end, in a
        p-tap ring to VSS
@@ -58,6 +62,40 @@ The unboosted output resistance at that point is only about 16 kOhm, so the sink
 nearly all of Ro1. That is the reason for the boost amplifiers, and the theory module will take these
 figures from the operating point at every corner.
 
+Fold sources
+~~~~~~~~~~~~
+
+Each fold source is 128 um wide and 1 um long, drawn as eight islands of two 8 um fingers, ABBA and BAAB
+on two rows with dummy islands tied to VDD, inside an n-tap ring to VDD. One n-well covers the ring and
+every island, so the ring is the body contact of both devices. The two gates share one track, because
+both sources take the same bias.
+
+The run ``doc/runs/fold_op.sp`` (ngspice, one 128/1 device at IF = 170 uA and 0.35 V of source-drain
+voltage, which is the fold-source margin of the headroom table) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VSG
+     - Vdsat
+     - gm
+     - gds
+   * - tt, 27 C
+     - 1.21 V
+     - 0.19 V
+     - 1.59 mS
+     - 17 uS
+   * - ss, 125 C
+     - 1.09 V
+     - 0.22 V
+     - 1.32 mS
+     - 22 uS
+
+SKY130's pfet_01v8 has a large threshold, so the source needs about 1.2 V of VSG even at this width.
+The 0.22 V of Vdsat at the slow and hot corner fits inside the 0.3 V of fold-source margin. These sizes
+will change with the schematic of the whole converter, and the generator redraws the cell from them.
+
 Degeneration resistor
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -72,6 +110,41 @@ shorter than the 0.51 um that the extractor accepts.
 Each strip's heads are 2.08 um of contacted poly beyond the resistor marker, with 2.0 um contact slots as
 the kit's extraction expects. The dummies have both heads tied to the ring on li1, so they carry no current
 and the sign-off's comparison drops them.
+
+Ports in the LEF view
+~~~~~~~~~~~~~~~~~~~~~
+
+Every port of a cell is declared with its role, and the LEF writer takes the pin's direction and use
+from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - role
+     - LEF direction
+     - LEF use
+   * - analog input, such as a sink gate
+     - INPUT
+     - ANALOG
+   * - analog output, such as a sink drain
+     - OUTPUT
+     - ANALOG
+   * - analog node used both ways, such as a resistor end
+     - INOUT
+     - ANALOG
+   * - code bit
+     - INPUT
+     - SIGNAL
+   * - supply
+     - INOUT
+     - POWER
+   * - ground
+     - INOUT
+     - GROUND
+
+lef21 writes a semicolon after the macro name, which LEF does not allow and which lef21's own reader
+refuses. The writer drops it, and the test ``lef_pins_carry_their_use_and_direction`` reads the written
+view back with lef21.
 
 Changes to the plan
 -------------------

@@ -1,22 +1,22 @@
 //! The s2d converter's cells, built from the primitives with sizes from the design file.
 
-use crate::cell::Cell;
+use crate::cell::{Cell, Port, Role};
 use crate::device::{self, TapKind};
 use crate::geom::{nm, Rect, Transform};
 use crate::kit::Kit;
 use crate::prim::{self, ArraySpec, Drawn, Joining, MosNets, PairSpec};
 use crate::sizes::Sizes;
-use crate::Error;
+use crate::error::Error;
 use std::rc::Rc;
 
 /// Every cell that `build` writes, in order.
-pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_rdeg"];
+pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg"];
 
 pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
         return Err(Error(format!("the sizes are for kit '{}', not '{}'", sizes.kit, kit.name)));
     }
-    Ok(vec![sink_pair(kit, sizes)?, rdeg(kit, sizes)?])
+    Ok(vec![sink_pair(kit, sizes)?, fold_pair(kit, sizes)?, rdeg(kit, sizes)?])
 }
 
 /// The two matched current sinks of the Π degeneration, one centroid pair in a p-tap ring to VSS.
@@ -33,7 +33,35 @@ pub fn sink_pair(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
         ring: TapKind::P,
     };
     let (core, drawn) = prim::centroid_pair(kit, "s2d_sink_pair_core", &spec)?;
-    Ok(top("s2d_sink_pair", &["D1", "D2", "G1", "G2", "S1", "S2", "VSS"], core, &drawn))
+    let ports = [
+        Port::new("D1", Role::Output),
+        Port::new("D2", Role::Output),
+        Port::new("G1", Role::Input),
+        Port::new("G2", Role::Input),
+        Port::new("S1", Role::InOut),
+        Port::new("S2", Role::InOut),
+        Port::new("VSS", Role::Ground),
+    ];
+    Ok(top("s2d_sink_pair", &ports, core, &drawn))
+}
+
+/// The two matched PMOS fold sources that feed IF into the folding nodes, with one gate from the bias
+/// block, in an n-tap ring to VDD.
+pub fn fold_pair(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
+    let nets = |d: &str| MosNets { drain: d.into(), gate: "G".into(), source: "VDD".into() };
+    let spec = PairSpec {
+        model: kit.model("pfet").to_string(),
+        w: nm(sizes.fold.w),
+        l: nm(sizes.fold.l),
+        units: sizes.fold.units,
+        a: nets("D1"),
+        b: nets("D2"),
+        body: "VDD".into(),
+        ring: TapKind::N,
+    };
+    let (core, drawn) = prim::centroid_pair(kit, "s2d_fold_pair_core", &spec)?;
+    let ports = [Port::new("D1", Role::Output), Port::new("D2", Role::Output), Port::new("G", Role::Input), Port::new("VDD", Role::Power)];
+    Ok(top("s2d_fold_pair", &ports, core, &drawn))
 }
 
 /// The degeneration resistor R between X1 and X2, equal xhigh-poly units in series with dummies.
@@ -52,22 +80,23 @@ pub fn rdeg(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
         sub: kit.substrate.clone(),
     };
     let (core, drawn) = prim::resistor_array(kit, "s2d_rdeg_core", &spec)?;
-    Ok(top("s2d_rdeg", &["X1", "X2", "VSS"], core, &drawn))
+    let ports = [Port::new("X1", Role::InOut), Port::new("X2", Role::InOut), Port::new("VSS", Role::Ground)];
+    Ok(top("s2d_rdeg", &ports, core, &drawn))
 }
 
 /// A top cell around one primitive: the primitive placed at the origin, pins labelled here, and a boundary.
-fn top(name: &str, ports: &[&str], core: Cell, drawn: &Drawn) -> Cell {
+fn top(name: &str, ports: &[Port], core: Cell, drawn: &Drawn) -> Cell {
     let mut cell = Cell::new(name);
     let core = Rc::new(core);
     let bbox = core.drawn_bbox().unwrap();
     let shift = Transform::shift(-bbox.x0, -bbox.y0);
     cell.place("X0", core, shift);
     for port in ports {
-        for (net, layer, rect) in drawn.terminals.iter().filter(|(net, _, _)| net == port) {
+        for (net, layer, rect) in drawn.terminals.iter().filter(|(net, _, _)| *net == port.name) {
             cell.pin(net, layer, shift.apply(rect));
         }
     }
-    cell.ports = ports.iter().map(|p| p.to_string()).collect();
+    cell.ports = ports.to_vec();
     cell.add("boundary", Rect::new(0, 0, bbox.width(), bbox.height()));
     cell
 }

@@ -9,6 +9,33 @@ pub struct Shape {
     pub rect: Rect,
 }
 
+/// What a port carries, which the LEF writes as its direction and use.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Role {
+    /// analog signal driven from outside
+    Input,
+    /// analog signal that the cell drives
+    Output,
+    /// analog node shared both ways, such as a resistor end
+    InOut,
+    /// logic level, such as a gm code bit
+    Code,
+    Power,
+    Ground,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub role: Role,
+}
+
+impl Port {
+    pub fn new(name: &str, role: Role) -> Port {
+        Port { name: name.to_string(), role }
+    }
+}
+
 /// A port's labelled piece of metal in this cell.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Pin {
@@ -43,7 +70,7 @@ pub struct Instance {
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
     pub name: String,
-    pub ports: Vec<String>,
+    pub ports: Vec<Port>,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub instances: Vec<Instance>,
@@ -63,9 +90,10 @@ impl Cell {
 
     pub fn pin(&mut self, net: &str, layer: &str, rect: Rect) {
         self.pins.push(Pin { net: net.to_string(), layer: layer.to_string(), rect });
-        if !self.ports.iter().any(|port| port == net) {
-            self.ports.push(net.to_string());
-        }
+    }
+
+    pub fn port_names(&self) -> Vec<&str> {
+        self.ports.iter().map(|port| port.name.as_str()).collect()
     }
 
     pub fn device(&mut self, device: Device) {

@@ -4,19 +4,6 @@ use crate::cell::{Cell, Device, Param};
 use crate::geom::{um, Coord, Rect};
 use crate::kit::Kit;
 
-/// Every rule that this module and the primitives read.
-pub const NEEDED_RULES: &[&str] = &[
-    "diff.width", "diff.space", "poly.width", "poly.space", "poly.endcap", "licon.size", "licon.space",
-    "licon.diff_enc", "licon.diff_enc_end", "licon.tap_enc_end", "licon.poly_enc", "licon.poly_enc_end",
-    "licon.gate_space", "licon.poly_space_diff", "npc.licon_enc", "npc.space_gate", "li.width", "li.space",
-    "li.licon_enc_end", "mcon.size", "mcon.space", "met1.width", "met1.space", "met1.mcon_enc", "met1.mcon_enc_end",
-    "via1.size", "via1.space", "via1.met1_enc", "via1.met1_enc_end", "via1.met2_enc", "via1.met2_enc_end",
-    "met2.width", "met2.space", "via2.size", "via2.space", "via2.met2_enc", "via2.met2_enc_end", "via2.met3_enc",
-    "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "xpoly.space_diff",
-    "xpoly.space", "xpoly.implant_enc", "xpoly.npc_enc", "xpoly.urpm_enc", "xpoly.slot_border", "xpoly.slot_width",
-    "xpoly.slot_space", "xpoly.slot_space_long", "npc.space",
-];
-
 /// Cuts of one size and pitch, as many as fit, centred in a region.
 pub fn cut_array(region: Rect, size: Coord, space: Coord) -> Vec<Rect> {
     rect_array(region, (size, size), (space, space))

@@ -1,7 +1,7 @@
 //! Process data, read from kits/*.toml and built into the binary.
 
 use crate::geom::{nm, Coord};
-use crate::Error;
+use crate::error::Error;
 use serde::Deserialize;
 use std::collections::BTreeMap;
 
@@ -47,12 +47,25 @@ pub struct Kit {
     rules: BTreeMap<String, f64>,
 }
 
-/// Rules and layers that the drawing code reads; a kit file must give all of them.
+/// Layers and models that the drawing code reads; a kit file must give all of them.
 const NEEDED_LAYERS: &[&str] = &[
     "nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "nsdm", "psdm",
     "npc", "urpm", "polyres", "boundary",
 ];
 const NEEDED_MODELS: &[&str] = &["nfet", "pfet", "res_xhigh", "mim"];
+
+/// Rules that the device code and the primitives read; a kit file must give all of them.
+const NEEDED_RULES: &[&str] = &[
+    "diff.width", "diff.space", "poly.width", "poly.space", "poly.endcap", "licon.size", "licon.space",
+    "licon.diff_enc", "licon.diff_enc_end", "licon.tap_enc_end", "licon.poly_enc", "licon.poly_enc_end",
+    "licon.gate_space", "licon.poly_space_diff", "npc.licon_enc", "npc.space_gate", "li.width", "li.space",
+    "li.licon_enc_end", "mcon.size", "mcon.space", "met1.width", "met1.space", "met1.mcon_enc", "met1.mcon_enc_end",
+    "via1.size", "via1.space", "via1.met1_enc", "via1.met1_enc_end", "via1.met2_enc", "via1.met2_enc_end",
+    "met2.width", "met2.space", "via2.size", "via2.space", "via2.met2_enc", "via2.met2_enc_end", "via2.met3_enc",
+    "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "xpoly.space_diff",
+    "xpoly.space", "xpoly.implant_enc", "xpoly.npc_enc", "xpoly.urpm_enc", "xpoly.slot_border", "xpoly.slot_width",
+    "xpoly.slot_space", "xpoly.slot_space_long", "npc.space",
+];
 
 impl Kit {
     pub fn names() -> Vec<&'static str> {
@@ -80,7 +93,7 @@ impl Kit {
                 return Err(Error(format!("kit {}: model '{model}' is missing", kit.name)));
             }
         }
-        for rule in crate::device::NEEDED_RULES {
+        for rule in NEEDED_RULES {
             if !kit.rules.contains_key(*rule) {
                 return Err(Error(format!("kit {}: rule '{rule}' is missing", kit.name)));
             }

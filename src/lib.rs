@@ -3,25 +3,15 @@
 pub mod block;
 pub mod cell;
 pub mod device;
+pub mod error;
 pub mod geom;
 pub mod kit;
 pub mod prim;
 pub mod sizes;
 pub mod write;
 
-use std::fmt;
+pub use error::Error;
 use std::path::Path;
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct Error(pub String);
-
-impl fmt::Display for Error {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for Error {}
 
 /// The text views of one built cell, ready to be written.
 pub struct Views {

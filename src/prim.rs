@@ -4,7 +4,7 @@ use crate::cell::Cell;
 use crate::device::{self, Island, MosSpec, TapKind};
 use crate::geom::{Coord, Rect};
 use crate::kit::Kit;
-use crate::Error;
+use crate::error::Error;
 
 /// Nets of one MOS device.
 #[derive(Clone, Debug)]
@@ -88,13 +88,18 @@ pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Dr
     let strap = device::strap_width(kit);
     let body = spec.body.as_str();
 
-    let mut bottom_nets: Vec<&str> = Vec::new();
-    for net in [&spec.a.drain, &spec.a.source, &spec.b.drain, &spec.b.source, &spec.body] {
-        if !bottom_nets.contains(&net.as_str()) {
-            bottom_nets.push(net);
+    // one track per net, so devices that share a gate or a source share its track
+    let distinct = |nets: &[&str]| -> Vec<String> {
+        let mut out: Vec<String> = Vec::new();
+        for net in nets {
+            if !out.iter().any(|known| known == net) {
+                out.push(net.to_string());
+            }
         }
-    }
-    let top_nets: Vec<&str> = vec![&spec.a.gate, &spec.b.gate, body];
+        out
+    };
+    let bottom_nets = distinct(&[&spec.a.drain, &spec.a.source, &spec.b.drain, &spec.b.source, body]);
+    let top_nets = distinct(&[&spec.a.gate, &spec.b.gate, body]);
     let mut tracks: Vec<(String, Rect)> = Vec::new();
 
     let mut row_y = 0;

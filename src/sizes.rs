@@ -1,12 +1,13 @@
 //! Per-kit sizes of a block, read from designs/<block>/<kit>.toml.
 
-use crate::Error;
+use crate::error::Error;
 use serde::Deserialize;
 use std::path::Path;
 
+/// A matched MOS pair drawn as two-finger islands of width `w`, `units` islands per device.
 #[derive(Debug, Deserialize, Clone)]
 #[serde(deny_unknown_fields)]
-pub struct Sink {
+pub struct Pair {
     pub w: f64,
     pub l: f64,
     pub units: usize,
@@ -24,7 +25,8 @@ pub struct Rdeg {
 #[serde(deny_unknown_fields)]
 pub struct Sizes {
     pub kit: String,
-    pub sink: Sink,
+    pub sink: Pair,
+    pub fold: Pair,
     pub rdeg: Rdeg,
 }
 
@@ -36,7 +38,14 @@ impl Sizes {
 
     pub fn parse(text: &str) -> Result<Sizes, Error> {
         let sizes: Sizes = toml::from_str(text).map_err(|e| Error(e.to_string().trim_end().to_string()))?;
-        for (what, value) in [("sink.w", sizes.sink.w), ("sink.l", sizes.sink.l), ("rdeg.ohms", sizes.rdeg.ohms), ("rdeg.w", sizes.rdeg.w)] {
+        for (what, value) in [
+            ("sink.w", sizes.sink.w),
+            ("sink.l", sizes.sink.l),
+            ("fold.w", sizes.fold.w),
+            ("fold.l", sizes.fold.l),
+            ("rdeg.ohms", sizes.rdeg.ohms),
+            ("rdeg.w", sizes.rdeg.w),
+        ] {
             if !(value.is_finite() && value > 0.0) {
                 return Err(Error(format!("{what} must be a positive number, not {value}")));
             }

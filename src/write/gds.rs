@@ -1,7 +1,7 @@
 use crate::cell::Cell;
 use crate::geom::Rect;
 use crate::kit::Kit;
-use crate::Error;
+use crate::error::Error;
 use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 use std::path::Path;
 

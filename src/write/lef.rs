@@ -1,8 +1,8 @@
-use crate::cell::Cell;
+use crate::cell::{Cell, Role};
 use crate::geom::{um, Rect};
 use crate::kit::Kit;
-use crate::Error;
-use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPoint, LefPort, LefShape};
+use crate::error::Error;
+use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape};
 use std::collections::BTreeMap;
 
 fn decimal(nm: i64) -> LefDecimal {
@@ -24,16 +24,25 @@ pub fn abstract_view(kit: &Kit, cell: &Cell, source: &str) -> Result<String, Err
 
     for port in &cell.ports {
         let mut layers: BTreeMap<String, Vec<LefGeometry>> = BTreeMap::new();
-        for pin in cell.pins.iter().filter(|p| &p.net == port) {
+        for pin in cell.pins.iter().filter(|p| p.net == port.name) {
             let name = kit.layer(&pin.layer).lef.clone().ok_or_else(|| Error(format!("layer {} has no LEF name", pin.layer)))?;
             layers.entry(name).or_default().push(rect(&pin.rect));
         }
         if layers.is_empty() {
-            return Err(Error(format!("{}: port {port} has no pin shape", cell.name)));
+            return Err(Error(format!("{}: port {} has no pin shape", cell.name, port.name)));
         }
         let mut pin = LefPin::default();
-        pin.name = port.clone();
-        pin.direction = Some(LefPinDirection::Inout);
+        pin.name = port.name.clone();
+        let (direction, use_) = match port.role {
+            Role::Input => (LefPinDirection::Input, LefPinUse::Analog),
+            Role::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Analog),
+            Role::InOut => (LefPinDirection::Inout, LefPinUse::Analog),
+            Role::Code => (LefPinDirection::Input, LefPinUse::Signal),
+            Role::Power => (LefPinDirection::Inout, LefPinUse::Power),
+            Role::Ground => (LefPinDirection::Inout, LefPinUse::Ground),
+        };
+        pin.direction = Some(direction);
+        pin.use_ = Some(use_);
         pin.ports = vec![LefPort {
             class: None,
             layers: layers.into_iter().map(|(layer_name, geometries)| LefLayerGeometries { layer_name, geometries, ..Default::default() }).collect(),
@@ -60,6 +69,14 @@ pub fn abstract_view(kit: &Kit, cell: &Cell, source: &str) -> Result<String, Err
     lib.version = Some(LefDecimal::new(58, 1));
     lib.macros.push(mac);
     let text = lib.to_string().map_err(|e| Error(format!("LEF of {}: {e:?}", cell.name)))?;
+
+    // lef21 writes a semicolon after the macro name, which LEF does not allow and lef21's own reader
+    // refuses, so it is dropped here
+    let written = format!("MACRO {} ; \n", cell.name);
+    if !text.contains(&written) {
+        return Err(Error(format!("LEF of {}: no line '{}' to mend", cell.name, written.trim_end())));
+    }
+    let text = text.replacen(&written, &format!("MACRO {}\n", cell.name), 1);
     Ok(super::banner("#", source) + &text)
 }
 

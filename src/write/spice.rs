@@ -4,7 +4,7 @@ use std::fmt::Write;
 /// The cell as one flat subcircuit of kit devices; this is the schematic for LVS.
 pub fn subckt(cell: &Cell, source: &str) -> String {
     let mut out = super::banner("*", source);
-    writeln!(out, ".subckt {} {}", cell.name, cell.ports.join(" ")).unwrap();
+    writeln!(out, ".subckt {} {}", cell.name, cell.port_names().join(" ")).unwrap();
     for device in &cell.devices {
         let params: Vec<String> = device
             .params

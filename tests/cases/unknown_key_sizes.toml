@@ -7,6 +7,11 @@ l = 1.0
 units = 4
 fingers = 8
 
+[fold]
+w = 8.0
+l = 1.0
+units = 8
+
 [rdeg]
 ohms = 4000.0
 units = 4

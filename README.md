@@ -7,9 +7,10 @@ by kit PCells. The first block is `s2d`, a tunable single-ended-to-differential 
 Wyszynski's bipolar design, on SKY130 and IHP SG13G2. The next is the fully differential OTA with CMFB that
 serves as its gm-C integrator.
 
-So far the SKY130 kit data and the first two cells of `s2d` are built: `s2d_sink_pair` (the two matched
-current sinks as a centroid pair in a guard ring) and `s2d_rdeg` (the degeneration resistor as four
-res_xhigh_po units with dummies in a guard ring). `doc/design.rst` explains them, and `signoff/pending`
+So far the SKY130 kit data and the first three cells of `s2d` are built: `s2d_sink_pair` (the two matched
+current sinks as a centroid pair in a guard ring), `s2d_fold_pair` (the two matched PMOS fold sources as a
+centroid pair in an n-tap ring) and `s2d_rdeg` (the degeneration resistor as four res_xhigh_po units with
+dummies in a guard ring). `doc/design.rst` explains them, and `signoff/pending`
 lists everything of the specification that is not built or not met yet.
 
 ## Commands
@@ -61,7 +62,7 @@ The GDS and LEF writers use `gds21` and `lef21` at version 3.0.0-pre.2, as serve
 
 | path | contents |
 | --- | --- |
-| `src/` | the generator: `kit`, `geom`, `device`, `prim`, `block`, `write` |
+| `src/` | the generator: `error`, `geom`, `kit`, `cell`, `device`, `prim`, `sizes`, `block`, `write`, each importing only the ones before it |
 | `kits/sky130.toml` | SKY130 layers, rules, model names and resistor model terms, as data |
 | `designs/s2d/sky130.toml` | sizes of the converter on SKY130 |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
