@@ -27,7 +27,7 @@ sign-off's drc, lvs, pex and lef checks (``make check``).
        to VDD
      - D1, D2 (drains, later the folding nodes), G (the common gate, from the bias block), VDD
    * - ``s2d_rdeg``
-     - the degeneration resistor R, four res_xhigh_po units in series with a dummy strip at each end, in a
+     - the degeneration resistor R, four res_high_po units in series with a dummy strip at each end, in a
        p-tap ring to VSS
      - X1, X2, VSS
 
@@ -99,17 +99,54 @@ will change with the schematic of the whole converter, and the generator redraws
 Degeneration resistor
 ~~~~~~~~~~~~~~~~~~~~~
 
-R is 4 kOhm as four 1 kOhm units of ``sky130_fd_pr__res_xhigh_po_2p85``. The generator finds the unit's
-marker length from the model's own terms (sheet resistance, the length and width offsets and the head
-resistance), which gives 1.33 um for 1 kOhm. The test ``strip_formula_agrees_with_the_kit_model`` checks the
-formula against ngspice on the kit's model at two widths, driven with 10 mV because the model's voltage
-coefficient lowers R by about 3 % at 1 V. Only the total value of R sets gm, so the 2.85 um width was
-chosen for a short strip with little head resistance. A unit narrower than 1.41 um would need a body
-shorter than the 0.51 um that the extractor accepts.
+R is 4 kOhm as four 1 kOhm units of ``sky130_fd_pr__res_high_po_2p85`` in series. The strips used to be
+res_xhigh_po, but that model's voltage term (bp2 = -0.1228) takes its resistance to zero and below at large
+voltages, and ngspice's DC solver settled on false operating points through it. res_high_po is a plain
+linear resistor of 325 Ohm per square with a single head resistor. The generator finds the unit's marker
+length l from the model's own terms, which are kept in the ``[resistor]`` table of ``kits/sky130.toml``::
 
-Each strip's heads are 2.08 um of contacted poly beyond the resistor marker, with 2.0 um contact slots as
-the kit's extraction expects. The dummies have both heads tied to the ring on li1, so they carry no current
-and the sign-off's comparison drops them.
+    weff = w - 0.001 - 0.0672 max(0.69 - w, 0)
+    R    = 325 (l + 0.247) / weff + 345.8312 / (weff + 0.1558)
+
+For 1 kOhm at w = 2.85 um this gives l = 7.51 um, with 884.9 Ohm of body and 115.1 Ohm of head. The test
+``strip_formula_agrees_with_the_kit_model`` checks the formula against ngspice on the kit's model at three
+widths, driven with 10 mV. Note that ngspice gives 998.6 Ohm for the unit at 27 C, because the body's
+temperature terms are referred to 30 C, and we leave that 0.14 % alone. Only the total value of R sets gm,
+so the 2.85 um width keeps the strip at a moderate length with a small share of head resistance. A 1 kOhm
+unit narrower than 0.69 um would need a body shorter than the 0.51 um that the extractor accepts.
+
+Each strip is drawn by our own code with the layers below. Magic reads a strip as res_high_po (its
+``xhrpoly`` type) where poly, POLYRES, RPM, PSDM and NPC overlap, and the KLayout LVS deck does the same
+with poly, POLYRES, PSDM and RPM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - GDS
+     - drawn
+   * - poly
+     - 66/20
+     - the strip, 2.85 um wide, with a 2.08 um head at each end
+   * - POLYRES
+     - 66/13
+     - over the body only, as long as l
+   * - licon
+     - 66/44
+     - 2.0 x 0.19 um slots in each head, as Magic writes them
+   * - NPC
+     - 95/20
+     - 0.095 um around each strip's poly
+   * - PSDM
+     - 94/20
+     - fills the inside of the tap ring
+   * - RPM
+     - 86/20
+     - one rectangle 0.2 um around all strips (res_xhigh_po took URPM, 79/20)
+
+The heads are 2.08 um of contacted poly beyond the marker, because Magic's contact area is 2.16 um long and
+its POLYRES reaches 0.08 um into it. The dummies have both heads tied to the ring on li1, so they carry no
+current and the sign-off's comparison drops them. The cell is 21.47 x 13.74 um.
 
 Ports in the LEF view
 ~~~~~~~~~~~~~~~~~~~~~
@@ -145,6 +182,172 @@ from it.
 lef21 writes a semicolon after the macro name, which LEF does not allow and which lef21's own reader
 refuses. The writer drops it, and the test ``lef_pins_carry_their_use_and_direction`` reads the written
 view back with lef21.
+
+Theory
+------
+
+The module ``theory`` holds the hand arithmetic that the benches will be compared with: the Δgm leak, the
+phase budget at 20 MHz, the headroom stack and R over temperature. Every function takes plain figures in SI
+units, so the same code serves the reference sizing now and operating-point data from ngspice later. A zero
+or negative resistance, a code outside 0 to 63 or f = 0 returns an error. The tests in ``tests/theory.rs``
+reproduce the figures in the table at the end of this section.
+
+Δgm from the sink
+~~~~~~~~~~~~~~~~~
+
+We first redo the paper's own numbers (section III). The unboosted source has Ro1 = ro (1 + gm R12), with
+ro = VA/I1 and gm = I1/VT, and the error is R/Ro1. The boosted source has Ro1 = β ro. With β = 100 and
+ro = 25 kOhm that is 2.5 MOhm and 0.045 %, while the paper prints 2.7 MOhm and 0.04 %. The paper's figure
+would need β near 108, which is inside the β range of its device table, so we keep its formula and our
+number.
+
+In our form the leak is common mode and the differential current scales with f = (2k - 63)/63, so the error
+is ``R/(Ro1 |f|)``. Codes 31 and 32 give f = ∓1/63 and a finite, large error. f = 0 falls between two codes
+and is refused. For the MOS sink we use the exact small-signal result::
+
+    Ro1 = ro + R12 + ro R12 (gm (1 + A) + gmb)
+
+where A is the boost amplifier's DC gain. The gate draws no current, so unlike the bipolar source there is no
+β limit and nothing is lost by using the exact form. The body term is kept because the sink's source sits on
+R12 above its grounded body. With the figures of ``doc/runs/sink_op.sp`` (gmb left out) the unboosted sink
+gives 26 kOhm, and A must be at least 104 for the 1 MOhm that the trim needs at 27 C.
+
+Phase budget
+~~~~~~~~~~~~
+
+The phase error at 20 MHz is ``|Y_X1| R / |f|`` times ``|Z_cm/Z_dm|``, in radians. Y_X1 adds j2πf0 C_X1, where
+C_X1 sums the follower source, its own p-well, the sink drain, the OTA input gate and the wiring, to the
+conductance of the unboosted sink. We model the CMFB as one pole, a conductance 2π fu C that only the common
+mode sees, so its loop gain falls to one at fu. The output capacitance then cancels and::
+
+    |Z_cm/Z_dm| = 1 / sqrt(1 + (fu/f0)²)
+
+which is 0.196 for fu = 100 MHz at 20 MHz. Half of any resistor between the outputs is seen by the
+differential mode only, and 1 MOhm moves the ratio by less than 0.1 %.
+
+Headroom
+~~~~~~~~
+
+``theory::headroom`` takes the node voltages at both input peaks and the device figures of one corner and
+returns seven margins with the worst one. For the slow corner of the plan's table (SKY130 at 1.62 V) we use
+a follower Vdsat of 0.20 V from the run ``doc/runs/follower_op.sp`` (a 40/1 device at 150 uA, ss and 125 C;
+the same deck at L = 0.15 um gave 0.09 V), and the fold source's 0.22 V from ``doc/runs/fold_op.sp``. The plan gives the OTA's input
+ceiling only as VDD - VSG - Vdsat = 0.73 V, and only that sum enters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - margin
+     - expression
+     - slow corner
+   * - sink
+     - X1 low - Vdsat - R12 drop
+     - 0.02 V
+   * - follower drain
+     - fold node low - X1 high - Vdsat
+     - 0.18 V
+   * - OTA output
+     - VDD - Vdsat of its load - (X1 high + follower VGS)
+     - 0.05 V
+   * - OTA input
+     - VDD - VSG - Vdsat of the tail - X1 high
+     - 0.11 V
+   * - fold source
+     - VDD - fold node high - Vdsat
+     - 0.10 V
+   * - steering
+     - fold node low - output high - Vdsat
+     - 0.23 V
+   * - output load
+     - output low - Vdsat
+     - 0.23 V
+
+The sink is the worst, with 20 mV at the negative peak, short of the 50 mV we aim for. Its Vdsat or the R12
+drop must come down, or the headroom bench must show that the slow-corner figures are better than the
+table's.
+
+R over temperature
+~~~~~~~~~~~~~~~~~~
+
+The body model of res_high_po carries TC1 = 0.514e-3 and TC2 = 1.22e-6 referred to 30 C (the kit's
+tc1sky130_fd_pr__res_generic_pobody and tc2sky130_fd_pr__res_generic_pobody), and its head model has none.
+ngspice keeps both terms, because the body is a plain linear resistor, so every bench and crossing run sees
+R move with temperature without help. ``theory::strip`` splits one strip into body and head at 27 C from the
+kit's terms, and ``theory::resistor_ratio`` weights the two and gives R(T)/R(27 C). One 1 kOhm unit rises to
+1.054 of its 27 C value at 125 C and falls to 0.975 at -40 C. The test
+``hot_and_cold_unit_agrees_with_the_kit_model`` in ``tests/resistor_model.rs`` runs the unit in ngspice at
+10 mV and -40, 27 and 125 C, and the ratios agree to 1e-4.
+
+R now grows when hot, so its least value is at the low corner and cold. With a sheet of 277 Ohm, heads at
+0.875 of nominal and -40 C, four units come to 3.33 kOhm (3.60 kOhm at 125 C). The 0.2 V input peak then
+drives 60 uA, which is 0.86 of a fixed 70 uA steering row. With I0 and IF from a replica of R the ratio stays
+at 50/70.
+
+The plan's figures were worked for res_xhigh_po, whose body has TC1 = -1.47e-3 - 5e-7 times the sheet
+resistance and TC2 = 2.7e-6, and whose two heads have -4.3e-4 and -1.3e-5, all referred to 25 C. There R
+falls by about 21 % at 125 C, and at the low corner (sheet 1700 Ohm) a hot R of 4 kOhm nominal drops to
+2.72 kOhm, where a 74 uA peak would cut off a fixed 70 uA row. ngspice drops that body's terms, because the
+element is voltage dependent, so a unit came out at 999.1 Ohm at 27 C and 983.7 Ohm at 125 C in the run
+``doc/runs/strip_temp.sp``, which is the heads' share alone. ``tests/theory.rs`` keeps these figures on
+the xhigh model's terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - inputs
+     - value
+   * - Ro1, paper, unboosted
+     - I1 = 800 uA, VA = 20 V, R12 = 125 Ohm, VT at 27 C
+     - 121.7 kOhm
+   * - Δgm/gm, paper, unboosted
+     - R = 1125 Ohm
+     - 0.92 %
+   * - Ro1, paper, boosted
+     - β = 100
+     - 2.5 MOhm (paper: 2.7 MOhm)
+   * - Δgm/gm, paper, boosted
+     - R = 1125 Ohm
+     - 0.045 % (paper: 0.04 %)
+   * - Ro1 of our sink, unboosted
+     - gm = 1.14 mS, gds = 61 uS, R12 = 500 Ohm
+     - 26.2 kOhm
+   * - boost gain for Ro1 = 1 MOhm
+     - same sink
+     - 104
+   * - Δgm/gm at Ro1 = 1 MOhm, R = 4 kOhm
+     - code 63 and code 41
+     - 0.40 % and 1.33 %
+   * - \|Y_X1\| at 20 MHz
+     - C_X1 = 60 fF, sink 100 kOhm
+     - 12.5 uS
+   * - phase error, no CMFB
+     - R = 4 kOhm, f = 0.3
+     - 9.6°
+   * - phase error, CMFB at 100 MHz
+     - same, \|Z_cm/Z_dm\| = 0.196
+     - 1.9°
+   * - worst headroom margin
+     - slow corner, 1.62 V
+     - sink, 0.02 V
+   * - R(125 C)/R(27 C)
+     - one 2.85 x 7.51 um res_high_po unit, nominal
+     - 1.054
+   * - R(-40 C)/R(27 C)
+     - same
+     - 0.975
+   * - R at -40 C, low corner
+     - four units
+     - 3.33 kOhm
+   * - peak signal over row current at that R
+     - fixed bias, replica bias
+     - 0.86, 0.71
+   * - R(125 C)/R(27 C), plan
+     - one 2.85 x 1.33 um res_xhigh_po unit, nominal
+     - 0.788
+   * - R at 125 C, low corner, plan
+     - four res_xhigh_po units
+     - 2.72 kOhm
 
 Changes to the plan
 -------------------

@@ -130,6 +130,11 @@ impl Cell {
         self.flat_shapes().iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
     }
 
+    /// A cell that is only a schematic so far has no shapes.
+    pub fn is_drawn(&self) -> bool {
+        !self.shapes.is_empty() || self.instances.iter().any(|instance| instance.cell.is_drawn())
+    }
+
     /// Bounding box of the drawn layers, without the boundary marker.
     pub fn drawn_bbox(&self) -> Option<Rect> {
         self.flat_shapes().iter().filter(|s| s.layer != "boundary").map(|s| s.rect).reduce(|a, b| a.union(&b))

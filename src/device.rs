@@ -1,4 +1,4 @@
-//! Devices drawn by our own code: MOS islands, xhigh-poly strips, taps, contacts and vias.
+//! Devices drawn by our own code: MOS islands, poly resistor strips, taps, contacts and vias.
 
 use crate::cell::{Cell, Device, Param};
 use crate::geom::{um, Coord, Rect};
@@ -292,17 +292,17 @@ pub fn tap_ring(cell: &mut Cell, kit: &Kit, inner: Rect, kind: TapKind) -> ([Rec
     (metal, outer)
 }
 
-/// An xhigh-poly resistor strip, bottom-left corner of its poly at (x, y), running up.
+/// A p+ poly resistor strip of the kit's resistor kind, bottom-left corner of its poly at (x, y), running up.
 /// `body` is the length of the resistor marker, which is the model's l. Returns the poly and the li1 over
-/// the bottom and top heads.
-pub fn xpoly_strip(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, w: Coord, body: Coord, ends: [&str; 2], sub: &str, name: &str, dummy: bool) -> (Rect, [Rect; 2]) {
+/// the bottom and top heads. The caller draws the implants that the strips share (RPM and PSDM).
+pub fn poly_strip(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, w: Coord, body: Coord, ends: [&str; 2], sub: &str, name: &str, dummy: bool) -> (Rect, [Rect; 2]) {
     let head = crate::geom::nm(kit.resistor.head_len_um);
     let poly = cell.add("poly", Rect::new(x, y, x + w, y + 2 * head + body));
     cell.add("polyres", Rect::new(x, y + head, x + w, y + head + body));
-    cell.add("npc", poly.grow(kit.rule("xpoly.npc_enc")));
+    cell.add("npc", poly.grow(kit.rule("rpoly.npc_enc")));
 
-    let border = kit.rule("xpoly.slot_border");
-    let slot_w = kit.rule("xpoly.slot_width");
+    let border = kit.rule("rpoly.slot_border");
+    let slot_w = kit.rule("rpoly.slot_width");
     let slot_l = crate::geom::nm(kit.resistor.contact_len_um);
     let mut pads = [Rect::new(0, 0, 1, 1); 2];
     for (end, head_y) in [(0usize, y), (1usize, y + head + body)] {
@@ -312,7 +312,7 @@ pub fn xpoly_strip(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, w: Coord, bod
         } else {
             Rect::new(x, head_y - border, x + w, head_y + head)
         };
-        let slots = slot_array(region.grow(-border), slot_w, slot_l, kit.rule("xpoly.slot_space"), kit.rule("xpoly.slot_space_long"));
+        let slots = slot_array(region.grow(-border), slot_w, slot_l, kit.rule("rpoly.slot_space"), kit.rule("rpoly.slot_space_long"));
         let span = slots.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
         for slot in slots {
             cell.add("licon", slot);
@@ -321,7 +321,7 @@ pub fn xpoly_strip(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, w: Coord, bod
     }
     cell.device(Device {
         name: name.to_string(),
-        model: xpoly_model(kit, w),
+        model: poly_model(kit, w),
         nets: vec![ends[0].to_string(), ends[1].to_string(), sub.to_string()],
         params: vec![("l".into(), Param::Num(um(body)))],
         dummy,
@@ -339,26 +339,20 @@ fn slot_array(region: Rect, slot_w: Coord, slot_l: Coord, space: Coord, space_lo
 }
 
 /// The kit's fixed-width subcircuit for a strip of this width.
-pub fn xpoly_model(kit: &Kit, w: Coord) -> String {
+pub fn poly_model(kit: &Kit, w: Coord) -> String {
     let text = format!("{:.2}", um(w)).replace('.', "p");
-    format!("{}_{text}", kit.model("res_xhigh"))
+    format!("{}_{text}", kit.model("res"))
 }
 
-/// Effective width of a strip and the resistance of its two heads, from the model's own terms.
-fn xpoly_terms(kit: &Kit, w: Coord) -> (f64, f64) {
+/// Nominal resistance of one strip, at the temperature its model is referred to.
+pub fn poly_ohms(kit: &Kit, w: Coord, body: Coord) -> f64 {
     let data = &kit.resistor;
-    let weff = um(w) - data.dw_um - data.crowding * (data.crowding_below_um - um(w)).max(0.0);
-    (weff, 2.0 * data.head_num / (weff + data.head_w_um))
-}
-
-/// Nominal resistance of one strip.
-pub fn xpoly_ohms(kit: &Kit, w: Coord, body: Coord) -> f64 {
-    let (weff, heads) = xpoly_terms(kit, w);
-    kit.resistor.sheet_ohms * (um(body) - kit.resistor.dl_um) / weff + heads
+    data.body_ohms(um(w), um(body), data.sheet_ohms) + data.head_ohms(um(w))
 }
 
 /// Marker length that gives a strip of this width the asked resistance, on the 5 nm grid.
-pub fn xpoly_length(kit: &Kit, w: Coord, ohms: f64) -> Coord {
-    let (weff, heads) = xpoly_terms(kit, w);
-    crate::geom::nm((ohms - heads) * weff / kit.resistor.sheet_ohms + kit.resistor.dl_um)
+pub fn poly_length(kit: &Kit, w: Coord, ohms: f64) -> Coord {
+    let data = &kit.resistor;
+    let weff = data.effective_width_um(um(w));
+    crate::geom::nm((ohms - data.head_ohms(um(w))) * weff / data.sheet_ohms + data.dl_um)
 }

@@ -28,11 +28,35 @@ pub struct ResistorData {
     pub dw_um: f64,
     pub head_num: f64,
     pub head_w_um: f64,
+    pub heads: u32,
     pub crowding: f64,
     pub crowding_below_um: f64,
     pub head_len_um: f64,
     pub contact_len_um: f64,
     pub min_body_um: f64,
+    pub body_tc1: f64,
+    pub body_tc1_per_sheet_ohm: f64,
+    pub body_tc2: f64,
+    pub head_tc1: f64,
+    pub head_tc2: f64,
+    pub tc_nominal_c: f64,
+}
+
+impl ResistorData {
+    /// Width of the model's body at a drawn width, with the narrowing of a strip below the crowding width.
+    pub fn effective_width_um(&self, w_um: f64) -> f64 {
+        w_um - self.dw_um - self.crowding * (self.crowding_below_um - w_um).max(0.0)
+    }
+
+    /// All head resistors of one strip together.
+    pub fn head_ohms(&self, w_um: f64) -> f64 {
+        self.heads as f64 * self.head_num / (self.effective_width_um(w_um) + self.head_w_um)
+    }
+
+    /// Body of one strip with a marker of length `l_um` on a given sheet resistance.
+    pub fn body_ohms(&self, w_um: f64, l_um: f64, sheet_ohms: f64) -> f64 {
+        sheet_ohms * (l_um - self.dl_um) / self.effective_width_um(w_um)
+    }
 }
 
 #[derive(Debug, Deserialize, Clone)]
@@ -50,9 +74,9 @@ pub struct Kit {
 /// Layers and models that the drawing code reads; a kit file must give all of them.
 const NEEDED_LAYERS: &[&str] = &[
     "nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "nsdm", "psdm",
-    "npc", "urpm", "polyres", "boundary",
+    "npc", "rpm", "polyres", "boundary",
 ];
-const NEEDED_MODELS: &[&str] = &["nfet", "pfet", "res_xhigh", "mim"];
+const NEEDED_MODELS: &[&str] = &["nfet", "pfet", "res", "mim"];
 
 /// Rules that the device code and the primitives read; a kit file must give all of them.
 const NEEDED_RULES: &[&str] = &[
@@ -62,9 +86,9 @@ const NEEDED_RULES: &[&str] = &[
     "li.licon_enc_end", "mcon.size", "mcon.space", "met1.width", "met1.space", "met1.mcon_enc", "met1.mcon_enc_end",
     "via1.size", "via1.space", "via1.met1_enc", "via1.met1_enc_end", "via1.met2_enc", "via1.met2_enc_end",
     "met2.width", "met2.space", "via2.size", "via2.space", "via2.met2_enc", "via2.met2_enc_end", "via2.met3_enc",
-    "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "xpoly.space_diff",
-    "xpoly.space", "xpoly.implant_enc", "xpoly.npc_enc", "xpoly.urpm_enc", "xpoly.slot_border", "xpoly.slot_width",
-    "xpoly.slot_space", "xpoly.slot_space_long", "npc.space",
+    "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "rpoly.space_diff",
+    "rpoly.space", "rpoly.implant_enc", "rpoly.npc_enc", "rpoly.rpm_enc", "rpoly.slot_border", "rpoly.slot_width",
+    "rpoly.slot_space", "rpoly.slot_space_long", "npc.space",
 ];
 
 impl Kit {

@@ -231,14 +231,14 @@ pub struct ArraySpec {
     pub sub: String,
 }
 
-/// Equal xhigh-poly strips side by side with a dummy strip at each end, joined in series or parallel, inside
+/// Equal poly resistor strips side by side with a dummy strip at each end, joined in series or parallel, inside
 /// a closed p-tap ring on the substrate net.
 pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, Drawn), Error> {
     if spec.units == 0 {
         return Err(Error(format!("{name}: a resistor array needs at least one unit")));
     }
     if !kit.resistor.widths.iter().any(|w| crate::geom::nm(*w) == spec.w) {
-        return Err(Error(format!("{name}: {} um is not a width of {}", crate::geom::um(spec.w), kit.model("res_xhigh"))));
+        return Err(Error(format!("{name}: {} um is not a width of {}", crate::geom::um(spec.w), kit.model("res"))));
     }
     let shortest = crate::geom::nm(kit.resistor.min_body_um);
     if spec.body < shortest {
@@ -250,7 +250,7 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
     }
     let mut cell = Cell::new(name);
     let mut drawn = Drawn::default();
-    let gap = (kit.rule("npc.space") + 2 * kit.rule("xpoly.npc_enc")).max(kit.rule("xpoly.space"));
+    let gap = (kit.rule("npc.space") + 2 * kit.rule("rpoly.npc_enc")).max(kit.rule("rpoly.space"));
     let pitch = spec.w + kit.snap(gap);
     let sub = spec.sub.as_str();
     let count = spec.units + 2;
@@ -265,12 +265,12 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
             series_nets(spec, unit)
         };
         let device_name = if dummy { format!("D{index}") } else { format!("R{unit}") };
-        let (poly, heads) = device::xpoly_strip(&mut cell, kit, x, 0, spec.w, spec.body, [&ends[0], &ends[1]], sub, &device_name, dummy);
+        let (poly, heads) = device::poly_strip(&mut cell, kit, x, 0, spec.w, spec.body, [&ends[0], &ends[1]], sub, &device_name, dummy);
         drawn.units.push((if dummy { Slot::Dummy } else { Slot::A }, poly));
         pads.push((ends, heads));
     }
     let strips = drawn.units.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).unwrap();
-    cell.add("urpm", strips.grow(kit.rule("xpoly.urpm_enc")));
+    cell.add("rpm", strips.grow(kit.rule("rpoly.rpm_enc")));
 
     // li1 joins between heads of one net
     for index in 0..count - 1 {
@@ -284,7 +284,7 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
     }
 
     // the implant fills the ring, so that it meets the ring's own with no narrow gap
-    let inner = strips.grow(kit.rule("xpoly.space_diff") + 20);
+    let inner = strips.grow(kit.rule("rpoly.space_diff") + 20);
     cell.add("psdm", inner);
     let (sides, outer) = device::tap_ring(&mut cell, kit, inner, TapKind::P);
     drawn.ring = Some((inner, outer));

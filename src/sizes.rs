@@ -2,6 +2,7 @@
 
 use crate::error::Error;
 use serde::Deserialize;
+use std::collections::BTreeMap;
 use std::path::Path;
 
 /// A matched MOS pair drawn as two-finger islands of width `w`, `units` islands per device.
@@ -21,6 +22,42 @@ pub struct Rdeg {
     pub w: f64,
 }
 
+/// One MOS device of the converter's schematic, repeated `count` times in the netlist.
+#[derive(Debug, Deserialize, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Mos {
+    pub w: f64,
+    pub l: f64,
+    #[serde(default = "one")]
+    pub count: usize,
+}
+
+/// A resistor of equal poly resistor units of width `w`: `parallel` chains of `units` in series, `ohms` in all.
+#[derive(Debug, Deserialize, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Strip {
+    pub ohms: f64,
+    pub w: f64,
+    #[serde(default = "one")]
+    pub units: usize,
+    #[serde(default = "one")]
+    pub parallel: usize,
+}
+
+/// A MIM capacitor of `w` by `l` um, repeated `count` times.
+#[derive(Debug, Deserialize, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Cap {
+    pub w: f64,
+    pub l: f64,
+    #[serde(default = "one")]
+    pub count: usize,
+}
+
+fn one() -> usize {
+    1
+}
+
 #[derive(Debug, Deserialize, Clone)]
 #[serde(deny_unknown_fields)]
 pub struct Sizes {
@@ -28,6 +65,13 @@ pub struct Sizes {
     pub sink: Pair,
     pub fold: Pair,
     pub rdeg: Rdeg,
+    /// Devices of the converter's schematic that no drawn cell holds yet, by role.
+    #[serde(default)]
+    pub mos: BTreeMap<String, Mos>,
+    #[serde(default)]
+    pub res: BTreeMap<String, Strip>,
+    #[serde(default)]
+    pub cap: BTreeMap<String, Cap>,
 }
 
 impl Sizes {
@@ -46,10 +90,36 @@ impl Sizes {
             ("rdeg.ohms", sizes.rdeg.ohms),
             ("rdeg.w", sizes.rdeg.w),
         ] {
-            if !(value.is_finite() && value > 0.0) {
-                return Err(Error(format!("{what} must be a positive number, not {value}")));
-            }
+            positive(what, value)?;
+        }
+        for (name, mos) in &sizes.mos {
+            positive(&format!("mos.{name}.w"), mos.w)?;
+            positive(&format!("mos.{name}.l"), mos.l)?;
+            counted(&format!("mos.{name}.count"), mos.count)?;
+        }
+        for (name, strip) in &sizes.res {
+            positive(&format!("res.{name}.ohms"), strip.ohms)?;
+            positive(&format!("res.{name}.w"), strip.w)?;
+            counted(&format!("res.{name}.units"), strip.units)?;
+            counted(&format!("res.{name}.parallel"), strip.parallel)?;
+        }
+        for (name, cap) in &sizes.cap {
+            positive(&format!("cap.{name}.w"), cap.w)?;
+            positive(&format!("cap.{name}.l"), cap.l)?;
+            counted(&format!("cap.{name}.count"), cap.count)?;
         }
         Ok(sizes)
     }
+}
+
+fn positive(what: &str, value: f64) -> Result<(), Error> {
+    if value.is_finite() && value > 0.0 {
+        Ok(())
+    } else {
+        Err(Error(format!("{what} must be a positive number, not {value}")))
+    }
+}
+
+fn counted(what: &str, value: usize) -> Result<(), Error> {
+    if value > 0 { Ok(()) } else { Err(Error(format!("{what} must be at least 1"))) }
 }

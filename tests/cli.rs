@@ -27,14 +27,18 @@ fn build(kit: &str, sizes: Option<&str>, out: &Path) -> (bool, String) {
 }
 
 #[test]
-fn builds_every_view_of_both_cells() {
+fn builds_every_view_of_every_cell() {
     let out = scratch("good");
     let (ok, stderr) = build("sky130", None, &out);
     assert!(ok, "{stderr}");
+    let exists = |path: PathBuf| path.metadata().map(|m| m.len() > 0).unwrap_or(false);
     for cell in rigpair::block::CELLS {
-        for (sub, ext) in [("gds", "gds"), ("spice", "spice"), ("lef", "lef")] {
+        assert!(exists(out.join("spice").join(format!("{cell}.spice"))), "{cell}: no SPICE view");
+        // the converter is a schematic only until its layout is drawn
+        let drawn = *cell != "s2d";
+        for (sub, ext) in [("gds", "gds"), ("lef", "lef")] {
             let path = out.join(sub).join(format!("{cell}.{ext}"));
-            assert!(path.metadata().map(|m| m.len() > 0).unwrap_or(false), "{} is missing", path.display());
+            assert_eq!(exists(path.clone()), drawn, "{}", path.display());
         }
     }
 }

@@ -123,7 +123,7 @@ fn array(units: usize, joining: Joining, ohms: f64) -> (rigpair::cell::Cell, pri
     let w = nm(2.85);
     let spec = ArraySpec {
         w,
-        body: device::xpoly_length(&kit, w, ohms),
+        body: device::poly_length(&kit, w, ohms),
         units,
         joining,
         ends: ["A".into(), "B".into()],
@@ -188,7 +188,7 @@ fn resistors(cell: &rigpair::cell::Cell) -> Vec<(String, String, f64)> {
                 rigpair::cell::Param::Num(v) => v,
                 _ => panic!("l is not a number"),
             };
-            (d.nets[0].clone(), d.nets[1].clone(), device::xpoly_ohms(&kit, nm(2.85), nm(l)))
+            (d.nets[0].clone(), d.nets[1].clone(), device::poly_ohms(&kit, nm(2.85), nm(l)))
         })
         .collect()
 }
@@ -228,21 +228,36 @@ fn resistor_array_refuses_a_width_that_the_kit_lacks() {
     assert!(error.0.contains("not a width"), "{error}");
 }
 
-// Hand calculation from the model's terms at w = 2.85 um and l = 1.33 um:
-// weff = 2.794, head = 188.2 / (2.794 + 1.41) = 44.77 ohms, body = 2000 * 1.2708 / 2.794 = 909.66 ohms.
+// Hand calculation from the res_high_po terms at w = 2.85 um and l = 7.51 um:
+// weff = 2.85 - 0.001 = 2.849, one head = 345.8312 / (2.849 + 0.1558) = 115.09 ohms,
+// body = 325 * (7.51 + 0.247) / 2.849 = 884.88 ohms, 999.97 ohms in all.
 #[test]
 fn strip_resistance_matches_the_hand_calculation() {
     let kit = kit();
-    let ohms = device::xpoly_ohms(&kit, nm(2.85), nm(1.33));
-    assert!((ohms - 999.2).abs() < 0.5, "{ohms}");
-    assert_eq!(device::xpoly_length(&kit, nm(2.85), 1000.0), nm(1.33));
+    let ohms = device::poly_ohms(&kit, nm(2.85), nm(7.51));
+    assert!((ohms - 999.97).abs() < 0.05, "{ohms}");
+    assert_eq!(device::poly_length(&kit, nm(2.85), 1000.0), nm(7.51));
 }
 
 #[test]
 fn strip_model_name_follows_the_width() {
     let kit = kit();
-    assert_eq!(device::xpoly_model(&kit, nm(2.85)), "sky130_fd_pr__res_xhigh_po_2p85");
-    assert_eq!(device::xpoly_model(&kit, nm(0.69)), "sky130_fd_pr__res_xhigh_po_0p69");
+    assert_eq!(device::poly_model(&kit, nm(2.85)), "sky130_fd_pr__res_high_po_2p85");
+    assert_eq!(device::poly_model(&kit, nm(0.69)), "sky130_fd_pr__res_high_po_0p69");
+}
+
+#[test]
+fn strips_sit_in_rpm_and_psdm_with_no_urpm() {
+    let kit = kit();
+    let (cell, drawn) = array(4, Joining::Series, 1000.0);
+    let rpm = cell.flat_on("rpm");
+    let psdm = cell.flat_on("psdm");
+    for (_, strip) in &drawn.units {
+        assert!(rpm.iter().any(|r| r.contains(&strip.grow(kit.rule("rpoly.rpm_enc")))), "strip {strip} is not in RPM");
+        assert!(psdm.iter().any(|p| p.contains(&strip.grow(kit.rule("rpoly.implant_enc")))), "strip {strip} is not in PSDM");
+    }
+    assert_eq!(kit.layer("rpm").gds, (86, 20));
+    assert!(!kit.layers.contains_key("urpm"));
 }
 
 #[test]

@@ -1,5 +1,8 @@
 //! The s2d converter's cells, built from the primitives with sizes from the design file.
 
+pub mod s2d;
+mod schematic;
+
 use crate::cell::{Cell, Port, Role};
 use crate::device::{self, TapKind};
 use crate::geom::{nm, Rect, Transform};
@@ -10,13 +13,13 @@ use crate::error::Error;
 use std::rc::Rc;
 
 /// Every cell that `build` writes, in order.
-pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg"];
+pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d"];
 
 pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
         return Err(Error(format!("the sizes are for kit '{}', not '{}'", sizes.kit, kit.name)));
     }
-    Ok(vec![sink_pair(kit, sizes)?, fold_pair(kit, sizes)?, rdeg(kit, sizes)?])
+    Ok(vec![sink_pair(kit, sizes)?, fold_pair(kit, sizes)?, rdeg(kit, sizes)?, s2d::schematic(kit, sizes)?])
 }
 
 /// The two matched current sinks of the Π degeneration, one centroid pair in a p-tap ring to VSS.
@@ -64,7 +67,7 @@ pub fn fold_pair(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     Ok(top("s2d_fold_pair", &ports, core, &drawn))
 }
 
-/// The degeneration resistor R between X1 and X2, equal xhigh-poly units in series with dummies.
+/// The degeneration resistor R between X1 and X2, equal poly resistor units in series with dummies.
 pub fn rdeg(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let units = sizes.rdeg.units;
     if units == 0 {
@@ -73,7 +76,7 @@ pub fn rdeg(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let w = nm(sizes.rdeg.w);
     let spec = ArraySpec {
         w,
-        body: device::xpoly_length(kit, w, sizes.rdeg.ohms / units as f64),
+        body: device::poly_length(kit, w, sizes.rdeg.ohms / units as f64),
         units,
         joining: Joining::Series,
         ends: ["X1".into(), "X2".into()],

@@ -1,0 +1,204 @@
+//! The whole s2d converter as one flat schematic of kit devices. Every device name starts with its part
+//! (BIAS, OTA1, MF1, SINK1, ROW1, DRV and so on), and so does every inner net, in lower case.
+
+use super::schematic::{Fet, Schematic};
+use crate::cell::{Cell, Port, Role};
+use crate::error::Error;
+use crate::kit::Kit;
+use crate::sizes::Sizes;
+
+/// Bits of the gm code, MSB first, and of the trim magnitude.
+const GM_BITS: usize = 6;
+const TRIM_BITS: usize = 4;
+
+pub fn ports() -> Vec<Port> {
+    let mut ports = vec![
+        Port::new("VDD", Role::Power),
+        Port::new("VSS", Role::Ground),
+        Port::new("IN", Role::Input),
+        Port::new("REF", Role::Input),
+        Port::new("VOCM", Role::Input),
+        Port::new("IBIAS", Role::Input),
+    ];
+    for bit in (0..GM_BITS).rev() {
+        ports.push(Port::new(&format!("G{bit}"), Role::Code));
+    }
+    for bit in (0..=TRIM_BITS).rev() {
+        ports.push(Port::new(&format!("T{bit}"), Role::Code));
+    }
+    ports.push(Port::new("OUTP", Role::Output));
+    ports.push(Port::new("OUTN", Role::Output));
+    ports
+}
+
+pub fn schematic(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
+    let mut s = Schematic::new(kit, sizes, "s2d", &ports());
+    bias(&mut s)?;
+
+    // the two sides, driven (IN) and grounded (REF)
+    for (side, input) in [(1, "IN"), (2, "REF")] {
+        let x = format!("X{side}");
+        let fold = format!("F{side}");
+        let gate = format!("ota{side}_out");
+        let sink_gate = format!("boost{side}_out");
+        let sink_source = format!("sink{side}_s");
+        two_stage(&mut s, &format!("OTA{side}"), "ota", input, &x, &gate)?;
+        s.mos(Fet::N, &format!("MF{side}"), "follower", [&fold, &gate, &x, &x])?;
+        s.fingers(Fet::N, &format!("SINK{side}"), sizes.sink.w, sizes.sink.l, 2 * sizes.sink.units, [&x, &sink_gate, &sink_source, "VSS"])?;
+        s.res(&format!("R12_{side}"), "r12", [&sink_source, "VSS"], "VSS")?;
+        two_stage(&mut s, &format!("BOOST{side}"), "boost", "bias_v12", &sink_source, &sink_gate)?;
+        s.fingers(Fet::P, &format!("FOLD{side}"), sizes.fold.w, sizes.fold.l, 2 * sizes.fold.units, [&fold, "bias_vpr", "VDD", "VDD"])?;
+    }
+    s.series("RDEG", sizes.rdeg.ohms, sizes.rdeg.w, sizes.rdeg.units, ["X1", "X2"], "VSS")?;
+
+    code_drivers(&mut s)?;
+    steering_rows(&mut s)?;
+    trim_units(&mut s)?;
+    output_stage(&mut s)?;
+    s.finish()
+}
+
+/// The reference mirror, VBP for every PMOS tail, and the replica loop that makes the fold-source gate
+/// and the sink reference V12 from REF across strips of R's own kind, so that both currents follow 1/R.
+fn bias(s: &mut Schematic) -> Result<(), Error> {
+    s.mos(Fet::N, "BIAS_REF", "bias_ref", ["IBIAS", "IBIAS", "VSS", "VSS"])?;
+    s.mos(Fet::N, "BIAS_COPY", "bias_ref", ["bias_vbp", "IBIAS", "VSS", "VSS"])?;
+    s.mos(Fet::P, "BIAS_DIODE", "bias_diode", ["bias_vbp", "bias_vbp", "VDD", "VDD"])?;
+
+    // replica loop: REF is forced on the top of the replica string
+    s.mos(Fet::P, "BIAS_TAIL", "bias_tail", ["bias_tail", "bias_vbp", "VDD", "VDD"])?;
+    s.mos(Fet::P, "BIAS_INA", "bias_in", ["bias_mirror", "bias_top", "bias_tail", "bias_tail"])?;
+    s.mos(Fet::P, "BIAS_INB", "bias_in", ["bias_vpr", "REF", "bias_tail", "bias_tail"])?;
+    s.mos(Fet::N, "BIAS_MA", "bias_mirror", ["bias_mirror", "bias_mirror", "VSS", "VSS"])?;
+    s.mos(Fet::N, "BIAS_MB", "bias_mirror", ["bias_vpr", "bias_mirror", "VSS", "VSS"])?;
+    s.mos(Fet::P, "BIAS_REPLICA", "bias_replica", ["bias_top", "bias_vpr", "VDD", "VDD"])?;
+    s.res("BIAS_RREP", "bias_rrep", ["bias_top", "bias_v12"], "VSS")?;
+    s.res("BIAS_R12A", "bias_r12a", ["bias_v12", "bias_r12_mid"], "VSS")?;
+    s.res("BIAS_R12B", "bias_r12b", ["bias_r12_mid", "VSS"], "VSS")?;
+    s.cap("BIAS_C12", "bias_c12", ["bias_v12", "VSS"])
+}
+
+/// A two-stage Miller amplifier: PMOS input pair with its body on the tail, NMOS mirror, NMOS second
+/// stage with a PMOS load, and a capacitor with a nulling resistor from the output to the first stage.
+/// The output rises with `plus`.
+fn two_stage(s: &mut Schematic, part: &str, kind: &str, plus: &str, minus: &str, out: &str) -> Result<(), Error> {
+    let net = |name: &str| format!("{}_{name}", part.to_lowercase());
+    let (tail, first, diode, zero) = (net("tail"), net("first"), net("diode"), net("zero"));
+    let size = |role: &str| format!("{kind}_{role}");
+    s.mos(Fet::P, &format!("{part}_TAIL"), &size("tail"), [&tail, "bias_vbp", "VDD", "VDD"])?;
+    s.mos(Fet::P, &format!("{part}_INP"), &size("in"), [&first, plus, &tail, &tail])?;
+    s.mos(Fet::P, &format!("{part}_INN"), &size("in"), [&diode, minus, &tail, &tail])?;
+    s.mos(Fet::N, &format!("{part}_MA"), &size("mirror"), [&first, &diode, "VSS", "VSS"])?;
+    s.mos(Fet::N, &format!("{part}_MB"), &size("mirror"), [&diode, &diode, "VSS", "VSS"])?;
+    s.mos(Fet::N, &format!("{part}_STAGE"), &size("stage"), [out, &first, "VSS", "VSS"])?;
+    s.mos(Fet::P, &format!("{part}_LOAD"), &size("load"), [out, "bias_vbp", "VDD", "VDD"])?;
+    s.cap(&format!("{part}_CC"), &size("cc"), [out, &zero])?;
+    s.res(&format!("{part}_RZ"), &size("rz"), [&zero, &first], "VSS")
+}
+
+/// An inverter of the code logic.
+fn inverter(s: &mut Schematic, name: &str, input: &str, output: &str) -> Result<(), Error> {
+    s.mos(Fet::N, &format!("DRV_{name}_N"), "drv_n", [output, input, "VSS", "VSS"])?;
+    s.mos(Fet::P, &format!("DRV_{name}_P"), "drv_p", [output, input, "VDD", "VDD"])
+}
+
+/// A two-input NOR of the code logic.
+fn nor(s: &mut Schematic, name: &str, inputs: [&str; 2], output: &str) -> Result<(), Error> {
+    let middle = format!("drv_{}_mid", name.to_lowercase());
+    s.mos(Fet::N, &format!("DRV_{name}_NA"), "drv_n", [output, inputs[0], "VSS", "VSS"])?;
+    s.mos(Fet::N, &format!("DRV_{name}_NB"), "drv_n", [output, inputs[1], "VSS", "VSS"])?;
+    s.mos(Fet::P, &format!("DRV_{name}_PA"), "drv_nor_p", [&middle, inputs[0], "VDD", "VDD"])?;
+    s.mos(Fet::P, &format!("DRV_{name}_PB"), "drv_nor_p", [output, inputs[1], &middle, "VDD"])
+}
+
+/// Gate levels for the rows: drv_gK_on is low when bit K is set, drv_gK_off is its complement. For the
+/// trim, drv_dS_K is high when side S dumps magnitude bit K, and drv_dS_K_n is its complement.
+fn code_drivers(s: &mut Schematic) -> Result<(), Error> {
+    for bit in 0..GM_BITS {
+        let (on, off) = (format!("drv_g{bit}_on"), format!("drv_g{bit}_off"));
+        inverter(s, &format!("G{bit}A"), &format!("G{bit}"), &on)?;
+        inverter(s, &format!("G{bit}B"), &on, &off)?;
+    }
+    inverter(s, "T4", "T4", "drv_t4_n")?;
+    for bit in 0..TRIM_BITS {
+        let low = format!("drv_t{bit}_n");
+        inverter(s, &format!("T{bit}"), &format!("T{bit}"), &low)?;
+        // side 1 dumps for a positive code, side 2 for a negative one
+        for (side, sign) in [(1, "T4"), (2, "drv_t4_n")] {
+            let dump = format!("drv_d{side}_{bit}");
+            nor(s, &format!("D{side}_{bit}"), [&low, sign], &dump)?;
+            inverter(s, &format!("D{side}_{bit}"), &dump, &format!("{dump}_n"))?;
+        }
+    }
+    Ok(())
+}
+
+/// Two rows of steering units. Bit K has 2^K unit pairs in each row; a set bit steers side 1 to OUTP and
+/// side 2 to OUTN.
+fn steering_rows(s: &mut Schematic) -> Result<(), Error> {
+    for (side, straight, across) in [(1, "OUTP", "OUTN"), (2, "OUTN", "OUTP")] {
+        let fold = format!("F{side}");
+        for bit in 0..GM_BITS {
+            let (on, off) = (format!("drv_g{bit}_on"), format!("drv_g{bit}_off"));
+            for unit in 0..1usize << bit {
+                let name = format!("ROW{side}_B{bit}U{unit}");
+                s.mos(Fet::P, &format!("{name}_S"), "row_unit", [straight, &on, &fold, "VDD"])?;
+                s.mos(Fet::P, &format!("{name}_A"), "row_unit", [across, &off, &fold, "VDD"])?;
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Trim dump units. A small tap device takes a fixed share of the row current into its own node, which
+/// feeds 2 x 15 equal halves; one LSB is a half towards each output, and a half either reaches its output or
+/// goes to VSS. The tap keeps the long devices that such a small share needs off the folding node.
+fn trim_units(s: &mut Schematic) -> Result<(), Error> {
+    for side in [1, 2] {
+        let tap = format!("trim{side}_tap");
+        s.mos(Fet::P, &format!("TRIM{side}_TAP"), "trim_tap", [&tap, "VSS", &format!("F{side}"), "VDD"])?;
+        for bit in 0..TRIM_BITS {
+            let (dump, keep) = (format!("drv_d{side}_{bit}_n"), format!("drv_d{side}_{bit}"));
+            for unit in 0..1usize << bit {
+                for output in ["OUTP", "OUTN"] {
+                    let name = format!("TRIM{side}_B{bit}U{unit}{}", &output[3..]);
+                    s.mos(Fet::P, &format!("{name}_O"), "trim_half", [output, &keep, &tap, "VDD"])?;
+                    s.mos(Fet::P, &format!("{name}_D"), "trim_half", ["VSS", &dump, &tap, "VDD"])?;
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The NMOS output loads and the two-path common-mode feedback. Both paths sense the outputs through one
+/// pair of resistor legs. The fast path is a diode-loaded pair that drives most of each load, with a bleed
+/// mirrored from its other diode to raise its gain. The slow path is a mirror-loaded pair that integrates on
+/// a capacitor and drives the rest; its input hangs behind a resistor so that its large gate stays off the
+/// sense node.
+fn output_stage(s: &mut Schematic) -> Result<(), Error> {
+    for output in ["OUTP", "OUTN"] {
+        let side = &output[3..];
+        s.mos(Fet::N, &format!("LOAD{side}_FAST"), "load_fast", [output, "cmfb_fast", "VSS", "VSS"])?;
+        s.mos(Fet::N, &format!("LOAD{side}_SLOW"), "load_slow", [output, "cmfb_slow", "VSS", "VSS"])?;
+        s.res(&format!("CMFB_R{side}"), "cmfb_sense", [output, "cmfb_sense"], "VSS")?;
+        s.cap(&format!("CMFB_C{side}"), "cmfb_bypass", [output, "cmfb_sense"])?;
+    }
+
+    // fast path
+    s.mos(Fet::P, "CMFB_FTAIL", "cmfb_fast_tail", ["cmfb_ftail", "bias_vbp", "VDD", "VDD"])?;
+    s.mos(Fet::P, "CMFB_FSENSE", "cmfb_fast_in", ["cmfb_fdiode", "cmfb_sense", "cmfb_ftail", "cmfb_ftail"])?;
+    s.mos(Fet::P, "CMFB_FREF", "cmfb_fast_in", ["cmfb_fast", "VOCM", "cmfb_ftail", "cmfb_ftail"])?;
+    s.mos(Fet::N, "CMFB_FDIODE", "cmfb_fast_diode", ["cmfb_fdiode", "cmfb_fdiode", "VSS", "VSS"])?;
+    s.mos(Fet::N, "CMFB_FOUT", "cmfb_fast_out", ["cmfb_fast", "cmfb_fast", "VSS", "VSS"])?;
+    s.mos(Fet::N, "CMFB_BLEED", "cmfb_bleed", ["cmfb_fast", "cmfb_fdiode", "VSS", "VSS"])?;
+
+    // slow path
+    s.res("CMFB_RS", "cmfb_isolation", ["cmfb_sense", "cmfb_slow_in"], "VSS")?;
+    s.mos(Fet::P, "CMFB_STAIL", "cmfb_slow_tail", ["cmfb_stail", "bias_vbp", "VDD", "VDD"])?;
+    s.mos(Fet::P, "CMFB_SSENSE", "cmfb_slow_in", ["cmfb_sdiode", "cmfb_slow_in", "cmfb_stail", "cmfb_stail"])?;
+    s.mos(Fet::P, "CMFB_SREF", "cmfb_slow_in", ["cmfb_slow", "VOCM", "cmfb_stail", "cmfb_stail"])?;
+    s.mos(Fet::N, "CMFB_SDIODE", "cmfb_slow_mirror", ["cmfb_sdiode", "cmfb_sdiode", "VSS", "VSS"])?;
+    s.mos(Fet::N, "CMFB_SMIRROR", "cmfb_slow_mirror", ["cmfb_slow", "cmfb_sdiode", "VSS", "VSS"])?;
+    s.cap("CMFB_CSLOW", "cmfb_slow", ["cmfb_slow", "VSS"])
+}

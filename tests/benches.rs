@@ -1,0 +1,433 @@
+// The DC benches of benches/ run in ngspice on the stand-ins of tests/cases.
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+use std::sync::Mutex;
+
+mod common;
+use common::{figure, parse_figures};
+
+// One ngspice run at a time keeps the tests within the machine's share.
+static SIMULATOR: Mutex<()> = Mutex::new(());
+
+const LSB: f64 = 4e-4;
+const BOTTOM_FRACTION: f64 = 19.0 / 63.0;
+
+fn project() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join("benches")
+        .join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn single(output: &str, name: &str) -> f64 {
+    let values = figure(output, name).unwrap_or_else(|error| panic!("{error}\n{output}"));
+    assert_eq!(values.len(), 1, "{name} printed {} times", values.len());
+    values[0]
+}
+
+fn assert_close(name: &str, measured: f64, expected: f64) {
+    let tolerance = 1e-4 * expected.abs() + 1e-6;
+    assert!(
+        (measured - expected).abs() <= tolerance,
+        "{name}: measured {measured}, expected {expected}"
+    );
+}
+
+/// Runs a deck of benches/ on a stand-in the way the sign-off does: a header
+/// with the supply, the bench parameters and the temperature, then the cell,
+/// then the deck without its title line.
+fn simulate(
+    name: &str,
+    deck: &str,
+    standin: &str,
+    temp: f64,
+    params: &[(&str, f64)],
+) -> (PathBuf, String) {
+    let folder = scratch(name);
+    let mut text = format!("* {name} at {temp} C\n.param vdd=1.8\n");
+    for (param, value) in params {
+        text += &format!(".param {param}={value:e}\n");
+    }
+    text += &format!(".temp {temp}\n");
+    text += &format!(
+        ".include {}\n",
+        project().join("tests/cases").join(standin).display()
+    );
+    let body = fs::read_to_string(project().join("benches").join(deck)).unwrap();
+    text += body.split_once('\n').unwrap().1;
+    fs::write(folder.join("run.sp"), text).unwrap();
+
+    let run = {
+        let _turn = SIMULATOR
+            .lock()
+            .unwrap_or_else(|poisoned| poisoned.into_inner());
+        Command::new("ngspice")
+            .args(["-b", "run.sp"])
+            .current_dir(&folder)
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .expect("ngspice must be on the path")
+    };
+    let log =
+        String::from_utf8_lossy(&run.stdout).to_string() + &String::from_utf8_lossy(&run.stderr);
+    fs::write(folder.join("run.log"), &log).unwrap();
+    assert!(run.status.success(), "ngspice failed on {name}\n{log}");
+    assert!(
+        !log.lines()
+            .any(|line| line.trim_start().starts_with("Error")),
+        "ngspice reported an error on {name}\n{log}"
+    );
+    (folder, log)
+}
+
+fn headroom(folder: &Path) -> Output {
+    Command::new("python3")
+        .arg(project().join("benches/headroom.py"))
+        .env("SIGNOFF_DIR", folder)
+        .output()
+        .expect("python3 must be on the path")
+}
+
+fn headroom_on(case: Option<&str>, name: &str) -> (Output, PathBuf) {
+    let folder = scratch(name);
+    if let Some(case) = case {
+        fs::copy(
+            project().join("tests/cases/headroom").join(case),
+            folder.join("run.log"),
+        )
+        .unwrap();
+    }
+    (headroom(&folder), folder)
+}
+
+// parser
+
+#[test]
+fn parser_reads_plain_and_exponent_values() {
+    let output =
+        "Doing analysis at TEMP = 27.000000\nraw_pct = 0.048\nidd_ua = 4.1E+02\nidd_ua = 530\n";
+    assert_eq!(figure(output, "raw_pct"), Ok(vec![0.048]));
+    assert_eq!(figure(output, "idd_ua"), Ok(vec![410.0, 530.0]));
+}
+
+#[test]
+fn parser_refuses_a_missing_line() {
+    assert!(figure("raw_pct = 0.048\n", "trimmed_pct").is_err());
+    assert!(figure("", "trimmed_pct").is_err());
+}
+
+#[test]
+fn parser_refuses_nan() {
+    assert!(figure("trimmed_pct = nan\n", "trimmed_pct").is_err());
+    assert!(figure("trimmed_pct = -inf\n", "trimmed_pct").is_err());
+}
+
+#[test]
+fn parser_refuses_a_word() {
+    assert!(figure("trimmed_pct = undefined\n", "trimmed_pct").is_err());
+    assert!(figure("trimmed_pct = \n", "trimmed_pct").is_err());
+    // a garbled line under another name voids the whole output
+    assert!(figure("raw_pct = 0.04.8\ntrimmed_pct = 0.01\n", "trimmed_pct").is_err());
+}
+
+// gm
+
+#[test]
+fn gm_against_hand_calculation() {
+    // The cubic term adds cubic * (10 mV)^2 to each side's slope between the
+    // two DC points, and the unequal sides average out.
+    let gm = 300e-6;
+    let cubic = 1e-3;
+    let (_, log) = simulate(
+        "gm",
+        "gm.sp",
+        "s2d_linear.sp",
+        27.0,
+        &[
+            ("s2d_gm", gm),
+            ("s2d_cubic", cubic),
+            ("s2d_offset", 0.02),
+            ("s2d_slope", 0.0),
+            ("s2d_tempco", 0.0),
+            ("s2d_lsb", LSB),
+        ],
+    );
+    let low = 1e6 * (gm * BOTTOM_FRACTION + cubic * 1e-4); // 90.576 uS
+    let high = 1e6 * (gm + cubic * 1e-4); // 300.1 uS
+    assert_close("gm_low_us", single(&log, "gm_low_us"), low);
+    assert_close("gm_high_us", single(&log, "gm_high_us"), high);
+    assert_close("ratio", single(&log, "ratio"), high / low);
+}
+
+// Delta-gm arithmetic
+
+fn dgm_on_gains(name: &str, gplus: f64, gminus: f64) {
+    let (_, log) = simulate(
+        name,
+        "dgm.sp",
+        "s2d_gains.sp",
+        27.0,
+        &[
+            ("gm_end", 0.0),
+            ("s2d_gplus", gplus),
+            ("s2d_gminus", gminus),
+        ],
+    );
+    let expected = 200.0 * (gplus - gminus).abs() / (gplus + gminus);
+    assert_close("raw_pct", single(&log, "raw_pct"), expected);
+    assert_close("trimmed_pct", single(&log, "trimmed_pct"), expected);
+
+    // no code moves the error, so the search falls back to code 0
+    assert_eq!(single(&log, "trim_code"), 0.0);
+    assert_eq!(single(&log, "top_code_lsb"), 0.0);
+}
+
+#[test]
+fn dgm_with_gplus_larger() {
+    dgm_on_gains("dgm_gplus_larger", 120e-6, 100e-6); // 18.18 %
+}
+
+#[test]
+fn dgm_with_gminus_larger() {
+    dgm_on_gains("dgm_gminus_larger", 100e-6, 120e-6); // 18.18 %
+}
+
+// trim search
+
+/// A stand-in whose Delta-gm crosses zero at the codes `bottom_zero` and
+/// `top_zero` at 27 C, and whose crossing moves down by `drift` LSB from 27 C
+/// to 125 C.
+struct Trim {
+    bottom_zero: f64,
+    top_zero: f64,
+    drift: f64,
+}
+
+impl Trim {
+    fn tempco(&self) -> f64 {
+        self.drift * LSB / 98.0
+    }
+
+    fn params(&self, gm_end: f64) -> Vec<(&'static str, f64)> {
+        let slope = -(self.top_zero - self.bottom_zero) * LSB / (1.0 - BOTTOM_FRACTION);
+        let offset = -self.bottom_zero * LSB - slope * BOTTOM_FRACTION;
+        vec![
+            ("gm_end", gm_end),
+            ("s2d_gm", 300e-6),
+            ("s2d_cubic", 0.0),
+            ("s2d_offset", offset),
+            ("s2d_slope", slope),
+            ("s2d_tempco", self.tempco()),
+            ("s2d_lsb", LSB),
+        ]
+    }
+
+    /// |dgm/gm| in % at trim `code`, at the end `gm_end` and at `temp`.
+    fn pct(&self, code: f64, gm_end: f64, temp: f64) -> f64 {
+        let zero = if gm_end == 0.0 {
+            self.bottom_zero
+        } else {
+            self.top_zero
+        };
+        100.0 * (LSB * (code - zero) + self.tempco() * (temp - 27.0)).abs()
+    }
+}
+
+fn trim_search(name: &str, trim: &Trim, gm_end: f64, temp: f64, held: f64, top: f64) {
+    let (_, log) = simulate(name, "dgm.sp", "s2d_linear.sp", temp, &trim.params(gm_end));
+    assert_eq!(single(&log, "trim_code"), held, "held code\n{log}");
+    assert_eq!(
+        single(&log, "top_code_lsb"),
+        (top - held).abs(),
+        "top code\n{log}"
+    );
+    assert_close(
+        "raw_pct",
+        single(&log, "raw_pct"),
+        trim.pct(0.0, gm_end, temp),
+    );
+    assert_close(
+        "trimmed_pct",
+        single(&log, "trimmed_pct"),
+        trim.pct(held, gm_end, temp),
+    );
+}
+
+#[test]
+fn trim_search_in_the_middle() {
+    // 3.2 at 27 C gives code 3; a search at 125 C would see 1.2 and pick 1
+    let trim = Trim {
+        bottom_zero: 3.2,
+        top_zero: 4.3,
+        drift: 2.0,
+    };
+    trim_search("trim_middle_bottom", &trim, 0.0, 125.0, 3.0, 4.0); // 0.072 %
+    trim_search("trim_middle_top", &trim, 1.0, 125.0, 3.0, 4.0); // 0.028 %
+}
+
+#[test]
+fn trim_search_at_the_low_end() {
+    // -14.7 gives -15; at -40 C the crossing is -13.33, so a search there picks -13
+    let trim = Trim {
+        bottom_zero: -14.7,
+        top_zero: -14.4,
+        drift: 2.0,
+    };
+    trim_search("trim_low", &trim, 0.0, -40.0, -15.0, -14.0);
+}
+
+#[test]
+fn trim_search_at_the_high_end() {
+    // 15.4 lies past the range, so the search must stop at 15; at 125 C it would pick 13
+    let trim = Trim {
+        bottom_zero: 15.4,
+        top_zero: 14.8,
+        drift: 2.0,
+    };
+    trim_search("trim_high", &trim, 0.0, 125.0, 15.0, 15.0);
+}
+
+// common mode and supply current
+
+#[test]
+fn cm_against_hand_calculation() {
+    let offset = 7e-3;
+    let (gain_plus, gain_minus) = (0.6, 0.5);
+    let (idd, slope, curve) = (400e-6, 1e-4, 2.5e-3);
+    let (_, log) = simulate(
+        "cm",
+        "cm.sp",
+        "s2d_cm.sp",
+        27.0,
+        &[
+            ("s2d_offset", offset),
+            ("s2d_gainp", gain_plus),
+            ("s2d_gainn", gain_minus),
+            ("s2d_idd", idd),
+            ("s2d_idd_slope", slope),
+            ("s2d_idd_curve", curve),
+        ],
+    );
+
+    // The 1 kOhm output resistances and the 5 kOhm load form a symmetric
+    // divider, so the output common mode is that of the two sources.
+    let levels = [0.0, 0.2, -0.2];
+    let error: Vec<f64> = levels
+        .iter()
+        .map(|x| 1e3 * (offset + (gain_plus - gain_minus) / 2.0 * x).abs())
+        .collect(); // 7, 17, 3 mV
+    let supply: Vec<f64> = levels
+        .iter()
+        .map(|x| 1e6 * (idd + slope * x + curve * x * x) + 10.0)
+        .collect(); // 410, 530, 490 uA
+
+    let measured_error = figure(&log, "error_mv").unwrap();
+    let measured_supply = figure(&log, "idd_ua").unwrap();
+    assert_eq!(measured_error.len(), 3);
+    assert_eq!(measured_supply.len(), 3);
+    for k in 0..3 {
+        assert_close("error_mv", measured_error[k], error[k]);
+        assert_close("idd_ua", measured_supply[k], supply[k]);
+    }
+}
+
+// headroom
+
+#[test]
+fn headroom_deck_and_script() {
+    let (folder, _) = simulate("headroom", "headroom.sp", "s2d_mos.sp", 27.0, &[]);
+    let run = headroom(&folder);
+    let stdout = String::from_utf8_lossy(&run.stdout);
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+
+    // low: the sink at VDS 0.5 V, Vdsat 0.4 V; high: the fold source at VSD 0.7 V, Vdsat 0.5 V
+    let worst = figure(&stdout, "worst_mv").unwrap();
+    assert_eq!(worst.len(), 2);
+    assert_close("worst_mv low", worst[0], 100.0);
+    assert_close("worst_mv high", worst[1], 200.0);
+
+    let report = fs::read_to_string(folder.join("headroom.txt")).unwrap();
+    for level in ["low", "high"] {
+        let lines: Vec<&str> = report
+            .lines()
+            .filter(|line| line.starts_with(level))
+            .collect();
+        assert_eq!(
+            lines.len(),
+            5,
+            "four devices and a summary at {level}\n{report}"
+        );
+        assert!(
+            lines
+                .iter()
+                .any(|line| line.contains(" logic ") && line.contains("mxdrv_m3"))
+        );
+        assert!(
+            lines
+                .iter()
+                .any(|line| line.contains(" off ") && line.contains("mxrow1_m4"))
+        );
+    }
+}
+
+#[test]
+fn headroom_limits() {
+    let (run, folder) = headroom_on(Some("edges.txt"), "headroom_edges");
+    assert!(
+        run.status.success(),
+        "{}",
+        String::from_utf8_lossy(&run.stderr)
+    );
+
+    // low: a sink 1 mV out of saturation, and a PMOS in raw polarity at 510 mV
+    // high: 0.9 nA is off even at -200 mV, 1.1 nA is judged at 2 mV
+    let worst = figure(&String::from_utf8_lossy(&run.stdout), "worst_mv").unwrap();
+    assert_eq!(worst.len(), 2);
+    assert_close("worst_mv low", worst[0], -1.0);
+    assert_close("worst_mv high", worst[1], 2.0);
+
+    let report = fs::read_to_string(folder.join("headroom.txt")).unwrap();
+    let status = |device: &str| {
+        let line = report.lines().find(|line| line.contains(device)).unwrap();
+        line.split_whitespace().nth(1).unwrap().to_string()
+    };
+    assert_eq!(status("xrow1_xm5"), "off");
+    assert_eq!(status("xrow1_xm6"), "judged");
+    assert_eq!(status("xdrv_xm4"), "logic");
+    assert!(report.contains("510.0 mV"), "{report}");
+}
+
+#[test]
+fn headroom_refuses_a_missing_log() {
+    let (run, _) = headroom_on(None, "headroom_missing");
+    assert!(!run.status.success());
+    assert!(run.stdout.is_empty());
+}
+
+#[test]
+fn headroom_refuses_a_garbled_log() {
+    for case in ["garbled.txt", "truncated.txt"] {
+        let (run, _) = headroom_on(Some(case), &format!("headroom_{}", case.replace('.', "_")));
+        assert!(!run.status.success(), "{case} passed");
+        assert!(run.stdout.is_empty(), "{case} printed a figure");
+    }
+}
+
+#[test]
+fn headroom_refuses_a_log_without_devices() {
+    let (run, _) = headroom_on(Some("no_devices.txt"), "headroom_no_devices");
+    assert!(!run.status.success());
+    assert!(run.stdout.is_empty());
+}

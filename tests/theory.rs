@@ -1,0 +1,399 @@
+use rigpair::kit::{Kit, ResistorData};
+use rigpair::theory::{self, Margin, NodeX1, Outputs, RowBias, SinkPoint, Stack, Strip};
+
+fn near(actual: f64, expected: f64, relative: f64) -> bool {
+    (actual - expected).abs() <= relative * expected.abs()
+}
+
+fn check(actual: f64, expected: f64, relative: f64, what: &str) {
+    assert!(near(actual, expected, relative), "{what}: {actual}, expected {expected} within {} %", relative * 100.0);
+}
+
+// paper, section III
+
+#[test]
+fn paper_unboosted_source() {
+    let vt = theory::thermal_voltage(27.0).unwrap();
+    let ro1 = theory::bipolar_ro1(800e-6, 20.0, 125.0, vt).unwrap();
+    check(ro1, 121.5e3, 0.01, "Ro1");
+    check(theory::paper_dgm(1125.0, ro1).unwrap(), 0.93e-2, 0.01, "dgm/gm");
+}
+
+#[test]
+fn paper_boosted_source() {
+    // The paper prints 2.7 MOhm for beta ro, but beta = 100 and VA/I1 = 25 kOhm give 2.5 MOhm.
+    let boosted = theory::bipolar_ro1_boosted(800e-6, 20.0, 100.0).unwrap();
+    check(boosted, 2.5e6, 1e-9, "Ro1 boosted");
+    let error = theory::paper_dgm(1125.0, boosted).unwrap();
+    check(error, 0.045e-2, 1e-9, "dgm/gm boosted");
+    assert!(error < 0.05e-2);
+}
+
+#[test]
+fn bipolar_inputs_must_be_positive() {
+    assert!(theory::bipolar_ro1(0.0, 20.0, 125.0, 0.0259).is_err());
+    assert!(theory::bipolar_ro1(800e-6, -20.0, 125.0, 0.0259).is_err());
+    assert!(theory::bipolar_ro1(800e-6, 20.0, -125.0, 0.0259).is_err());
+    assert!(theory::bipolar_ro1(800e-6, 20.0, 125.0, 0.0).is_err());
+    assert!(theory::bipolar_ro1_boosted(800e-6, 20.0, f64::NAN).is_err());
+    assert!(theory::paper_dgm(0.0, 1e5).is_err());
+    assert!(theory::paper_dgm(1125.0, -1e5).is_err());
+    assert!(theory::thermal_voltage(-300.0).is_err());
+}
+
+// CMOS form
+
+#[test]
+fn code_fraction_over_the_range() {
+    assert_eq!(theory::code_fraction(63).unwrap(), 1.0);
+    assert_eq!(theory::code_fraction(0).unwrap(), -1.0);
+    check(theory::code_fraction(41).unwrap(), 19.0 / 63.0, 1e-12, "f at 41");
+    check(theory::code_fraction(32).unwrap(), 1.0 / 63.0, 1e-12, "f at 32");
+    check(theory::code_fraction(31).unwrap(), -1.0 / 63.0, 1e-12, "f at 31");
+    for code in [-1, 64, 1000] {
+        assert!(theory::code_fraction(code).is_err(), "code {code}");
+        assert!(theory::cmos_dgm_at_code(4e3, 1e6, code).is_err(), "code {code}");
+    }
+}
+
+#[test]
+fn leak_grows_as_f_falls() {
+    let top = theory::cmos_dgm_at_code(4e3, 1e6, 63).unwrap();
+    let bottom = theory::cmos_dgm_at_code(4e3, 1e6, 41).unwrap();
+    check(top, 0.4e-2, 1e-12, "top code");
+    check(bottom, 0.4e-2 * 63.0 / 19.0, 1e-12, "bottom code");
+
+    // codes either side of f = 0 are finite and equal
+    let above = theory::cmos_dgm_at_code(4e3, 1e6, 32).unwrap();
+    let below = theory::cmos_dgm_at_code(4e3, 1e6, 31).unwrap();
+    check(above, 63.0 * top, 1e-12, "code 32");
+    assert_eq!(above, below);
+}
+
+#[test]
+fn garbled_leak_inputs_fail() {
+    assert!(theory::cmos_dgm(4e3, 1e6, 0.0).is_err());
+    assert!(theory::cmos_dgm(4e3, 1e6, -0.0).is_err());
+    assert!(theory::cmos_dgm(4e3, 1e6, f64::NAN).is_err());
+    assert!(theory::cmos_dgm(4e3, 1e6, 1.5).is_err());
+    assert!(theory::cmos_dgm(-4e3, 1e6, 0.3).is_err());
+    assert!(theory::cmos_dgm(0.0, 1e6, 0.3).is_err());
+    assert!(theory::cmos_dgm(4e3, 0.0, 0.3).is_err());
+}
+
+fn sink(boost_gain: f64) -> SinkPoint {
+    // doc/runs/sink_op.sp, tt, 27 C
+    SinkPoint { gm: 1.14e-3, gds: 61e-6, gmb: 0.0, r12: 500.0, boost_gain }
+}
+
+#[test]
+fn sink_ro1_from_the_operating_point() {
+    let ro = 1.0 / 61e-6;
+    check(theory::sink_ro1(&sink(0.0)).unwrap(), ro + 500.0 + ro * 500.0 * 1.14e-3, 1e-12, "unboosted");
+    check(theory::sink_ro1(&sink(0.0)).unwrap(), 26.24e3, 0.001, "unboosted");
+    check(theory::sink_ro1(&sink(100.0)).unwrap(), ro + 500.0 + ro * 500.0 * 1.14e-3 * 101.0, 1e-12, "A = 100");
+
+    let gain = theory::boost_gain_for(1e6, &sink(0.0)).unwrap();
+    check(gain, 104.2, 0.001, "gain for 1 MOhm");
+    check(theory::sink_ro1(&sink(gain)).unwrap(), 1e6, 1e-9, "Ro1 at that gain");
+
+    // body term raises Ro1
+    let with_body = SinkPoint { gmb: 0.25e-3, ..sink(100.0) };
+    let extra = theory::sink_ro1(&with_body).unwrap() - theory::sink_ro1(&sink(100.0)).unwrap();
+    check(extra, ro * 500.0 * 0.25e-3, 1e-9, "gmb term");
+}
+
+#[test]
+fn garbled_sink_fails() {
+    for point in [
+        SinkPoint { gds: 0.0, ..sink(100.0) },
+        SinkPoint { gm: -1e-3, ..sink(100.0) },
+        SinkPoint { r12: 0.0, ..sink(100.0) },
+        SinkPoint { r12: -500.0, ..sink(100.0) },
+        SinkPoint { boost_gain: -1.0, ..sink(100.0) },
+        SinkPoint { gmb: f64::INFINITY, ..sink(100.0) },
+    ] {
+        assert!(theory::sink_ro1(&point).is_err(), "{point:?}");
+    }
+    assert!(theory::boost_gain_for(0.0, &sink(0.0)).is_err());
+}
+
+// phase budget
+
+fn plan_node() -> NodeX1 {
+    NodeX1 { follower_source: 20e-15, follower_well: 0.0, sink_drain: 20e-15, ota_gate: 10e-15, wiring: 10e-15, sink_ohms: 100e3 }
+}
+
+fn outputs(cmfb_unity_hz: f64) -> Outputs {
+    Outputs { capacitance: 0.5e-12, differential_ohms: f64::INFINITY, cmfb_unity_hz }
+}
+
+#[test]
+fn phase_example_of_the_plan() {
+    let node = plan_node();
+    check(node.capacitance().unwrap(), 60e-15, 1e-12, "C_X1");
+    let admittance = node.admittance(20e6).unwrap();
+    check(admittance, 12.5e-6, 0.01, "|Y_X1|");
+
+    let open = theory::phase_budget(&node, &outputs(0.0), 4e3, 0.3, 20e6).unwrap();
+    check(open, 9.5, 0.01, "no CMFB");
+
+    // one-pole CMFB: |Z_cm/Z_dm| = 1/sqrt(1 + (fu/f)^2), 0.196 at 100 MHz
+    let ratio = outputs(100e6).common_mode_ratio(20e6).unwrap();
+    check(ratio, 1.0 / 26f64.sqrt(), 1e-12, "Z_cm/Z_dm");
+    let closed = theory::phase_budget(&node, &outputs(100e6), 4e3, 0.3, 20e6).unwrap();
+    check(closed, 1.876, 0.001, "100 MHz CMFB");
+    assert!(near(closed, 2.0, 0.1));
+}
+
+#[test]
+fn differential_load_and_sign_of_f() {
+    // 1 MOhm between the outputs barely moves Z_dm at 20 MHz
+    let loaded = Outputs { differential_ohms: 1e6, ..outputs(0.0) };
+    check(loaded.common_mode_ratio(20e6).unwrap(), 1.0, 0.001, "1 MOhm load");
+    let plus = theory::phase_error_deg(12.5e-6, 4e3, 0.3, 1.0).unwrap();
+    let minus = theory::phase_error_deg(12.5e-6, 4e3, -0.3, 1.0).unwrap();
+    assert_eq!(plus, minus);
+}
+
+#[test]
+fn garbled_phase_inputs_fail() {
+    assert!(theory::phase_error_deg(12.5e-6, 4e3, 0.0, 1.0).is_err());
+    assert!(theory::phase_error_deg(12.5e-6, 0.0, 0.3, 1.0).is_err());
+    assert!(theory::phase_error_deg(12.5e-6, -4e3, 0.3, 1.0).is_err());
+    assert!(theory::phase_error_deg(-1e-6, 4e3, 0.3, 1.0).is_err());
+    assert!(NodeX1 { sink_ohms: 0.0, ..plan_node() }.admittance(20e6).is_err());
+    assert!(NodeX1 { wiring: -1e-15, ..plan_node() }.admittance(20e6).is_err());
+    assert!(plan_node().admittance(0.0).is_err());
+    assert!(Outputs { capacitance: 0.0, ..outputs(100e6) }.common_mode_ratio(20e6).is_err());
+    assert!(outputs(-1.0).common_mode_ratio(20e6).is_err());
+}
+
+// headroom
+
+/// The slow-corner column of the plan's headroom table, SKY130 at 1.62 V.
+fn slow_stack() -> Stack {
+    Stack {
+        vdd: 1.62,
+        x1_low: 0.22,
+        x1_high: 0.62,
+        sink_vdsat: 0.15,
+        r12_drop: 0.05,
+        follower_vgs: 0.78,
+        // 40/1 at 150 uA, ss, 125 C
+        follower_vdsat: 0.20,
+        ota_load_vdsat: 0.17,
+        // the table gives only VDD - VSG - Vdsat = 0.73 V, so any split with this sum will do
+        ota_pair_vsg: 0.74,
+        ota_tail_vdsat: 0.15,
+        fold_low: 1.0,
+        fold_high: 1.3,
+        // doc/runs/fold_op.sp at ss, 125 C
+        fold_vdsat: 0.22,
+        steering_vdsat: 0.10,
+        load_vdsat: 0.20,
+        // VOCM +/- 0.12 V into the test load
+        output_low: 0.43,
+        output_high: 0.67,
+    }
+}
+
+#[test]
+fn slow_corner_table() {
+    let result = theory::headroom(&slow_stack()).unwrap();
+    let expected = [
+        ("sink", 0.02),
+        ("follower drain", 0.18),
+        ("OTA output", 0.05),
+        ("OTA input", 0.11),
+        ("fold source", 0.10),
+        ("steering", 0.23),
+        ("output load", 0.23),
+    ];
+    assert_eq!(result.margins.len(), expected.len());
+    for (margin, (name, volts)) in result.margins.iter().zip(expected) {
+        assert_eq!(margin.name, name);
+        assert!((margin.volts - volts).abs() < 1e-9, "{name}: {} V, expected {volts} V", margin.volts);
+    }
+    assert_eq!(result.worst.name, "sink");
+    assert!((result.worst.volts - 0.02).abs() < 1e-9);
+}
+
+#[test]
+fn worst_margin_moves_with_the_stack() {
+    // a higher follower VGS makes the OTA output the worst, below zero
+    let tall = Stack { follower_vgs: 0.86, ..slow_stack() };
+    let result = theory::headroom(&tall).unwrap();
+    assert_eq!(result.worst.name, "OTA output");
+    assert!((result.worst.volts + 0.03).abs() < 1e-9);
+
+    // and a lower X1 at the negative peak gives it back to the sink
+    let low = Stack { x1_low: 0.12, ..tall };
+    assert_eq!(theory::headroom(&low).unwrap().worst.name, "sink");
+}
+
+#[test]
+fn worst_in_either_order() {
+    let a = Margin { name: "a", volts: 0.05 };
+    let b = Margin { name: "b", volts: 0.12 };
+    let c = Margin { name: "c", volts: -0.01 };
+    assert_eq!(theory::worst(&[a, b]).unwrap(), a);
+    assert_eq!(theory::worst(&[b, a]).unwrap(), a);
+    assert_eq!(theory::worst(&[a, b, c]).unwrap(), c);
+    assert_eq!(theory::worst(&[c, b, a]).unwrap(), c);
+    let tie = Margin { name: "tie", volts: 0.05 };
+    assert_eq!(theory::worst(&[a, tie]).unwrap().name, "a");
+    assert_eq!(theory::worst(&[tie, a]).unwrap().name, "tie");
+    assert!(theory::worst(&[]).is_err());
+    assert!(theory::worst(&[a, Margin { name: "nan", volts: f64::NAN }]).is_err());
+}
+
+#[test]
+fn garbled_stack_fails() {
+    for stack in [
+        Stack { vdd: 0.0, ..slow_stack() },
+        Stack { sink_vdsat: -0.15, ..slow_stack() },
+        Stack { follower_vgs: f64::NAN, ..slow_stack() },
+        Stack { x1_low: 0.7, ..slow_stack() },
+        Stack { fold_low: 1.4, ..slow_stack() },
+        Stack { output_low: 0.8, ..slow_stack() },
+    ] {
+        assert!(theory::headroom(&stack).is_err(), "{stack:?}");
+    }
+}
+
+// R over temperature
+
+fn kit() -> Kit {
+    Kit::load("sky130").unwrap()
+}
+
+/// The res_xhigh_po strip that the plan's temperature figures were worked with, from the terms of
+/// sky130_fd_pr__res_xhigh_po in models_resistors.spice: leff = l - 0.0592, weff = w - 0.056, rbody0 on
+/// sw_sky130_fd_pr__res_xhigh_po_rs = 2000, rhead0 = 188.2 / (weff + 1.41) at each end (rend1 and rend2),
+/// resbody tc1 = -1.47e-3 - 5e-7 * rs and tc2 = 2.7e-6, reshead tc1 = -4.3e-4 and tc2 = -1.3e-5, tnom = 25.
+fn xhigh() -> ResistorData {
+    ResistorData {
+        widths: vec![0.35, 0.69, 1.41, 2.85, 5.73],
+        sheet_ohms: 2000.0,
+        dl_um: 0.0592,
+        dw_um: 0.056,
+        head_num: 188.2,
+        head_w_um: 1.41,
+        heads: 2,
+        crowding: 0.0672,
+        crowding_below_um: 0.69,
+        head_len_um: 2.08,
+        contact_len_um: 2.0,
+        min_body_um: 0.51,
+        body_tc1: -1.47e-3,
+        body_tc1_per_sheet_ohm: -5e-7,
+        body_tc2: 2.7e-6,
+        head_tc1: -4.3e-4,
+        head_tc2: -1.3e-5,
+        tc_nominal_c: 25.0,
+    }
+}
+
+#[test]
+fn kit_carries_the_high_po_coefficients() {
+    let data = kit().resistor;
+    assert_eq!(data.heads, 1);
+    assert_eq!(data.body_tc1, 0.514e-3);
+    assert_eq!(data.body_tc1_per_sheet_ohm, 0.0);
+    assert_eq!(data.body_tc2, 1.22e-6);
+    assert_eq!((data.head_tc1, data.head_tc2), (0.0, 0.0));
+    assert_eq!(data.tc_nominal_c, 30.0);
+}
+
+#[test]
+fn high_po_unit_hot_and_cold() {
+    let kit = kit();
+    let data = &kit.resistor;
+    let strip = theory::strip(data, 2.85, 7.51, 325.0, 1.0).unwrap();
+    check(strip.body_ohms + strip.head_ohms, 998.6, 0.001, "unit at 27 C");
+    check(strip.head_ohms, 115.09, 0.001, "one head");
+    check(theory::resistor_ratio(data, 325.0, strip, 27.0).unwrap(), 1.0, 1e-12, "27 C");
+    check(theory::resistor_ratio(data, 325.0, strip, 125.0).unwrap(), 1.0544, 0.0005, "125 C");
+    check(theory::resistor_ratio(data, 325.0, strip, -40.0).unwrap(), 0.9748, 0.0005, "-40 C");
+}
+
+#[test]
+fn high_po_low_corner_and_the_steering_row() {
+    // res low: sheet 277, heads 0.875 of nominal; the least R is now the cold one
+    let kit = kit();
+    let data = &kit.resistor;
+    let strip = theory::strip(data, 2.85, 7.51, 277.0, 0.875).unwrap();
+    let room = 4.0 * (strip.body_ohms + strip.head_ohms);
+    let cold = room * theory::resistor_ratio(data, 277.0, strip, -40.0).unwrap();
+    let hot = room * theory::resistor_ratio(data, 277.0, strip, 125.0).unwrap();
+    check(cold, 3.33e3, 0.005, "R cold, low corner");
+    check(hot, 3.60e3, 0.005, "R hot, low corner");
+
+    let fixed = theory::peak_load(0.2, cold, 4e3, 70e-6, RowBias::Fixed).unwrap();
+    check(fixed.ratio, 0.86, 0.01, "fixed bias, cold");
+    assert!(fixed.ratio < 1.0, "fixed bias: {fixed:?}");
+}
+
+#[test]
+fn xhigh_unit_hot_and_cold() {
+    let data = xhigh();
+    let strip = theory::strip(&data, 2.85, 1.33, 2000.0, 1.0).unwrap();
+    check(strip.head_ohms, 2.0 * 44.77 * 0.99909, 0.001, "two heads at 27 C");
+    check(theory::resistor_ratio(&data, 2000.0, strip, 125.0).unwrap(), 0.788, 0.001, "125 C");
+    check(theory::resistor_ratio(&data, 2000.0, strip, -40.0).unwrap(), 1.159, 0.001, "-40 C");
+
+    // a higher sheet resistance has the steeper TC1
+    let high = theory::resistor_ratio(&data, 2300.0, theory::strip(&data, 2.85, 1.33, 2300.0, 1.0).unwrap(), 125.0).unwrap();
+    let low = theory::resistor_ratio(&data, 1700.0, theory::strip(&data, 2.85, 1.33, 1700.0, 1.0).unwrap(), 125.0).unwrap();
+    assert!(high < low, "2300: {high}, 1700: {low}");
+}
+
+#[test]
+fn xhigh_unit_as_ngspice_runs_it() {
+    // ngspice drops the body's terms of res_xhigh_po, because that element is voltage dependent, and
+    // keeps the heads'; doc/runs/strip_temp.sp gave 999.1 ohms at 27 C and 983.7 ohms at 125 C
+    let data = ResistorData { body_tc1: 0.0, body_tc1_per_sheet_ohm: 0.0, body_tc2: 0.0, ..xhigh() };
+    let strip = theory::strip(&data, 2.85, 1.33, 2000.0, 1.0).unwrap();
+    let room = strip.body_ohms + strip.head_ohms;
+    check(room, 999.1, 0.0002, "27 C");
+    check(room * theory::resistor_ratio(&data, 2000.0, strip, 125.0).unwrap(), 983.7, 0.0002, "125 C");
+}
+
+#[test]
+fn xhigh_hot_low_r_and_the_steering_row() {
+    // res low: sheet 1700, heads 0.875 of nominal
+    let data = xhigh();
+    let strip = theory::strip(&data, 2.85, 1.33, 1700.0, 0.875).unwrap();
+    let room = 4.0 * (strip.body_ohms + strip.head_ohms);
+    let hot = room * theory::resistor_ratio(&data, 1700.0, strip, 125.0).unwrap();
+    check(hot, 2.7e3, 0.02, "R hot, low corner");
+
+    let fixed = theory::peak_load(0.2, hot, 4e3, 70e-6, RowBias::Fixed).unwrap();
+    check(fixed.signal, 74e-6, 0.02, "peak signal");
+    assert!(fixed.ratio > 1.0, "fixed bias: {fixed:?}");
+
+    let replica = theory::peak_load(0.2, hot, 4e3, 70e-6, RowBias::Replica).unwrap();
+    check(replica.ratio, 50.0 / 70.0, 1e-12, "replica bias");
+    let nominal = theory::peak_load(0.2, 4e3, 4e3, 70e-6, RowBias::Fixed).unwrap();
+    check(nominal.ratio, 50.0 / 70.0, 1e-12, "nominal R");
+}
+
+#[test]
+fn garbled_temperature_inputs_fail() {
+    let kit = kit();
+    let strip = theory::strip(&kit.resistor, 2.85, 7.51, 325.0, 1.0).unwrap();
+    assert!(theory::resistor_ratio(&kit.resistor, 0.0, strip, 125.0).is_err());
+    assert!(theory::resistor_ratio(&kit.resistor, 325.0, Strip { body_ohms: -1.0, ..strip }, 125.0).is_err());
+    assert!(theory::resistor_ratio(&kit.resistor, 325.0, Strip { body_ohms: 0.0, ..strip }, 125.0).is_err());
+    assert!(theory::resistor_ratio(&kit.resistor, 325.0, strip, 400.0).is_err());
+    assert!(theory::resistor_ratio(&kit.resistor, 325.0, strip, f64::NAN).is_err());
+    assert!(theory::strip(&kit.resistor, 0.0, 7.51, 325.0, 1.0).is_err());
+    assert!(theory::strip(&kit.resistor, 2.85, -0.3, 325.0, 1.0).is_err());
+    assert!(theory::strip(&kit.resistor, 2.85, f64::NAN, 325.0, 1.0).is_err());
+    assert!(theory::strip(&kit.resistor, 2.85, 7.51, 0.0, 1.0).is_err());
+    assert!(theory::strip(&kit.resistor, 2.85, 7.51, 325.0, -1.0).is_err());
+    assert!(theory::peak_load(0.2, 0.0, 4e3, 70e-6, RowBias::Fixed).is_err());
+    assert!(theory::peak_load(0.2, -2.7e3, 4e3, 70e-6, RowBias::Replica).is_err());
+    assert!(theory::peak_load(0.2, 2.7e3, 4e3, 0.0, RowBias::Fixed).is_err());
+}

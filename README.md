@@ -7,17 +7,19 @@ by kit PCells. The first block is `s2d`, a tunable single-ended-to-differential 
 Wyszynski's bipolar design, on SKY130 and IHP SG13G2. The next is the fully differential OTA with CMFB that
 serves as its gm-C integrator.
 
-So far the SKY130 kit data and the first three cells of `s2d` are built: `s2d_sink_pair` (the two matched
-current sinks as a centroid pair in a guard ring), `s2d_fold_pair` (the two matched PMOS fold sources as a
-centroid pair in an n-tap ring) and `s2d_rdeg` (the degeneration resistor as four res_xhigh_po units with
-dummies in a guard ring). `doc/design.rst` explains them, and `signoff/pending`
-lists everything of the specification that is not built or not met yet.
+On SKY130 the whole converter exists as a transistor-level schematic, `s2d`, written by the generator from
+`src/block/s2d.rs` and the sizes, and the sign-off holds that schematic to the specification's DC rows. Three
+of its matched groups are also drawn as cells: `s2d_sink_pair` (the two current sinks as a centroid pair in a
+guard ring), `s2d_fold_pair` (the two PMOS fold sources as a centroid pair in an n-tap ring) and `s2d_rdeg`
+(the degeneration resistor as four res_high_po units with dummies in a guard ring). The layout of the whole
+converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
+the specification that is not built or not met yet.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make views` | builds the generator and writes `build/sky130/{gds,spice,lef}/CELL.*` for every cell |
+| `make views` | builds the generator and writes `build/sky130/{gds,spice,lef}/CELL.*` for every cell (a cell that is only a schematic gets no GDS or LEF) |
 | `make check` | the test command: `cargo test`, then `make views`, prints `signoff/pending`, and runs `signoff run signoff/s2d_sky130.toml` |
 | `make update-views` | copies the freshly built SPICE and LEF views over the committed ones in `views/` |
 
@@ -62,10 +64,11 @@ The GDS and LEF writers use `gds21` and `lef21` at version 3.0.0-pre.2, as serve
 
 | path | contents |
 | --- | --- |
-| `src/` | the generator: `error`, `geom`, `kit`, `cell`, `device`, `prim`, `sizes`, `block`, `write`, each importing only the ones before it |
+| `src/` | the generator: `error`, `geom`, `kit`, `theory`, `cell`, `device`, `prim`, `sizes`, `block`, `write`, each importing only the ones before it |
 | `kits/sky130.toml` | SKY130 layers, rules, model names and resistor model terms, as data |
 | `designs/s2d/sky130.toml` | sizes of the converter on SKY130 |
+| `benches/` | the ngspice decks of the benches and the script that reads the headroom bench |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `views/` | committed SPICE and LEF views, compared with the rebuilt ones in CI |
-| `tests/`, `tests/cases/` | our tests and the inputs we wrote for them |
+| `tests/`, `tests/cases/` | our tests and the inputs we wrote for them, among them behavioural stand-ins of the converter for the bench tests |
 | `doc/` | design notes, the review table and the runs they name |
