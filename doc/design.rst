@@ -6,10 +6,138 @@ The converter takes a single-ended input and gives a differential output current
 Differential Current Converter (sections II and III) in CMOS, as the architecture plan describes. These notes
 hold what we have built so far, the sizes we chose and why, and the changes we made to the plan.
 
+The converter schematic
+-----------------------
+
+On SKY130 the whole converter exists as one flat schematic of kit devices, ``s2d``, which the generator
+writes from ``src/block/s2d.rs`` with the sizes of ``designs/s2d/sky130.toml``. Every size is looked up by
+its role (``[mos.ota_in]``, ``[res.r12]`` and so on), and a size that no device uses is an error, so a
+renamed role cannot leave a stale size behind. Each device name starts with its part (BIAS, OTA1, MF1,
+SINK1, BOOST1, FOLD1, ROW1, TRIM1, DRV, LOADP, CMFB) and each inner net with the same word in lower case,
+which is how the benches probe it (``v(xdut.f1)``, ``v(xdut.boost1_out)``). The layout of the converter is
+not drawn yet, so the sign-off holds this schematic to the rows (the items ``ROW/schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - circuit
+     - main sizes (W/L in um)
+   * - bias
+     - IBIAS into an NMOS diode, mirrored to the 4/1 PMOS diode that makes VBP (10 uA) for every tail; a
+       one-stage amplifier forces REF on one 8/1 fold finger that feeds 35 units of R and a 4.5-unit
+       replica of R12, so IF = 16 and I0 = 9 replica currents, and both follow 1/R
+     - pair 8/0.18, mirror 2/2
+   * - follower OTA (two)
+     - two-stage Miller amplifier, PMOS pair with its bulk on its tail, NMOS second stage, PMOS load, 0.2 pF
+       with a nulling resistor
+     - pair 8/0.18, stage 6 x 4/0.5, load 3 x 4/1
+   * - follower (two)
+     - NMOS with its body on its own source (its own isolated p-well in the layout)
+     - 4 x 10/0.15
+   * - sink (two)
+     - NMOS on two 1 kOhm units in parallel (R12 = 500 Ohm), gate from a two-stage boost amplifier that
+       holds the top of R12 at V12
+     - 12 x 4/0.5, boost pair 2 x 8/2
+   * - fold source (two)
+     - PMOS, gate from the bias replica
+     - 16 x 8/1
+   * - steering rows (two)
+     - 63 unit pairs in each row, 2^k pairs for bit k; a set bit steers side 1 to OUTP and side 2 to OUTN
+     - 2/0.5
+   * - trim (two)
+     - a tap of about 0.6 % of the row into its own node, feeding 30 equal halves that reach their output or
+       VSS; side 1 dumps for a positive code and side 2 for a negative one
+     - tap 0.42/0.7, halves 4/0.5
+   * - code logic
+     - inverters for G5 to G0 and T4 to T0, and a NOR for each trim bit and side
+     - 0.84 and 0.42 over 0.15
+   * - loads and CMFB
+     - five fast and two slow NMOS loads per output; sense legs of 218 kOhm with 100 fF across; a fast
+       diode-loaded pair with a bleed, and a slow mirror-loaded pair that integrates on 1 pF
+     - loads 1.6/0.5, fast pair 16/0.15, slow pair 80/0.18
+
+Every MOS finger is written with the junction areas and perimeters of an outer contacted source or drain,
+so the schematic carries junction capacitance, and the inner nodes are tied to the rails through the
+junction diodes. Every resistor is res_high_po (see "Degeneration resistor" for the reason). With the
+res_xhigh_po strips of the first draft, the DC benches settled on false operating points in 4 of 10
+mismatch samples (X1 at -0.9 V and X2 at 3 V), because that model's resistance falls to zero at about 11 V
+across a unit, and Newton's first steps visit such voltages on nodes that only resistors and gates touch.
+The benches start from ``signoff/s2d_nodeset.spice``, guesses near the tt operating point, because with them
+Newton converges directly instead of stepping gmin, which takes three times as long.
+
+Benches and their figures
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DC benches are plain ngspice decks in ``benches/``. ``gm.sp`` holds the outputs at VOCM and takes g+ and
+g- from DC points 10 mV either side of REF at codes 41 and 63. ``dgm.sp`` does the same for Δgm. It searches
+the trim at 27 C and code 41 (points -8 and +8, their zero crossing, then the two nearest codes), holds the
+best code, and measures at the bench's end of the range and the corner's own temperature. The 27 C points
+are a DC sweep with the temperature as its outer variable, and ngspice puts the header's temperature back
+afterwards, so the deck never needs to know the corner. The deck also searches at code 63 and prints the
+distance between the two codes, which a goal bounds at one LSB. ``cm.sp`` settles the test load at IN = REF
+and REF ± 0.2 V and prints the common-mode error and the supply current for each. ``headroom.sp`` dumps the
+operating point of every MOS device at both input peaks, and ``headroom.py`` prints the smallest VDS - Vdsat
+of the analog devices (it skips the code logic and devices carrying under 1 nA). The tests in
+``tests/benches.rs`` run each deck on behavioural stand-ins in ``tests/cases/`` and compare it with a hand
+calculation.
+
+The sign-off run of commit bf70aa0 (``signoff run signoff/s2d_sky130.toml``, table in
+``build/signoff/s2d_sky130/spec/table.md``) gave these figures on the schematic. The mismatch figures are
+the 10 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - gm_high
+     - 207 uS (slow_hot) to 296 uS (fast_cold)
+     - 150 to 400 uS
+   * - gm_ratio
+     - 3.19 to 3.43 over the samples
+     - at least 3
+   * - dgm_trimmed
+     - at most 0.046 %
+     - at most 1 %
+   * - supply_current
+     - 452 to 578 uA
+     - at most 1000 uA
+   * - cm_error
+     - at most 2.9 mV
+     - at most 20 mV
+   * - headroom (own)
+     - -25 mV at slow_hot
+     - at least 0 mV
+   * - top_code (own)
+     - 0 LSB
+     - at most 1 LSB
+
+gm follows 1/R at the corners, because R is about 4.7 kOhm at slow_hot (res high, 125 C) and 3.4 kOhm at
+fast_cold. The ratio at tt without mismatch is exactly 63/19, and the spread over the samples is the
+mismatch of the steering units at code 41. The headroom miss is the trim halves that steer towards the
+higher output at slow_hot and IN = REF + 0.2 V: the tap node sits only about 0.74 V above VSS there, so those
+halves are 25 mV inside triode. Every other device is saturated at both peaks at the three corners, the
+tightest being the sinks at the negative peak (79 mV at tt) and the trim taps (14 mV at fast_cold). The
+miss is listed in ``signoff/pending``.
+
+Δgm from the sink, against the theory
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The test ``theory_leak_agrees_with_the_schematic_at_the_bottom_code`` (``tests/leak.rs``) runs the converter
+at tt with the outputs held at VOCM and code 41. It sums the driven sink's gm, gds and gmbs over its fingers,
+takes the boost amplifier's DC gain from a 1 Hz small-signal run (about 17500), and gives them to
+``theory::sink_ro1``. The theory then gives Ro1 = 722 MOhm, and the same run gives 722 MOhm from the swing
+of X1 over the current in R12. The predicted Δgm at the bottom code, R/(Ro1 f), is 0.00184 %, and the run's
+small-signal Δgm is 0.00186 %. The dgm bench's own raw figure at tt, from its DC points, is 0.00186 %. The
+test requires agreement within a factor of 1.5. The two-stage boost amplifiers make Ro1 far larger than the
+1 MOhm that the trim needs, so the held trim mostly corrects mismatch.
+
 Cells built so far
 ------------------
 
-Both cells are drawn by our own device code from the sizes in ``designs/s2d/sky130.toml`` and pass the
+These cells are drawn by our own device code from the sizes in ``designs/s2d/sky130.toml`` and pass the
 sign-off's drc, lvs, pex and lef checks (``make check``).
 
 .. list-table::
@@ -34,15 +162,18 @@ sign-off's drc, lvs, pex and lef checks (``make check``).
 Current sinks
 ~~~~~~~~~~~~~
 
-Each sink is 32 um wide and 1 um long, drawn as four islands of two 4 um fingers. An island is source,
+Each sink is 48 um wide and 0.5 um long, drawn as six islands of two 4 um fingers. It was 32/1 at first,
+but the slow corner left a 32/1 device out of saturation at X1 = REF - 0.2 V, and the shorter device has
+0.12 V of Vdsat there. An island is source,
 gate, drain, gate, source, so the drain, which later sits on X1 or X2, has one diffusion per island and the
 least capacitance. The two devices are placed ABBA in the first row and BAAB in the second, with a dummy
 island at each end of each row, so they share one centroid in both directions. Gates, sources and drains
 leave on met2 tracks above and below each row, and the tracks of the two rows are joined on met3 outside
 the ring, where the ports are.
 
-The run ``doc/runs/sink_op.sp`` (ngspice, tt, 27 C, one 32/1 device at 0.2 V of drain voltage, which is X1
-at its negative peak less the drop on R12) gives the operating point that the headroom table needs:
+The run ``doc/runs/sink_op.sp`` (ngspice, tt, 27 C, one 32/1 device, the first size, at 0.2 V of drain
+voltage, which is X1 at its negative peak less the drop on R12) gave the operating point that the plan's
+headroom table needed:
 
 .. list-table::
    :header-rows: 1
@@ -417,3 +548,16 @@ The loops are broken with Tian's probe, which leaves the DC point alone, in a pr
 netlist that the generator writes beside the plain one. The bench runs at IN = REF and at REF ± 0.2 V. The
 CMFB's fast path at the fast and cold corner is the likeliest to miss the margin (row R7 of the review
 table).
+
+Changes from building the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Building the schematic changed the plan in six places. Every resistor is res_high_po instead of
+res_xhigh_po, for the reason given under "Degeneration resistor", and R now moves with temperature in
+simulation, so the plan's crossing that moved R by overriding its sheet resistance is dropped. I0 is 95 uA rather than 100 uA, because
+IF and I0 come from one replica current and their ratio is a count of resistor units, chosen for a 70 uA
+row. The sink is 48/0.5 and each boost amplifier draws 20 uA. The trim runs through a tap, since thirty long
+trim devices would put over 1 pF on each folding node. The steering unit is 2/0.5 with its well at VDD, and
+the CMFB has a fast diode-loaded path and a slow integrating path. A fresh review of these changes is in
+``doc/design_review.rst`` (rows S1 to S11), and the findings that are not mended yet are listed in
+``signoff/pending``.

@@ -8,13 +8,11 @@ IHP SG13G2. Its architecture plan went through a design review by others
 before any of it was built, and this table follows each finding of that review
 to the test or run that covers it.
 
-So far only the generator, the SKY130 kit data and two cells are built. The
-cell s2d_sink_pair holds the two sinks as a centroid pair in a p-tap ring, and
-s2d_rdeg holds R as four res_xhigh_po units in series with dummies in a p-tap
-ring. Both pass drc, lvs, pex and lef in signoff. There is no converter
-netlist, bench, theory module, guard-ring check or fault yet, and nothing on
-SG13G2. Where the covering test or run is not built, the row says so and names
-the row of ``signoff/pending`` that holds it.
+On SKY130 the whole converter now exists as a schematic with its DC benches, the theory module, and three
+drawn cells (the sink pair, the fold-source pair and R as four res_high_po units), which pass drc, lvs, pex
+and lef in signoff. The converter's layout, the guard-ring check, the AC and transient benches and all of
+SG13G2 are not built yet. Where the covering test or run is not built, the row says so and names the row of
+``signoff/pending`` that holds it.
 
 
 Review of the plan
@@ -44,9 +42,9 @@ the architecture plan.
        points at which the kit characterises its low-voltage devices. The
        headroom table in "Reference sizing" was rebuilt from probed VGS with
        body effect.
-     - A headroom bench at both peaks at every corner and in the slow and cold
-       crossing, checking VDS against Vdsat for every device. Not built yet.
-       Held by ``rigpair:bench:headroom``, ``rigpair:crossing:slow_cold`` and
+     - The headroom bench (``benches/headroom.sp``) at both peaks at the three
+       SKY130 corners, bounded by a goal. The slow and cold crossing and
+       SG13G2 are not run yet. Held by ``rigpair:crossing:slow_cold`` and
        ``s2d_sg13g2:spec``.
    * - 2
      - The SKY130 res_xhigh_po model carries its temperature coefficient on a
@@ -59,9 +57,10 @@ the architecture plan.
        the ratio of peak signal to bias current. The theory module evaluates R
        hot and cold, and a crossing outside CI moves R by overriding the kit's
        sheet-resistance parameter.
-     - A theory test of the hot case and the crossing with R moved, kept as a
-       row or listed with its figure. Neither is built yet. Held by
-       ``rigpair:theory`` and ``rigpair:crossing:r_temperature``.
+     - The theory test of the hot case (``tests/theory.rs``). Every resistor
+       is now res_high_po, whose temperature terms ngspice keeps (review S6),
+       so the corner benches move R themselves and the crossing that
+       overrode the sheet resistance is no longer needed.
    * - 3
      - The fault with one CMFB sense leg opened could not fail cm_error as it
        was first defined, with IN at REF only. Both sides are then equal, so
@@ -72,8 +71,9 @@ the architecture plan.
      - cm_error is read at settled DC with IN at REF and at REF ± 0.2 V, and
        each of the three values is judged. The fault cuts one leg of the
        sensing network.
-     - The cmfb_open fault, which must fail spec:cm_error. Not built yet. Held
-       by ``rigpair:fault:cmfb_open`` and ``s2d_sky130:spec:cm_error``.
+     - The cmfb_open fault (``tests/faults/cmfb_open.patch``), which must fail
+       cm_error on the schematic. Built on SKY130; SG13G2 is held by
+       ``rigpair:fault:cmfb_open``.
    * - 4
      - On SKY130 at slow and cold (ss, -40 °C, 1.62 V) a 0.5 um PMOS input pair
        at 10 uA needs 1.08 V of VSG, which limits its input to 0.44 V. The
@@ -84,8 +84,8 @@ the architecture plan.
        devices in their own n-well tied to the tail, which raises the highest
        input to about 0.73 V.
      - The headroom and thd benches at schematic level in the slow and cold
-       crossing, before layout. Not built or run yet. Held by
-       ``rigpair:crossing:slow_cold`` and ``rigpair:bench:headroom``.
+       crossing, before layout. The headroom bench is built; the crossing is
+       not run yet. Held by ``rigpair:crossing:slow_cold`` and review S1.
    * - 5
      - The guard-ring rule as first written clashes with the isolated SKY130
        followers, whose p-tap must tie to their own source. A check that
@@ -120,8 +120,9 @@ the architecture plan.
      - The deck searches the trim at 27 °C, holds the code and measures at the
        corner's temperature. Case 3 below tightens this to one search for
        both ends of the tuning range.
-     - dgm_trimmed at the slow-hot and fast-cold corners. Not built yet. Held
-       by ``s2d_sky130:spec:dgm_trimmed`` and ``rigpair:review:trim_once``.
+     - dgm_trimmed at the three corners and in 10 samples, from
+       ``benches/dgm.sp``, and the trim-search tests in ``tests/benches.rs``
+       with a leak that drifts with temperature.
    * - 8
      - The CI budget of 30 CPU minutes for each kit left out the 5 to 10 s
        that loading the SKY130 models costs in every run, and the two faults
@@ -145,9 +146,9 @@ the architecture plan.
        wiring and the unboosted sink) times R, divided by f and by the CMFB's
        common-mode suppression, as given in "Why the CMOS form differs from
        the bipolar one". The follower loops are sized for THD and gm droop.
-     - The theory module's phase budget compared with the phase bench on the
-       extracted netlist. Not built yet. Held by ``rigpair:theory`` and
-       ``s2d_sky130:spec:phase_error``.
+     - The theory module's phase budget (built, ``theory::phase_budget``)
+       compared with the phase bench on the extracted netlist. The bench is
+       not built yet. Held by ``s2d_sky130:spec:phase_error``.
    * - 10
      - The supply-ramp bench starts every node at VSS, so the CMFB is never
        started from the upper rail, where its PMOS sense pair is cut off.
@@ -220,7 +221,7 @@ the design description must follow from now on.
        holds that code at both ends and at every corner. In "Why the CMOS
        form differs from the bipolar one", "set once per code and part"
        becomes "set once per part".
-     - ``rigpair:review:trim_once``
+     - ``benches/dgm.sp`` and the trim-search tests in ``tests/benches.rs``.
    * - 4
      - On SKY130 each follower's body is tied to its own source, so one body
        is at X1 and the other at X2, the two ends of R. If both followers sat
@@ -270,9 +271,10 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
      - Ro1 of the driven sink is at least 1 MOhm at 27 °C, so that the leak is
        at most 0.4 %, and the theory module reports the leak at -40, 27 and
        125 °C and requires it to move by no more than 0.25 %.
-     - The dgm bench's raw and held figures at every corner and the
-       temperature crossings. Not built yet. Held by ``rigpair:theory``,
-       ``s2d_sky130:spec:dgm_trimmed`` and ``rigpair:crossing:r_temperature``.
+     - The dgm bench's raw and held figures at every corner (built). The
+       boost amplifiers give Ro1 of 722 MOhm at tt (``tests/leak.rs``). The
+       theory module does not report the leak at -40, 27 and 125 °C yet. Held
+       by ``rigpair:review:leak_temperature``.
    * - R2
      - At the top code one trim LSB moves dgm by only 0.04 %, so a held code
        up to 24 LSB wrong still passes there, and the top-code figure alone
@@ -280,7 +282,9 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
      - minor
      - The dgm deck also searches the trim at 27 °C at code 63 and requires it
        to match the bottom-code result within one LSB.
-     - The dgm deck. Not built yet. Held by ``rigpair:review:trim_once``.
+     - ``benches/dgm.sp`` prints ``top_code_lsb``, and a goal bounds it at one
+       LSB (0 at every corner and sample in the sign-off run of commit
+       bf70aa0).
    * - R3
      - Half a trim LSB at the bottom code is about 1 nA of difference between
        the output currents, while ngspice's default tolerances allow tens of
@@ -289,8 +293,9 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
      - The dgm deck tightens reltol, vntol and abstol (or takes g+ and g- from
        an AC point), and the search gives the same code at two tolerance
        settings.
-     - The dgm deck. Not built yet. Held by
-       ``s2d_sky130:spec:dgm_trimmed``.
+     - ``benches/dgm.sp`` runs at reltol 1e-6, abstol 1e-14 and vntol 1e-9.
+       Its tt deck of commit bf70aa0 gave code 0 and 0.00186 % both at those
+       settings and with abstol 1e-12 and vntol 1e-7.
    * - R4
      - Each follower's own p-well adds 38 to 40 fF on X1 for a 40 um
        follower and 62 to 66 fF for an 80 um one at tt, and up to 50 and 82
@@ -304,9 +309,8 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
        perimeter and bias. The followers stay near 40 um, and the CMFB fast
        path crosses over at 60 MHz or more at the slow and hot corner.
      - The phase bench on the extracted netlist and the theory budget
-       compared with it. Not built yet. Held by
-       ``s2d_sky130:spec:phase_error``, ``rigpair:theory`` and
-       ``rigpair:review:split_wells``.
+       compared with it. The bench is not built yet. Held by
+       ``s2d_sky130:spec:phase_error`` and ``rigpair:review:split_wells``.
    * - R5
      - With the deep n-well at VDD, supply ripple reaches X1 through the well
        capacitance, about -28 dB input-referred at 20 MHz and -54 dB at
@@ -355,3 +359,112 @@ of dgm at the bottom code and 0.02 % at the top; the deep n-well to p-well
 junction stays reverse biased by 1.00 to 1.76 V over the corners, with 0.1 nA
 of leakage at 125 °C (``pw_cap_ss.cir``); each follower's ring keeps every point within the kit's
 15 um tap distance; and the separate wells add no new start-up state.
+
+
+Review of the schematic changes
+-------------------------------
+
+Building the whole schematic on SKY130 changed the plan in six places: every resistor became res_high_po,
+I0 became 95 uA with a 48/0.5 sink and 20 uA boost amplifiers, the trim runs through a tap, the steering
+unit is 2/0.5 with its well at VDD, the CMFB has the two paths described in the design notes, and the
+follower OTAs are two-stage. A reviewer who had only the specification and the changed plan worked
+concrete cases on the kit's own models, on device-level stand-ins built from the plan's sizes (not on our
+netlist). The decks are in ``doc/runs/schematic_review/``, each including the corner header that the
+sign-off writes: the resistors over temperature and voltage (``p1_res.sp``, ``p1b_xhigh.sp``), the trim tap
+against code and temperature (``gen_p2.py`` and ``p2_*.sp``), headroom at four corners (``gen_p3.py`` and
+``p3_*.sp``, with ``slow_cold.sp`` for ss, -40 °C, 1.62 V), output and tap capacitance (``p4_cap.sp``,
+``p4b_cap_junctions.sp``) and a low-threshold pair (``p5_lvt.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Finding and case
+     - Severity
+     - What we did
+     - Test or run that covers it
+   * - S1
+     - The follower OTA's 8/0.18 pair needs 0.958 V of VSG at 5 uA at ss, -40 °C and 1.62 V, so at the
+       positive peak its tail node sits at 1.578 V and leaves 42 mV for the tail source (``p3_slow_cold.sp``).
+       The CI corners cannot show it (0.36 V at slow_hot).
+     - major
+     - Not mended yet. The proposed fix is a pfet_01v8_lvt pair of 8/0.35, which leaves 0.44 V
+       (``p5_lvt.sp``).
+     - The slow and cold crossing of the headroom and thd benches. Not run yet. Held by
+       ``rigpair:review:slow_cold_pair`` and ``rigpair:crossing:slow_cold``.
+   * - S2
+     - The tap's share of the row moves with temperature (x0.83 from 27 to 125 °C at ss, x1.11 from 27 to
+       -40 °C at ff, ``p2_*.sp``), so a code held from 27 °C corrects less when hot. With the plan's 1 MOhm
+       at 27 °C the held error at the bottom code stays under 1 % only if Ro1 at 125 °C is at least
+       0.705 MOhm.
+     - major
+     - Kept as is, because the boost amplifiers give Ro1 of 722 MOhm at tt (``tests/leak.rs``), far above
+       the bound.
+     - dgm_trimmed at the three corners and in 10 samples (sign-off run of commit bf70aa0: at most
+       0.046 %).
+   * - S3
+     - The trim is not linear in its code: a step is 25.3 nA with every half dumped and 29.7 nA with every
+       half at the outputs at tt (``p2_tt_T27.sp``), because the dumped halves see 0.92 V and the others
+       0.37 V. A search of two points and the two nearest codes can land one code off.
+     - minor
+     - Not mended yet. The search could take two more codes, or the dumps could return to a node near VOCM.
+     - The trim-search test on a stand-in with this step error is not written yet. Held by
+       ``rigpair:review:trim_linearity``.
+   * - S4
+     - At the input peak a row keeps only 20.7 to 28.9 uA over the corners. The core's mismatch (a sigma of
+       about 8.5 uA on each row) reaches zero near 2.9 sigma, mostly through the boost offset against the
+       47 mV on R12.
+     - major
+     - Not mended yet. The proposed fixes are larger boost pairs, or an I0 set by a mirror.
+     - The 10-sample benches pass (cm_error at most 2.9 mV); the 100-sample run for the datasheet is not
+       done yet. Held by ``rigpair:review:row_margin`` and ``rigpair:datasheet``.
+   * - S5
+     - The kit's FET subcircuits default the junction areas to zero, so a schematic without them misses
+       89 fF on each output (``p4b_cap_junctions.sp``) and the junctions on X1 and the folding nodes.
+     - major
+     - The generator writes the areas and perimeters of an outer source or drain on every finger.
+     - ``tests/converter.rs`` reads the netlist; the loop-gain and phase benches on the whole netlist are not
+       built yet (``rigpair:review:loop_gain``, ``s2d_sky130:spec:phase_error``).
+   * - S6
+     - res_high_po is linear (997.5 Ohm from 10 mV to 1 V) and its temperature terms reach ngspice, but
+       the plan's -3.5 % at -40 °C is -2.5 % (``p1_res.sp``). Its voltage coefficient is commented out in the
+       kit.
+     - minor
+     - The design notes give +5.4 % and -2.5 %.
+     - ``hot_and_cold_unit_agrees_with_the_kit_model`` in ``tests/resistor_model.rs``.
+   * - S7
+     - The explanation of the res_xhigh_po false states holds for the square-root term (zero resistance
+       near 10.9 V across a 2.85 x 1.33 body, ``p1b_xhigh.sp``), but its substrate term is bounded and is not
+       a cause.
+     - minor
+     - The design notes name the square-root term only.
+     - none
+   * - S8
+     - At slow and cold the follower gate reaches 1.395 V against an OTA ceiling of about 1.45 V.
+     - minor
+     - Not mended yet.
+     - The slow and cold crossing. Held by ``rigpair:crossing:slow_cold``.
+   * - S9
+     - At X1 = 0.22 V the sink is at its knee, 92 to 93 % of its saturated current at the same gate, so Ro1
+       falls at the negative peak.
+     - minor
+     - Kept; the headroom bench shows the sinks saturated with 79 mV at tt.
+     - The headroom bench at the three corners.
+   * - S10
+     - The CMFB fast pair's tail has 0.20 V left at slow and cold.
+     - minor
+     - Not mended yet.
+     - The slow and cold crossing. Held by ``rigpair:crossing:slow_cold``.
+   * - S11
+     - R is 4.73 kOhm at slow_hot, 18 % above the 4 kOhm that the phase budget uses.
+     - minor
+     - The theory's phase budget takes R as an input, and the comparison with the phase bench is to use the
+       corner's R.
+     - The phase bench. Not built yet. Held by ``s2d_sky130:spec:phase_error``.
+
+The reviewer also found that these hold: the replica holds the ratio of peak signal to I0 at 0.52 over the
+corners with the resistor's temperature terms; a 1 kOhm strip adds about 1.5 fF at each end; the trim tap
+node's pole is at 16 MHz and sits in no loop; the folding node at slow and cold is 1.18 to 1.25 V; gm_high
+and gm_ratio stay inside their rows at the corners; and the fast CMFB path alone pulls the outputs down after
+a release from VDD (by inspection; the start-up bench is not built yet).

@@ -66,11 +66,7 @@ fn bias(s: &mut Schematic) -> Result<(), Error> {
     s.mos(Fet::P, "BIAS_DIODE", "bias_diode", ["bias_vbp", "bias_vbp", "VDD", "VDD"])?;
 
     // replica loop: REF is forced on the top of the replica string
-    s.mos(Fet::P, "BIAS_TAIL", "bias_tail", ["bias_tail", "bias_vbp", "VDD", "VDD"])?;
-    s.mos(Fet::P, "BIAS_INA", "bias_in", ["bias_mirror", "bias_top", "bias_tail", "bias_tail"])?;
-    s.mos(Fet::P, "BIAS_INB", "bias_in", ["bias_vpr", "REF", "bias_tail", "bias_tail"])?;
-    s.mos(Fet::N, "BIAS_MA", "bias_mirror", ["bias_mirror", "bias_mirror", "VSS", "VSS"])?;
-    s.mos(Fet::N, "BIAS_MB", "bias_mirror", ["bias_vpr", "bias_mirror", "VSS", "VSS"])?;
+    mirrored_pair(s, "BIAS", "bias", ["REF", "bias_top"], ["bias_vpr", "bias_mirror"], "bias_tail")?;
     s.mos(Fet::P, "BIAS_REPLICA", "bias_replica", ["bias_top", "bias_vpr", "VDD", "VDD"])?;
     s.res("BIAS_RREP", "bias_rrep", ["bias_top", "bias_v12"], "VSS")?;
     s.res("BIAS_R12A", "bias_r12a", ["bias_v12", "bias_r12_mid"], "VSS")?;
@@ -83,17 +79,25 @@ fn bias(s: &mut Schematic) -> Result<(), Error> {
 /// The output rises with `plus`.
 fn two_stage(s: &mut Schematic, part: &str, kind: &str, plus: &str, minus: &str, out: &str) -> Result<(), Error> {
     let net = |name: &str| format!("{}_{name}", part.to_lowercase());
-    let (tail, first, diode, zero) = (net("tail"), net("first"), net("diode"), net("zero"));
+    let (first, zero) = (net("first"), net("zero"));
     let size = |role: &str| format!("{kind}_{role}");
-    s.mos(Fet::P, &format!("{part}_TAIL"), &size("tail"), [&tail, "bias_vbp", "VDD", "VDD"])?;
-    s.mos(Fet::P, &format!("{part}_INP"), &size("in"), [&first, plus, &tail, &tail])?;
-    s.mos(Fet::P, &format!("{part}_INN"), &size("in"), [&diode, minus, &tail, &tail])?;
-    s.mos(Fet::N, &format!("{part}_MA"), &size("mirror"), [&first, &diode, "VSS", "VSS"])?;
-    s.mos(Fet::N, &format!("{part}_MB"), &size("mirror"), [&diode, &diode, "VSS", "VSS"])?;
+    mirrored_pair(s, part, kind, [plus, minus], [&first, &net("diode")], &net("tail"))?;
     s.mos(Fet::N, &format!("{part}_STAGE"), &size("stage"), [out, &first, "VSS", "VSS"])?;
     s.mos(Fet::P, &format!("{part}_LOAD"), &size("load"), [out, "bias_vbp", "VDD", "VDD"])?;
     s.cap(&format!("{part}_CC"), &size("cc"), [out, &zero])?;
     s.res(&format!("{part}_RZ"), &size("rz"), [&zero, &first], "VSS")
+}
+
+/// A PMOS pair with its body on its tail, fed from VBP, and an NMOS mirror whose diode sits under the
+/// second input. The output, on the drain of the first input, rises with the first input's gate.
+fn mirrored_pair(s: &mut Schematic, part: &str, kind: &str, gates: [&str; 2], drains: [&str; 2], tail: &str) -> Result<(), Error> {
+    let size = |role: &str| format!("{kind}_{role}");
+    let [out, diode] = drains;
+    s.mos(Fet::P, &format!("{part}_TAIL"), &size("tail"), [tail, "bias_vbp", "VDD", "VDD"])?;
+    s.mos(Fet::P, &format!("{part}_INP"), &size("in"), [out, gates[0], tail, tail])?;
+    s.mos(Fet::P, &format!("{part}_INN"), &size("in"), [diode, gates[1], tail, tail])?;
+    s.mos(Fet::N, &format!("{part}_MA"), &size("mirror"), [out, diode, "VSS", "VSS"])?;
+    s.mos(Fet::N, &format!("{part}_MB"), &size("mirror"), [diode, diode, "VSS", "VSS"])
 }
 
 /// An inverter of the code logic.
@@ -195,10 +199,6 @@ fn output_stage(s: &mut Schematic) -> Result<(), Error> {
 
     // slow path
     s.res("CMFB_RS", "cmfb_isolation", ["cmfb_sense", "cmfb_slow_in"], "VSS")?;
-    s.mos(Fet::P, "CMFB_STAIL", "cmfb_slow_tail", ["cmfb_stail", "bias_vbp", "VDD", "VDD"])?;
-    s.mos(Fet::P, "CMFB_SSENSE", "cmfb_slow_in", ["cmfb_sdiode", "cmfb_slow_in", "cmfb_stail", "cmfb_stail"])?;
-    s.mos(Fet::P, "CMFB_SREF", "cmfb_slow_in", ["cmfb_slow", "VOCM", "cmfb_stail", "cmfb_stail"])?;
-    s.mos(Fet::N, "CMFB_SDIODE", "cmfb_slow_mirror", ["cmfb_sdiode", "cmfb_sdiode", "VSS", "VSS"])?;
-    s.mos(Fet::N, "CMFB_SMIRROR", "cmfb_slow_mirror", ["cmfb_slow", "cmfb_sdiode", "VSS", "VSS"])?;
+    mirrored_pair(s, "CMFB_SLOW", "cmfb_slow", ["VOCM", "cmfb_slow_in"], ["cmfb_slow", "cmfb_sdiode"], "cmfb_stail")?;
     s.cap("CMFB_CSLOW", "cmfb_slow", ["cmfb_slow", "VSS"])
 }
