@@ -4,7 +4,7 @@ CARGO ?= cargo
 RIGPAIR := target/debug/rigpair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs kits/*.toml)
 
-.PHONY: all views test signoff check update-views clean
+.PHONY: all views test signoff check update-views nodeset clean
 
 all: views
 
@@ -30,6 +30,11 @@ update-views: views
 	mkdir -p views/$(KIT)
 	rm -rf views/$(KIT)/spice views/$(KIT)/lef
 	cp -r build/$(KIT)/spice build/$(KIT)/lef views/$(KIT)/
+
+# Starting guesses for the benches, from the tt operating point; run after a change that moves it.
+nodeset: views
+	python3 benches/nodeset.py build/$(KIT)/spice/s2d.spice > signoff/s2d_nodeset.spice.new
+	mv signoff/s2d_nodeset.spice.new signoff/s2d_nodeset.spice
 
 clean:
 	rm -rf build target
