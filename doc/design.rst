@@ -60,11 +60,14 @@ not drawn yet, so the sign-off holds this schematic to the rows (the items ``ROW
 Every MOS finger is written with the junction areas and perimeters of an outer contacted source or drain,
 so the schematic carries junction capacitance, and the inner nodes are tied to the rails through the
 junction diodes. Every resistor is res_high_po (see "Degeneration resistor" for the reason). With the
-res_xhigh_po strips of the first draft, the DC benches settled on false operating points in 4 of 10
-mismatch samples (X1 at -0.9 V and X2 at 3 V), because that model's resistance falls to zero at about 11 V
+res_xhigh_po strips of the first draft, a ``signoff sim`` run of the gm bench settled on false operating
+points in 4 of its 10 mismatch samples and at slow_hot (X1 at -0.9 V and X2 at 3 V), because that model's resistance falls to zero at about 11 V
 across a unit, and Newton's first steps visit such voltages on nodes that only resistors and gates touch.
-The benches start from ``signoff/s2d_nodeset.spice``, guesses near the tt operating point, because with them
-Newton converges directly instead of stepping gmin, which takes three times as long.
+The benches start from ``signoff/s2d_nodeset.spice``, a guess for every analog net taken from the tt
+operating point by ``make nodeset``. With them Newton converges directly at the benches' tight tolerances,
+in the mismatch samples too, instead of stepping gmin (the sign-off's dgm deck of mismatch sample 1, run
+here with the full guesses and with a dozen of them, took about 20 s and about 170 s). The code
+logic is left out of the guesses, because its nets swing rail to rail with the code.
 
 Benches and their figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -7,7 +7,7 @@ use crate::error::Error;
 use crate::kit::Kit;
 use crate::sizes::Sizes;
 
-/// Bits of the gm code, MSB first, and of the trim magnitude.
+/// Bits of the gm code and of the trim magnitude; the trim sign is one more bit.
 const GM_BITS: usize = 6;
 const TRIM_BITS: usize = 4;
 

@@ -22,6 +22,7 @@ the specification that is not built or not met yet.
 | `make views` | builds the generator and writes `build/sky130/{gds,spice,lef}/CELL.*` for every cell (a cell that is only a schematic gets no GDS or LEF) |
 | `make check` | the test command: `cargo test`, then `make views`, prints `signoff/pending`, and runs `signoff run signoff/s2d_sky130.toml` |
 | `make update-views` | copies the freshly built SPICE and LEF views over the committed ones in `views/` |
+| `make nodeset` | rewrites the benches' starting guesses, `signoff/s2d_nodeset.spice`, from the tt operating point of the converter; run it after a change that moves that point |
 
 `make views` runs `target/debug/rigpair build --kit sky130 --out build/sky130`, which reads
 `designs/s2d/sky130.toml`. A kit that rigpair does not know, a missing sizes file or a garbled one ends the
