@@ -85,7 +85,7 @@ of the analog devices (it skips the code logic and devices carrying under 1 nA).
 ``tests/benches.rs`` run each deck on behavioural stand-ins in ``tests/cases/`` and compare it with a hand
 calculation.
 
-The sign-off run of commit bf70aa0 (``signoff run signoff/s2d_sky130.toml``, table in
+The sign-off run in CI on commit 10393e2 (``signoff run signoff/s2d_sky130.toml``, table in
 ``build/signoff/s2d_sky130/spec/table.md``) gave these figures on the schematic. The mismatch figures are
 the 10 fixed-seed samples at tt.
 
@@ -108,7 +108,7 @@ the 10 fixed-seed samples at tt.
      - 452 to 578 uA
      - at most 1000 uA
    * - cm_error
-     - at most 2.9 mV
+     - at most 3.8 mV
      - at most 20 mV
    * - headroom (own)
      - -25 mV at slow_hot
@@ -116,6 +116,9 @@ the 10 fixed-seed samples at tt.
    * - top_code (own)
      - 0 LSB
      - at most 1 LSB
+
+The same run planted both faults of the specification that these benches can catch: with R at half its value
+gm_high reached 418 to 589 uS, and with the OUTN sense leg cut cm_error reached 134 mV.
 
 gm follows 1/R at the corners, because R is about 4.7 kOhm at slow_hot (res high, 125 C) and 3.4 kOhm at
 fast_cold. The ratio at tt without mismatch is exactly 63/19, and the spread over the samples is the
@@ -133,7 +136,8 @@ at tt with the outputs held at VOCM and code 41. It sums the driven sink's gm, g
 takes the boost amplifier's DC gain from a 1 Hz small-signal run (about 17500), and gives them to
 ``theory::sink_ro1``. The theory then gives Ro1 = 722 MOhm, and the same run gives 722 MOhm from the swing
 of X1 over the current in R12. The predicted Δgm at the bottom code, R/(Ro1 f), is 0.00184 %, and the run's
-small-signal Δgm is 0.00186 %. The dgm bench's own raw figure at tt, from its DC points, is 0.00186 %. The
+small-signal Δgm is 0.00186 %. The dgm bench's own raw figure at tt in the CI run of commit 10393e2, from
+its DC points, is 0.00186 %. The
 test requires agreement within a factor of 1.5. The two-stage boost amplifiers make Ro1 far larger than the
 1 MOhm that the trim needs, so the held trim mostly corrects mismatch.
 

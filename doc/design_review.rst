@@ -283,8 +283,7 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
      - The dgm deck also searches the trim at 27 °C at code 63 and requires it
        to match the bottom-code result within one LSB.
      - ``benches/dgm.sp`` prints ``top_code_lsb``, and a goal bounds it at one
-       LSB (0 at every corner and sample in the sign-off run of commit
-       bf70aa0).
+       LSB (0 at every corner in the CI run of commit 10393e2).
    * - R3
      - Half a trim LSB at the bottom code is about 1 nA of difference between
        the output currents, while ngspice's default tolerances allow tens of
@@ -294,8 +293,9 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
        an AC point), and the search gives the same code at two tolerance
        settings.
      - ``benches/dgm.sp`` runs at reltol 1e-6, abstol 1e-14 and vntol 1e-9.
-       Its tt deck of commit bf70aa0 gave code 0 and 0.00186 % both at those
-       settings and with abstol 1e-12 and vntol 1e-7.
+       Its tt deck from the first sign-off run of the schematic gave code 0
+       and 0.00186 % both at those settings and with abstol 1e-12 and vntol
+       1e-7.
    * - R4
      - Each follower's own p-well adds 38 to 40 fF on X1 for a 40 um
        follower and 62 to 66 fF for an 80 um one at tt, and up to 50 and 82
@@ -401,7 +401,7 @@ against code and temperature (``gen_p2.py`` and ``p2_*.sp``), headroom at four c
      - major
      - Kept as is, because the boost amplifiers give Ro1 of 722 MOhm at tt (``tests/leak.rs``), far above
        the bound.
-     - dgm_trimmed at the three corners and in 10 samples (sign-off run of commit bf70aa0: at most
+     - dgm_trimmed at the three corners and in 10 samples (CI run of commit 10393e2: at most
        0.046 %).
    * - S3
      - The trim is not linear in its code: a step is 25.3 nA with every half dumped and 29.7 nA with every
@@ -417,8 +417,8 @@ against code and temperature (``gen_p2.py`` and ``p2_*.sp``), headroom at four c
        47 mV on R12.
      - major
      - Not mended yet. The proposed fixes are larger boost pairs, or an I0 set by a mirror.
-     - The 10-sample benches pass (cm_error at most 2.9 mV); the 100-sample run for the datasheet is not
-       done yet. Held by ``rigpair:review:row_margin`` and ``rigpair:datasheet``.
+     - The 10-sample benches pass (cm_error at most 3.8 mV in the CI run of commit 10393e2); the
+       100-sample run for the datasheet is not done yet. Held by ``rigpair:review:row_margin`` and ``rigpair:datasheet``.
    * - S5
      - The kit's FET subcircuits default the junction areas to zero, so a schematic without them misses
        89 fF on each output (``p4b_cap_junctions.sp``) and the junctions on X1 and the folding nodes.

@@ -51,11 +51,12 @@ held to two cores by `taskset -c 0,1` on the `bash .ci/run` that we start.
 | run | wall time | of which |
 | --- | --- | --- |
 | `.ci/run` on commit 1ef3f64, two cores | 48 s | crate download and build 31 s, `cargo test` 12 s (three ngspice runs), `signoff run` about 6 s |
+| `.ci/run` on commit 10393e2, two cores | 8 min 45 s | build and `cargo test` about 1.5 min (the leak test 27 s, the strip tests 21 s), `signoff run` about 7 min: the benches 352 s, the two faults 85 s |
 
-One ngspice run that loads the SKY130 models takes about 3.9 s on one core here (the strip deck of
-`tests/resistor_model.rs`, timed three times), which is below the 5 to 10 s that the plan's CI budget
-assumes for each run. The budget of about 33 minutes of wall time for both kits therefore still holds as
-an upper bound, and we correct it from the next timed run once the benches exist.
+The DC benches come to about 55 ngspice runs of the whole converter (gm, cm and headroom at the three
+corners, dgm at both ends of the range, and gm, dgm and cm in 10 samples), most of them 15 to 25 s on one
+core; each dgm run steps through ten DC sweeps. The budget of about 33 minutes of wall time for both kits
+still holds, with the AC and transient benches and the extracted netlists still to come.
 
 ## Crates
 
