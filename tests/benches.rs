@@ -6,7 +6,7 @@ use std::process::{Command, Output};
 use std::sync::Mutex;
 
 mod common;
-use common::{figure, parse_figures};
+use common::{figure, run_ngspice};
 
 // One ngspice run at a time keeps the tests within the machine's share.
 static SIMULATOR: Mutex<()> = Mutex::new(());
@@ -65,26 +65,14 @@ fn simulate(
     text += body.split_once('\n').unwrap().1;
     fs::write(folder.join("run.sp"), text).unwrap();
 
-    let run = {
+    let log = {
         let _turn = SIMULATOR
             .lock()
             .unwrap_or_else(|poisoned| poisoned.into_inner());
-        Command::new("ngspice")
-            .args(["-b", "run.sp"])
-            .current_dir(&folder)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .expect("ngspice must be on the path")
+        run_ngspice(&folder, "run.sp")
     };
-    let log =
-        String::from_utf8_lossy(&run.stdout).to_string() + &String::from_utf8_lossy(&run.stderr);
+    let log = log.unwrap_or_else(|message| panic!("{name}: {message}"));
     fs::write(folder.join("run.log"), &log).unwrap();
-    assert!(run.status.success(), "ngspice failed on {name}\n{log}");
-    assert!(
-        !log.lines()
-            .any(|line| line.trim_start().starts_with("Error")),
-        "ngspice reported an error on {name}\n{log}"
-    );
     (folder, log)
 }
 

@@ -5,10 +5,9 @@ use rigpair::kit::Kit;
 use rigpair::sizes::Sizes;
 use rigpair::theory::{self, SinkPoint};
 use std::path::PathBuf;
-use std::process::Command;
 
 mod common;
-use common::figure;
+use common::{figure, run_ngspice};
 
 const BOTTOM_CODE: i64 = 41;
 
@@ -79,12 +78,8 @@ fn theory_leak_agrees_with_the_schematic_at_the_bottom_code() {
     let folder = root().join("target").join("leak-test");
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
-    let path = folder.join("leak.sp");
-    std::fs::write(&path, deck(&netlist, &fingers)).unwrap();
-    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(&folder).env("OMP_NUM_THREADS", "1").output().expect("ngspice must be on PATH");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "ngspice failed:\n{text}");
-    assert!(!text.contains("Error"), "ngspice reported an error:\n{text}");
+    std::fs::write(folder.join("leak.sp"), deck(&netlist, &fingers)).unwrap();
+    let text = run_ngspice(&folder, "leak.sp").unwrap_or_else(|message| panic!("{message}"));
     let one = |name: &str| -> f64 {
         let values = figure(&text, name).unwrap_or_else(|e| panic!("{e}\n{text}"));
         assert_eq!(values.len(), 1, "{name} printed {} times", values.len());

@@ -4,17 +4,9 @@ use rigpair::device;
 use rigpair::geom::{nm, um};
 use rigpair::kit::Kit;
 use rigpair::theory;
-use std::process::Command;
 
-/// The value printed as `name = number` in ngspice's output; an error where it is missing or not a number.
-fn printed(output: &str, name: &str) -> Result<f64, String> {
-    let line = output
-        .lines()
-        .find(|line| line.trim_start().starts_with(&format!("{name} =")))
-        .ok_or_else(|| format!("ngspice printed no '{name} ='"))?;
-    let value = line.split('=').nth(1).unwrap().trim();
-    value.parse::<f64>().map_err(|_| format!("'{value}' is not a number"))
-}
+mod common;
+use common::{figure, run_ngspice};
 
 /// Resistance of one strip at 10 mV and tt, at each temperature in turn.
 fn simulate_strip(kit: &Kit, w: f64, l: f64, temperatures: &[i32]) -> Result<Vec<f64>, String> {
@@ -34,7 +26,7 @@ fn simulate_strip(kit: &Kit, w: f64, l: f64, temperatures: &[i32]) -> Result<Vec
          set temp = $t\n\
          op\n\
          let ohms = 0.01 / abs(i(v1))\n\
-         echo \"ohms_at_$t = $&ohms\"\n\
+         echo \"ohms = $&ohms\"\n\
          end\n\
          .endc\n\
          .end\n",
@@ -42,20 +34,13 @@ fn simulate_strip(kit: &Kit, w: f64, l: f64, temperatures: &[i32]) -> Result<Vec
     );
     // tests run in parallel, so every deck gets its own file
     let name = format!("{model}_l{}_t{}.sp", format!("{l}").replace('.', "p"), list.join("_"));
-    let path = dir.join(name);
-    std::fs::write(&path, deck).unwrap();
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(&path)
-        .env("OMP_NUM_THREADS", "1")
-        .current_dir(&dir)
-        .output()
-        .map_err(|e| format!("ngspice: {e}"))?;
-    let text = String::from_utf8_lossy(&output.stdout).to_string();
-    if !output.status.success() {
-        return Err(format!("ngspice failed:\n{text}{}", String::from_utf8_lossy(&output.stderr)));
+    std::fs::write(dir.join(&name), deck).unwrap();
+    let text = run_ngspice(&dir, &name)?;
+    let ohms = figure(&text, "ohms")?;
+    if ohms.len() != temperatures.len() {
+        return Err(format!("{} values of ohms for {} temperatures", ohms.len(), temperatures.len()));
     }
-    temperatures.iter().map(|t| printed(&text, &format!("ohms_at_{t}"))).collect()
+    Ok(ohms)
 }
 
 #[test]
@@ -91,8 +76,8 @@ fn hot_and_cold_unit_agrees_with_the_kit_model() {
 
 #[test]
 fn printed_value_is_read_and_garbled_output_fails() {
-    assert_eq!(printed("Note: x\nohms = 9.991e+02\n", "ohms"), Ok(999.1));
-    assert!(printed("ohms = nan-ish\n", "ohms").is_err());
-    assert!(printed("Error: no such vector\n", "ohms").is_err());
-    assert!(printed("", "ohms").is_err());
+    assert_eq!(figure("Note: x\nohms = 9.991e+02\n", "ohms"), Ok(vec![999.1]));
+    assert!(figure("ohms = nan-ish\n", "ohms").is_err());
+    assert!(figure("Error: no such vector\n", "ohms").is_err());
+    assert!(figure("", "ohms").is_err());
 }

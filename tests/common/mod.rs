@@ -37,3 +37,23 @@ pub fn figure(output: &str, name: &str) -> Result<Vec<f64>, String> {
     }
     Ok(values)
 }
+
+/// Runs one deck in its folder on one thread and returns stdout and stderr. A failed run or an `Error`
+/// anywhere in the output is an error, since either voids the figures; ngspice sometimes prints its errors
+/// in the middle of another line.
+pub fn run_ngspice(folder: &std::path::Path, deck: &str) -> Result<String, String> {
+    let run = std::process::Command::new("ngspice")
+        .args(["-b", deck])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|e| format!("ngspice: {e}"))?;
+    let log = String::from_utf8_lossy(&run.stdout).to_string() + &String::from_utf8_lossy(&run.stderr);
+    if !run.status.success() {
+        return Err(format!("ngspice failed on {deck}\n{log}"));
+    }
+    if log.contains("Error") {
+        return Err(format!("ngspice reported an error on {deck}\n{log}"));
+    }
+    Ok(log)
+}
