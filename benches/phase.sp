@@ -1,0 +1,35 @@
+* s2d anti-phase of OUTP against OUTN at 20 MHz
+xdut vdd 0 in ref vocm ibias g5 g4 g3 g2 g1 g0 t4 t3 t2 t1 t0 outp outn s2d
+
+* supplies and references
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vref ref 0 0.42
+vin in 0 dc 0.42 ac 1
+vvocm vocm 0 0.55
+
+* outputs: 0.5 pF each, and 1 MOhm across only to define the differential DC level
+cp outp 0 0.5p
+cn outn 0 0.5p
+rload outp outn 1meg
+
+* gm code 41 for gm_end = 0 and 63 for gm_end = 1, trim code 0
+vg5 g5 0 {vdd}
+vg4 g4 0 {vdd * gm_end}
+vg3 g3 0 {vdd}
+vg2 g2 0 {vdd * gm_end}
+vg1 g1 0 {vdd * gm_end}
+vg0 g0 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+
+.control
+ac lin 1 20meg 20meg
+let angle = 180 / pi * cph(v(outp) / v(outn))
+let error_deg = 180 - abs(angle)
+echo "error_deg = $&error_deg"
+.endc
+.end

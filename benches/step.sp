@@ -1,0 +1,71 @@
+* s2d overshoot of differential and common-mode steps into the test load
+xdut vdd 0 in ref vocm ibias g5 g4 g3 g2 g1 g0 t4 t3 t2 t1 t0 outp outn s2d
+
+* supplies and references
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vref ref 0 0.42
+
+* IN steps from REF - 0.1 V to REF + 0.1 V at 0.1 us and back at 2.1 us;
+* VOCM steps up by 50 mV at 4.1 us and back at 6.1 us
+vin in 0 pulse(0.32 0.52 0.1u 1n 1n 2u 8u)
+vvocm vocm 0 pulse(0.55 0.6 4.1u 1n 1n 2u 8u)
+
+* test load
+cp outp 0 0.5p
+cn outn 0 0.5p
+rload outp outn 5k
+
+* gm code 41 for gm_end = 0 and 63 for gm_end = 1, trim code 0
+vg5 g5 0 {vdd}
+vg4 g4 0 {vdd * gm_end}
+vg3 g3 0 {vdd}
+vg2 g2 0 {vdd * gm_end}
+vg1 g1 0 {vdd * gm_end}
+vg0 g0 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+
+.control
+tran 0.5n 8.2u 0 1n
+let differential = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2
+
+* Each edge is judged on the 2 us that follow it: the level before, the
+* level over its last 0.2 us, and the extreme beyond that level.
+let edges = vector(4)
+let edges[0] = 0.1u
+let edges[1] = 2.1u
+let edges[2] = 4.1u
+let edges[3] = 6.1u
+let edge = 0
+while edge lt 4
+  let start = edges[edge]
+  let before_start = start - 50n
+  let settled_start = start + 1.8u
+  let stop = start + 2u
+  if edge lt 2
+    meas tran before avg differential from=$&before_start to=$&start
+    meas tran settled avg differential from=$&settled_start to=$&stop
+    meas tran highest max differential from=$&start to=$&stop
+    meas tran lowest min differential from=$&start to=$&stop
+  else
+    meas tran before avg common from=$&before_start to=$&start
+    meas tran settled avg common from=$&settled_start to=$&stop
+    meas tran highest max common from=$&start to=$&stop
+    meas tran lowest min common from=$&start to=$&stop
+  end
+  let swing = settled - before
+  if swing gt 0
+    let overshoot_pct = 100 * (highest - settled) / swing
+  else
+    let overshoot_pct = 100 * (lowest - settled) / swing
+  end
+  echo "overshoot_pct = $&overshoot_pct"
+  let edge = edge + 1
+end
+.endc
+.end
