@@ -3,29 +3,12 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
-use std::sync::Mutex;
 
 mod common;
-use common::{figure, run_ngspice};
-
-// One ngspice run at a time keeps the tests within the machine's share.
-static SIMULATOR: Mutex<()> = Mutex::new(());
+use common::{figure, project, scratch, simulate};
 
 const LSB: f64 = 4e-4;
 const BOTTOM_FRACTION: f64 = 19.0 / 63.0;
-
-fn project() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR"))
-        .join("benches")
-        .join(name);
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 fn single(output: &str, name: &str) -> f64 {
     let values = figure(output, name).unwrap_or_else(|error| panic!("{error}\n{output}"));
@@ -39,41 +22,6 @@ fn assert_close(name: &str, measured: f64, expected: f64) {
         (measured - expected).abs() <= tolerance,
         "{name}: measured {measured}, expected {expected}"
     );
-}
-
-/// Runs a deck of benches/ on a stand-in the way the sign-off does: a header
-/// with the supply, the bench parameters and the temperature, then the cell,
-/// then the deck without its title line.
-fn simulate(
-    name: &str,
-    deck: &str,
-    standin: &str,
-    temp: f64,
-    params: &[(&str, f64)],
-) -> (PathBuf, String) {
-    let folder = scratch(name);
-    let mut text = format!("* {name} at {temp} C\n.param vdd=1.8\n");
-    for (param, value) in params {
-        text += &format!(".param {param}={value:e}\n");
-    }
-    text += &format!(".temp {temp}\n");
-    text += &format!(
-        ".include {}\n",
-        project().join("tests/cases").join(standin).display()
-    );
-    let body = fs::read_to_string(project().join("benches").join(deck)).unwrap();
-    text += body.split_once('\n').unwrap().1;
-    fs::write(folder.join("run.sp"), text).unwrap();
-
-    let log = {
-        let _turn = SIMULATOR
-            .lock()
-            .unwrap_or_else(|poisoned| poisoned.into_inner());
-        run_ngspice(&folder, "run.sp")
-    };
-    let log = log.unwrap_or_else(|message| panic!("{name}: {message}"));
-    fs::write(folder.join("run.log"), &log).unwrap();
-    (folder, log)
 }
 
 fn headroom(folder: &Path) -> Output {
