@@ -37,7 +37,7 @@ while run lt 2
   alter vg4 dc = high
   alter vg2 dc = high
   alter vg1 dc = high
-  noise v(outp, outn) vin dec 20 1k 20meg
+  noise v(outp, outn) vin dec 100 1k 20meg
 
   * each noise run adds a spectrum plot and then a plot of the totals
   let total_plot = 2 * run + 2

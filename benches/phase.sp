@@ -30,6 +30,16 @@ vt0 t0 0 0
 ac lin 1 20meg 20meg
 let angle = 180 / pi * cph(v(outp) / v(outn))
 let error_deg = 180 - abs(angle)
+
+* a dead OUTP would give a ratio of zero, whose angle reads as a perfect 180
+let gain_p = mag(v(outp))
+let gain_n = mag(v(outn))
+if gain_p lt 0.1 * gain_n
+  let error_deg = 180
+end
+if gain_n lt 0.1 * gain_p
+  let error_deg = 180
+end
 echo "error_deg = $&error_deg"
 .endc
 .end

@@ -6,10 +6,10 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 vref ref 0 0.42
 
-* IN steps from REF - 0.1 V to REF + 0.1 V at 0.1 us and back at 2.1 us;
-* VOCM steps up by 50 mV at 4.1 us and back at 6.1 us
-vin in 0 pulse(0.32 0.52 0.1u 1n 1n 2u 8u)
-vvocm vocm 0 pulse(0.55 0.6 4.1u 1n 1n 2u 8u)
+* IN steps from REF - 0.1 V to REF + 0.1 V at 0.1 us and back at 1.1 us;
+* VOCM steps up by 50 mV at 2.1 us and back at 3.1 us
+vin in 0 pulse(0.32 0.52 0.1u 1n 1n 1u 4u)
+vvocm vocm 0 pulse(0.55 0.6 2.1u 1n 1n 1u 4u)
 
 * test load
 cp outp 0 0.5p
@@ -30,23 +30,24 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 .control
-tran 0.5n 8.2u 0 1n
+* A maximum step of 1 ns reads a 50 MHz ring about 0.4 points high.
+tran 0.1n 4.2u 0 0.25n
 let differential = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 
-* Each edge is judged on the 2 us that follow it: the level before, the
-* level over its last 0.2 us, and the extreme beyond that level.
+* Each edge is judged on the 1 us that follows it: the level before, the
+* level over its last 0.1 us, and the extreme beyond that level.
 let edges = vector(4)
 let edges[0] = 0.1u
-let edges[1] = 2.1u
-let edges[2] = 4.1u
-let edges[3] = 6.1u
+let edges[1] = 1.1u
+let edges[2] = 2.1u
+let edges[3] = 3.1u
 let edge = 0
 while edge lt 4
   let start = edges[edge]
   let before_start = start - 50n
-  let settled_start = start + 1.8u
-  let stop = start + 2u
+  let settled_start = start + 0.9u
+  let stop = start + 1u
   if edge lt 2
     meas tran before avg differential from=$&before_start to=$&start
     meas tran settled avg differential from=$&settled_start to=$&stop

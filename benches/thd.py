@@ -59,7 +59,7 @@ def harmonics(times, values):
     end = times[-1]
     start = end - PERIODS * period
     if start < times[0] + SETTLE_PERIODS * period * (1 - 1e-9):
-        raise Garbled(f"{WAVE} holds {end - times[0]:.3g} s, short of {SETTLE_PERIODS + PERIODS} periods")
+        raise Garbled(f"{WAVE} holds {end - times[0]:.6g} s, short of {SETTLE_PERIODS + PERIODS} periods")
     count = PERIODS * POINTS_PER_PERIOD
     samples = [at(times, values, start + n * period * PERIODS / count) for n in range(count)]
     amplitudes = {}
