@@ -30,8 +30,9 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 .control
-* A maximum step of 1 ns reads a 50 MHz ring about 0.4 points high.
-tran 0.1n 4.2u 0 0.25n
+* A maximum step of 1 ns reads a 50 MHz ring about 0.4 points high, 0.5 ns
+* about 0.07 points.
+tran 0.1n 4.2u 0 0.5n
 let differential = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 
