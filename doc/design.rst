@@ -53,8 +53,9 @@ not drawn yet, so the sign-off holds this schematic to the rows (the items ``ROW
      - inverters for G5 to G0 and T4 to T0, and a NOR for each trim bit and side
      - 0.84 and 0.42 over 0.15
    * - loads and CMFB
-     - five fast and two slow NMOS loads per output; sense legs of 218 kOhm with 100 fF across; a fast
-       diode-loaded pair with a bleed, and a slow mirror-loaded pair that integrates on 1 pF
+     - five fast and two slow NMOS loads per output; sense legs of 218 kOhm with 200 fF across; a fast
+       pair whose two drain currents meet on a diode fed by a fixed source, and a slow mirror-loaded pair
+       that integrates on 1 pF
      - loads 1.6/0.5, fast pair 16/0.15, slow pair 80/0.18
 
 Every MOS finger is written with the junction areas and perimeters of an outer contacted source or drain,
@@ -555,6 +556,75 @@ The loops are broken with Tian's probe, which leaves the DC point alone, in a pr
 netlist that the generator writes beside the plain one. The bench runs at IN = REF and at REF ± 0.2 V. The
 CMFB's fast path at the fast and cold corner is the likeliest to miss the margin (row R7 of the review
 table).
+
+Common-mode feedback
+~~~~~~~~~~~~~~~~~~~~
+
+Both CMFB paths take the output common mode from the sense node, the middle of two 218 kOhm legs with a MIM
+bypass Cb across each. The fast path is a PMOS pair (16/0.15, 20 uA) with its sense side on an NMOS diode
+that is mirrored 1:1 onto the reference side's diode, so the output diode carries a fixed 10 uA (one tail
+finger) plus the difference of the two drain currents. Five of the seven NMOS loads of each output hang on
+that diode. The slow path is a mirror-loaded pair that integrates on 1 pF and drives the other two loads,
+and it holds the DC level.
+
+The first common-mode step bench overshot by 25 to 29 %, although the loop had 66 to 71 degrees of phase
+margin. Two things in front of the loop caused it, not its damping. The first is the sense divider. The
+sense node also has a capacitance Cp to ground, from the gate of the fast sense device and from half of the
+poly-to-substrate capacitance of each leg and of the slow path's input resistor. The feedback factor from the
+output common mode to the sense node is therefore::
+
+    beta(s) = (1 + s R Cb) / (1 + s (R/2) (2 Cb + Cp))
+
+which is 1 at DC and 2Cb/(2Cb + Cp) above the zero at 1/(2 pi R Cb). VOCM reaches the pair directly, so the
+output follows a VOCM step by T/(1 + T)/beta. It jumps to about 1 + Cp/2Cb of the step and comes back with the
+time constant (R/2)(2Cb + Cp). With 0.69 um legs and 100 fF bypasses Cp was about 63 fF, which gives 31 %,
+and the zero and pole sat at 7.2 and 5.5 MHz. The legs and the input resistor are now 0.35 um wide (7.6 fF of
+poly each instead of 34 fF) and Cb is 10 x 10 um (206 fF), so Cp is about 24 fF and Cp/2Cb is 6 %. The larger
+bypass loads each output with another 100 fF in the differential mode only. The higher feedback factor at
+20 MHz more than makes up for it in the phase row. Extraction adds the wiring of the sense node to Cp, at
+about 2.5 % of overshoot for every 10 fF, so the sense node must stay short, and the plate of each bypass
+with the smaller capacitance to the substrate should face the sense node.
+
+The second is the fast pair's tail at ss and -40 C, where the pair needs about 0.92 V of VSG and the tail's
+Vdsat is 0.21 V, more than the 1.07 V that VDD leaves above VOCM at 1.62 V. The tail then works in triode
+(0.15 V across it at VOCM = 0.55 V) and gives the pair a common-mode transconductance of about 50 uS. With the
+old bleed, which mirrored only 30 % of the sense side onto the output diode, that made the path from VOCM
+about 1.2 times stronger than the path from the sense node. The step there overshot by 67 % at first and
+still by 41 % with the new divider. With the 1:1 mirror a change of the tail current reaches both diodes
+alike and cancels.
+
+The loop gain is measured by ``doc/runs/cmfb_loop/loop.sp``, a Tian probe between the sense node and the
+inputs of both paths (``probe.sh`` writes the probe copy of the netlist and ``run.sh`` runs one corner). It
+is 53 dB at low frequencies. The hand-over from the slow to the fast path shows as a phase dip to about
+-110 degrees near 2.5 MHz, where the gain is still 30 dB. Above that the output capacitance sets a single
+roll-off, and the second pole is the output diode's node, which carries the gates of ten loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - crossover
+     - phase margin
+     - VOCM step overshoot (up, down)
+   * - tt
+     - 112 MHz
+     - 69 degrees
+     - 7.0, 6.4 %
+   * - slow_hot
+     - 89 MHz
+     - 68 degrees
+     - 6.9, 5.9 %
+   * - fast_cold
+     - 131 MHz
+     - 71 degrees
+     - 7.8, 8.4 %
+   * - ss, -40 C, 1.62 V (res and cap high)
+     - 117 MHz
+     - 67 degrees
+     - 12.3, 12.5 %
+
+The figures are for code 41 on the schematic. Code 63 gives the same loop gain and the overshoot within
+0.2 %.
 
 Changes from building the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -176,10 +176,11 @@ fn trim_units(s: &mut Schematic) -> Result<(), Error> {
 }
 
 /// The NMOS output loads and the two-path common-mode feedback. Both paths sense the outputs through one
-/// pair of resistor legs. The fast path is a diode-loaded pair that drives most of each load, with a bleed
-/// mirrored from its other diode to raise its gain. The slow path is a mirror-loaded pair that integrates on
-/// a capacitor and drives the rest; its input hangs behind a resistor so that its large gate stays off the
-/// sense node.
+/// pair of resistor legs. The fast path drives most of each load from a diode that a fixed source biases,
+/// and its pair adds the difference of its two drain currents there, the sense side through a 1:1 mirror.
+/// A change of the tail current therefore cancels, which matters at ss and -40 C, where the tail leaves
+/// saturation. The slow path is a mirror-loaded pair that integrates on a capacitor and drives the rest;
+/// its input hangs behind a resistor so that its large gate stays off the sense node.
 fn output_stage(s: &mut Schematic) -> Result<(), Error> {
     for output in ["OUTP", "OUTN"] {
         let side = &output[3..];
@@ -194,8 +195,9 @@ fn output_stage(s: &mut Schematic) -> Result<(), Error> {
     s.mos(Fet::P, "CMFB_FSENSE", "cmfb_fast_in", ["cmfb_fdiode", "cmfb_sense", "cmfb_ftail", "cmfb_ftail"])?;
     s.mos(Fet::P, "CMFB_FREF", "cmfb_fast_in", ["cmfb_fast", "VOCM", "cmfb_ftail", "cmfb_ftail"])?;
     s.mos(Fet::N, "CMFB_FDIODE", "cmfb_fast_diode", ["cmfb_fdiode", "cmfb_fdiode", "VSS", "VSS"])?;
+    s.mos(Fet::N, "CMFB_FMIRROR", "cmfb_fast_diode", ["cmfb_fast", "cmfb_fdiode", "VSS", "VSS"])?;
+    s.mos(Fet::P, "CMFB_FBIAS", "cmfb_fast_bias", ["cmfb_fast", "bias_vbp", "VDD", "VDD"])?;
     s.mos(Fet::N, "CMFB_FOUT", "cmfb_fast_out", ["cmfb_fast", "cmfb_fast", "VSS", "VSS"])?;
-    s.mos(Fet::N, "CMFB_BLEED", "cmfb_bleed", ["cmfb_fast", "cmfb_fdiode", "VSS", "VSS"])?;
 
     // slow path
     s.res("CMFB_RS", "cmfb_isolation", ["cmfb_sense", "cmfb_slow_in"], "VSS")?;
