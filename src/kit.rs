@@ -67,6 +67,9 @@ pub struct Kit {
     pub substrate: String,
     pub layers: BTreeMap<String, LayerSpec>,
     pub models: BTreeMap<String, String>,
+    /// Shortest drawn gate of each MOS model key, in um.
+    #[serde(default)]
+    pub mos_min_l: BTreeMap<String, f64>,
     pub resistor: ResistorData,
     rules: BTreeMap<String, f64>,
 }
@@ -147,6 +150,39 @@ impl Kit {
 
     pub fn model(&self, key: &str) -> &str {
         &self.models[key]
+    }
+
+    /// Model key of an `nfet` or `pfet` of a flavor such as "lvt"; no flavor is the kit's standard device.
+    pub fn mos_key(&self, fet: &str, flavor: Option<&str>) -> Result<String, Error> {
+        let Some(flavor) = flavor else { return Ok(fet.to_string()) };
+        let key = format!("{fet}_{flavor}");
+        if self.models.contains_key(&key) {
+            return Ok(key);
+        }
+        let flavored: Vec<&str> = self
+            .models
+            .keys()
+            .filter(|known| known.starts_with("nfet_") || known.starts_with("pfet_"))
+            .map(|known| known.as_str())
+            .collect();
+        let known = if flavored.is_empty() { "none".to_string() } else { flavored.join(", ") };
+        if flavored.iter().any(|known| known.split_once('_').map(|(_, other)| other) == Some(flavor)) {
+            Err(Error(format!("kit {} has no {fet} of flavor '{flavor}' (flavored models: {known})", self.name)))
+        } else {
+            Err(Error(format!("'{flavor}' is not a MOS flavor of kit {} (flavored models: {known})", self.name)))
+        }
+    }
+
+    /// Model of a MOS device, checked against the shortest gate that the kit's model bins cover.
+    pub fn mos_model(&self, fet: &str, flavor: Option<&str>, l_um: f64) -> Result<&str, Error> {
+        let key = self.mos_key(fet, flavor)?;
+        let model = self.model(&key);
+        if let Some(shortest) = self.mos_min_l.get(&key) {
+            if nm(l_um) < nm(*shortest) {
+                return Err(Error(format!("L of {l_um} um is below the {shortest} um minimum of {model}")));
+            }
+        }
+        Ok(model)
     }
 
     pub fn snap(&self, value: Coord) -> Coord {

@@ -30,6 +30,9 @@ pub struct Mos {
     pub l: f64,
     #[serde(default = "one")]
     pub count: usize,
+    /// A device flavor of the kit, such as "lvt"; none is the standard device.
+    #[serde(default)]
+    pub flavor: Option<String>,
 }
 
 /// A resistor of equal poly resistor units of width `w`: `parallel` chains of `units` in series, `ohms` in all.

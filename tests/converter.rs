@@ -125,3 +125,27 @@ fn a_resistor_too_short_for_the_extractor_is_refused() {
     let error = converter(&text).unwrap_err();
     assert!(error.0.contains("shorter than"), "{error}");
 }
+
+fn flavored(text: &str, size: &str, flavor: &str) -> String {
+    let header = format!("[mos.{size}]\n");
+    assert!(text.contains(&header), "the sizes have no {header}");
+    text.replacen(&header, &format!("{header}flavor = \"{flavor}\"\n"), 1)
+}
+
+#[test]
+fn an_unknown_flavor_is_refused() {
+    let error = converter(&flavored(&sizes_text(), "ota_tail", "ulvt")).unwrap_err();
+    assert!(error.0.contains("mos.ota_tail") && error.0.contains("'ulvt' is not a MOS flavor of kit sky130"), "{error}");
+}
+
+#[test]
+fn an_lvt_nfet_is_refused_without_a_kit_model() {
+    let error = converter(&flavored(&sizes_text(), "ota_mirror", "lvt")).unwrap_err();
+    assert!(error.0.contains("mos.ota_mirror") && error.0.contains("kit sky130 has no nfet of flavor 'lvt'"), "{error}");
+}
+
+#[test]
+fn an_lvt_gate_shorter_than_the_kit_bins_is_refused() {
+    let error = converter(&flavored(&sizes_text(), "drv_p", "lvt")).unwrap_err();
+    assert!(error.0.contains("below the 0.35 um minimum of sky130_fd_pr__pfet_01v8_lvt"), "{error}");
+}

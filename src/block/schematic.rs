@@ -14,6 +14,15 @@ pub enum Fet {
     P,
 }
 
+impl Fet {
+    fn key(self) -> &'static str {
+        match self {
+            Fet::N => "nfet",
+            Fet::P => "pfet",
+        }
+    }
+}
+
 pub struct Schematic<'a> {
     kit: &'a Kit,
     sizes: &'a Sizes,
@@ -42,12 +51,17 @@ impl<'a> Schematic<'a> {
     pub fn mos(&mut self, fet: Fet, name: &str, size: &str, nets: [&str; 4]) -> Result<(), Error> {
         let mos = self.sizes.mos.get(size).ok_or_else(|| Error(format!("the sizes have no [mos.{size}] for {name}")))?.clone();
         self.used.insert(format!("mos.{size}"));
-        self.fingers(fet, name, mos.w, mos.l, mos.count, nets)
+        let model = self.kit.mos_model(fet.key(), mos.flavor.as_deref(), mos.l).map_err(|e| Error(format!("mos.{size} of {name}: {}", e.0)))?;
+        self.parallel(model.to_string(), name, mos.w, mos.l, mos.count, nets)
     }
 
     /// Parallel MOS devices of a size given here, for parts whose sizes a drawn cell shares.
     pub fn fingers(&mut self, fet: Fet, name: &str, w: f64, l: f64, count: usize, nets: [&str; 4]) -> Result<(), Error> {
-        let model = self.kit.model(if fet == Fet::N { "nfet" } else { "pfet" }).to_string();
+        let model = self.kit.mos_model(fet.key(), None, l).map_err(|e| Error(format!("{name}: {}", e.0)))?;
+        self.parallel(model.to_string(), name, w, l, count, nets)
+    }
+
+    fn parallel(&mut self, model: String, name: &str, w: f64, l: f64, count: usize, nets: [&str; 4]) -> Result<(), Error> {
         // Each finger gets the junctions of an outer contacted source or drain. Besides the capacitance, the
         // junction diodes keep the DC solver off false states where a resistor's voltage coefficient lets a
         // node float far above the supply.
