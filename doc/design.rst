@@ -12,10 +12,14 @@ The converter schematic
 On SKY130 the whole converter exists as one flat schematic of kit devices, ``s2d``, which the generator
 writes from ``src/block/s2d.rs`` with the sizes of ``designs/s2d/sky130.toml``. Every size is looked up by
 its role (``[mos.ota_in]``, ``[res.r12]`` and so on), and a size that no device uses is an error, so a
-renamed role cannot leave a stale size behind. Each device name starts with its part (BIAS, OTA1, MF1,
-SINK1, BOOST1, FOLD1, ROW1, TRIM1, DRV, LOADP, CMFB) and each inner net with the same word in lower case,
-which is how the benches probe it (``v(xdut.f1)``, ``v(xdut.boost1_out)``). The layout of the converter is
-not drawn yet, so the sign-off holds this schematic to the rows (the items ``ROW/schematic``).
+renamed role cannot leave a stale size behind. A ``[mos.*]`` entry may also name a device flavor
+(``flavor = "lvt"``), which the ``[models]`` table of the kit file maps to a model (``pfet_lvt`` is
+``sky130_fd_pr__pfet_01v8_lvt``). A flavor that the kit does not have for that device, such as an lvt
+nfet on SKY130, is an error, and so is a gate shorter than the ``[mos_min_l]`` entry of its model. Each
+device name starts with its part (BIAS, OTA1, MF1, SINK1, BOOST1, FOLD1, ROW1, TRIM1, DRV, LOADP, CMFB) and
+each inner net with the same word in lower case, which is how the benches probe it (``v(xdut.f1)``,
+``v(xdut.boost1_out)``). The layout of the converter is not drawn yet, so the sign-off holds this schematic
+to the rows (the items ``ROW/schematic``).
 
 .. list-table::
    :header-rows: 1
@@ -27,14 +31,14 @@ not drawn yet, so the sign-off holds this schematic to the rows (the items ``ROW
      - IBIAS into an NMOS diode, mirrored to the 4/1 PMOS diode that makes VBP (10 uA) for every tail; a
        one-stage amplifier forces REF on one 8/1 fold finger that feeds 35 units of R and a 4.5-unit
        replica of R12, so IF = 16 and I0 = 9 replica currents, and both follow 1/R
-     - pair 8/0.18, mirror 2/2
+     - pair 8/1 lvt, mirror 2/2
    * - follower OTA (two)
-     - two-stage Miller amplifier, PMOS pair with its bulk on its tail, NMOS second stage, PMOS load, 0.2 pF
-       with a nulling resistor
-     - pair 8/0.18, stage 6 x 4/0.5, load 3 x 4/1
+     - two-stage Miller amplifier, low-threshold PMOS pair with its body on VDD, NMOS second stage, PMOS
+       load, 0.2 pF with a nulling resistor
+     - pair 24/0.7 lvt, stage 6 x 4/0.5, load 3 x 4/1
    * - follower (two)
      - NMOS with its body on its own source (its own isolated p-well in the layout)
-     - 4 x 10/0.15
+     - 5 x 10/0.15
    * - sink (two)
      - NMOS on two 1 kOhm units in parallel (R12 = 500 Ohm), gate from a two-stage boost amplifier that
        holds the top of R12 at V12
@@ -127,6 +131,92 @@ higher output at slow_hot and IN = REF + 0.2 V: the tap node sits only about 0.7
 halves are 25 mV inside triode. Every other device is saturated at both peaks at the three corners, the
 tightest being the sinks at the negative peak (79 mV at tt) and the trim taps (14 mV at fast_cold). The
 miss is listed in ``signoff/pending``.
+
+Low-threshold input pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The follower OTAs and the bias amplifier have input pairs of ``sky130_fd_pr__pfet_01v8_lvt``. With the
+first pairs of pfet_01v8 at 8/0.18, the threshold of about 1 V at ss, -40 C and 1.62 V left no room: at
+IN = REF + 0.2 V the tail of OTA1 was 159 mV inside triode, and the tails of OTA2 and of the bias
+amplifier kept -6 and +7 mV (review row S1). The lvt device's model bins cover L from 0.35 to 20.2 um and
+W from 0.42 to 1010 um, so the kit file gives it a shortest gate of 0.35 um.
+
+A low threshold brings its own hazard at the negative input peak. The pair's drains sit at the VGS of the
+NMOS mirror and second stage (0.59 to 0.72 V over the corners), while its source is only one VSG above the
+gates at 0.22 V. With its body on the tail an lvt pair either leaves its tail in triode at slow and cold
+or falls into triode itself at the low peak, because its threshold moves by about 0.3 V between ss at
+-40 C and ss at 125 C. The review's 8/0.35 is 166 mV inside triode at tt in the stand-in
+``doc/runs/lvt_pair.py`` (5 uA, the sign-off's corner headers). We therefore put the lvt pairs' body on
+VDD. The body effect then adds about 0.1 to 0.16 V to the threshold at the low peak, where the source is
+near 0.7 V, and only about 0.04 to 0.1 V at the high peak. A 24/0.7 pair leaves 47 mV for OTA1's tail
+at slow and cold and 59 mV for itself at slow_hot. In the layout these pairs sit in the n-well on VDD
+rather than in a well of their own. The bias amplifier's inputs stay near REF, so an 8/1 pair suffices
+there.
+
+The follower grew from four to five fingers at the same time, because at slow and cold its gate reached
+within 19 mV of the OTA load's saturation at the positive peak (review row S8). It now keeps 31 mV. At
+50 um the follower is still near the 40 um that the phase budget assumed, and the phase error at slow_hot
+stays at 3.4 degrees with either count.
+
+The worst saturation margins (VDS - Vdsat, both input peaks, trim halves left out) from
+``signoff sim signoff/s2d_sky130.toml headroom --corner CORNER --schematic --samples 0``, and with
+``signoff/s2d_sky130_crossings.toml`` for slow_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 8/0.18 pairs, four follower fingers
+     - lvt pairs, five follower fingers
+   * - tt
+     - trim taps 60 mV, SINK1 79 mV, OTA1 tail 129 mV
+     - trim taps 60 mV, SINK1 78 mV, OTA1 pair 139 mV
+   * - slow_hot
+     - OTA1 load 45 mV, SINK1 56 mV, OTA1 tail 62 mV
+     - SINK1 55 mV, OTA1 pair 59 mV, OTA1 load 59 mV
+   * - fast_cold
+     - trim taps 14 mV, SINK1 94 mV
+     - trim taps 14 mV, SINK1 94 mV, OTA1 pair 179 mV
+   * - slow_cold
+     - OTA1 tail -159 mV, CMFB fast tail -66 mV, CMFB slow tail -16 mV, OTA2 tail -6 mV, bias tail 7 mV
+     - CMFB fast tail -66 mV, CMFB slow tail -16 mV, trim taps 31 mV, OTA1 load 31 mV, OTA1 tail 47 mV
+
+At the fast and hot crossing at low supply (ff, 125 C, 1.62 V) the OTA1 pair is 54 mV inside triode at
+the negative peak, with 77 mV of VDS. The follower loop still holds X1 there, and thd at that crossing is
+0.26 %.
+
+The other figures moved little. The larger pairs add capacitance on X1, so the phase error grew by 0.2 to
+0.4 degrees, and thd at slow and cold fell from 0.62 % to 0.17 % now that OTA1's tail is saturated. The
+table gives the runs of ``signoff sim signoff/s2d_sky130.toml gm cm thd phase --corner CORNER --schematic
+--samples 0`` (thd and phase at the bottom and top codes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gm_high
+     - thd
+     - phase error
+     - cm_error
+     - supply
+   * - tt
+     - 247.8 uS
+     - 0.18, 0.18 %
+     - 2.38, 0.64 deg
+     - 1.2 mV
+     - 513 uA
+   * - slow_hot
+     - 207.3 uS
+     - 0.26, 0.27 %
+     - 3.37, 0.91 deg
+     - 3.9 mV
+     - 456 uA
+   * - fast_cold
+     - 296.4 uS
+     - 0.12, 0.13 %
+     - 1.90, 0.53 deg
+     - 6.0 mV
+     - 582 uA
 
 Δgm from the sink, against the theory
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -389,10 +389,11 @@ against code and temperature (``gen_p2.py`` and ``p2_*.sp``), headroom at four c
        positive peak its tail node sits at 1.578 V and leaves 42 mV for the tail source (``p3_slow_cold.sp``).
        The CI corners cannot show it (0.36 V at slow_hot).
      - major
-     - Not mended yet. The proposed fix is a pfet_01v8_lvt pair of 8/0.35, which leaves 0.44 V
-       (``p5_lvt.sp``).
-     - The slow and cold crossing of the headroom and thd benches. Not run yet. Held by
-       ``rigpair:review:slow_cold_pair`` and ``rigpair:crossing:slow_cold``.
+     - Mended with pfet_01v8_lvt pairs of 24/0.7 in the OTAs and 8/1 in the bias amplifier, their body
+       on VDD. The proposed 8/0.35 with its body on the tail falls into triode at the negative input peak
+       (166 mV inside at tt in ``doc/runs/lvt_pair.py``). OTA1's tail now keeps 47 mV at slow and cold.
+     - The headroom bench at tt, slow_hot, fast_cold and the slow and cold crossing, and the thd bench at
+       that crossing (see "Low-threshold input pairs" in ``doc/design.rst``).
    * - S2
      - The tap's share of the row moves with temperature (x0.83 from 27 to 125 °C at ss, x1.11 from 27 to
        -40 °C at ff, ``p2_*.sp``), so a code held from 27 °C corrects less when hot. With the plan's 1 MOhm
@@ -443,8 +444,8 @@ against code and temperature (``gen_p2.py`` and ``p2_*.sp``), headroom at four c
    * - S8
      - At slow and cold the follower gate reaches 1.395 V against an OTA ceiling of about 1.45 V.
      - minor
-     - Not mended yet.
-     - The slow and cold crossing. Held by ``rigpair:crossing:slow_cold``.
+     - Mended with a fifth follower finger. The OTA load keeps 31 mV at slow and cold (19 mV before).
+     - The headroom bench at the slow and cold crossing.
    * - S9
      - At X1 = 0.22 V the sink is at its knee, 92 to 93 % of its saturated current at the same gate, so Ro1
        falls at the negative peak.

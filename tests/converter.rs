@@ -126,6 +126,16 @@ fn a_resistor_too_short_for_the_extractor_is_refused() {
     assert!(error.0.contains("shorter than"), "{error}");
 }
 
+#[test]
+fn an_lvt_size_picks_the_kit_lvt_model() {
+    let cell = converter(&sizes_text()).unwrap();
+    let pair = devices(&cell, "OTA1_INP_");
+    assert!(!pair.is_empty());
+    assert!(pair.iter().all(|d| d.model == "sky130_fd_pr__pfet_01v8_lvt"), "{}", pair[0].model);
+    let tail = devices(&cell, "OTA1_TAIL_");
+    assert!(tail.iter().all(|d| d.model == "sky130_fd_pr__pfet_01v8"), "{}", tail[0].model);
+}
+
 fn flavored(text: &str, size: &str, flavor: &str) -> String {
     let header = format!("[mos.{size}]\n");
     assert!(text.contains(&header), "the sizes have no {header}");

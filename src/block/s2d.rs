@@ -7,6 +7,15 @@ use crate::error::Error;
 use crate::kit::Kit;
 use crate::sizes::Sizes;
 
+/// Body of a PMOS input pair: its own well tied to the tail, or the n-well on VDD. The lvt pairs sit on
+/// VDD, because the body effect then raises their threshold at a low input, where their drains at the
+/// mirror's VGS would otherwise leave them in triode.
+#[derive(Clone, Copy)]
+enum Well {
+    Tail,
+    Supply,
+}
+
 /// Bits of the gm code and of the trim magnitude; the trim sign is one more bit.
 const GM_BITS: usize = 6;
 const TRIM_BITS: usize = 4;
@@ -42,11 +51,11 @@ pub fn schematic(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
         let gate = format!("ota{side}_out");
         let sink_gate = format!("boost{side}_out");
         let sink_source = format!("sink{side}_s");
-        two_stage(&mut s, &format!("OTA{side}"), "ota", input, &x, &gate)?;
+        two_stage(&mut s, &format!("OTA{side}"), "ota", input, &x, &gate, Well::Supply)?;
         s.mos(Fet::N, &format!("MF{side}"), "follower", [&fold, &gate, &x, &x])?;
         s.fingers(Fet::N, &format!("SINK{side}"), sizes.sink.w, sizes.sink.l, 2 * sizes.sink.units, [&x, &sink_gate, &sink_source, "VSS"])?;
         s.res(&format!("R12_{side}"), "r12", [&sink_source, "VSS"], "VSS")?;
-        two_stage(&mut s, &format!("BOOST{side}"), "boost", "bias_v12", &sink_source, &sink_gate)?;
+        two_stage(&mut s, &format!("BOOST{side}"), "boost", "bias_v12", &sink_source, &sink_gate, Well::Tail)?;
         s.fingers(Fet::P, &format!("FOLD{side}"), sizes.fold.w, sizes.fold.l, 2 * sizes.fold.units, [&fold, "bias_vpr", "VDD", "VDD"])?;
     }
     s.series("RDEG", sizes.rdeg.ohms, sizes.rdeg.w, sizes.rdeg.units, ["X1", "X2"], "VSS")?;
@@ -66,7 +75,7 @@ fn bias(s: &mut Schematic) -> Result<(), Error> {
     s.mos(Fet::P, "BIAS_DIODE", "bias_diode", ["bias_vbp", "bias_vbp", "VDD", "VDD"])?;
 
     // replica loop: REF is forced on the top of the replica string
-    mirrored_pair(s, "BIAS", "bias", ["REF", "bias_top"], ["bias_vpr", "bias_mirror"], "bias_tail")?;
+    mirrored_pair(s, "BIAS", "bias", ["REF", "bias_top"], ["bias_vpr", "bias_mirror"], "bias_tail", Well::Supply)?;
     s.mos(Fet::P, "BIAS_REPLICA", "bias_replica", ["bias_top", "bias_vpr", "VDD", "VDD"])?;
     s.res("BIAS_RREP", "bias_rrep", ["bias_top", "bias_v12"], "VSS")?;
     s.res("BIAS_R12A", "bias_r12a", ["bias_v12", "bias_r12_mid"], "VSS")?;
@@ -74,28 +83,31 @@ fn bias(s: &mut Schematic) -> Result<(), Error> {
     s.cap("BIAS_C12", "bias_c12", ["bias_v12", "VSS"])
 }
 
-/// A two-stage Miller amplifier: PMOS input pair with its body on the tail, NMOS mirror, NMOS second
-/// stage with a PMOS load, and a capacitor with a nulling resistor from the output to the first stage.
-/// The output rises with `plus`.
-fn two_stage(s: &mut Schematic, part: &str, kind: &str, plus: &str, minus: &str, out: &str) -> Result<(), Error> {
+/// A two-stage Miller amplifier: PMOS input pair, NMOS mirror, NMOS second stage with a PMOS load, and a
+/// capacitor with a nulling resistor from the output to the first stage. The output rises with `plus`.
+fn two_stage(s: &mut Schematic, part: &str, kind: &str, plus: &str, minus: &str, out: &str, well: Well) -> Result<(), Error> {
     let net = |name: &str| format!("{}_{name}", part.to_lowercase());
     let (first, zero) = (net("first"), net("zero"));
     let size = |role: &str| format!("{kind}_{role}");
-    mirrored_pair(s, part, kind, [plus, minus], [&first, &net("diode")], &net("tail"))?;
+    mirrored_pair(s, part, kind, [plus, minus], [&first, &net("diode")], &net("tail"), well)?;
     s.mos(Fet::N, &format!("{part}_STAGE"), &size("stage"), [out, &first, "VSS", "VSS"])?;
     s.mos(Fet::P, &format!("{part}_LOAD"), &size("load"), [out, "bias_vbp", "VDD", "VDD"])?;
     s.cap(&format!("{part}_CC"), &size("cc"), [out, &zero])?;
     s.res(&format!("{part}_RZ"), &size("rz"), [&zero, &first], "VSS")
 }
 
-/// A PMOS pair with its body on its tail, fed from VBP, and an NMOS mirror whose diode sits under the
-/// second input. The output, on the drain of the first input, rises with the first input's gate.
-fn mirrored_pair(s: &mut Schematic, part: &str, kind: &str, gates: [&str; 2], drains: [&str; 2], tail: &str) -> Result<(), Error> {
+/// A PMOS pair fed from VBP and an NMOS mirror whose diode sits under the second input. The output, on the
+/// drain of the first input, rises with the first input's gate.
+fn mirrored_pair(s: &mut Schematic, part: &str, kind: &str, gates: [&str; 2], drains: [&str; 2], tail: &str, well: Well) -> Result<(), Error> {
     let size = |role: &str| format!("{kind}_{role}");
     let [out, diode] = drains;
+    let body = match well {
+        Well::Tail => tail,
+        Well::Supply => "VDD",
+    };
     s.mos(Fet::P, &format!("{part}_TAIL"), &size("tail"), [tail, "bias_vbp", "VDD", "VDD"])?;
-    s.mos(Fet::P, &format!("{part}_INP"), &size("in"), [out, gates[0], tail, tail])?;
-    s.mos(Fet::P, &format!("{part}_INN"), &size("in"), [diode, gates[1], tail, tail])?;
+    s.mos(Fet::P, &format!("{part}_INP"), &size("in"), [out, gates[0], tail, body])?;
+    s.mos(Fet::P, &format!("{part}_INN"), &size("in"), [diode, gates[1], tail, body])?;
     s.mos(Fet::N, &format!("{part}_MA"), &size("mirror"), [out, diode, "VSS", "VSS"])?;
     s.mos(Fet::N, &format!("{part}_MB"), &size("mirror"), [diode, diode, "VSS", "VSS"])
 }
@@ -199,6 +211,6 @@ fn output_stage(s: &mut Schematic) -> Result<(), Error> {
 
     // slow path
     s.res("CMFB_RS", "cmfb_isolation", ["cmfb_sense", "cmfb_slow_in"], "VSS")?;
-    mirrored_pair(s, "CMFB_SLOW", "cmfb_slow", ["VOCM", "cmfb_slow_in"], ["cmfb_slow", "cmfb_sdiode"], "cmfb_stail")?;
+    mirrored_pair(s, "CMFB_SLOW", "cmfb_slow", ["VOCM", "cmfb_slow_in"], ["cmfb_slow", "cmfb_sdiode"], "cmfb_stail", Well::Tail)?;
     s.cap("CMFB_CSLOW", "cmfb_slow", ["cmfb_slow", "VSS"])
 }
