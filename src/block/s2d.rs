@@ -204,8 +204,8 @@ fn output_stage(s: &mut Schematic) -> Result<(), Error> {
 
     // fast path
     s.mos(Fet::P, "CMFB_FTAIL", "cmfb_fast_tail", ["cmfb_ftail", "bias_vbp", "VDD", "VDD"])?;
-    s.mos(Fet::P, "CMFB_FSENSE", "cmfb_fast_in", ["cmfb_fdiode", "cmfb_sense", "cmfb_ftail", "cmfb_ftail"])?;
-    s.mos(Fet::P, "CMFB_FREF", "cmfb_fast_in", ["cmfb_fast", "VOCM", "cmfb_ftail", "cmfb_ftail"])?;
+    s.mos(Fet::P, "CMFB_FSENSE", "cmfb_fast_in", ["cmfb_fdiode", "cmfb_sense", "cmfb_ftail", "VDD"])?;
+    s.mos(Fet::P, "CMFB_FREF", "cmfb_fast_in", ["cmfb_fast", "VOCM", "cmfb_ftail", "VDD"])?;
     s.mos(Fet::N, "CMFB_FDIODE", "cmfb_fast_diode", ["cmfb_fdiode", "cmfb_fdiode", "VSS", "VSS"])?;
     s.mos(Fet::N, "CMFB_FMIRROR", "cmfb_fast_diode", ["cmfb_fast", "cmfb_fdiode", "VSS", "VSS"])?;
     s.mos(Fet::P, "CMFB_FBIAS", "cmfb_fast_bias", ["cmfb_fast", "bias_vbp", "VDD", "VDD"])?;
