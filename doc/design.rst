@@ -60,7 +60,7 @@ to the rows (the items ``ROW/schematic``).
      - five fast and two slow NMOS loads per output; sense legs of 218 kOhm with 200 fF across; a fast
        pair whose two drain currents meet on a diode fed by a fixed source, and a slow mirror-loaded pair
        that integrates on 1 pF
-     - loads 1.6/0.5, fast pair 16/0.15, slow pair 80/0.18
+     - loads 1.6/0.5, fast pair 16/0.35 lvt, slow pair 16/1.5 lvt
 
 Every MOS finger is written with the junction areas and perimeters of an outer contacted source or drain,
 so the schematic carries junction capacitance, and the inner nodes are tied to the rails through the
@@ -90,9 +90,9 @@ of the analog devices (it skips the code logic and devices carrying under 1 nA).
 ``tests/benches.rs`` run each deck on behavioural stand-ins in ``tests/cases/`` and compare it with a hand
 calculation.
 
-The sign-off run in CI on commit 10393e2 (``signoff run signoff/s2d_sky130.toml``, table in
-``build/signoff/s2d_sky130/spec/table.md``) gave these figures on the schematic. The mismatch figures are
-the 10 fixed-seed samples at tt.
+The run ``signoff run signoff/s2d_sky130.toml --only spec`` on commit 2da73c2 (table in
+``build/signoff/s2d_sky130/spec/table.md``) gave these figures on the schematic, with the AC and transient
+benches of the next section. The mismatch figures are the 10 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -104,34 +104,160 @@ the 10 fixed-seed samples at tt.
      - 207 uS (slow_hot) to 296 uS (fast_cold)
      - 150 to 400 uS
    * - gm_ratio
-     - 3.19 to 3.43 over the samples
+     - 3.20 to 3.42 over the samples
      - at least 3
    * - dgm_trimmed
-     - at most 0.046 %
+     - at most 0.051 %
+     - at most 1 %
+   * - phase_error
+     - 0.42 to 3.14 degrees, the most at slow_hot and code 41
+     - at most 10 degrees
+   * - thd
+     - 0.12 to 0.27 %
      - at most 1 %
    * - supply_current
-     - 452 to 578 uA
+     - 465 to 592 uA
      - at most 1000 uA
    * - cm_error
-     - at most 3.8 mV
+     - at most 7.7 mV
      - at most 20 mV
+   * - startup_cm
+     - 0.45 to 1.3 mV
+     - at most 20 mV
+   * - step_overshoot
+     - 0.54 to 7.2 %, the most for the VOCM step at fast_cold
+     - at most 25 %
+   * - noise (stretch)
+     - 755 to 1055 uVrms
+     - at most 80 uVrms
    * - headroom (own)
-     - -25 mV at slow_hot
+     - -26 mV at slow_hot
      - at least 0 mV
    * - top_code (own)
      - 0 LSB
      - at most 1 LSB
 
-The same run planted both faults of the specification that these benches can catch: with R at half its value
-gm_high reached 418 to 589 uS, and with the OUTN sense leg cut cm_error reached 134 mV.
+The CI run of commit 10393e2 planted both faults of the specification that these benches can catch: with R at
+half its value gm_high reached 418 to 589 uS, and with the OUTN sense leg cut cm_error reached 134 mV.
 
 gm follows 1/R at the corners, because R is about 4.7 kOhm at slow_hot (res high, 125 C) and 3.4 kOhm at
 fast_cold. The ratio at tt without mismatch is exactly 63/19, and the spread over the samples is the
 mismatch of the steering units at code 41. The headroom miss is the trim halves that steer towards the
 higher output at slow_hot and IN = REF + 0.2 V: the tap node sits only about 0.74 V above VSS there, so those
-halves are 25 mV inside triode. Every other device is saturated at both peaks at the three corners, the
-tightest being the sinks at the negative peak (79 mV at tt) and the trim taps (14 mV at fast_cold). The
-miss is listed in ``signoff/pending``.
+halves are 26 mV inside triode. Every other device is saturated at both peaks at the three corners, the
+tightest being the sinks at the negative peak (78 mV at tt, 55 mV at slow_hot) and the trim taps (14 mV at
+fast_cold). The miss is listed in ``signoff/pending``.
+
+AC and transient benches
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The other rows have their own decks in ``benches/``, all at trim code 0 and with ``gm_end`` mapped to code 41
+or 63 through G4, G2 and G1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - stimulus and load
+     - figure
+   * - ``phase.sp``
+     - AC at 20 MHz into IN at REF, 0.5 pF on each output and 1 MOhm across
+     - ``error_deg``, 180 degrees minus the angle of OUTP/OUTN; 180 when either output is under a tenth of the
+       other, since a dead OUTP would read as a perfect 180
+   * - ``thd.sp`` with ``thd.py``
+     - IN = REF + 0.2 V sin(2π 1 MHz t), test load, 5 us at a 2 ns maximum step
+     - ``diff_pct``: the script resamples the last two periods of OUTP - OUTN (after three to settle) at 1000
+       points a period and sums harmonics 2 to 9, as ngspice's ``fourier`` does with its ten harmonics
+   * - ``step.sp``
+     - IN from REF - 0.1 V to REF + 0.1 V and back, then VOCM up by 50 mV and back, 1 ns edges 1 us apart,
+       test load, 0.5 ns maximum step
+     - ``overshoot_pct`` of each edge, the peak beyond the level of the edge's last 0.1 us over the step
+       (the differential output for IN, the common mode for VOCM)
+   * - ``startup.sp``
+     - VDD and IBIAS ramp from 0 in 5 us with REF, IN and VOCM present and the code pins on VDD; the second
+       run holds both outputs at VDD through 10 Ohm bench switches until 10 us
+     - ``error_mv`` of each run, the worst \|common mode - VOCM\| from 30 to 40 us, so that a drift is not
+       taken as settled
+   * - ``noise.sp``
+     - ``.noise`` of OUTP - OUTN referred to IN, 1 kHz to 20 MHz at 100 points a decade, test load
+     - ``input_uvrms`` at code 41 and at code 63
+
+``tests/dynamic.rs`` checks each of these figures against a second method, on behavioural stand-ins of the
+converter in ``tests/cases/``. The phase deck reads an RC lag on either output and an RC lead to within 0.01
+degrees of the arctangent. ``thd.py`` agrees with ngspice's ``fourier`` to 1e-4 of the figure and with the
+analytic THD of a cube, of a square and a cube, and of a ninth harmonic (counted) beside a tenth (not
+counted). It refuses a missing, empty, garbled, short or non-rising wave. The step deck reads a series RLC of
+damping 0.5, 0.4, 0.3 and 0.2 on its four edges, in both orders, to within 0.5 points of the exact response
+to a 1 ns edge, and 0 when overdamped. The startup deck returns a known offset after each start and the worst
+point of a drift within its window. The noise deck matches a resistor's thermal noise behind a known gm to
+1 %, except for a noise source placed across a loaded output, which it reads 3.5 % high at 20 points a decade
+and about 0.5 % high at the 100 points that it now uses.
+
+The noise row stays far from its stretch limit. The deck ``doc/runs/noise_split/split.sp``, run with
+``signoff sim signoff/s2d_sky130_crossings.toml noise_split --corner tt --schematic --samples 0``, splits the
+974 uVrms at tt and code 41 by part (each summed in power).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - input-referred noise, 1 kHz to 20 MHz
+   * - boost amplifiers
+     - 745 uVrms
+   * - output loads, both outputs
+     - 487 uVrms
+   * - follower OTAs
+     - 303 uVrms
+   * - steering rows
+     - 165 uVrms
+   * - 5 kOhm test load
+     - 113 uVrms
+   * - fold sources
+     - 69 uVrms
+   * - sinks
+     - 50 uVrms
+
+The boost amplifier holds the top of R12 at V12, so its input noise voltage over R12 (500 Ohm) becomes sink
+current, which passes the follower and reaches the row like signal. At 47 mV across R12 that is the largest
+term by far. The plan's estimate of 18 nV/√Hz covered only R, the OTAs and the fold sources. Cutting it
+needs a larger drop on R12 or a quieter boost pair, and both cost headroom at the negative peak.
+
+Corner crossings
+~~~~~~~~~~~~~~~~
+
+The crossings outside CI have their own configuration, ``signoff/s2d_sky130_crossings.toml``, which holds
+the crossing corners, the benches that they need and stretch rows with the specification's limits, so that
+``signoff sim signoff/s2d_sky130_crossings.toml BENCH --corner CROSSING --schematic --samples 0`` runs a
+bench there and judges it. The slow and cold crossing keeps the slow corner's resistors and capacitors. These
+are the runs on the schematic of commit 2da73c2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - slow_cold (ss, -40 C, 1.62 V)
+     - fast_hot_low (ff, 125 C, 1.62 V)
+   * - headroom (at least 0 mV)
+     - 31 mV, the trim taps and OTA1's load
+     - -57 mV, the CMFB slow pair; OTA1's pair -54 mV at the negative peak
+   * - thd, codes 41 and 63 (at most 1 %)
+     - 0.15, 0.17 %
+     - 0.24, 0.26 %
+   * - startup, ramp and release (at most 20 mV)
+     - 0.29, 0.29 mV
+     - 9.1, 9.1 mV
+   * - step, every edge (at most 25 %)
+     - at most 8.5 %
+     - at most 15.3 %
+
+Every row holds at slow and cold. At the fast and hot crossing the low-threshold pairs leave saturation (see
+the next section), and that crossing stays in ``signoff/pending`` with the two crossings of swapped resistor
+corners, which are defined in the file but not run yet.
+
+The plan also asked for the two temperature extremes with R moved by the coefficients that the
+res_xhigh_po model drops. Every resistor is now res_high_po, whose temperature terms ngspice keeps (see
+"R over temperature"), so each corner and crossing already moves R with its temperature (4.77 kOhm at
+slow_hot and 3.34 kOhm at fast_cold, from the phase budget runs) and no separate crossing is needed.
 
 Low-threshold input pairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -157,7 +283,7 @@ there.
 The follower grew from four to five fingers at the same time, because at slow and cold its gate reached
 within 19 mV of the OTA load's saturation at the positive peak (review row S8). It now keeps 31 mV. At
 50 um the follower is still near the 40 um that the phase budget assumed, and the phase error at slow_hot
-stays at 3.4 degrees with either count.
+did not move with the count.
 
 The worst saturation margins (VDS - Vdsat, both input peaks, trim halves left out) from
 ``signoff sim signoff/s2d_sky130.toml headroom --corner CORNER --schematic --samples 0``, and with
@@ -180,44 +306,18 @@ The worst saturation margins (VDS - Vdsat, both input peaks, trim halves left ou
      - trim taps 14 mV, SINK1 94 mV, OTA1 pair 179 mV
    * - slow_cold
      - OTA1 tail -159 mV, CMFB fast tail -66 mV, CMFB slow tail -16 mV, OTA2 tail -6 mV, bias tail 7 mV
-     - CMFB fast tail -66 mV, CMFB slow tail -16 mV, trim taps 31 mV, OTA1 load 31 mV, OTA1 tail 47 mV
+     - trim taps 31 mV, OTA1 load 31 mV, OTA1 tail 47 mV, CMFB slow tail 99 mV (with the lvt CMFB pairs)
 
-At the fast and hot crossing at low supply (ff, 125 C, 1.62 V) the OTA1 pair is 54 mV inside triode at
-the negative peak, with 77 mV of VDS. The follower loop still holds X1 there, and thd at that crossing is
-0.26 %.
+The CMFB pairs followed, once their damping was settled (see "Common-mode feedback"). With 16/0.15 and
+80/0.18 pairs of pfet_01v8 their tails were 66 and 16 mV inside triode at slow and cold (review row S10).
+The fast pair is now lvt 16/0.35 with its body on VDD and the slow pair lvt 16/1.5 with its body on its tail,
+which leaves the tails 184 and 99 mV there. The fast pair's longer gate adds a few femtofarads to the sense
+node, and the VOCM step at slow and cold overshoots by 8.5 %.
 
-The other figures moved little. The larger pairs add capacitance on X1, so the phase error grew by 0.2 to
-0.4 degrees, and thd at slow and cold fell from 0.62 % to 0.17 % now that OTA1's tail is saturated. The
-table gives the runs of ``signoff sim signoff/s2d_sky130.toml gm cm thd phase --corner CORNER --schematic
---samples 0`` (thd and phase at the bottom and top codes).
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - gm_high
-     - thd
-     - phase error
-     - cm_error
-     - supply
-   * - tt
-     - 247.8 uS
-     - 0.18, 0.18 %
-     - 2.38, 0.64 deg
-     - 1.2 mV
-     - 513 uA
-   * - slow_hot
-     - 207.3 uS
-     - 0.26, 0.27 %
-     - 3.37, 0.91 deg
-     - 3.9 mV
-     - 456 uA
-   * - fast_cold
-     - 296.4 uS
-     - 0.12, 0.13 %
-     - 1.90, 0.53 deg
-     - 6.0 mV
-     - 582 uA
+The fast and hot crossing at low supply (ff, 125 C, 1.62 V) is the weak point of every lvt pair, because
+their threshold is lowest there. OTA1's pair is 54 mV inside triode at the negative peak, with 77 mV of VDS,
+and the CMFB pairs 34 to 57 mV at the positive peak. The loops still hold (thd 0.26 %, step 15 % and a
+settled common-mode error of 9.1 mV at that crossing), and the crossing stays open in ``signoff/pending``.
 
 Δgm from the sink, against the theory
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -454,6 +554,63 @@ mode sees, so its loop gain falls to one at fu. The output capacitance then canc
 which is 0.196 for fu = 100 MHz at 20 MHz. Half of any resistor between the outputs is seen by the
 differential mode only, and 1 MOhm moves the ratio by less than 0.1 %.
 
+The budget against the phase bench
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``doc/runs/phase_budget/`` compares ``theory::phase_budget`` with the phase bench at code 41, at each corner
+of the specification (``run.sh``, on the schematic of commit 2da73c2). One deck runs the converter at the
+bench's conditions with a 0 V source on every terminal of X1, X2, F1 and F2, so that it gives the bench's own
+figure and, from the same operating point, the inputs of the budget: the capacitance from X1 to nodes that
+stay still at 20 MHz (the sink's drain and the OTA gate's overlap to its drain), the unboosted sink from its
+gm, gds and gmbs with the corner's R12, the corner's R from a 1 kHz point, and the CMFB's unity-gain
+frequency from a Tian probe at the sense node. The theory figure comes from the Rust function itself, and a
+copy of the formula in the script checks it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - C_X1
+     - R
+     - CMFB unity gain
+     - \|Y_X1\| theory, AC
+     - \|Z_cm/Z_dm\| theory, AC
+     - phase theory, bench
+   * - tt
+     - 39 fF
+     - 3.99 kOhm
+     - 107 MHz
+     - 10.9, 21.6 uS
+     - 0.18, 0.24
+     - 1.52, 2.10 degrees
+   * - slow_hot
+     - 44 fF
+     - 4.77 kOhm
+     - 83 MHz
+     - 9.9, 20.6 uS
+     - 0.24, 0.30
+     - 2.11, 3.13 degrees
+   * - fast_cold
+     - 35 fF
+     - 3.34 kOhm
+     - 134 MHz
+     - 12.6, 23.2 uS
+     - 0.15, 0.20
+     - 1.18, 1.55 degrees
+
+The budget reads 0.67 to 0.76 of the bench, and it is low for two reasons. The boost amplifier still has a
+gain of about 2.2 at 20 MHz, with about -138 degrees of phase, so the driven sink looks like about 137 kOhm
+in parallel with 130 to 150 fF rather than like its unboosted 85 to 120 kOhm. That is where most of the AC
+admittance of X1 comes from (18.7 of 21.6 uS at tt), and the plan's premise that the boost loop no longer acts
+at 20 MHz does not hold. The one-pole CMFB also gives a common-mode ratio 20 to 30 % below the measured one.
+Against that, the formula multiplies magnitudes, while the measured Z_cm/Z_dm has about 70 degrees of phase,
+so only part of the common mode turns into phase error. With the AC admittance and ratio the formula gives
+3.9 degrees at tt in magnitude and 2.5 degrees with the phases kept, against the bench's 2.1. The deck also
+splits the bench figure by the current that leaves each node (``summary.txt`` of each corner): at tt the
+driven sink gives 2.3 degrees and the fold sources and follower gates on F1 and F2 nearly cancel. The bench
+figure in this deck differs from the sign-off run's by 0.05 degrees at fast_cold (1.55 against 1.50 degrees),
+and we have not traced why.
+
 Headroom
 ~~~~~~~~
 
@@ -651,7 +808,7 @@ Common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~
 
 Both CMFB paths take the output common mode from the sense node, the middle of two 218 kOhm legs with a MIM
-bypass Cb across each. The fast path is a PMOS pair (16/0.15, 20 uA) with its sense side on an NMOS diode
+bypass Cb across each. The fast path is a PMOS pair (lvt 16/0.35, 20 uA) with its sense side on an NMOS diode
 that is mirrored 1:1 onto the reference side's diode, so the output diode carries a fixed 10 uA (one tail
 finger) plus the difference of the two drain currents. Five of the seven NMOS loads of each output hang on
 that diode. The slow path is a mirror-loaded pair that integrates on 1 pF and drives the other two loads,
@@ -675,8 +832,8 @@ bypass loads each output with another 100 fF in the differential mode only. The 
 about 2.5 % of overshoot for every 10 fF, so the sense node must stay short, and the plate of each bypass
 with the smaller capacitance to the substrate should face the sense node.
 
-The second is the fast pair's tail at ss and -40 C, where the pair needs about 0.92 V of VSG and the tail's
-Vdsat is 0.21 V, more than the 1.07 V that VDD leaves above VOCM at 1.62 V. The tail then works in triode
+The second is the fast pair's tail at ss and -40 C. With the pfet_01v8 pair of that time the pair needed about 0.92 V of VSG and the tail's
+Vdsat was 0.21 V, more than the 1.07 V that VDD leaves above VOCM at 1.62 V. The tail then works in triode
 (0.15 V across it at VOCM = 0.55 V) and gives the pair a common-mode transconductance of about 50 uS. With the
 old bleed, which mirrored only 30 % of the sense side onto the output diode, that made the path from VOCM
 about 1.2 times stronger than the path from the sense node. The step there overshot by 67 % at first and
@@ -697,24 +854,28 @@ roll-off, and the second pole is the output diode's node, which carries the gate
      - phase margin
      - VOCM step overshoot (up, down)
    * - tt
-     - 112 MHz
-     - 69 degrees
-     - 7.0, 6.4 %
+     - 107 MHz
+     - 70 degrees
+     - 6.2, 4.7 %
    * - slow_hot
-     - 89 MHz
-     - 68 degrees
-     - 6.9, 5.9 %
+     - 83 MHz
+     - 72 degrees
+     - 4.4, 3.7 %
    * - fast_cold
-     - 131 MHz
-     - 71 degrees
-     - 7.8, 8.4 %
+     - 134 MHz
+     - 69 degrees
+     - 7.2, 5.1 %
    * - ss, -40 C, 1.62 V (res and cap high)
-     - 117 MHz
-     - 67 degrees
-     - 12.3, 12.5 %
+     - 123 MHz
+     - 68 degrees
+     - 8.5 % at most
 
-The figures are for code 41 on the schematic. Code 63 gives the same loop gain and the overshoot within
-0.2 %.
+The loop figures are from ``run.sh`` at code 41 on commit 2da73c2, with the lvt CMFB pairs; the overshoot is
+from the sign-off run named under "Benches and their figures" and, for ss at -40 C, from
+``signoff sim signoff/s2d_sky130_crossings.toml step --corner slow_cold --schematic --samples 0``. Code 63
+gives the same loop gain and the overshoot within 0.2 %. With the pfet_01v8 pairs of the first fix the
+crossover was 112, 89, 131 and 117 MHz and the VOCM step overshot by up to 8.4 % at the three corners and
+12.5 % at ss and -40 C.
 
 Changes from building the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

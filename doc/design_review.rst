@@ -8,11 +8,11 @@ IHP SG13G2. Its architecture plan went through a design review by others
 before any of it was built, and this table follows each finding of that review
 to the test or run that covers it.
 
-On SKY130 the whole converter now exists as a schematic with its DC benches, the theory module, and three
-drawn cells (the sink pair, the fold-source pair and R as four res_high_po units), which pass drc, lvs, pex
-and lef in signoff. The converter's layout, the guard-ring check, the AC and transient benches and all of
-SG13G2 are not built yet. Where the covering test or run is not built, the row says so and names the row of
-``signoff/pending`` that holds it.
+On SKY130 the whole converter now exists as a schematic with every bench of the specification, the theory
+module, and three drawn cells (the sink pair, the fold-source pair and R as four res_high_po units), which
+pass drc, lvs, pex and lef in signoff. The converter's layout, the guard-ring check, the loop-gain and code
+sweep benches and all of SG13G2 are not built yet. Where the covering test or run is not built, the row says
+so and names the row of ``signoff/pending`` that holds it.
 
 
 Review of the plan
@@ -43,9 +43,9 @@ the architecture plan.
        headroom table in "Reference sizing" was rebuilt from probed VGS with
        body effect.
      - The headroom bench (``benches/headroom.sp``) at both peaks at the three
-       SKY130 corners, bounded by a goal. The slow and cold crossing and
-       SG13G2 are not run yet. Held by ``rigpair:crossing:slow_cold`` and
-       ``s2d_sg13g2:spec``.
+       SKY130 corners, bounded by a goal, and at the slow and cold crossing
+       (31 mV at commit 2da73c2, ``signoff/s2d_sky130_crossings.toml``).
+       SG13G2 is not built yet. Held by ``s2d_sg13g2:spec``.
    * - 2
      - The SKY130 res_xhigh_po model carries its temperature coefficient on a
        voltage-dependent element that ngspice drops. R stays flat in
@@ -84,8 +84,8 @@ the architecture plan.
        devices in their own n-well tied to the tail, which raises the highest
        input to about 0.73 V.
      - The headroom and thd benches at schematic level in the slow and cold
-       crossing, before layout. The headroom bench is built; the crossing is
-       not run yet. Held by ``rigpair:crossing:slow_cold`` and review S1.
+       crossing (31 mV and 0.17 % at commit 2da73c2). The pairs are now
+       low-threshold devices with the body on VDD (review S1 and S10).
    * - 5
      - The guard-ring rule as first written clashes with the isolated SKY130
        followers, whose p-tap must tie to their own source. A check that
@@ -146,18 +146,21 @@ the architecture plan.
        wiring and the unboosted sink) times R, divided by f and by the CMFB's
        common-mode suppression, as given in "Why the CMOS form differs from
        the bipolar one". The follower loops are sized for THD and gm droop.
-     - The theory module's phase budget (built, ``theory::phase_budget``)
-       compared with the phase bench on the extracted netlist. The bench is
-       not built yet. Held by ``s2d_sky130:spec:phase_error``.
+     - The phase bench (``benches/phase.sp``, 3.1 degrees at most on the
+       schematic) and its comparison with ``theory::phase_budget`` in
+       ``doc/runs/phase_budget/``. The budget reads 0.67 to 0.76 of the
+       bench, because the boost loop still acts at 20 MHz; held by
+       ``rigpair:review:phase_budget``. The extracted netlist waits for the
+       layout (``s2d_sky130:spec:phase_error``).
    * - 10
      - The supply-ramp bench starts every node at VSS, so the CMFB is never
        started from the upper rail, where its PMOS sense pair is cut off.
      - minor
      - A second start holds OUTP and OUTN at VDD with bench switches and
        releases them once the supply is up. Both starts feed startup_cm.
-     - The startup bench with both starts at every corner and in the slow and
-       cold crossing. Not built yet. Held by ``s2d_sky130:spec:startup_cm``
-       and ``rigpair:crossing:slow_cold``.
+     - ``benches/startup.sp`` with both starts, at the three corners (at most
+       1.3 mV) and in the slow and cold crossing (0.29 mV), and the startup
+       tests of ``tests/dynamic.rs``.
    * - 11
      - R, the OTAs and the fold sources alone use up the noise stretch row
        (about 18 nV/√Hz, or 80 uVrms from 1 kHz to 20 MHz) before the sinks,
@@ -166,7 +169,9 @@ the architecture plan.
      - None in the circuit. The estimate is recorded in "Specification", and
        the row stays open until the fold and sink noise is cut. No current is
        added for it.
-     - The noise bench of the stretch row. Not built yet. Held by
+     - ``benches/noise.sp`` (755 to 1055 uVrms on the schematic) and its split
+       by part in ``doc/runs/noise_split/``. The boost amplifiers, not the
+       parts of the estimate, give most of it. Held by
        ``rigpair:stretch:noise``.
 
 
@@ -308,8 +313,10 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
      - The theory module counts each well's capacitance from its area,
        perimeter and bias. The followers stay near 40 um, and the CMFB fast
        path crosses over at 60 MHz or more at the slow and hot corner.
-     - The phase bench on the extracted netlist and the theory budget
-       compared with it. The bench is not built yet. Held by
+     - The phase bench is built (3.1 degrees at most on the schematic, with
+       the CMFB crossing over at 83 MHz at slow_hot) and compared with the
+       theory budget in ``doc/runs/phase_budget/``. The schematic has no
+       isolated well, so the extracted netlist decides this row. Held by
        ``s2d_sky130:spec:phase_error`` and ``rigpair:review:split_wells``.
    * - R5
      - With the deep n-well at VDD, supply ripple reaches X1 through the well
@@ -349,8 +356,9 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
        amplifier and its sink gate, the bias amplifier and its replica gate,
        and in both CMFB sense legs driven in phase. The bench runs at IN = REF
        and REF ± 0.2 V. LVS stays on the plain netlist.
-     - The loop-gain bench. Not built yet. Held by
-       ``rigpair:review:loop_gain``.
+     - The CMFB loop alone is measured by ``doc/runs/cmfb_loop/`` (69 degrees
+       at fast_cold, 68 at slow and cold). The loop-gain bench for every loop
+       is not built yet. Held by ``rigpair:review:loop_gain``.
 
 The reviewer also found that these hold, by arithmetic unless a deck is named: one trim setting cancels the leak at
 every code to first order, since the dumped signal and the leak both scale
@@ -425,8 +433,8 @@ against code and temperature (``gen_p2.py`` and ``p2_*.sp``), headroom at four c
        89 fF on each output (``p4b_cap_junctions.sp``) and the junctions on X1 and the folding nodes.
      - major
      - The generator writes the areas and perimeters of an outer source or drain on every finger.
-     - ``tests/converter.rs`` reads the netlist; the loop-gain and phase benches on the whole netlist are not
-       built yet (``rigpair:review:loop_gain``, ``s2d_sky130:spec:phase_error``).
+     - ``tests/converter.rs`` reads the netlist, and the phase, thd, step and noise benches run on the whole
+       netlist with its junctions. The loop-gain bench is not built yet (``rigpair:review:loop_gain``).
    * - S6
      - res_high_po is linear (997.5 Ohm from 10 mV to 1 V) and its temperature terms reach ngspice, but
        the plan's -3.5 % at -40 °C is -2.5 % (``p1_res.sp``). Its voltage coefficient is commented out in the
@@ -455,17 +463,20 @@ against code and temperature (``gen_p2.py`` and ``p2_*.sp``), headroom at four c
    * - S10
      - The CMFB fast pair's tail has 0.20 V left at slow and cold.
      - minor
-     - Not mended yet.
-     - The slow and cold crossing. Held by ``rigpair:crossing:slow_cold``.
+     - Mended with low-threshold CMFB pairs: the fast pair lvt 16/0.35 with its body on VDD, the slow
+       pair lvt 16/1.5 on its tail. The tails keep 184 and 99 mV at slow and cold.
+     - The headroom bench at the slow and cold crossing (commit 2da73c2).
    * - S11
      - R is 4.73 kOhm at slow_hot, 18 % above the 4 kOhm that the phase budget uses.
      - minor
      - The theory's phase budget takes R as an input, and the comparison with the phase bench is to use the
        corner's R.
-     - The phase bench. Not built yet. Held by ``s2d_sky130:spec:phase_error``.
+     - ``doc/runs/phase_budget/`` measures R at each corner (4.77 kOhm at slow_hot) and feeds it to the
+       budget.
 
 The reviewer also found that these hold: the replica holds the ratio of peak signal to I0 at 0.52 over the
 corners with the resistor's temperature terms; a 1 kOhm strip adds about 1.5 fF at each end; the trim tap
 node's pole is at 16 MHz and sits in no loop; the folding node at slow and cold is 1.18 to 1.25 V; gm_high
 and gm_ratio stay inside their rows at the corners; and the fast CMFB path alone pulls the outputs down after
-a release from VDD (by inspection; the start-up bench is not built yet).
+a release from VDD (by inspection; ``benches/startup.sp`` now settles both starts to within 1.3 mV at the
+three corners).

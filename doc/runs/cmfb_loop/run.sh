@@ -1,7 +1,7 @@
 #!/bin/sh
 # Loop gain of the CMFB at one corner, into a run folder.
 # usage: run.sh CORNER_HEADER GM_END RUN_FOLDER
-# The corner headers are the sign-off's own (/tmp/w/headers/tt.sp, slow_hot.sp,
+# The corner headers are the sign-off's own (the lines above the bench in its run.sp files: tt.sp, slow_hot.sp,
 # fast_cold.sp); the ss, -40 C crossing is slow_hot.sp with .temp -40.
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
