@@ -15,7 +15,7 @@ cn outn 0 0.5p
 rload outp outn 5k
 
 * Bench switches from each output to VDD. The control script closes them for
-* the second run, until 10 us, after the supply is up.
+* the second run until 10 us, after the supply is up.
 vhold hold 0 0
 shold_p vdd outp hold 0 held
 shold_n vdd outn hold 0 held
@@ -34,12 +34,37 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
+.csparam supply={vdd}
+
 .control
-* ramp alone, then ramp with the outputs held at VDD until 10 us; the error
-* is the worst over the last 10 us, so that a drift is not taken as settled
-foreach hold_level 0 1
-  if $hold_level eq 1
+* The loop nodes after each start are compared with the operating point of
+* the powered block, so that a start into a wrong state with the right
+* common mode still fails. Vectors made after an analysis go with its plot,
+* so the reference is made here.
+let nodes = 11
+let reference = vector(nodes)
+let run = 0
+alter vdd pwl = [ 0 $&supply 40u $&supply ]
+alter ibias pwl = [ 0 10u 40u 10u ]
+op
+let index = 0
+foreach node xdut.x1 xdut.x2 xdut.ota1_out xdut.ota2_out xdut.boost1_out xdut.boost2_out xdut.bias_vpr xdut.cmfb_fast xdut.cmfb_slow outp outn
+  let reference[index] = v($node)
+  let index = index + 1
+end
+
+* 0: VDD and IBIAS ramp together; 1: the same with the outputs held at VDD
+* until 10 us; 2: IBIAS rises 5 us after VDD. Each error is the worst over the
+* last 10 us, so that a drift is not taken as settled.
+while run lt 3
+  alter vdd pwl = [ 0 0 5u $&supply ]
+  alter ibias pwl = [ 0 0 5u 10u ]
+  alter vhold pwl = [ 0 0 40u 0 ]
+  if run eq 1
     alter vhold pwl = [ 0 1 10u 1 10.01u 0 ]
+  end
+  if run eq 2
+    alter ibias pwl = [ 0 0 10u 0 15u 10u ]
   end
   tran 5n 40u 0 20n uic
   let output_common = (v(outp) + v(outn)) / 2
@@ -47,6 +72,16 @@ foreach hold_level 0 1
   meas tran lowest min output_common from=30u to=40u
   let error_mv = 1000 * max(abs(highest - 0.55), abs(lowest - 0.55))
   echo "error_mv = $&error_mv"
+
+  let state_mv = 0
+  let index = 0
+  foreach node xdut.x1 xdut.x2 xdut.ota1_out xdut.ota2_out xdut.boost1_out xdut.boost2_out xdut.bias_vpr xdut.cmfb_fast xdut.cmfb_slow outp outn
+    meas tran final avg v($node) from=38u to=40u
+    let state_mv = max(state_mv, 1000 * abs(final - reference[index]))
+    let index = index + 1
+  end
+  echo "state_mv = $&state_mv"
+  let run = run + 1
 end
 .endc
 .end

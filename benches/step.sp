@@ -6,9 +6,9 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 vref ref 0 0.42
 
-* IN steps from REF - 0.1 V to REF + 0.1 V at 0.1 us and back at 1.1 us;
-* VOCM steps up by 50 mV at 2.1 us and back at 3.1 us
-vin in 0 pulse(0.32 0.52 0.1u 1n 1n 1u 4u)
+* IN steps over the whole input range, REF - 0.2 V to REF + 0.2 V, at 0.1 us
+* and back at 1.1 us; VOCM steps up by 50 mV at 2.1 us and back at 3.1 us
+vin in 0 pulse(0.22 0.62 0.1u 1n 1n 1u 4u)
 vvocm vocm 0 pulse(0.55 0.6 2.1u 1n 1n 1u 4u)
 
 * test load
@@ -37,7 +37,9 @@ let differential = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 
 * Each edge is judged on the 1 us that follows it: the level before, the
-* level over its last 0.1 us, and the extreme beyond that level.
+* level over its last 0.1 us, and the extreme beyond that level. settle_pct
+* adds what overshoot misses: the peak-to-peak over the last 0.3 us, which a
+* small limit cycle leaves, and any excursion back past the level before.
 let edges = vector(4)
 let edges[0] = 0.1u
 let edges[1] = 1.1u
@@ -48,25 +50,34 @@ while edge lt 4
   let start = edges[edge]
   let before_start = start - 50n
   let settled_start = start + 0.9u
+  let late_start = start + 0.7u
   let stop = start + 1u
   if edge lt 2
     meas tran before avg differential from=$&before_start to=$&start
     meas tran settled avg differential from=$&settled_start to=$&stop
     meas tran highest max differential from=$&start to=$&stop
     meas tran lowest min differential from=$&start to=$&stop
+    meas tran late_high max differential from=$&late_start to=$&stop
+    meas tran late_low min differential from=$&late_start to=$&stop
   else
     meas tran before avg common from=$&before_start to=$&start
     meas tran settled avg common from=$&settled_start to=$&stop
     meas tran highest max common from=$&start to=$&stop
     meas tran lowest min common from=$&start to=$&stop
+    meas tran late_high max common from=$&late_start to=$&stop
+    meas tran late_low min common from=$&late_start to=$&stop
   end
   let swing = settled - before
   if swing gt 0
     let overshoot_pct = 100 * (highest - settled) / swing
+    let back = max(before - lowest, 0)
   else
     let overshoot_pct = 100 * (lowest - settled) / swing
+    let back = max(highest - before, 0)
   end
+  let settle_pct = 100 * max(late_high - late_low, back) / abs(swing)
   echo "overshoot_pct = $&overshoot_pct"
+  echo "settle_pct = $&settle_pct"
   let edge = edge + 1
 end
 .endc

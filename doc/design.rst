@@ -169,15 +169,18 @@ or 63 through G4, G2 and G1.
      - ``diff_pct``: the script resamples the last two periods of OUTP - OUTN (after three to settle) at 1000
        points a period and sums harmonics 2 to 9, as ngspice's ``fourier`` does with its ten harmonics
    * - ``step.sp``
-     - IN from REF - 0.1 V to REF + 0.1 V and back, then VOCM up by 50 mV and back, 1 ns edges 1 us apart,
+     - IN from REF - 0.2 V to REF + 0.2 V and back, then VOCM up by 50 mV and back, 1 ns edges 1 us apart,
        test load, 0.5 ns maximum step
      - ``overshoot_pct`` of each edge, the peak beyond the level of the edge's last 0.1 us over the step
-       (the differential output for IN, the common mode for VOCM)
+       (the differential output for IN, the common mode for VOCM), and ``settle_pct``, the peak-to-peak over
+       the last 0.3 us or any excursion back past the level before, over the step
    * - ``startup.sp``
      - VDD and IBIAS ramp from 0 in 5 us with REF, IN and VOCM present and the code pins on VDD; the second
-       run holds both outputs at VDD through 10 Ohm bench switches until 10 us
-     - ``error_mv`` of each run, the worst \|common mode - VOCM\| from 30 to 40 us, so that a drift is not
-       taken as settled
+       start holds both outputs at VDD through 10 Ohm bench switches until 10 us, and the third brings IBIAS
+       5 us after VDD
+     - ``error_mv`` of each start, the worst \|common mode - VOCM\| from 30 to 40 us, so that a drift is not
+       taken as settled, and ``state_mv``, the largest distance of eleven loop nodes from the operating
+       point of the powered block, so that a wrong state with the right common mode fails
    * - ``noise.sp``
      - ``.noise`` of OUTP - OUTN referred to IN, 1 kHz to 20 MHz at 100 points a decade, test load
      - ``input_uvrms`` at code 41 and at code 63

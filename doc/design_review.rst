@@ -480,3 +480,136 @@ node's pole is at 16 MHz and sits in no loop; the folding node at slow and cold 
 and gm_ratio stay inside their rows at the corners; and the fast CMFB path alone pulls the outputs down after
 a release from VDD (by inspection; ``benches/startup.sp`` now settles both starts to within 1.3 mV at the
 three corners).
+
+
+Review of the bench and low-threshold changes
+---------------------------------------------
+
+Building the AC and transient benches changed the plan again: the input pairs of the follower OTAs, the bias
+amplifier and the CMFB became pfet_01v8_lvt devices, three of them with the body on VDD rather than on the
+tail, and the CMFB's fast path got a 1:1 mirror, a fixed source on its output diode and a new sense network.
+These changes were built first and reviewed afterwards. A reviewer who had only the specification, the
+architecture plan and the text in ``doc/runs/bench_review/changed_plan.md`` worked concrete cases on
+device-level stand-ins built from the sizes and currents given there (not on our netlist), with the corner
+headers that the sign-off writes and two crossings (ss at -40 °C and ff at 125 °C, both at 1.62 V). The
+scripts that wrote the decks are in ``doc/runs/bench_review/`` (they include the headers by an absolute path
+in a scratch folder). Where the stand-in had to assume a size the plan does not give, its figure depends on
+that choice, and the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Finding and case
+     - Severity
+     - What we did
+     - Test or run that covers it
+   * - B1
+     - At ff, 125 °C and 1.62 V the OTA's lvt pair is 68 mV inside triode at IN = REF - 0.2 V in the
+       stand-in, because its drains sit on the NMOS mirror's VGS. Its intrinsic gain falls to about 1.
+       The body on VDD adds 0.20 to 0.22 V of threshold at the low peak, more than our 0.10 to 0.16 V.
+     - major
+     - Not mended. Our netlist shows the same at that crossing (-54 mV), with thd at 0.26 %. The
+       proposed fix is a mirror of lower VGS.
+     - The headroom and thd benches at the crossing (commit 2da73c2). Held by
+       ``rigpair:crossing:fast_hot_low``.
+   * - B2
+     - At the same crossing both CMFB pairs leave saturation, and with 30 % more output current the
+       stand-in's common-mode error reaches 32 mV.
+     - major
+     - Not mended. Our netlist settles at 9.1 mV there at its own current; the 30 % case was not run on it.
+     - The startup bench at the crossing. Held by ``rigpair:crossing:fast_hot_low``.
+   * - B3
+     - Over 10 mismatch samples at tt the stand-in's common-mode error is 13.9 mV at worst, and the lvt
+       pairs' offsets are 1.2 to 1.7 times the Avt estimate (the slow path's own offset, with an assumed
+       1/1 mirror, goes straight to the output).
+     - major
+     - Kept. Our netlist gives at most 7.7 mV over its 10 samples.
+     - cm_error in 10 samples; the 100-sample run is held by ``rigpair:datasheet`` and
+       ``rigpair:review:row_margin``.
+   * - B4
+     - The OTA offsets give a differential output offset current of about 1.25 uA sigma, which no row
+       measures (arithmetic).
+     - minor
+     - Not measured yet.
+     - Held by ``rigpair:review:output_offset``.
+   * - B5
+     - The OTA tail keeps less room at the high peak with the body on VDD (41 mV at slow and cold for the
+       stand-in's assumed 4/1 tail).
+     - minor
+     - Holds for our sizes: OTA1's tail keeps 47 mV there.
+     - The headroom bench at the slow and cold crossing.
+   * - B6
+     - The 206 fF bypasses add to the differential load at 20 MHz and raise the phase error by 16 to 18 %
+       against 7 x 7 um caps (``gen_zratio.py`` and arithmetic).
+     - minor
+     - Kept; the phase bench includes them (3.1 degrees at most). The theory's budget does not count
+       them yet.
+     - The phase bench, and ``rigpair:review:phase_budget``.
+   * - B7
+     - The MIM bottom plate and 10 to 30 fF of wiring on the sense node leave the fast loop at 63 to
+       160 MHz with 66 to 84 degrees of margin. The kit's MIM model has no bottom-plate parasitic.
+     - minor
+     - The CMFB cell must keep signal metal from under the bypass plates and report the sense node's
+       extracted capacitance.
+     - The CMFB cell's extraction and the step bench after extraction, which wait for the layout.
+   * - B8
+     - The step bench passed a small limit cycle, a slow creep, a start the wrong way and ringing back
+       past the start, and stepped IN by only ±0.1 V.
+     - major
+     - The IN step now spans REF ± 0.2 V, and each edge also prints ``settle_pct``: the peak-to-peak over
+       its last 0.3 us or any excursion back past the level before, over the step. Our own stretch row
+       bounds it at 2 % through a goal. A creep after the 1 us window is not judged, and no fault plants
+       a CMFB oscillation or an open VOCM input yet.
+     - ``step_settle_sees_a_ring_that_never_dies`` and ``step_settle_sees_a_start_the_wrong_way`` in
+       ``tests/dynamic.rs``; the faults are held by ``rigpair:review:step_faults``.
+   * - B9
+     - The startup bench checked only the common mode, so a block that starts into a wrong state with the
+       right common mode passed. It also had one ramp of 5 us with VDD and IBIAS together.
+     - major
+     - After each start the bench compares eleven loop nodes (X1, X2, both OTA and boost outputs, the
+       fold gate, both CMFB outputs, OUTP and OUTN) with the operating point of the powered block and
+       prints ``state_mv``, which our own row bounds at 5 mV. A third start brings IBIAS 5 us after VDD.
+       A 1 ms ramp and a planted latch fault are not run.
+     - ``startup_state_sees_a_wrong_node_with_the_right_common_mode`` and
+       ``startup_state_against_the_operating_point``; the rest is held by
+       ``rigpair:review:startup_faults``.
+   * - B10
+     - The phase figure must take the wrapped angle, should use the trimmed code and should refuse a
+       near-zero output.
+     - minor
+     - The deck takes 180 minus the magnitude of the principal angle, and gives 180 when either output is
+       under a tenth of the other. The code found by the dgm search at tt is 0, so trim code 0 is the
+       trimmed part's code there.
+     - ``phase_lead_on_outp`` (an angle that wraps past 180) and ``phase_refuses_a_dead_outp``.
+   * - B11
+     - Two analysed periods out of five may still hold the slow loops' settling, and a dead output may
+       read a low THD.
+     - minor
+     - Checked on the waves of the thd bench at tt, slow_hot and fast_cold: the figure over periods one to
+       three, two to four and three to five agrees to four digits. A dead output fails the gm rows.
+     - ``thd_script_refuses_a_wave_just_too_short`` and the gm rows.
+   * - B12
+     - The lvt pairs need the LVTN implant with its enclosure and spacing rules, and the guard-ring check's
+       right net for them is VDD.
+     - minor
+     - Taken into the layout of the OTA, bias and CMFB cells.
+     - DRC of those cells; the guard-ring check is held by ``rigpair:check:guard_ring``.
+   * - B13
+     - With the body on VDD the drain-to-well junctions couple the supply into each OTA's first stage
+       (reasoning only).
+     - minor
+     - Not measured.
+     - The supply-rejection run of the datasheet, held by ``rigpair:datasheet``.
+   * - B14
+     - The models carry no gate tunnelling, so gate leakage cannot be checked. Junction leakage behind the
+       218 kOhm legs stays under 1 mV at 125 °C (reasoning only).
+     - minor
+     - None.
+     - None.
+
+The reviewer also found that these hold in the stand-ins: the OTA tail keeps 211 mV or more at the three
+corners and its pair 256 mV at the high peak everywhere; the output diode carries 9.6 to 10.3 uA at every
+corner but fast and hot, and 8.0 to 11.6 uA over the mismatch samples; the fast loop crosses over at 63 to
+160 MHz with 66 to 84 degrees of margin; and both starts settle with no latch at every corner and crossing.

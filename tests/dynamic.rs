@@ -418,6 +418,8 @@ fn step_case(name: &str, dampings: [f64; 4]) {
             ("s2d_zeta_fall", dampings[1]),
             ("s2d_zeta_cm_rise", dampings[2]),
             ("s2d_zeta_cm_fall", dampings[3]),
+            ("s2d_kick", 0.0),
+            ("s2d_ring", 0.0),
         ],
     );
     let measured = all(&log, "overshoot_pct", 4);
@@ -459,10 +461,59 @@ fn step_overshoot_when_overdamped() {
             ("s2d_zeta_fall", 2.0),
             ("s2d_zeta_cm_rise", 2.0),
             ("s2d_zeta_cm_fall", 1.5),
+            ("s2d_kick", 0.0),
+            ("s2d_ring", 0.0),
         ],
     );
     for (edge, value) in all(&log, "overshoot_pct", 4).iter().enumerate() {
         assert_near(&format!("overshoot_pct of edge {edge}"), *value, 0.0, 0.05);
+    }
+}
+
+fn settle_case(name: &str, kick: f64, ring: f64) -> Vec<f64> {
+    let (_, log) = simulate(
+        name,
+        "step.sp",
+        "s2d_rlc.sp",
+        27.0,
+        &[
+            ("gm_end", 0.0),
+            ("s2d_natural", NATURAL_HERTZ),
+            ("s2d_gain", 2.0),
+            ("s2d_zeta_rise", 0.5),
+            ("s2d_zeta_fall", 0.5),
+            ("s2d_zeta_cm_rise", 0.5),
+            ("s2d_zeta_cm_fall", 0.5),
+            ("s2d_kick", kick),
+            ("s2d_ring", ring),
+        ],
+    );
+    all(&log, "settle_pct", 4)
+}
+
+#[test]
+fn step_settle_sees_a_ring_that_never_dies() {
+    // 1 mV of ring is 2 mV peak to peak on the 50 mV VOCM step, so 4 %, and nothing differential
+    let settle = settle_case("step_ring", 0.0, 1e-3);
+    assert_near("settle_pct of the IN rise", settle[0], 0.0, 0.05);
+    assert_near("settle_pct of the IN fall", settle[1], 0.0, 0.05);
+    assert_near("settle_pct of the VOCM rise", settle[2], 4.0, 0.05);
+    assert_near("settle_pct of the VOCM fall", settle[3], 4.0, 0.05);
+}
+
+#[test]
+fn step_settle_sees_a_start_the_wrong_way() {
+    // A kick of 0.2 of the 10 ns high-pass reaches 0.2 x 0.38 V against each 0.8 V differential step, so at
+    // most 9.5 %; the 50 MHz stage has moved by at most 0.04 V of it by then, so at least 4.6 %.
+    for (edge, value) in settle_case("step_kick", 0.2, 0.0).iter().enumerate() {
+        if edge < 2 {
+            assert!((4.6..=9.6).contains(value), "settle_pct of IN edge {edge}: {value}");
+        } else {
+            assert_near(&format!("settle_pct of VOCM edge {edge}"), *value, 0.0, 0.05);
+        }
+    }
+    for value in settle_case("step_no_kick", 0.0, 0.0) {
+        assert_near("settle_pct without a kick", value, 0.0, 0.05);
     }
 }
 
@@ -480,6 +531,8 @@ fn step_refuses_a_dead_differential_output() {
             ("s2d_zeta_fall", 0.5),
             ("s2d_zeta_cm_rise", 0.5),
             ("s2d_zeta_cm_fall", 0.5),
+            ("s2d_kick", 0.0),
+            ("s2d_ring", 0.0),
         ],
         "overshoot_pct",
     );
@@ -489,15 +542,23 @@ fn step_refuses_a_dead_differential_output() {
 // startup
 
 /// Offsets of the output common mode in V, after the ramp alone and after a release from VDD, and
-/// the drift through the window at 28.1 us to 29.7 us (outside), 31 us, 35 us and 40 us.
+/// the drift through the window at 28.1 us to 29.7 us (outside), 31 us, 35 us and 40 us. `wrong` moves
+/// X1 off IN once the stand-in has latched, which only the state check sees.
 struct Startup {
     follow: f64,
     offset: f64,
     latched: f64,
     drift: [f64; 4],
+    wrong: f64,
 }
 
+/// error_mv of the three starts: the ramp, the release from VDD and the late reference current.
 fn startup_case(name: &str, startup: &Startup) -> Vec<f64> {
+    startup_run(name, startup).0
+}
+
+/// error_mv and state_mv of the three starts.
+fn startup_run(name: &str, startup: &Startup) -> (Vec<f64>, Vec<f64>) {
     let (_, log) = simulate(
         name,
         "startup.sp",
@@ -511,9 +572,10 @@ fn startup_case(name: &str, startup: &Startup) -> Vec<f64> {
             ("s2d_first", startup.drift[1]),
             ("s2d_second", startup.drift[2]),
             ("s2d_last", startup.drift[3]),
+            ("s2d_wrong", startup.wrong),
         ],
     );
-    all(&log, "error_mv", 2)
+    (all(&log, "error_mv", 3), all(&log, "state_mv", 3))
 }
 
 // The 1 kOhm outputs into 0.5 pF trail a drift of 6 mV/us by 3 uV.
@@ -526,8 +588,10 @@ fn startup_offsets_after_ramp_and_release() {
         offset: 3e-3,
         latched: -8e-3,
         drift: [0.0; 4],
+        wrong: 0.0,
     };
     let measured = startup_case("startup_latch_larger", &startup);
+    assert_near("error_mv after a late reference current", measured[2], 3.0, STARTUP_TOLERANCE_MV);
     assert_near(
         "error_mv after the ramp",
         measured[0],
@@ -549,8 +613,10 @@ fn startup_offsets_after_ramp_and_release_reversed() {
         offset: -8e-3,
         latched: 3e-3,
         drift: [0.0; 4],
+        wrong: 0.0,
     };
     let measured = startup_case("startup_ramp_larger", &startup);
+    assert_near("error_mv after a late reference current", measured[2], 8.0, STARTUP_TOLERANCE_MV);
     assert_near(
         "error_mv after the ramp",
         measured[0],
@@ -573,6 +639,7 @@ fn startup_reports_the_worst_of_a_drift_below() {
         offset: 0.0,
         latched: 0.0,
         drift: [20e-3, -6e-3, 4e-3, -1e-3],
+        wrong: 0.0,
     };
     for value in startup_case("startup_drift_below", &startup) {
         assert_near("error_mv", value, 6.0, STARTUP_TOLERANCE_MV);
@@ -587,6 +654,7 @@ fn startup_reports_the_worst_of_a_drift_above() {
         offset: 0.0,
         latched: 0.0,
         drift: [-20e-3, 7e-3, -4e-3, 2e-3],
+        wrong: 0.0,
     };
     for value in startup_case("startup_drift_above", &startup) {
         assert_near("error_mv", value, 7.0, STARTUP_TOLERANCE_MV);
@@ -600,10 +668,48 @@ fn startup_of_dead_outputs_reads_as_a_failure() {
         offset: 0.0,
         latched: 0.0,
         drift: [0.0; 4],
+        wrong: 0.0,
     };
     for value in startup_case("startup_dead", &startup) {
         assert_near("error_mv", value, 550.0, STARTUP_TOLERANCE_MV);
     }
+}
+
+#[test]
+fn startup_state_sees_a_wrong_node_with_the_right_common_mode() {
+    // X1 ends 100 mV off IN after the release, while the common mode settles as before
+    let startup = Startup {
+        follow: 1.0,
+        offset: 3e-3,
+        latched: 3e-3,
+        drift: [0.0; 4],
+        wrong: 0.1,
+    };
+    let (errors, states) = startup_run("startup_wrong_state", &startup);
+    for error in errors {
+        assert_near("error_mv", error, 3.0, STARTUP_TOLERANCE_MV);
+    }
+    assert_near("state_mv after the ramp", states[0], 0.0, STARTUP_TOLERANCE_MV);
+    assert_near("state_mv after the release", states[1], 100.0, STARTUP_TOLERANCE_MV);
+    assert_near("state_mv after a late reference current", states[2], 0.0, STARTUP_TOLERANCE_MV);
+}
+
+#[test]
+fn startup_state_against_the_operating_point() {
+    // The operating point has the ramp's offset and no drift. The state is the mean over 38 to 40 us,
+    // where the drift runs from 0 at 35 us to 2 mV at 40 us and so averages 1.6 mV; the release adds
+    // its 8 - 3 mV.
+    let startup = Startup {
+        follow: 1.0,
+        offset: 3e-3,
+        latched: 8e-3,
+        drift: [0.0, 0.0, 0.0, 2e-3],
+        wrong: 0.0,
+    };
+    let (_, states) = startup_run("startup_state_outputs", &startup);
+    assert_near("state_mv after the ramp", states[0], 1.6, STARTUP_TOLERANCE_MV);
+    assert_near("state_mv after the release", states[1], 6.6, STARTUP_TOLERANCE_MV);
+    assert_near("state_mv after a late reference current", states[2], 1.6, STARTUP_TOLERANCE_MV);
 }
 
 // noise

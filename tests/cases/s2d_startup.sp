@@ -15,4 +15,16 @@ bsource source VSS v = s2d_follow*v(VOCM,VSS) + (s2d_offset + (s2d_latched - s2d
 rplus source OUTP 1k
 rminus source OUTN 1k
 rbias IBIAS VSS 50k
+
+* loop nodes that the bench compares with the operating point; x1 leaves IN by s2d_wrong volts once
+* the latch is set
+bx1 x1 VSS v = v(IN,VSS) + s2d_wrong * v(latch,VSS)
+rx2 REF x2 1k
+rota1 x1 ota1_out 1k
+rota2 x2 ota2_out 1k
+rboost1 boost1_out VSS 1k
+rboost2 boost2_out VSS 1k
+rvpr VDD bias_vpr 1k
+rfast cmfb_fast VSS 1k
+rslow cmfb_slow VSS 1k
 .ends s2d

@@ -8,7 +8,8 @@ Wyszynski's bipolar design, on SKY130 and IHP SG13G2. The next is the fully diff
 serves as its gm-C integrator.
 
 On SKY130 the whole converter exists as a transistor-level schematic, `s2d`, written by the generator from
-`src/block/s2d.rs` and the sizes, and the sign-off holds that schematic to the specification's DC rows. Three
+`src/block/s2d.rs` and the sizes, and the sign-off holds that schematic to every row of the specification,
+the DC rows and the AC and transient ones (phase, thd, step, startup and the noise stretch row). Three
 of its matched groups are also drawn as cells: `s2d_sink_pair` (the two current sinks as a centroid pair in a
 guard ring), `s2d_fold_pair` (the two PMOS fold sources as a centroid pair in an n-tap ring) and `s2d_rdeg`
 (the degeneration resistor as four res_high_po units with dummies in a guard ring). The layout of the whole
@@ -40,6 +41,11 @@ and met.
 The locked specification is copied from the shared lock with `rsync -rl --exclude pending` into `signoff/`
 and included by `signoff/s2d_sky130.toml`. Its limits are never changed here.
 
+The corner crossings outside CI (slow and cold, fast and hot at low supply, and the two with swapped
+resistor corners) are in `signoff/s2d_sky130_crossings.toml`, which CI does not run. One bench at one
+crossing runs with, for example,
+`signoff sim signoff/s2d_sky130_crossings.toml thd --corner slow_cold --schematic --samples 0`.
+
 ## Continuous integration
 
 `.ci/run` installs what the build uses, sets a cargo home of its own so that an empty `HOME` works, and
@@ -69,8 +75,8 @@ The GDS and LEF writers use `gds21` and `lef21` at version 3.0.0-pre.2, as serve
 | `src/` | the generator: `error`, `geom`, `kit`, `theory`, `cell`, `device`, `prim`, `sizes`, `block`, `write`, each importing only the ones before it |
 | `kits/sky130.toml` | SKY130 layers, rules, model names and resistor model terms, as data |
 | `designs/s2d/sky130.toml` | sizes of the converter on SKY130 |
-| `benches/` | the ngspice decks of the benches and the script that reads the headroom bench |
+| `benches/` | the ngspice decks of the benches and the scripts that read the headroom and THD benches |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `views/` | committed SPICE and LEF views, compared with the rebuilt ones in CI |
-| `tests/`, `tests/cases/` | our tests and the inputs we wrote for them, among them behavioural stand-ins of the converter for the bench tests |
-| `doc/` | design notes, the review table and the runs they name |
+| `tests/`, `tests/cases/` | our tests and the inputs we wrote for them, among them behavioural stand-ins of the converter for the bench tests (`tests/benches.rs` for the DC benches, `tests/dynamic.rs` for the others) |
+| `doc/` | design notes, the review table and the runs they name (`doc/runs/`: the phase budget against the bench, the CMFB loop gain, the noise split and the reviews' decks) |
