@@ -1,5 +1,6 @@
 //! The s2d converter's cells, built from the primitives with sizes from the design file.
 
+pub mod parts;
 pub mod s2d;
 mod schematic;
 

@@ -1,6 +1,7 @@
 //! The whole s2d converter as one flat schematic of kit devices. Every device name starts with its part
 //! (BIAS, OTA1, MF1, SINK1, ROW1, DRV and so on), and so does every inner net, in lower case.
 
+use super::parts::PartSpec;
 use super::schematic::{Fet, Schematic};
 use crate::cell::{Cell, Port, Role};
 use crate::error::Error;
@@ -215,4 +216,97 @@ fn output_stage(s: &mut Schematic) -> Result<(), Error> {
     s.res("CMFB_RS", "cmfb_isolation", ["cmfb_sense", "cmfb_slow_in"], "VSS")?;
     mirrored_pair(s, "CMFB_SLOW", "cmfb_slow", ["VOCM", "cmfb_slow_in"], ["cmfb_slow", "cmfb_sdiode"], "cmfb_stail", Well::Tail)?;
     s.cap("CMFB_CSLOW", "cmfb_slow", ["cmfb_slow", "VSS"])
+}
+
+/// The parts of the converter that are drawn as cells of their own, each cut from this schematic by its
+/// device prefixes, with its ports and the nets of this schematic that they carry. A cell placed twice (the
+/// OTA) has one entry for each placement.
+pub fn parts() -> Vec<PartSpec> {
+    use Role::{Ground, InOut, Input, Output, Power};
+    let mut parts = vec![
+        PartSpec::new(
+            "s2d_followers",
+            &["MF1_", "MF2_"],
+            &[("D1", Output, "F1"), ("D2", Output, "F2"), ("G1", Input, "ota1_out"), ("G2", Input, "ota2_out"), ("S1", InOut, "X1"), ("S2", InOut, "X2")],
+        ),
+        PartSpec::new(
+            "s2d_sink_pair",
+            &["SINK1_", "SINK2_"],
+            &[("D1", Output, "X1"), ("D2", Output, "X2"), ("G1", Input, "boost1_out"), ("G2", Input, "boost2_out"), ("S1", InOut, "sink1_s"), ("S2", InOut, "sink2_s"), ("VSS", Ground, "VSS")],
+        ),
+        PartSpec::new(
+            "s2d_sinks",
+            &["SINK1_", "SINK2_", "R12_", "BOOST1_", "BOOST2_"],
+            &[("X1", InOut, "X1"), ("X2", InOut, "X2"), ("V12", Input, "bias_v12"), ("VBP", Input, "bias_vbp"), ("VDD", Power, "VDD"), ("VSS", Ground, "VSS")],
+        ),
+        PartSpec::new("s2d_fold_pair", &["FOLD1_", "FOLD2_"], &[("D1", Output, "F1"), ("D2", Output, "F2"), ("G", Input, "bias_vpr"), ("VDD", Power, "VDD")]),
+        PartSpec::new("s2d_rdeg", &["RDEG_"], &[("X1", InOut, "X1"), ("X2", InOut, "X2"), ("VSS", Ground, "VSS")]),
+        PartSpec::new(
+            "s2d_ota",
+            &["OTA1_"],
+            &[("INP", Input, "IN"), ("INN", Input, "X1"), ("OUT", Output, "ota1_out"), ("VBP", Input, "bias_vbp"), ("VDD", Power, "VDD"), ("VSS", Ground, "VSS")],
+        ),
+        PartSpec::new(
+            "s2d_ota",
+            &["OTA2_"],
+            &[("INP", Input, "REF"), ("INN", Input, "X2"), ("OUT", Output, "ota2_out"), ("VBP", Input, "bias_vbp"), ("VDD", Power, "VDD"), ("VSS", Ground, "VSS")],
+        ),
+        PartSpec::new(
+            "s2d_cmfb",
+            &["LOADP_", "LOADN_", "CMFB_"],
+            &[("OUTP", InOut, "OUTP"), ("OUTN", InOut, "OUTN"), ("VOCM", Input, "VOCM"), ("VBP", Input, "bias_vbp"), ("VDD", Power, "VDD"), ("VSS", Ground, "VSS")],
+        ),
+        PartSpec::new(
+            "s2d_bias",
+            &["BIAS_"],
+            &[
+                ("IBIAS", Input, "IBIAS"),
+                ("REF", Input, "REF"),
+                ("VBP", Output, "bias_vbp"),
+                ("VPR", Output, "bias_vpr"),
+                ("V12", Output, "bias_v12"),
+                ("VDD", Power, "VDD"),
+                ("VSS", Ground, "VSS"),
+            ],
+        ),
+    ];
+
+    // the rows and the drivers share the gate levels of the code
+    let mut levels: Vec<(String, String)> = Vec::new();
+    for bit in 0..GM_BITS {
+        for level in ["on", "off"] {
+            levels.push((format!("G{bit}_{}", level.to_uppercase()), format!("drv_g{bit}_{level}")));
+        }
+    }
+    for side in [1, 2] {
+        for bit in 0..TRIM_BITS {
+            levels.push((format!("D{side}_{bit}"), format!("drv_d{side}_{bit}")));
+            levels.push((format!("D{side}_{bit}_N"), format!("drv_d{side}_{bit}_n")));
+        }
+    }
+    let mut rows = vec![
+        ("F1".to_string(), Input, "F1".to_string()),
+        ("F2".to_string(), Input, "F2".to_string()),
+        ("OUTP".to_string(), Output, "OUTP".to_string()),
+        ("OUTN".to_string(), Output, "OUTN".to_string()),
+    ];
+    let mut drivers = Vec::new();
+    for bit in (0..GM_BITS).rev() {
+        drivers.push((format!("G{bit}"), Role::Code, format!("G{bit}")));
+    }
+    for bit in (0..=TRIM_BITS).rev() {
+        drivers.push((format!("T{bit}"), Role::Code, format!("T{bit}")));
+    }
+    for (port, net) in &levels {
+        rows.push((port.clone(), Role::Code, net.clone()));
+        drivers.push((port.clone(), Role::Code, net.clone()));
+    }
+    for rail in [("VDD", Power), ("VSS", Ground)] {
+        rows.push((rail.0.to_string(), rail.1, rail.0.to_string()));
+        drivers.push((rail.0.to_string(), rail.1, rail.0.to_string()));
+    }
+    let owned = |list: &[(String, Role, String)]| list.iter().map(|(port, role, net)| (Port::new(port, *role), net.clone())).collect();
+    parts.push(PartSpec { name: "s2d_rows".into(), prefixes: vec!["ROW1_".into(), "ROW2_".into(), "TRIM1_".into(), "TRIM2_".into()], ports: owned(&rows) });
+    parts.push(PartSpec { name: "s2d_drivers".into(), prefixes: vec!["DRV_".into()], ports: owned(&drivers) });
+    parts
 }
