@@ -153,6 +153,9 @@ pub fn mos_island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec
         }
     }
     let head = Rect::new(gate_x[0], head_y0, gate_x[fingers - 1] + spec.l, head_y1);
+    // A single short finger is narrower than its contact, so its head is widened to enclose one.
+    let narrowest = licon + 2 * kit.rule("licon.poly_enc_end");
+    let head = if head.width() < narrowest { head.grow_xy((narrowest - head.width() + 1) / 2, 0) } else { head };
     cell.add("poly", head);
 
     // gate contacts, on the head only

@@ -89,8 +89,8 @@ const NEEDED_RULES: &[&str] = &[
     "li.licon_enc_end", "mcon.size", "mcon.space", "met1.width", "met1.space", "met1.mcon_enc", "met1.mcon_enc_end",
     "via1.size", "via1.space", "via1.met1_enc", "via1.met1_enc_end", "via1.met2_enc", "via1.met2_enc_end",
     "met2.width", "met2.space", "via2.size", "via2.space", "via2.met2_enc", "via2.met2_enc_end", "via2.met3_enc",
-    "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "rpoly.space_diff",
-    "rpoly.space", "rpoly.implant_enc", "rpoly.npc_enc", "rpoly.rpm_enc", "rpoly.slot_border", "rpoly.slot_width",
+    "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "nwell.space_ptap",
+    "rpoly.space_diff", "rpoly.space", "rpoly.implant_enc", "rpoly.npc_enc", "rpoly.rpm_enc", "rpoly.slot_border", "rpoly.slot_width",
     "rpoly.slot_space", "rpoly.slot_space_long", "npc.space",
 ];
 
