@@ -127,6 +127,9 @@ benches of the next section. The mismatch figures are the 10 fixed-seed samples 
    * - step_overshoot
      - 0.54 to 7.2 %, the most for the VOCM step at fast_cold
      - at most 25 %
+   * - step_settle (own)
+     - at most 0.054 %
+     - at most 2 %
    * - noise (stretch)
      - 755 to 1055 uVrms
      - at most 80 uVrms
@@ -136,6 +139,14 @@ benches of the next section. The mismatch figures are the 10 fixed-seed samples 
    * - top_code (own)
      - 0 LSB
      - at most 1 LSB
+   * - startup_state (own)
+     - at most 0.0011 mV
+     - at most 5 mV
+
+The two rows of the step and startup benches' own checks, step_settle and startup_state, come from
+``signoff sim signoff/s2d_sky130.toml step`` and ``startup`` with ``--schematic --samples 0`` on commit
+b88fd90, which also steps IN over the whole range; its step_overshoot and startup_cm figures agree with the
+table's to within 0.05 points.
 
 The CI run of commit 10393e2 planted both faults of the specification that these benches can catch: with R at
 half its value gm_high reached 418 to 589 uS, and with the OUTN sense leg cut cm_error reached 134 mV.
