@@ -1,4 +1,4 @@
-//! Devices drawn by our own code: MOS islands, poly resistor strips, taps, contacts and vias.
+//! Devices drawn by our own code: MOS islands, poly resistor strips, MIM capacitors, taps, contacts and vias.
 
 use crate::cell::{Cell, Device, Param};
 use crate::geom::{um, Coord, Rect};
@@ -31,15 +31,16 @@ fn centre_on_grid(start: Coord, length: Coord, span: Coord) -> Coord {
     start + (length - span) / 2 / 5 * 5
 }
 
-const METALS: &[&str] = &["li1", "met1", "met2", "met3"];
-const CUTS: &[&str] = &["mcon", "via1", "via2"];
+const METALS: &[&str] = &["li1", "met1", "met2", "met3", "met4"];
+const CUTS: &[&str] = &["mcon", "via1", "via2", "via3"];
 
 /// Size, spacing and the enclosures by the metal below and above, for the cut above a metal.
 fn cut_rules(kit: &Kit, cut: &str) -> (Coord, Coord, Coord, Coord) {
     match cut {
         "mcon" => (kit.rule("mcon.size"), kit.rule("mcon.space"), 0, kit.rule("met1.mcon_enc_end")),
         "via1" => (kit.rule("via1.size"), kit.rule("via1.space"), kit.rule("via1.met1_enc_end"), kit.rule("via1.met2_enc_end")),
-        _ => (kit.rule("via2.size"), kit.rule("via2.space"), kit.rule("via2.met2_enc_end"), kit.rule("via2.met3_enc")),
+        "via2" => (kit.rule("via2.size"), kit.rule("via2.space"), kit.rule("via2.met2_enc_end"), kit.rule("via2.met3_enc")),
+        _ => (kit.rule("via3.size"), kit.rule("via3.space"), kit.rule("via3.met3_enc_end"), kit.rule("via3.met4_enc")),
     }
 }
 
@@ -72,7 +73,8 @@ fn region_floor(kit: &Kit, layer: &str, rect: Rect) -> Rect {
         "li1" => kit.rule("li.width"),
         "met1" => kit.rule("met1.width"),
         "met2" => kit.rule("met2.width"),
-        _ => kit.rule("met3.width"),
+        "met3" => kit.rule("met3.width"),
+        _ => kit.rule("met4.width"),
     };
     let dx = ((min - rect.width()).max(0) + 1) / 2;
     let dy = ((min - rect.height()).max(0) + 1) / 2;
@@ -152,7 +154,10 @@ pub fn mos_island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec
             cursor += spec.l;
         }
     }
+    // a single short gate gets a head wide enough for one contact
     let head = Rect::new(gate_x[0], head_y0, gate_x[fingers - 1] + spec.l, head_y1);
+    let shortfall = (licon + 2 * kit.rule("licon.poly_enc_end") - head.width()).max(0);
+    let head = head.grow_xy((shortfall + 9) / 10 * 5, 0);
     cell.add("poly", head);
 
     // gate contacts, on the head only
@@ -219,6 +224,48 @@ pub fn mos_island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec
 
     let extent = diff.union(&head).union(&Rect::new(diff.x0, y - kit.rule("poly.endcap"), diff.x1, diff.y1));
     Island { diff, columns, gate, extent }
+}
+
+/// The model's threshold implant, if it has one, over a group of its islands. One shape covers the whole
+/// group, because separate shapes around neighbouring islands would sit closer than the implant's spacing.
+pub fn vt_implant(cell: &mut Cell, kit: &Kit, model: &str, islands: Rect) {
+    if let Some(layer) = kit.vt_implant(model) {
+        let region = islands.grow(kit.rule("lvtn.gate_enc"));
+        let dx = ((kit.rule("lvtn.width") - region.width()).max(0) + 9) / 10 * 5;
+        let dy = ((kit.rule("lvtn.width") - region.height()).max(0) + 9) / 10 * 5;
+        cell.add(layer, region.grow_xy(dx, dy));
+    }
+}
+
+/// Where a MIM capacitor leaves its plates.
+#[derive(Clone, Copy, Debug)]
+pub struct Mim {
+    /// Met4 over the top plate's via3 contacts.
+    pub top: Rect,
+    /// Met3 bottom plate.
+    pub bottom: Rect,
+}
+
+/// A MIM capacitor of the kit's mim model, capm of w by l over a met3 bottom plate, its lower-left capm corner
+/// at (x, y). The top plate is contacted by a full via3 array to met4. `plates` are the top and the bottom
+/// plate nets, in the order that the netlist and the extractor give them.
+pub fn mim_cap(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, w: Coord, l: Coord, plates: [&str; 2], name: &str) -> Mim {
+    let capm = cell.add("capm", Rect::new(x, y, x + w, y + l));
+    let bottom = cell.add("met3", capm.grow(kit.rule("capm.met3_enc")));
+    let cuts = cut_array(capm.grow(-kit.rule("capm.via3_enc")), kit.rule("via3.size"), kit.rule("via3.space"));
+    let span = cuts.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+    for cut in cuts {
+        cell.add("via3", cut);
+    }
+    let top = cell.add("met4", span.grow(kit.rule("via3.met4_enc")));
+    cell.device(Device {
+        name: name.to_string(),
+        model: kit.model("mim").to_string(),
+        nets: vec![plates[0].to_string(), plates[1].to_string()],
+        params: vec![("w".into(), Param::Num(um(w))), ("l".into(), Param::Num(um(l)))],
+        dummy: false,
+    });
+    Mim { top, bottom }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

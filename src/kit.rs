@@ -70,6 +70,9 @@ pub struct Kit {
     /// Shortest drawn gate of each MOS model key, in um.
     #[serde(default)]
     pub mos_min_l: BTreeMap<String, f64>,
+    /// Threshold implant layer over the gates of a MOS model key, such as LVTN for the lvt pfet.
+    #[serde(default)]
+    pub vt_implants: BTreeMap<String, String>,
     pub resistor: ResistorData,
     rules: BTreeMap<String, f64>,
 }
@@ -77,7 +80,7 @@ pub struct Kit {
 /// Layers and models that the drawing code reads; a kit file must give all of them.
 const NEEDED_LAYERS: &[&str] = &[
     "nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "nsdm", "psdm",
-    "npc", "rpm", "polyres", "boundary",
+    "npc", "rpm", "polyres", "boundary", "via3", "met4", "capm",
 ];
 const NEEDED_MODELS: &[&str] = &["nfet", "pfet", "res", "mim"];
 
@@ -91,7 +94,10 @@ const NEEDED_RULES: &[&str] = &[
     "met2.width", "met2.space", "via2.size", "via2.space", "via2.met2_enc", "via2.met2_enc_end", "via2.met3_enc",
     "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "rpoly.space_diff",
     "rpoly.space", "rpoly.implant_enc", "rpoly.npc_enc", "rpoly.rpm_enc", "rpoly.slot_border", "rpoly.slot_width",
-    "rpoly.slot_space", "rpoly.slot_space_long", "npc.space",
+    "rpoly.slot_space", "rpoly.slot_space_long", "npc.space", "via3.size", "via3.space", "via3.met3_enc",
+    "via3.met3_enc_end", "via3.met4_enc", "met4.width", "met4.space", "capm.width", "capm.space", "capm.met3_enc",
+    "capm.via3_enc", "capm.space_via3", "capm.space_via2", "capm.space_met3", "lvtn.width", "lvtn.space",
+    "lvtn.gate_enc", "lvtn.space_fet",
 ];
 
 impl Kit {
@@ -118,6 +124,11 @@ impl Kit {
         for model in NEEDED_MODELS {
             if !kit.models.contains_key(*model) {
                 return Err(Error(format!("kit {}: model '{model}' is missing", kit.name)));
+            }
+        }
+        for (key, layer) in &kit.vt_implants {
+            if !kit.models.contains_key(key) || !kit.layers.contains_key(layer) {
+                return Err(Error(format!("kit {}: threshold implant {key} = '{layer}' names no model or no layer", kit.name)));
             }
         }
         for rule in NEEDED_RULES {
@@ -150,6 +161,12 @@ impl Kit {
 
     pub fn model(&self, key: &str) -> &str {
         &self.models[key]
+    }
+
+    /// The threshold implant layer that a MOS model's gates need, if any.
+    pub fn vt_implant(&self, model: &str) -> Option<&str> {
+        let key = self.models.iter().find(|(_, name)| name.as_str() == model).map(|(key, _)| key)?;
+        self.vt_implants.get(key).map(String::as_str)
     }
 
     /// Model key of an `nfet` or `pfet` of a flavor such as "lvt"; no flavor is the kit's standard device.

@@ -1,4 +1,4 @@
-//! Primitives: centroid pairs, resistor arrays and guard rings.
+//! Primitives: centroid pairs, mirror rows, resistor arrays and guard rings.
 
 use crate::cell::Cell;
 use crate::device::{self, Island, MosSpec, TapKind};
@@ -211,6 +211,135 @@ pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Dr
         join_x += JOIN_PITCH;
     }
     drawn.terminals.push((spec.body.clone(), "met1".into(), sides[0]));
+    Ok((cell, drawn))
+}
+
+#[derive(Clone, Debug)]
+pub struct RowSpec {
+    pub model: String,
+    pub l: Coord,
+    /// Devices from left to right, each one finger of its own width.
+    pub devices: Vec<(Coord, MosNets)>,
+    pub body: String,
+    pub ring: TapKind,
+}
+
+/// How far a mirror row's met2 tracks reach past its ring on either side.
+pub const TRACK_EXIT: Coord = 500;
+
+/// A current mirror, or any group of MOS devices of one model and length, as one row of single-finger
+/// islands with a dummy at each end and a closed tap ring around it. Sources and drains leave on met2 tracks
+/// below the row and gates on met2 tracks above it, one track for each net. Every track reaches TRACK_EXIT
+/// past the ring on both sides and is returned as a terminal, so a net with several tracks (a diode's gate
+/// and drain) is joined by the caller. The body's tracks also land on the ring, whose bottom and top sides
+/// are returned too.
+pub fn mirror(kit: &Kit, name: &str, spec: &RowSpec) -> Result<(Cell, Drawn), Error> {
+    if spec.devices.is_empty() {
+        return Err(Error(format!("{name}: a mirror row needs at least one device")));
+    }
+    let mut cell = Cell::new(name);
+    let mut drawn = Drawn::default();
+    let body = spec.body.as_str();
+    let gap = kit.rule("diff.space").max(400);
+    let strap = device::strap_width(kit);
+    let tie = MosNets { drain: spec.body.clone(), gate: spec.body.clone(), source: spec.body.clone() };
+
+    // dummies take the width of their neighbours
+    let mut slots: Vec<(Slot, Coord, &MosNets)> = Vec::new();
+    slots.push((Slot::Dummy, spec.devices[0].0, &tie));
+    slots.extend(spec.devices.iter().map(|(w, nets)| (Slot::A, *w, nets)));
+    slots.push((Slot::Dummy, spec.devices[spec.devices.len() - 1].0, &tie));
+
+    let mut bottom_nets: Vec<String> = Vec::new();
+    let mut top_nets: Vec<String> = Vec::new();
+    let add = |list: &mut Vec<String>, net: &String| {
+        if !list.contains(net) {
+            list.push(net.clone());
+        }
+    };
+    for (_, _, nets) in &slots {
+        add(&mut bottom_nets, &nets.source);
+        add(&mut bottom_nets, &nets.drain);
+        add(&mut top_nets, &nets.gate);
+    }
+
+    // islands
+    let diff_y = 300 + TRACK_PITCH * bottom_nets.len() as Coord;
+    let mut x = 0;
+    let mut islands: Vec<(&MosNets, Island)> = Vec::new();
+    for (index, (slot, w, nets)) in slots.iter().enumerate() {
+        let mos = MosSpec {
+            model: &spec.model,
+            w: *w,
+            l: spec.l,
+            sd: vec![&nets.source, &nets.drain],
+            gate: &nets.gate,
+            body,
+            dummy: *slot == Slot::Dummy,
+        };
+        let unit_name = if *slot == Slot::Dummy { format!("D{index}") } else { format!("M{}", index - 1) };
+        let island = device::mos_island(&mut cell, kit, x, diff_y, &mos, &unit_name);
+        x = island.extent.x1.max(island.diff.x1) + gap;
+        drawn.units.push((*slot, island.diff));
+        islands.push((nets, island));
+    }
+    let diffs = islands.iter().map(|(_, i)| i.diff).reduce(|a, b| a.union(&b)).unwrap();
+    let extents = islands.iter().map(|(_, i)| i.extent).reduce(|a, b| a.union(&b)).unwrap();
+    let implant = if spec.ring == TapKind::P { "nsdm" } else { "psdm" };
+    cell.add(implant, diffs.grow(kit.rule("implant.diff_enc")));
+    device::vt_implant(&mut cell, kit, &spec.model, extents);
+
+    // met2 tracks below for sources and drains, above for gates
+    let (x0, x1) = (diffs.x0 - 200, diffs.x1 + 200);
+    let mut tracks: Vec<(String, Rect)> = Vec::new();
+    for (index, net) in bottom_nets.iter().enumerate() {
+        let y1 = diff_y - 300 - index as Coord * TRACK_PITCH;
+        tracks.push((net.clone(), Rect::new(x0, y1 - TRACK_WIDTH, x1, y1)));
+    }
+    let gate_top = islands.iter().map(|(_, i)| i.gate.y1).max().unwrap();
+    for (index, net) in top_nets.iter().enumerate() {
+        let y0 = gate_top + 300 + index as Coord * TRACK_PITCH;
+        tracks.push((net.clone(), Rect::new(x0, y0, x1, y0 + TRACK_WIDTH)));
+    }
+    let below = bottom_nets.len();
+    let find = |net: &str, low: bool| -> Rect {
+        let pool = if low { &tracks[..below] } else { &tracks[below..] };
+        pool.iter().find(|(n, _)| n == net).map(|(_, r)| *r).unwrap()
+    };
+    for (nets, island) in &islands {
+        for (net, column) in &island.columns {
+            let track = find(net, true);
+            cell.add("met1", Rect::new(column.x0, track.y0, column.x1, column.y1));
+            device::via_stack(&mut cell, kit, Rect::new(column.x0, track.y0, column.x1, track.y1), "met1", "met2");
+        }
+        let track = find(&nets.gate, false);
+        let cx = island.gate.cx();
+        cell.add("met1", Rect::new(cx - strap / 2, island.gate.y0, cx + strap / 2, track.y1));
+        device::via_stack(&mut cell, kit, Rect::new(cx - strap / 2, track.y0, cx + strap / 2, track.y1), "met1", "met2");
+    }
+    for (_, track) in &tracks {
+        cell.add("met2", *track);
+    }
+
+    // ring, clear of the row's implants
+    let content = cell.drawn_bbox().unwrap();
+    let inner = content.grow(kit.rule("implant.diff_enc") + 200);
+    let (sides, outer) = device::tap_ring(&mut cell, kit, inner, spec.ring);
+    drawn.ring = Some((inner, outer));
+    if spec.ring == TapKind::N {
+        cell.add("nwell", outer.grow(kit.rule("nwell.tap_enc")));
+    }
+
+    // tracks out through the ring; the body's also land on it
+    for (net, track) in &tracks {
+        let out = cell.add("met2", Rect::new(outer.x0 - TRACK_EXIT, track.y0, outer.x1 + TRACK_EXIT, track.y1));
+        if net == body {
+            device::via_stack(&mut cell, kit, Rect::new(sides[3].x0, track.y0, sides[3].x1, track.y1), "met1", "met2");
+        }
+        drawn.terminals.push((net.clone(), "met2".into(), out));
+    }
+    drawn.terminals.push((spec.body.clone(), "met1".into(), sides[0]));
+    drawn.terminals.push((spec.body.clone(), "met1".into(), sides[1]));
     Ok((cell, drawn))
 }
 

@@ -62,6 +62,27 @@ fn every_drawn_cell_holds_its_part() {
     assert!(checked >= 3, "only {checked} drawn cells");
 }
 
+// The follower OTA's code draws the sinks' boost amplifier too, with its pair's body on the tail.
+#[test]
+fn the_amplifier_drawn_as_a_boost_holds_a_boost() {
+    use rigpair::block::{ota, s2d::Well};
+    let (kit, sizes) = setup();
+    let drawn = ota::two_stage(&kit, &sizes, "s2d_boost", "boost", Well::Tail).unwrap();
+    let part = PartSpec::new(
+        "s2d_boost",
+        &["BOOST1_"],
+        &[
+            ("INP", Role::Input, "bias_v12"),
+            ("INN", Role::Input, "sink1_s"),
+            ("OUT", Role::Output, "boost1_out"),
+            ("VBP", Role::Input, "bias_vbp"),
+            ("VDD", Role::Power, "VDD"),
+            ("VSS", Role::Ground, "VSS"),
+        ],
+    );
+    same_devices(&drawn, &cut(&flat(), &part).unwrap()).unwrap_or_else(|error| panic!("{}", error.0));
+}
+
 // the checks themselves
 
 fn mos(name: &str, nets: [&str; 4], w: f64) -> Device {

@@ -306,3 +306,72 @@ fn resistor_array_refuses_a_unit_just_shorter_than_the_extractor_accepts() {
     assert!(error.0.contains("shorter than the 0.51 um"), "{error}");
     assert!(prim::resistor_array(&kit, "array", &spec(0.51)).is_ok());
 }
+
+fn row_spec(model: &str, devices: Vec<(&str, &str)>) -> prim::RowSpec {
+    prim::RowSpec {
+        model: model.into(),
+        l: nm(0.5),
+        devices: devices.into_iter().map(|(d, g)| (nm(4.0), MosNets { drain: d.into(), gate: g.into(), source: "VSS".into() })).collect(),
+        body: "VSS".into(),
+        ring: TapKind::P,
+    }
+}
+
+#[test]
+fn mirror_row_has_a_dummy_at_each_end_and_a_closed_ring() {
+    let kit = kit();
+    let spec = row_spec("sky130_fd_pr__nfet_01v8", vec![("OUT", "D"), ("D", "D"), ("OUT", "D")]);
+    let (cell, drawn) = prim::mirror(&kit, "row", &spec).unwrap();
+    let slots: Vec<Slot> = drawn.units.iter().map(|(slot, _)| *slot).collect();
+    assert_eq!(slots, vec![Slot::Dummy, Slot::A, Slot::A, Slot::A, Slot::Dummy]);
+    assert!(drawn.units.windows(2).all(|pair| pair[0].1.x1 < pair[1].1.x0 && pair[0].1.y0 == pair[1].1.y0));
+
+    let live: Vec<&Vec<String>> = cell.devices.iter().filter(|d| !d.dummy).map(|d| &d.nets).collect();
+    assert_eq!(live.len(), 3);
+    assert_eq!(live[1], &vec!["D".to_string(), "D".into(), "VSS".into(), "VSS".into()]);
+    assert!(cell.devices.iter().filter(|d| d.dummy).all(|d| d.nets.iter().all(|n| n == "VSS")));
+
+    let (inner, outer) = drawn.ring.unwrap();
+    let taps: Vec<Rect> = cell.flat_on("tap").into_iter().filter(|r| outer.contains(r) && !inner.contains(r)).collect();
+    assert!(ring_closed(&taps, inner, outer));
+
+    // one met2 track for each net on each side, all out through the ring
+    let tracks: Vec<&(String, String, Rect)> = drawn.terminals.iter().filter(|(_, layer, _)| layer == "met2").collect();
+    let names: BTreeSet<(&str, i64)> = tracks.iter().map(|(net, _, r)| (net.as_str(), (r.cy() > inner.cy()) as i64)).collect();
+    assert_eq!(names.len(), tracks.len());
+    assert!(names.contains(&("D", 0)) && names.contains(&("D", 1)) && names.contains(&("OUT", 0)));
+    assert!(tracks.iter().all(|(_, _, r)| r.x0 < outer.x0 && r.x1 > outer.x1));
+}
+
+#[test]
+fn lvt_rows_get_their_implant_and_others_none() {
+    let kit = kit();
+    let lvt = row_spec("sky130_fd_pr__pfet_01v8_lvt", vec![("A", "G")]);
+    let (cell, drawn) = prim::mirror(&kit, "row", &lvt).unwrap();
+    let implant = cell.flat_on("lvtn");
+    assert_eq!(implant.len(), 1);
+    let enclosure = kit.rule("lvtn.gate_enc");
+    assert!(drawn.units.iter().all(|(_, diff)| implant[0].contains(&diff.grow(enclosure))));
+    let (inner, _) = drawn.ring.unwrap();
+    assert!(inner.contains(&implant[0]));
+
+    let (cell, _) = prim::mirror(&kit, "row", &row_spec("sky130_fd_pr__pfet_01v8", vec![("A", "G")])).unwrap();
+    assert!(cell.flat_on("lvtn").is_empty());
+}
+
+#[test]
+fn mim_cap_lists_its_top_plate_first_and_keeps_its_enclosures() {
+    let kit = kit();
+    let mut cell = rigpair::cell::Cell::new("cap");
+    let mim = device::mim_cap(&mut cell, &kit, 0, 0, nm(10.0), nm(10.0), ["TOP", "BOT"], "C0");
+    assert_eq!(cell.devices[0].nets, vec!["TOP".to_string(), "BOT".into()]);
+    assert_eq!(cell.devices[0].model, "sky130_fd_pr__cap_mim_m3_1");
+
+    let capm = cell.flat_on("capm")[0];
+    assert_eq!((capm.width(), capm.height()), (nm(10.0), nm(10.0)));
+    assert!(mim.bottom.contains(&capm.grow(kit.rule("capm.met3_enc"))));
+    let vias = cell.flat_on("via3");
+    assert!(vias.len() > 100);
+    let keep = capm.grow(-kit.rule("capm.via3_enc"));
+    assert!(vias.iter().all(|via| keep.contains(via) && mim.top.contains(&via.grow(kit.rule("via3.met4_enc")))));
+}

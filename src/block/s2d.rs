@@ -11,8 +11,8 @@ use crate::sizes::Sizes;
 /// Body of a PMOS input pair: its own well tied to the tail, or the n-well on VDD. The lvt pairs sit on
 /// VDD, because the body effect then raises their threshold at a low input, where their drains at the
 /// mirror's VGS would otherwise leave them in triode.
-#[derive(Clone, Copy)]
-enum Well {
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Well {
     Tail,
     Supply,
 }

@@ -112,7 +112,8 @@ impl<'a> Schematic<'a> {
         Ok(())
     }
 
-    /// `cap.SIZE` MIM capacitors between a bottom and a top plate net.
+    /// `cap.SIZE` MIM capacitors between a top and a bottom plate net, in that order, which is the order
+    /// that netgen takes from the extracted layout.
     pub fn cap(&mut self, name: &str, size: &str, plates: [&str; 2]) -> Result<(), Error> {
         let cap = self.sizes.cap.get(size).ok_or_else(|| Error(format!("the sizes have no [cap.{size}] for {name}")))?.clone();
         self.used.insert(format!("cap.{size}"));

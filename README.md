@@ -11,8 +11,11 @@ On SKY130 the whole converter exists as a transistor-level schematic, `s2d`, wri
 `src/block/s2d.rs` and the sizes, and the sign-off holds that schematic to the specification's DC rows. Three
 of its matched groups are also drawn as cells: `s2d_sink_pair` (the two current sinks as a centroid pair in a
 guard ring), `s2d_fold_pair` (the two PMOS fold sources as a centroid pair in an n-tap ring) and `s2d_rdeg`
-(the degeneration resistor as four res_high_po units with dummies in a guard ring). The layout of the whole
-converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
+(the degeneration resistor as four res_high_po units with dummies in a guard ring). The follower OTA is
+drawn once as `s2d_ota`, which the converter will place twice, mirrored. Its input pair, its NMOS mirror
+with the second stage and its PMOS tail with the load each sit in one row between dummies and in a ring of
+their own, and the Miller capacitor is a cap_mim_m3_1 drawn by our code. The same code draws the sinks'
+boost amplifier. The layout of the whole converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
 the specification that is not built or not met yet.
 
 ## Commands
