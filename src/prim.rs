@@ -133,6 +133,7 @@ pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Dr
         let diffs = islands.iter().map(|(_, i)| i.diff).reduce(|a, b| a.union(&b)).unwrap();
         let implant = if spec.ring == TapKind::P { "nsdm" } else { "psdm" };
         cell.add(implant, diffs.grow(kit.rule("implant.diff_enc")));
+        device::vt_implant(&mut cell, kit, &spec.model, islands.iter().map(|(_, i)| i.extent).reduce(|a, b| a.union(&b)).unwrap());
 
         // met2 tracks below for sources and drains, above for gates
         let row_x0 = diffs.x0 - 200;

@@ -375,3 +375,16 @@ fn mim_cap_lists_its_top_plate_first_and_keeps_its_enclosures() {
     let keep = capm.grow(-kit.rule("capm.via3_enc"));
     assert!(vias.iter().all(|via| keep.contains(via) && mim.top.contains(&via.grow(kit.rule("via3.met4_enc")))));
 }
+
+#[test]
+fn an_lvt_centroid_pair_gets_one_implant_a_row() {
+    let kit = kit();
+    let mut spec = pair_spec(2);
+    spec.model = "sky130_fd_pr__pfet_01v8_lvt".into();
+    spec.ring = TapKind::N;
+    let (cell, drawn) = prim::centroid_pair(&kit, "pair", &spec).unwrap();
+    let implant = cell.flat_on("lvtn");
+    assert_eq!(implant.len(), 2);
+    assert!(drawn.units.iter().all(|(_, diff)| implant.iter().any(|r| r.contains(diff))));
+    assert!(implant[0].y1 + kit.rule("lvtn.space") <= implant[1].y0 || implant[1].y1 + kit.rule("lvtn.space") <= implant[0].y0);
+}
