@@ -356,6 +356,11 @@ sign-off's drc, lvs, pex and lef checks (``make check``).
      - the degeneration resistor R, four res_high_po units in series with a dummy strip at each end, in a
        p-tap ring to VSS
      - X1, X2, VSS
+   * - ``s2d_followers``
+     - the two NMOS followers, each in its own isolated p-well with a p-tap ring on its source, in one deep
+       n-well and one n-tap ring to VDD
+     - D1, D2 (drains, later F1 and F2), G1, G2 (gates, from the OTAs), S1, S2 (sources and bodies, later
+       X1 and X2), VDD
 
 Current sinks
 ~~~~~~~~~~~~~
@@ -476,6 +481,67 @@ with poly, POLYRES, PSDM and RPM.
 The heads are 2.08 um of contacted poly beyond the marker, because Magic's contact area is 2.16 um long and
 its POLYRES reaches 0.08 um into it. The dummies have both heads tied to the ring on li1, so they carry no
 current and the sign-off's comparison drops them. The cell is 21.47 x 13.74 um.
+
+Source followers
+~~~~~~~~~~~~~~~~
+
+Each follower is one island of five 10/0.15 fingers with the sources at the outer end and the drains
+towards the middle. MF2 is MF1 mirrored about the line between them. Each island sits in a closed p-tap
+ring tied to its source, and the ring's outer edge with 0.13 um of spacing is the isolated p-well. The
+two wells share one deep n-well, with an n-well strip and an n-tap bar between them, and the n-well ring
+over the deep n-well's edge holds the n-tap ring to VDD. The cell is 11.83 x 14.965 um (177 um2).
+
+The source columns drop straight onto the ring on met1. The drain columns run on li1 and carry met1 only
+at the bottom, where a short met2 bar joins them and carries the D pin, because full met1 straps beside
+the source straps doubled the drain-to-source wiring capacitance (10.4 fF against 5.4 fF). The gate leaves
+on a met2 pad over its poly head.
+
+The deep n-well rules are in ``kits/sky130.toml``. The n-well must cover the band from 0.4 um outside to
+1.03 um inside the deep n-well's edge, so the frame around the wells is 1.43 um wide and the n-tap ring
+fits inside it. Note that Magic's GDS input draws p-well 0.13 um around every p-tap and closes gaps under
+0.84 um, even over n-well. Two p-tap rings 1.1 um apart across the middle strip were therefore joined
+into one well, which shorted S1 to S2, so the strip is 0.86 um wide and the rings are 1.12 um apart.
+
+Magic extracts each p-well as its own node on the source, and LVS matches the body on the source. The
+extractor has no device for the p-well to deep n-well junction, and the kit's netgen setup names none,
+so no diode appears on either side. The junction is extracted only as 120 aF/um2 of linear
+capacitance from the well to VDD, which for the 49.1 um2 well is 5.9 fF. The kit's
+``sky130_fd_pr__model__parasitic__diode_pw2dn`` gives far more, with its sidewall and at the operating
+point (``doc/runs/follower_well.sp``, X at 0.42 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - one well, at X = 0.42 V
+     - at zero bias
+   * - tt, 27 C, 1.8 V
+     - 21.1 fF
+     - 30.4 fF
+   * - ss, 125 C, 1.62 V
+     - 25.2 fF
+     - 39.5 fF
+   * - ff, -40 C, 1.98 V
+     - 16.9 fF
+     - 23.7 fF
+
+The pex netlist of the cell gives these wiring capacitances for one side (the other is equal):
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - to VDD and substrate
+     - to the other nets of the follower
+   * - S1 (X1)
+     - 9.06 fF, of which 5.9 fF is the well
+     - 5.43 fF to D1, 1.79 fF to G1
+   * - D1 (F1)
+     - 0.06 fF
+     - 5.43 fF to S1, 0.56 fF to G1
+
+The device models add the drain junctions, 8.45 um2 and 61.7 um of drain per follower as drawn, between
+F and X.
 
 Ports in the LEF view
 ~~~~~~~~~~~~~~~~~~~~~

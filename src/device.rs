@@ -100,6 +100,9 @@ pub struct MosSpec<'a> {
     pub gate: &'a str,
     pub body: &'a str,
     pub dummy: bool,
+    /// A net whose columns carry met1 only over this length at the bottom and run on li1 above it, which
+    /// keeps their coupling to the neighbouring columns low. None straps every column over its whole length.
+    pub short_strap: Option<(&'a str, Coord)>,
 }
 
 /// Width of the outer and inner source or drain regions of a contacted island.
@@ -192,7 +195,11 @@ pub fn mos_island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec
             cell.add("licon", cut);
         }
         let li = cell.add("li1", span.grow_xy(0, kit.rule("li.licon_enc_end")));
-        let mcons = cut_array(li, kit.rule("mcon.size"), kit.rule("mcon.space"));
+        let reach = match spec.short_strap {
+            Some((short, length)) if short == *net => Rect::new(li.x0, li.y0, li.x1, (li.y0 + length).min(li.y1)),
+            _ => li,
+        };
+        let mcons = cut_array(reach, kit.rule("mcon.size"), kit.rule("mcon.space"));
         let mspan = mcons.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
         for cut in mcons {
             cell.add("mcon", cut);
@@ -290,6 +297,24 @@ pub fn tap_ring(cell: &mut Cell, kit: &Kit, inner: Rect, kind: TapKind) -> ([Rec
         cell.add(layer, Rect::new(inner.x1 + inset, outer.y0 + inset, outer.x1 - inset, outer.y1 - inset));
     }
     (metal, outer)
+}
+
+/// A vertical tap strip across a tap ring with inner edge `inner`, centred at `cx`, that joins the ring's
+/// bottom and top sides on tap, li1 and met1. Returns its met1.
+pub fn tap_bar(cell: &mut Cell, kit: &Kit, inner: Rect, cx: Coord, kind: TapKind) -> Rect {
+    let width = tap_width(kit);
+    let tap = Rect::new(cx - width / 2, inner.y0, cx - width / 2 + width, inner.y1);
+    let enc = kit.rule("licon.tap_enc_end");
+    let corner_gap = kit.rule("licon.space").max(kit.rule("mcon.space"));
+    let contacts = Rect::new(tap.x0 + enc, tap.y0 + corner_gap, tap.x1 - enc, tap.y1 - corner_gap);
+    let metal = tap_strip(cell, kit, tap, kind, contacts);
+
+    // li1 and met1 run on into the ring's sides, with no notch where they meet
+    let (li_inset, m1_inset) = strip_insets(kit);
+    for (layer, inset) in [("li1", li_inset), ("met1", m1_inset)] {
+        cell.add(layer, Rect::new(tap.x0 + inset, inner.y0 - width + inset, tap.x1 - inset, inner.y1 + width - inset));
+    }
+    metal
 }
 
 /// A p+ poly resistor strip of the kit's resistor kind, bottom-left corner of its poly at (x, y), running up.

@@ -76,7 +76,7 @@ pub struct Kit {
 
 /// Layers and models that the drawing code reads; a kit file must give all of them.
 const NEEDED_LAYERS: &[&str] = &[
-    "nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "nsdm", "psdm",
+    "nwell", "dnwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "nsdm", "psdm",
     "npc", "rpm", "polyres", "boundary",
 ];
 const NEEDED_MODELS: &[&str] = &["nfet", "pfet", "res", "mim"];
@@ -91,7 +91,8 @@ const NEEDED_RULES: &[&str] = &[
     "met2.width", "met2.space", "via2.size", "via2.space", "via2.met2_enc", "via2.met2_enc_end", "via2.met3_enc",
     "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "rpoly.space_diff",
     "rpoly.space", "rpoly.implant_enc", "rpoly.npc_enc", "rpoly.rpm_enc", "rpoly.slot_border", "rpoly.slot_width",
-    "rpoly.slot_space", "rpoly.slot_space_long", "npc.space",
+    "rpoly.slot_space", "rpoly.slot_space_long", "npc.space", "nwell.width", "tap.space_nwell", "pwell.merge_space", "dnwell.width",
+    "dnwell.space", "dnwell.nwell_enc", "dnwell.hole_enc",
 ];
 
 impl Kit {

@@ -124,6 +124,7 @@ pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Dr
                 gate: &nets.gate,
                 body,
                 dummy: *slot == Slot::Dummy,
+                short_strap: None,
             };
             let unit_name = format!("M{}", drawn.units.len());
             let island = device::mos_island(&mut cell, kit, x, diff_y, &mos, &unit_name);
@@ -345,4 +346,45 @@ pub fn centroid(units: &[(Slot, Rect)], slot: Slot) -> (f64, f64) {
         sum.2 += area;
     }
     (sum.0 / sum.2, sum.1 / sum.2)
+}
+
+/// Deep n-well under a row of isolated p-wells (`holes`, of one height, left to right), with the n-well over
+/// everything else: a ring over the deep n-well's edge and a strip between each two wells. An n-tap ring runs
+/// in the outer n-well and a tap bar down each strip. Returns the n-tap ring's four met1 sides (bottom, top,
+/// left, right) and the n-well's outer edge.
+pub fn isolated_wells(cell: &mut Cell, kit: &Kit, holes: &[Rect]) -> Result<([Rect; 4], Rect), Error> {
+    let Some(first) = holes.first() else {
+        return Err(Error("isolated wells need at least one well".into()));
+    };
+    let span = holes.iter().fold(*first, |a, b| a.union(b));
+    for pair in holes.windows(2) {
+        if pair[0].y0 != pair[1].y0 || pair[0].y1 != pair[1].y1 {
+            return Err(Error("isolated wells in a row must have one height".into()));
+        }
+        if pair[1].x0 - pair[0].x1 < kit.rule("nwell.width") {
+            return Err(Error(format!("isolated wells {} and {} leave too narrow an n-well between them", pair[0], pair[1])));
+        }
+    }
+
+    let dnwell = cell.add("dnwell", span.grow(kit.rule("dnwell.hole_enc")));
+    if dnwell.width().min(dnwell.height()) < kit.rule("dnwell.width") {
+        return Err(Error(format!("deep n-well {dnwell} is narrower than dnwell.width")));
+    }
+    let outer = dnwell.grow(kit.rule("dnwell.nwell_enc"));
+    cell.add("nwell", Rect::new(outer.x0, outer.y0, outer.x1, span.y0));
+    cell.add("nwell", Rect::new(outer.x0, span.y1, outer.x1, outer.y1));
+    let mut x = outer.x0;
+    for hole in holes {
+        cell.add("nwell", Rect::new(x, span.y0, hole.x0, span.y1));
+        x = hole.x1;
+    }
+    cell.add("nwell", Rect::new(x, span.y0, outer.x1, span.y1));
+
+    let inner = outer.grow(-kit.rule("nwell.tap_enc") - device::tap_width(kit));
+    let (sides, _) = device::tap_ring(cell, kit, inner, TapKind::N);
+    for pair in holes.windows(2) {
+        let cx = (pair[0].x1 + pair[1].x0) / 2 / kit.grid_nm * kit.grid_nm;
+        device::tap_bar(cell, kit, inner, cx, TapKind::N);
+    }
+    Ok((sides, outer))
 }

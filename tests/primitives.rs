@@ -306,3 +306,66 @@ fn resistor_array_refuses_a_unit_just_shorter_than_the_extractor_accepts() {
     assert!(error.0.contains("shorter than the 0.51 um"), "{error}");
     assert!(prim::resistor_array(&kit, "array", &spec(0.51)).is_ok());
 }
+
+#[test]
+fn isolated_wells_sit_in_deep_nwell_with_nwell_everywhere_else() {
+    let kit = kit();
+    let mut cell = rigpair::cell::Cell::new("wells");
+    let holes = [Rect::new(0, 0, 4000, 12000), Rect::new(4900, 0, 8900, 12000)];
+    let (sides, outer) = prim::isolated_wells(&mut cell, &kit, &holes).unwrap();
+
+    let dnwell = cell.flat_on("dnwell");
+    assert_eq!(dnwell.len(), 1);
+    for hole in &holes {
+        assert!(dnwell[0].contains(&hole.grow(kit.rule("dnwell.hole_enc"))));
+    }
+    assert!(outer.contains(&dnwell[0].grow(kit.rule("dnwell.nwell_enc"))));
+
+    // n-well on every point of the frame and on none of a well
+    let nwell = cell.flat_on("nwell");
+    let step = 100;
+    for x in (outer.x0 + 1..outer.x1).step_by(step) {
+        for y in (outer.y0 + 1..outer.y1).step_by(step) {
+            let in_hole = holes.iter().any(|h| h.x0 < x && x < h.x1 && h.y0 < y && y < h.y1);
+            let covered = nwell.iter().any(|r| r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1);
+            assert_eq!(covered, !in_hole, "n-well at ({x}, {y})");
+        }
+    }
+
+    // a tap bar down the strip between the wells, joined to the ring's met1
+    let bar = cell.flat_on("tap").into_iter().find(|t| t.x0 > holes[0].x1 && t.x1 < holes[1].x0).expect("no tap bar");
+    assert!(bar.height() >= holes[0].height());
+    assert!(cell.flat_on("met1").iter().any(|m| m.x0 >= bar.x0 && m.x1 <= bar.x1 && m.y0 < sides[0].y1 && m.y1 > sides[1].y0));
+}
+
+#[test]
+fn isolated_wells_refuse_too_narrow_a_strip() {
+    let kit = kit();
+    let mut cell = rigpair::cell::Cell::new("wells");
+    let holes = [Rect::new(0, 0, 4000, 12000), Rect::new(4500, 0, 8500, 12000)];
+    assert!(prim::isolated_wells(&mut cell, &kit, &holes).is_err());
+}
+
+#[test]
+fn follower_rings_stay_apart_across_the_nwell() {
+    let kit = kit();
+    let sizes = rigpair::sizes::Sizes::read(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs/s2d/sky130.toml")).unwrap();
+    let cells = rigpair::block::build(&kit, &sizes).unwrap();
+    let cell = cells.iter().find(|c| c.name == "s2d_followers").unwrap();
+
+    // p-taps are the taps under psdm, and none of them is in n-well
+    let psdm = cell.flat_on("psdm");
+    let nwell = cell.flat_on("nwell");
+    let ptaps: Vec<Rect> = cell.flat_on("tap").into_iter().filter(|t| psdm.iter().any(|p| p.contains(t))).collect();
+    assert!(!ptaps.is_empty());
+    for tap in &ptaps {
+        assert!(nwell.iter().all(|w| !w.intersects(&tap.grow(kit.rule("tap.space_nwell") - 1))), "p-tap {tap} too near n-well");
+    }
+
+    // the two rings, left and right of the middle, further apart than Magic's p-well closing reaches
+    let mid = cell.bbox().unwrap().cx();
+    let left = ptaps.iter().filter(|t| t.x1 <= mid).map(|t| t.x1).max().unwrap();
+    let right = ptaps.iter().filter(|t| t.x0 >= mid).map(|t| t.x0).min().unwrap();
+    assert!(right - left > kit.rule("pwell.merge_space"), "rings {} um apart", right - left);
+    assert_eq!(cell.devices.len(), 10);
+}

@@ -8,10 +8,11 @@ Wyszynski's bipolar design, on SKY130 and IHP SG13G2. The next is the fully diff
 serves as its gm-C integrator.
 
 On SKY130 the whole converter exists as a transistor-level schematic, `s2d`, written by the generator from
-`src/block/s2d.rs` and the sizes, and the sign-off holds that schematic to the specification's DC rows. Three
+`src/block/s2d.rs` and the sizes, and the sign-off holds that schematic to the specification's DC rows. Four
 of its matched groups are also drawn as cells: `s2d_sink_pair` (the two current sinks as a centroid pair in a
-guard ring), `s2d_fold_pair` (the two PMOS fold sources as a centroid pair in an n-tap ring) and `s2d_rdeg`
-(the degeneration resistor as four res_high_po units with dummies in a guard ring). The layout of the whole
+guard ring), `s2d_fold_pair` (the two PMOS fold sources as a centroid pair in an n-tap ring), `s2d_rdeg`
+(the degeneration resistor as four res_high_po units with dummies in a guard ring) and `s2d_followers` (the
+two followers, each in its own isolated p-well on its source, in one deep n-well). The layout of the whole
 converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
 the specification that is not built or not met yet.
 
