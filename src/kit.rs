@@ -79,7 +79,7 @@ pub struct Kit {
 
 /// Layers and models that the drawing code reads; a kit file must give all of them.
 const NEEDED_LAYERS: &[&str] = &[
-    "nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "nsdm", "psdm",
+    "nwell", "dnwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "nsdm", "psdm",
     "npc", "rpm", "polyres", "boundary", "via3", "met4", "capm",
 ];
 const NEEDED_MODELS: &[&str] = &["nfet", "pfet", "res", "mim"];
@@ -92,12 +92,14 @@ const NEEDED_RULES: &[&str] = &[
     "li.licon_enc_end", "mcon.size", "mcon.space", "met1.width", "met1.space", "met1.mcon_enc", "met1.mcon_enc_end",
     "via1.size", "via1.space", "via1.met1_enc", "via1.met1_enc_end", "via1.met2_enc", "via1.met2_enc_end",
     "met2.width", "met2.space", "via2.size", "via2.space", "via2.met2_enc", "via2.met2_enc_end", "via2.met3_enc",
-    "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "nwell.space_ptap", "rpoly.space_diff",
+    "met3.width", "met3.space", "implant.diff_enc", "implant.width", "nwell.tap_enc", "rpoly.space_diff",
     "rpoly.space", "rpoly.implant_enc", "rpoly.npc_enc", "rpoly.rpm_enc", "rpoly.slot_border", "rpoly.slot_width",
     "rpoly.slot_space", "rpoly.slot_space_long", "npc.space", "via3.size", "via3.space", "via3.met3_enc",
     "via3.met3_enc_end", "via3.met4_enc", "met4.width", "met4.space", "capm.width", "capm.space", "capm.met3_enc",
     "capm.via3_enc", "capm.space_via3", "capm.space_via2", "capm.space_met3", "lvtn.width", "lvtn.space",
     "lvtn.gate_enc", "lvtn.space_fet",
+    "nwell.width", "tap.space_nwell", "pwell.merge_space", "dnwell.width", "dnwell.space", "dnwell.nwell_enc",
+    "dnwell.hole_enc",
 ];
 
 impl Kit {

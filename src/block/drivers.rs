@@ -99,7 +99,7 @@ fn fet(kit: &Kit, sizes: &Sizes, key: &str, kind: &str) -> Result<Fet, Error> {
 }
 
 fn island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, fet: &Fet, sd: [&str; 2], gate: &str, body: &str, name: &str) -> Island {
-    let spec = MosSpec { model: &fet.model, w: fet.w, l: fet.l, sd: sd.to_vec(), gate, body, dummy: false };
+    let spec = MosSpec { model: &fet.model, w: fet.w, l: fet.l, sd: sd.to_vec(), gate, body, dummy: false, short_strap: None };
     device::mos_island(cell, kit, x, y, &spec, name)
 }
 
@@ -248,7 +248,7 @@ pub fn drivers(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let ring_width = device::tap_width(kit);
     let p_outer_top = n_content.y1 + RING_CLEARANCE + ring_width;
     let well_edge = kit.rule("nwell.tap_enc");
-    let base = (last_track + 200 + p_pad).max(p_outer_top + kit.rule("nwell.space_ptap") + well_edge + ring_width + RING_CLEARANCE + p_local.y1);
+    let base = (last_track + 200 + p_pad).max(p_outer_top + kit.rule("tap.space_nwell") + well_edge + ring_width + RING_CLEARANCE + p_local.y1);
     let base = kit.snap(base);
     let mirror = Transform::mirrored(0, base);
     let p_content = mirror.apply(&p_local);
