@@ -87,6 +87,8 @@ pub struct Island {
     pub columns: Vec<(String, Rect)>,
     /// Met1 pad over the gate contacts.
     pub gate: Rect,
+    /// The pad of each head, one for each finger when the gates are split.
+    pub gates: Vec<Rect>,
     /// Everything drawn, for spacing.
     pub extent: Rect,
 }
@@ -122,6 +124,18 @@ pub fn strap_width(kit: &Kit) -> Coord {
 /// One diffusion island with its fingers side by side, the lower-left corner of the diffusion at (x, y).
 /// The gates of all fingers are joined by a poly head above the diffusion and contacted there.
 pub fn mos_island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec, name: &str) -> Island {
+    island(cell, kit, x, y, spec, None, name)
+}
+
+/// An island whose fingers each have a gate net of their own, such as a steering pair on one source. Every
+/// finger gets its own poly head and contact above the diffusion; `spec.gate` is not used.
+pub fn split_island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec, gates: &[&str], name: &str) -> Island {
+    assert_eq!(gates.len() + 1, spec.sd.len(), "{name}: one gate net for each finger");
+    assert!(spec.l >= kit.rule("licon.size") + 2 * kit.rule("licon.poly_enc_end"), "{name}: a gate too short for a contact on its own head");
+    island(cell, kit, x, y, spec, Some(gates), name)
+}
+
+fn island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec, split: Option<&[&str]>, name: &str) -> Island {
     let fingers = spec.sd.len() - 1;
     let (outer, inner) = sd_widths(kit);
     let width = island_width(kit, fingers, spec.l);
@@ -152,33 +166,45 @@ pub fn mos_island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec
             cursor += spec.l;
         }
     }
-    let head = Rect::new(gate_x[0], head_y0, gate_x[fingers - 1] + spec.l, head_y1);
-    cell.add("poly", head);
-
-    // gate contacts, on the head only
-    let contact_row = Rect::new(
-        head.x0 + kit.rule("licon.poly_enc_end"),
-        contact_y0,
-        head.x1 - kit.rule("licon.poly_enc_end"),
-        contact_y0 + licon,
-    );
-    let cuts = cut_array(contact_row, licon, kit.rule("licon.space"));
-    let span = cuts.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
-    for cut in &cuts {
-        cell.add("licon", *cut);
-    }
-    cell.add("npc", span.grow(kit.rule("npc.licon_enc")));
-    let gate_li = cell.add("li1", span.grow_xy(kit.rule("li.licon_enc_end"), 0));
-    let mcons = cut_array(gate_li, kit.rule("mcon.size"), kit.rule("mcon.space"));
-    let mspan = mcons.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
-    for cut in mcons {
-        cell.add("mcon", cut);
-    }
+    let heads: Vec<Rect> = match split {
+        None => vec![Rect::new(gate_x[0], head_y0, gate_x[fingers - 1] + spec.l, head_y1)],
+        Some(_) => gate_x.iter().map(|gx| Rect::new(*gx, head_y0, gx + spec.l, head_y1)).collect(),
+    };
     let pad_half = strap_width(kit) / 2;
-    let gate = cell.add(
-        "met1",
-        Rect::new(mspan.x0 - kit.rule("met1.mcon_enc_end"), mspan.cy() - pad_half, mspan.x1 + kit.rule("met1.mcon_enc_end"), mspan.cy() + pad_half),
-    );
+    let mut gates = Vec::new();
+    for head in &heads {
+        cell.add("poly", *head);
+
+        // gate contacts, on the head only
+        let contact_row = Rect::new(
+            head.x0 + kit.rule("licon.poly_enc_end"),
+            contact_y0,
+            head.x1 - kit.rule("licon.poly_enc_end"),
+            contact_y0 + licon,
+        );
+        let cuts = cut_array(contact_row, licon, kit.rule("licon.space"));
+        let span = cuts.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+        for cut in &cuts {
+            cell.add("licon", *cut);
+        }
+        cell.add("npc", span.grow(kit.rule("npc.licon_enc")));
+        let gate_li = cell.add("li1", span.grow_xy(kit.rule("li.licon_enc_end"), 0));
+        // a single contact leaves the li1 at its minimum area, so it is lengthened upwards
+        if split.is_some() && cuts.len() == 1 {
+            cell.add("li1", Rect::new(gate_li.x0, gate_li.y0, gate_li.x1, gate_li.y1 + kit.rule("li.licon_enc_end")));
+        }
+        let mcons = cut_array(gate_li, kit.rule("mcon.size"), kit.rule("mcon.space"));
+        let mspan = mcons.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+        for cut in mcons {
+            cell.add("mcon", cut);
+        }
+        gates.push(cell.add(
+            "met1",
+            Rect::new(mspan.x0 - kit.rule("met1.mcon_enc_end"), mspan.cy() - pad_half, mspan.x1 + kit.rule("met1.mcon_enc_end"), mspan.cy() + pad_half),
+        ));
+    }
+    let head = heads.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+    let gate = gates[0];
 
     // source and drain columns
     let mut columns = Vec::new();
@@ -208,17 +234,18 @@ pub fn mos_island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec
     for finger in 0..fingers {
         let (left, right) = (spec.sd[finger], spec.sd[finger + 1]);
         let (drain, source) = if finger % 2 == 0 { (right, left) } else { (left, right) };
+        let gate_net = split.map_or(spec.gate, |nets| nets[finger]);
         cell.device(Device {
             name: format!("{name}_{finger}"),
             model: spec.model.to_string(),
-            nets: vec![drain.to_string(), spec.gate.to_string(), source.to_string(), spec.body.to_string()],
+            nets: vec![drain.to_string(), gate_net.to_string(), source.to_string(), spec.body.to_string()],
             params: vec![("w".into(), Param::Num(um(spec.w))), ("l".into(), Param::Num(um(spec.l)))],
             dummy: spec.dummy,
         });
     }
 
     let extent = diff.union(&head).union(&Rect::new(diff.x0, y - kit.rule("poly.endcap"), diff.x1, diff.y1));
-    Island { diff, columns, gate, extent }
+    Island { diff, columns, gate, gates, extent }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

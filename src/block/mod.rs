@@ -1,6 +1,7 @@
 //! The s2d converter's cells, built from the primitives with sizes from the design file.
 
 pub mod parts;
+mod rows;
 pub mod s2d;
 mod schematic;
 
@@ -14,13 +15,13 @@ use crate::error::Error;
 use std::rc::Rc;
 
 /// Every cell that `build` writes, in order.
-pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d"];
+pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d_rows", "s2d"];
 
 pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
         return Err(Error(format!("the sizes are for kit '{}', not '{}'", sizes.kit, kit.name)));
     }
-    Ok(vec![sink_pair(kit, sizes)?, fold_pair(kit, sizes)?, rdeg(kit, sizes)?, s2d::schematic(kit, sizes)?])
+    Ok(vec![sink_pair(kit, sizes)?, fold_pair(kit, sizes)?, rdeg(kit, sizes)?, rows::rows(kit, sizes)?, s2d::schematic(kit, sizes)?])
 }
 
 /// The two matched current sinks of the Π degeneration, one centroid pair in a p-tap ring to VSS.

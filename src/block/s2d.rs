@@ -18,8 +18,8 @@ enum Well {
 }
 
 /// Bits of the gm code and of the trim magnitude; the trim sign is one more bit.
-const GM_BITS: usize = 6;
-const TRIM_BITS: usize = 4;
+pub const GM_BITS: usize = 6;
+pub const TRIM_BITS: usize = 4;
 
 pub fn ports() -> Vec<Port> {
     let mut ports = vec![
