@@ -4,6 +4,7 @@ mod drivers;
 mod followers;
 pub mod ota;
 pub mod parts;
+mod rows;
 pub mod s2d;
 mod schematic;
 
@@ -17,7 +18,7 @@ use crate::error::Error;
 use std::rc::Rc;
 
 /// Every cell that `build` writes, in order.
-pub const CELLS: &[&str] = &["s2d_followers", "s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d_drivers", "s2d_ota", "s2d"];
+pub const CELLS: &[&str] = &["s2d_followers", "s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d_rows", "s2d_drivers", "s2d_ota", "s2d"];
 
 pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
@@ -28,6 +29,7 @@ pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
         sink_pair(kit, sizes)?,
         fold_pair(kit, sizes)?,
         rdeg(kit, sizes)?,
+        rows::rows(kit, sizes)?,
         drivers::drivers(kit, sizes)?,
         ota::ota(kit, sizes)?,
         s2d::schematic(kit, sizes)?,
