@@ -375,6 +375,82 @@ sign-off's drc, lvs, pex and lef checks (``make check``).
        n-well and one n-tap ring to VDD
      - D1, D2 (drains, later F1 and F2), G1, G2 (gates, from the OTAs), S1, S2 (sources and bodies, later
        X1 and X2), VDD
+   * - ``s2d_ota``
+     - the follower OTA, drawn once and placed twice: the lvt input pair between dummies in an n-tap ring,
+       the PMOS tail and loads in one row, the NMOS mirror and second stage in one row (each row made by
+       ``prim::mirror`` with a dummy at each end and a ring of its own), the nulling resistor and a 10 x 10 um
+       cap_mim_m3_1 drawn by our code; the same function draws the sinks' boost amplifier
+     - INP, INN (later IN and X1, or REF and X2), OUT, VBP, VDD, VSS
+   * - ``s2d_rows``
+     - both steering rows and their trim units: 126 unit pairs in four lines, the two rows in a
+       checkerboard with every unit mirrored through the centre, a trim line for each side at either end,
+       dummies at the end of every line, in one n-tap ring to VDD with n-tap strips between the lines
+     - F1, F2, OUTP, OUTN, the gate levels G0_ON to G5_OFF and D1_0 to D2_3_N, VDD, VSS
+   * - ``s2d_drivers``
+     - the code logic as a strip of our own inverters and NOR gates, the NMOS in a p-tap ring and the PMOS
+       in an n-tap ring, codes in at the bottom and gate levels out at the top
+     - G5 to G0, T4 to T0, the gate levels, VDD, VSS
+
+Every drawn part is checked against the converter's schematic by ``tests/parts.rs``: the part's devices,
+dummies left out, must be the devices that the flat schematic gives it (``s2d::parts()`` cuts them by name
+prefix), with the same models, sizes and port nets. LVS then holds the layout to the part's own netlist.
+
+Parasitics on X1, X2, F1 and F2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase budget counts the capacitance on X1, and the folding nodes sit in the follower loop, so each part
+keeps these nodes short. The extracted wiring on each part's port, from ``python3 benches/node_caps.py
+build/signoff/s2d_sky130/netlists/CELL.spice NET`` after ``signoff run signoff/s2d_sky130.toml --only
+drc,lvs,pex,lef,rebuilt`` on commit 7507727, is below (X2 and F2 are the mirror images, within 4 fF). The
+total includes the coupling to other nets, and the part to the rails and substrate is given apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - part (port)
+     - total
+     - to rails and substrate
+   * - X1
+     - followers (S1), with 5.9 fF of well junction
+     - 16.3 fF
+     - 9.1 fF
+   * - X1
+     - sink pair (D1)
+     - 16.0 fF
+     - 2.0 fF
+   * - X1
+     - R (X1)
+     - 1.2 fF
+     - 0.9 fF
+   * - X1
+     - OTA (INN)
+     - 4.5 fF
+     - 1.3 fF
+   * - F1
+     - followers (D1)
+     - 6.1 fF
+     - 0.1 fF
+   * - F1
+     - fold sources (D1)
+     - 30.8 fF
+     - 20.5 fF
+   * - F1
+     - steering rows and trim (F1)
+     - 102 fF
+     - 11.8 fF
+
+The extractor gives each follower's p-well only the area term of its junction to the deep n-well, 120 aF/um²
+or 5.9 fF, while the kit's pw2dn diode model gives 21 fF at tt with X1 at 0.42 V, 25 fF at slow_hot and
+17 fF at fast_cold (``doc/runs/follower_well.sp``). The theory's budget at tt and code 41 takes the devices'
+39 fF on X1 (see "The budget against the phase bench") and 0 for the well and the wiring, and gives 1.52
+degrees. With the well at the kit model's 21 fF and the 32 fF of the parts' wiring on X1 (the followers'
+without their well term, the sink pair, R and the OTA input) it gives 2.10 degrees, and at slow_hot, with
+25 fF and the corner's R and CMFB, 3.21 degrees (``doc/runs/phase_budget/phase_budget``, run with those
+inputs). The bench read 1.38 and 1.48 times the budget on the schematic, so the row keeps room after
+extraction, but the top level's own wiring between the parts is still to come. The folding nodes carry
+about 139 fF of wiring from the three parts, most of it in the rows, where half is coupling to OUTP and
+OUTN; the theory's budget has no term for F1.
 
 Current sinks
 ~~~~~~~~~~~~~

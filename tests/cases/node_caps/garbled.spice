@@ -1,0 +1,2 @@
+* a garbled capacitor line, written for the node_caps test
+Cw0 A VSS two
