@@ -237,35 +237,45 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
     if spec.units == 0 {
         return Err(Error(format!("{name}: a resistor array needs at least one unit")));
     }
-    if !kit.resistor.widths.iter().any(|w| crate::geom::nm(*w) == spec.w) {
-        return Err(Error(format!("{name}: {} um is not a width of {}", crate::geom::um(spec.w), kit.model("res"))));
+    let units: Vec<[String; 2]> = (0..spec.units).map(|unit| series_nets(spec, unit)).collect();
+    let [a, b] = &spec.ends;
+    let end_a = if units[0][0] == *a { 0 } else { 1 };
+    let end_b = if units[spec.units - 1][0] == *b { 0 } else { 1 };
+    let terminals = [(a.clone(), 0, end_a), (b.clone(), spec.units - 1, end_b)];
+    strip_row(kit, name, spec.w, spec.body, &units, &spec.sub, &terminals)
+}
+
+/// Equal poly resistor strips in one row, each live unit on its own (bottom, top) nets, with a dummy strip at
+/// each end, inside a closed p-tap ring on `sub`. Heads of one net side by side are joined on li1, so a series
+/// string runs up and down the row. Each terminal (net, unit, end) gets a met1 pad over that head.
+pub fn strip_row(kit: &Kit, name: &str, w: Coord, body: Coord, units: &[[String; 2]], sub: &str, terminals: &[(String, usize, usize)]) -> Result<(Cell, Drawn), Error> {
+    if units.is_empty() {
+        return Err(Error(format!("{name}: a resistor array needs at least one unit")));
+    }
+    if !kit.resistor.widths.iter().any(|known| crate::geom::nm(*known) == w) {
+        return Err(Error(format!("{name}: {} um is not a width of {}", crate::geom::um(w), kit.model("res"))));
     }
     let shortest = crate::geom::nm(kit.resistor.min_body_um);
-    if spec.body < shortest {
+    if body < shortest {
         return Err(Error(format!(
             "{name}: a unit of {} um is shorter than the {} um that the extractor accepts; use a wider strip or fewer units",
-            crate::geom::um(spec.body),
+            crate::geom::um(body),
             crate::geom::um(shortest)
         )));
     }
     let mut cell = Cell::new(name);
     let mut drawn = Drawn::default();
     let gap = (kit.rule("npc.space") + 2 * kit.rule("rpoly.npc_enc")).max(kit.rule("rpoly.space"));
-    let pitch = spec.w + kit.snap(gap);
-    let sub = spec.sub.as_str();
-    let count = spec.units + 2;
+    let pitch = w + kit.snap(gap);
+    let count = units.len() + 2;
     let mut pads = Vec::new();
     for index in 0..count {
         let x = index as Coord * pitch;
         let dummy = index == 0 || index == count - 1;
         let unit = index.wrapping_sub(1);
-        let ends = if dummy {
-            [sub.to_string(), sub.to_string()]
-        } else {
-            series_nets(spec, unit)
-        };
+        let ends = if dummy { [sub.to_string(), sub.to_string()] } else { units[unit].clone() };
         let device_name = if dummy { format!("D{index}") } else { format!("R{unit}") };
-        let (poly, heads) = device::poly_strip(&mut cell, kit, x, 0, spec.w, spec.body, [&ends[0], &ends[1]], sub, &device_name, dummy);
+        let (poly, heads) = device::poly_strip(&mut cell, kit, x, 0, w, body, [&ends[0], &ends[1]], sub, &device_name, dummy);
         drawn.units.push((if dummy { Slot::Dummy } else { Slot::A }, poly));
         pads.push((ends, heads));
     }
@@ -298,12 +308,16 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
         }
     }
 
-    // terminals on met1 over the end heads
-    for (net, heads, end) in terminal_heads(spec, &pads) {
-        let pad = device::via_stack(&mut cell, kit, heads[end], "li1", "met1");
-        drawn.terminals.push((net, "met1".into(), pad));
+    // terminals on met1 over their heads
+    for (net, unit, end) in terminals {
+        let (nets, heads) = &pads[unit + 1];
+        if nets[*end] != *net {
+            return Err(Error(format!("{name}: unit {unit} has {} at that end, not {net}", nets[*end])));
+        }
+        let pad = device::via_stack(&mut cell, kit, heads[*end], "li1", "met1");
+        drawn.terminals.push((net.clone(), "met1".into(), pad));
     }
-    drawn.terminals.push((spec.sub.clone(), "met1".into(), sides[0]));
+    drawn.terminals.push((sub.to_string(), "met1".into(), sides[0]));
     Ok((cell, drawn))
 }
 
@@ -324,15 +338,6 @@ fn series_nets(spec: &ArraySpec, index: usize) -> [String; 2] {
     };
     // unit 0 runs up from A, unit 1 back down, and so on
     if index % 2 == 0 { [node(index), node(index + 1)] } else { [node(index + 1), node(index)] }
-}
-
-fn terminal_heads<'a>(spec: &ArraySpec, pads: &'a [([String; 2], [Rect; 2])]) -> Vec<(String, &'a [Rect; 2], usize)> {
-    let [a, b] = &spec.ends;
-    let first = &pads[1];
-    let last = &pads[spec.units];
-    let end_a = if first.0[0] == *a { 0 } else { 1 };
-    let end_b = if last.0[0] == *b { 0 } else { 1 };
-    vec![(a.clone(), &first.1, end_a), (b.clone(), &last.1, end_b)]
 }
 
 /// Centroid of the units in one slot, weighted by area, in nm.
