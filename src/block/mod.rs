@@ -1,5 +1,6 @@
 //! The s2d converter's cells, built from the primitives with sizes from the design file.
 
+mod bias;
 mod drivers;
 pub mod ota;
 pub mod parts;
@@ -16,7 +17,7 @@ use crate::error::Error;
 use std::rc::Rc;
 
 /// Every cell that `build` writes, in order.
-pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d_drivers", "s2d_ota", "s2d"];
+pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d_drivers", "s2d_ota", "s2d_bias", "s2d"];
 
 pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
@@ -28,6 +29,7 @@ pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
         rdeg(kit, sizes)?,
         drivers::drivers(kit, sizes)?,
         ota::ota(kit, sizes)?,
+        bias::bias(kit, sizes)?,
         s2d::schematic(kit, sizes)?,
     ])
 }
