@@ -372,15 +372,27 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
     let end_a = if units[0][0] == *a { 0 } else { 1 };
     let end_b = if units[spec.units - 1][0] == *b { 0 } else { 1 };
     let terminals = [(a.clone(), 0, end_a), (b.clone(), spec.units - 1, end_b)];
-    strip_row(kit, name, spec.w, spec.body, &units, &spec.sub, &terminals)
+    strip_rows(kit, name, spec.w, spec.body, &units, &spec.sub, &terminals, 1)
 }
 
-/// Equal poly resistor strips in one row, each live unit on its own (bottom, top) nets, with a dummy strip at
-/// each end, inside a closed p-tap ring on `sub`. Heads of one net side by side are joined on li1, so a series
-/// string runs up and down the row. Each terminal (net, unit, end) gets a met1 pad over that head.
-pub fn strip_row(kit: &Kit, name: &str, w: Coord, body: Coord, units: &[[String; 2]], sub: &str, terminals: &[(String, usize, usize)]) -> Result<(Cell, Drawn), Error> {
-    if units.is_empty() {
-        return Err(Error(format!("{name}: a resistor array needs at least one unit")));
+/// Equal poly resistor strips in `rows` rows, each live unit on its own (bottom, top) nets, with a dummy strip
+/// at each end of every row, inside one closed p-tap ring on `sub`. Heads of one net side by side are joined on
+/// li1, so a series string runs up and down a row. The rows take the units in turn, every other row from the
+/// right and drawn upside down, so that a string turns from the end of one row into the next across the gap
+/// between them; a short last row is filled with dummies on the left. Each terminal (net, unit, end) gets a
+/// met1 pad over that head.
+pub fn strip_rows(
+    kit: &Kit,
+    name: &str,
+    w: Coord,
+    body: Coord,
+    units: &[[String; 2]],
+    sub: &str,
+    terminals: &[(String, usize, usize)],
+    rows: usize,
+) -> Result<(Cell, Drawn), Error> {
+    if units.is_empty() || rows == 0 {
+        return Err(Error(format!("{name}: a resistor array needs at least one unit and one row")));
     }
     if !kit.resistor.widths.iter().any(|known| crate::geom::nm(*known) == w) {
         return Err(Error(format!("{name}: {} um is not a width of {}", crate::geom::um(w), kit.model("res"))));
@@ -397,29 +409,76 @@ pub fn strip_row(kit: &Kit, name: &str, w: Coord, body: Coord, units: &[[String;
     let mut drawn = Drawn::default();
     let gap = (kit.rule("npc.space") + 2 * kit.rule("rpoly.npc_enc")).max(kit.rule("rpoly.space"));
     let pitch = w + kit.snap(gap);
-    let count = units.len() + 2;
-    let mut pads = Vec::new();
-    for index in 0..count {
-        let x = index as Coord * pitch;
-        let dummy = index == 0 || index == count - 1;
-        let unit = index.wrapping_sub(1);
-        let ends = if dummy { [sub.to_string(), sub.to_string()] } else { units[unit].clone() };
-        let device_name = if dummy { format!("D{index}") } else { format!("R{unit}") };
-        let (poly, heads) = device::poly_strip(&mut cell, kit, x, 0, w, body, [&ends[0], &ends[1]], sub, &device_name, dummy);
-        drawn.units.push((if dummy { Slot::Dummy } else { Slot::A }, poly));
-        pads.push((ends, heads));
+    let per_row = units.len().div_ceil(rows);
+    let count = per_row + 2;
+    let head = crate::geom::nm(kit.resistor.head_len_um);
+    let row_pitch = 2 * head + body + kit.snap(gap);
+
+    // slot of every unit, and whether its row is drawn upside down
+    let mut flipped = vec![false; rows];
+    for row in 1..rows {
+        let (last, first) = (row * per_row - 1, row * per_row);
+        if first >= units.len() {
+            break;
+        }
+        let turn = units[last].iter().find(|net| units[first].contains(net));
+        let Some(turn) = turn else {
+            return Err(Error(format!("{name}: units {last} and {first} share no net, so the string cannot turn between rows")));
+        };
+        let at = |unit: usize, flip: bool| (units[unit].iter().position(|net| net == turn).unwrap() == 1) != flip;
+        flipped[row] = at(first, false);
+        if !at(last, flipped[row - 1]) {
+            return Err(Error(format!("{name}: unit {last} ends its row with {turn} at the bottom; give each row an odd number of units")));
+        }
+    }
+    let place = |unit: usize| -> (usize, usize) {
+        let (row, index) = (unit / per_row, unit % per_row);
+        (row, if row % 2 == 0 { index + 1 } else { per_row - index })
+    };
+
+    let mut pads: Vec<Vec<([String; 2], [Rect; 2])>> = Vec::new();
+    let mut live = vec![vec![None; count]; rows];
+    for (unit, _) in units.iter().enumerate() {
+        let (row, slot) = place(unit);
+        live[row][slot] = Some(unit);
+    }
+    for row in 0..rows {
+        let mut row_pads = Vec::new();
+        for index in 0..count {
+            let x = index as Coord * pitch;
+            let y = row as Coord * row_pitch;
+            let (ends, device_name, dummy) = match live[row][index] {
+                Some(unit) => {
+                    let [a, b] = units[unit].clone();
+                    (if flipped[row] { [b, a] } else { [a, b] }, format!("R{unit}"), false)
+                }
+                None => ([sub.to_string(), sub.to_string()], format!("D{}", row * count + index), true),
+            };
+            let (poly, heads) = device::poly_strip(&mut cell, kit, x, y, w, body, [&ends[0], &ends[1]], sub, &device_name, dummy);
+            drawn.units.push((if dummy { Slot::Dummy } else { Slot::A }, poly));
+            row_pads.push((ends, heads));
+        }
+        pads.push(row_pads);
     }
     let strips = drawn.units.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).unwrap();
     cell.add("rpm", strips.grow(kit.rule("rpoly.rpm_enc")));
 
-    // li1 joins between heads of one net
-    for index in 0..count - 1 {
-        for end in 0..2 {
-            let (nets_a, heads_a) = &pads[index];
-            let (nets_b, heads_b) = &pads[index + 1];
-            if nets_a[end] == nets_b[end] {
-                cell.add("li1", heads_a[end].union(&heads_b[end]));
+    // li1 joins between heads of one net, and the turns between rows
+    for row_pads in &pads {
+        for index in 0..count - 1 {
+            for end in 0..2 {
+                let (nets_a, heads_a) = &row_pads[index];
+                let (nets_b, heads_b) = &row_pads[index + 1];
+                if nets_a[end] == nets_b[end] {
+                    cell.add("li1", heads_a[end].union(&heads_b[end]));
+                }
             }
+        }
+    }
+    for row in 1..rows {
+        if row * per_row < units.len() {
+            let (below, slot) = place(row * per_row - 1);
+            cell.add("li1", pads[below][slot].1[1].union(&pads[row][slot].1[0]));
         }
     }
 
@@ -431,20 +490,23 @@ pub fn strip_row(kit: &Kit, name: &str, w: Coord, body: Coord, units: &[[String;
 
     // dummies tie to the ring on li1
     let ring_li = |side: Rect| side.grow(-kit.rule("licon.tap_enc_end") / 2);
-    for (index, side) in [(0usize, sides[2]), (count - 1, sides[3])] {
-        for head in pads[index].1 {
-            let li = ring_li(side);
-            cell.add("li1", head.union(&Rect::new(li.x0, head.y0, li.x1, head.y1)));
+    for row_pads in &pads {
+        for (index, side) in [(0usize, sides[2]), (count - 1, sides[3])] {
+            for head in row_pads[index].1 {
+                let li = ring_li(side);
+                cell.add("li1", head.union(&Rect::new(li.x0, head.y0, li.x1, head.y1)));
+            }
         }
     }
 
     // terminals on met1 over their heads
     for (net, unit, end) in terminals {
-        let (nets, heads) = &pads[unit + 1];
-        if nets[*end] != *net {
-            return Err(Error(format!("{name}: unit {unit} has {} at that end, not {net}", nets[*end])));
+        if *unit >= units.len() || units[*unit][*end] != *net {
+            return Err(Error(format!("{name}: unit {unit} has no {net} at that end")));
         }
-        let pad = device::via_stack(&mut cell, kit, heads[*end], "li1", "met1");
+        let (row, slot) = place(*unit);
+        let end = if flipped[row] { 1 - end } else { *end };
+        let pad = device::via_stack(&mut cell, kit, pads[row][slot].1[end], "li1", "met1");
         drawn.terminals.push((net.clone(), "met1".into(), pad));
     }
     drawn.terminals.push((sub.to_string(), "met1".into(), sides[0]));

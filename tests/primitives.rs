@@ -388,3 +388,45 @@ fn an_lvt_centroid_pair_gets_one_implant_a_row() {
     assert!(drawn.units.iter().all(|(_, diff)| implant.iter().any(|r| r.contains(diff))));
     assert!(implant[0].y1 + kit.rule("lvtn.space") <= implant[1].y0 || implant[1].y1 + kit.rule("lvtn.space") <= implant[0].y0);
 }
+
+fn meander(units: usize) -> Vec<[String; 2]> {
+    let node = |k: usize| format!("n{k}");
+    (0..units).map(|k| if k % 2 == 0 { [node(k), node(k + 1)] } else { [node(k + 1), node(k)] }).collect()
+}
+
+#[test]
+fn strip_rows_turn_a_string_into_the_next_row() {
+    let kit = kit();
+    let (w, body) = (nm(2.85), nm(7.51));
+    let terminals = [("n0".to_string(), 0, 0), ("n5".to_string(), 4, 1)];
+    let (cell, drawn) = prim::strip_rows(&kit, "rows", w, body, &meander(5), "VSS", &terminals, 2).unwrap();
+    assert_eq!(cell.devices.iter().filter(|d| !d.dummy).count(), 5);
+
+    // three units and two dummies below, two units and three dummies above
+    let mut rows: BTreeMap<i64, Vec<(i64, Slot)>> = BTreeMap::new();
+    for (slot, rect) in &drawn.units {
+        rows.entry(rect.y0).or_default().push((rect.x0, *slot));
+    }
+    assert_eq!(rows.len(), 2);
+    for strips in rows.values_mut() {
+        strips.sort_by_key(|(x, _)| *x);
+        assert_eq!(strips.first().unwrap().1, Slot::Dummy);
+        assert_eq!(strips.last().unwrap().1, Slot::Dummy);
+    }
+    let dummies: Vec<usize> = rows.values().map(|strips| strips.iter().filter(|(_, s)| *s == Slot::Dummy).count()).collect();
+    assert_eq!(dummies, vec![2, 3]);
+
+    // the turn is one li1 shape across the gap between the rows, over the last column of units
+    let (low, high) = (*rows.keys().next().unwrap(), *rows.keys().last().unwrap());
+    let top_of_low = drawn.units.iter().filter(|(_, r)| r.y0 == low).map(|(_, r)| r.y1).max().unwrap();
+    let turn = cell.shapes.iter().filter(|s| s.layer == "li1").find(|s| s.rect.y0 < top_of_low && s.rect.y1 > high);
+    let column = rows[&low][3].0;
+    assert!(turn.is_some_and(|s| s.rect.x0 >= column && s.rect.x1 <= column + w), "no turn between the rows");
+}
+
+#[test]
+fn strip_rows_refuse_a_row_that_ends_at_the_bottom() {
+    let kit = kit();
+    let error = prim::strip_rows(&kit, "rows", nm(2.85), nm(7.51), &meander(4), "VSS", &[], 2).unwrap_err();
+    assert!(error.0.contains("odd number"), "{error}");
+}

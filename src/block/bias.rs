@@ -1,8 +1,4 @@
-//! The bias block: the IBIAS mirror, the VBP diode, and the replica loop that holds REF on the top of a
-//! string of R's own strips, which makes VPR for the fold sources and V12 for the sinks. The strips lie in one
-//! row along the bottom, the MOS groups and the V12 capacitor in a row above them, and every net between
-//! groups runs on a met2 bus in the channel between the two rows. A group's tracks leave its ring on the
-//! right and drop to their buses on met3.
+//! The bias block: the IBIAS mirror, the VBP diode and the replica loop that makes VPR and V12.
 
 use super::s2d;
 use crate::cell::{Cell, Port};
@@ -19,6 +15,7 @@ const DROP_OFFSET: Coord = 600;
 const WIRE: Coord = 400;
 const PITCH: Coord = 800;
 const PIN_LENGTH: Coord = 1000;
+const STRIP_ROWS: usize = 2;
 
 /// Buses from the bottom of the channel up. The two nets that rise from the strips sit lowest, so that no
 /// drop from above crosses a rise.
@@ -71,8 +68,8 @@ fn row(kit: &Kit, fet: &str, devices: &[(&Mos, MosNets)], body: &str, ring: TapK
     Ok(RowSpec { model, l: nm(first.l), devices: list, body: body.into(), ring })
 }
 
-/// The replica string as one row of equal strips: REF's replica of R from `top` to V12, then the R12 replica
-/// as a series part down to `mid` and a parallel part to VSS. Units run up and down the row in turn.
+/// The replica string as equal strips, with the ends of each: REF's replica of R from `top` to V12, then the
+/// R12 replica as a series part down to `mid` and a parallel part to VSS. Units run up and down in turn.
 fn replica_strips(kit: &Kit, sizes: &Sizes) -> Result<(Coord, Coord, Vec<[String; 2]>, Vec<(String, usize, usize)>), Error> {
     let sections = [("bias_rrep", "top", "V12"), ("bias_r12a", "V12", "mid"), ("bias_r12b", "mid", "VSS")];
     let mut unit_size: Option<(Coord, Coord)> = None;
@@ -149,10 +146,12 @@ pub fn bias(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
         return Err(Error(format!("{name}: the V12 capacitor is drawn as one MIM, not {}", cap.count)));
     }
 
-    // strips along the bottom, the channel above them, then the groups
+    // The replica strips fill the bottom, with a channel of met2 buses above them and the MOS groups and the
+    // capacitor in one row above that. Each group's tracks leave its ring on the right and drop to their
+    // buses on met3.
     let mut core = Cell::new(&format!("{name}_core"));
     let (w, body, units, terminals) = replica_strips(kit, sizes)?;
-    let strips = place(&mut core, "RREP", prim::strip_row(kit, &format!("{name}_rrep"), w, body, &units, &kit.substrate, &terminals)?, 0, 0);
+    let strips = place(&mut core, "RREP", prim::strip_rows(kit, &format!("{name}_rrep"), w, body, &units, &kit.substrate, &terminals, STRIP_ROWS)?, 0, 0);
     let channel_y0 = strips.bbox.y1 + GROUP_GAP;
     let bus_y = |net: &str| channel_y0 + BUSES.iter().position(|bus| *bus == net).unwrap_or_else(|| panic!("no bus for {net}")) as Coord * PITCH;
     let row_y = bus_y(BUSES[BUSES.len() - 1]) + WIRE + GROUP_GAP;
