@@ -379,7 +379,7 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
 /// at each end of every row, inside one closed p-tap ring on `sub`. Heads of one net side by side are joined on
 /// li1, so a series string runs up and down a row. The rows take the units in turn, every other row from the
 /// right and drawn upside down, so that a string turns from the end of one row into the next across the gap
-/// between them; a short last row is filled with dummies on the left. Each terminal (net, unit, end) gets a
+/// between them; a short last row is filled out with dummies. Each terminal (net, unit, end) gets a
 /// met1 pad over that head.
 pub fn strip_rows(
     kit: &Kit,

@@ -16,7 +16,10 @@ guard ring), `s2d_fold_pair` (the two PMOS fold sources as a centroid pair in an
 drawn once as `s2d_ota`, which the converter will place twice, mirrored. Its input pair, its NMOS mirror
 with the second stage and its PMOS tail with the load each sit in one row between dummies and in a ring of
 their own, and the Miller capacitor is a cap_mim_m3_1 drawn by our code. The same code draws the sinks'
-boost amplifier. The layout of the whole converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
+boost amplifier. The bias block is drawn as `s2d_bias`: the replica of R as 41 res_high_po units of R's own
+kind in two rows with dummies in a p-tap ring, the IBIAS mirror, the VBP diode with the replica PMOS and the
+amplifier's NMOS mirror each in one row between dummies, the amplifier's lvt pair in its own n-tap ring, and
+the V12 capacitor. The layout of the whole converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
 the specification that is not built or not met yet.
 
 ## Commands
