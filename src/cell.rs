@@ -111,6 +111,23 @@ impl Cell {
         self.instances.push(Instance { name: name.to_string(), cell: child, at });
     }
 
+    /// Place a child whose ports carry other nets here. `nets` maps the child's ports to this cell's nets, and
+    /// every other net of the child takes the instance's name as a prefix, so that two placements stay apart.
+    pub fn place_on(&mut self, name: &str, child: Rc<Cell>, at: Transform, nets: &[(&str, &str)]) {
+        for device in &child.devices {
+            let mut device = device.clone();
+            device.name = format!("{name}_{}", device.name);
+            for net in device.nets.iter_mut() {
+                *net = match nets.iter().find(|(port, _)| *port == net.as_str()) {
+                    Some((_, outer)) => outer.to_string(),
+                    None => format!("{}_{net}", name.to_lowercase()),
+                };
+            }
+            self.devices.push(device);
+        }
+        self.instances.push(Instance { name: name.to_string(), cell: child, at });
+    }
+
     /// Every shape of the hierarchy in this cell's coordinates.
     pub fn flat_shapes(&self) -> Vec<Shape> {
         let mut out = self.shapes.clone();

@@ -437,6 +437,113 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
     Ok((cell, drawn))
 }
 
+/// Two matched resistors of equal parallel units, interleaved ABBA in one row with a dummy strip at each end.
+#[derive(Clone, Debug)]
+pub struct MatchedArraySpec {
+    pub w: Coord,
+    /// Marker length of one unit, which is the model's l.
+    pub body: Coord,
+    /// Units of each resistor, in parallel.
+    pub units: usize,
+    /// Nets on the bottom heads of A's and of B's units. Every top head is on `sub`.
+    pub a: String,
+    pub b: String,
+    pub sub: String,
+}
+
+/// Two resistors to the substrate net, side by side in one row of strips so that they share one centroid, in a
+/// closed p-tap ring. The top heads are joined on met1 to the ring's top side. A's bottom heads are joined on
+/// met3 and B's, which sit together in the middle, on met2; each leaves below the ring on its own layer, A at
+/// every unit and B once in the middle.
+pub fn resistor_pair(kit: &Kit, name: &str, spec: &MatchedArraySpec) -> Result<(Cell, Drawn), Error> {
+    let pattern = row_pattern(spec.units);
+    let b_slots: Vec<usize> = pattern.iter().enumerate().filter(|(_, slot)| **slot == Slot::B).map(|(index, _)| index).collect();
+    if spec.units == 0 || b_slots.last().unwrap() - b_slots[0] + 1 != b_slots.len() {
+        return Err(Error(format!("{name}: an interleaved pair needs one or two units a side, not {}", spec.units)));
+    }
+    if !kit.resistor.widths.iter().any(|w| crate::geom::nm(*w) == spec.w) {
+        return Err(Error(format!("{name}: {} um is not a width of {}", crate::geom::um(spec.w), kit.model("res"))));
+    }
+    if spec.body < crate::geom::nm(kit.resistor.min_body_um) {
+        return Err(Error(format!("{name}: a unit of {} um is shorter than the extractor accepts", crate::geom::um(spec.body))));
+    }
+    let mut cell = Cell::new(name);
+    let mut drawn = Drawn::default();
+    let gap = (kit.rule("npc.space") + 2 * kit.rule("rpoly.npc_enc")).max(kit.rule("rpoly.space"));
+    let pitch = spec.w + kit.snap(gap);
+    let sub = spec.sub.as_str();
+    let mut slots = vec![Slot::Dummy];
+    slots.extend(pattern);
+    slots.push(Slot::Dummy);
+
+    let mut heads = Vec::new();
+    let mut counts = (0, 0);
+    for (index, slot) in slots.iter().enumerate() {
+        let (bottom, device_name) = match slot {
+            Slot::A => {
+                counts.0 += 1;
+                (spec.a.as_str(), format!("RA{}", counts.0 - 1))
+            }
+            Slot::B => {
+                counts.1 += 1;
+                (spec.b.as_str(), format!("RB{}", counts.1 - 1))
+            }
+            Slot::Dummy => (sub, format!("D{index}")),
+        };
+        let x = index as Coord * pitch;
+        let (poly, pads) = device::poly_strip(&mut cell, kit, x, 0, spec.w, spec.body, [bottom, sub], sub, &device_name, *slot == Slot::Dummy);
+        drawn.units.push((*slot, poly));
+        heads.push(pads);
+    }
+    let strips = drawn.units.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).unwrap();
+    cell.add("rpm", strips.grow(kit.rule("rpoly.rpm_enc")));
+    let inner = strips.grow(kit.rule("rpoly.space_diff") + 20);
+    cell.add("psdm", inner);
+    let (sides, outer) = device::tap_ring(&mut cell, kit, inner, TapKind::P);
+    drawn.ring = Some((inner, outer));
+
+    // top heads to the ring
+    let top_row = heads.iter().map(|pads| pads[1]).reduce(|a, b| a.union(&b)).unwrap();
+    cell.add("li1", top_row);
+    for pads in &heads {
+        device::via_stack(&mut cell, kit, pads[1], "li1", "met1");
+    }
+    cell.add("met1", Rect::new(sides[2].x0, top_row.y0, sides[3].x1, sides[1].y1));
+
+    // dummy bottoms to the ring on li1
+    let ring_li = |side: Rect| side.grow(-kit.rule("licon.tap_enc_end") / 2);
+    for (index, side) in [(0usize, sides[2]), (slots.len() - 1, sides[3])] {
+        let head = heads[index][0];
+        let li = ring_li(side);
+        cell.add("li1", head.union(&Rect::new(li.x0, head.y0, li.x1, head.y1)));
+    }
+
+    // A's bottoms on met3, each with its own exit
+    let exit = outer.y0 - TRACK_EXIT;
+    let mut a_pads = Vec::new();
+    for index in (0..slots.len()).filter(|index| slots[*index] == Slot::A) {
+        let pad = device::via_stack(&mut cell, kit, heads[index][0], "li1", "met3");
+        let drop = cell.add("met3", Rect::new(pad.cx() - JOIN_WIDTH / 2, exit, pad.cx() + JOIN_WIDTH / 2, pad.y1));
+        drawn.terminals.push((spec.a.clone(), "met3".into(), Rect::new(drop.x0, exit, drop.x1, outer.y0)));
+        a_pads.push(pad);
+    }
+    cell.add("met3", a_pads.iter().copied().reduce(|a, b| a.union(&b)).unwrap());
+
+    // B's bottoms on li1 and met2, leaving once from the middle
+    let b_row = b_slots.iter().map(|index| heads[index + 1][0]).reduce(|a, b| a.union(&b)).unwrap();
+    cell.add("li1", b_row);
+    let mut b_pads = Vec::new();
+    for index in &b_slots {
+        b_pads.push(device::via_stack(&mut cell, kit, heads[index + 1][0], "li1", "met2"));
+    }
+    let b_bar = cell.add("met2", b_pads.iter().copied().reduce(|a, b| a.union(&b)).unwrap());
+    cell.add("met2", Rect::new(b_row.cx() - JOIN_WIDTH / 2, exit, b_row.cx() + JOIN_WIDTH / 2, b_bar.y1));
+    drawn.terminals.push((spec.b.clone(), "met2".into(), Rect::new(b_row.cx() - JOIN_WIDTH / 2, exit, b_row.cx() + JOIN_WIDTH / 2, outer.y0)));
+    drawn.terminals.push((spec.sub.clone(), "met1".into(), sides[0]));
+    drawn.terminals.push((spec.sub.clone(), "met1".into(), sides[1]));
+    Ok((cell, drawn))
+}
+
 /// Nets at the bottom and top head of unit `index`.
 fn series_nets(spec: &ArraySpec, index: usize) -> [String; 2] {
     let [a, b] = &spec.ends;

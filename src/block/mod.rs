@@ -5,6 +5,7 @@ pub mod ota;
 pub mod parts;
 pub mod s2d;
 mod schematic;
+mod sinks;
 
 use crate::cell::{Cell, Port, Role};
 use crate::device::{self, TapKind};
@@ -16,7 +17,7 @@ use crate::error::Error;
 use std::rc::Rc;
 
 /// Every cell that `build` writes, in order.
-pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d_drivers", "s2d_ota", "s2d"];
+pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d_drivers", "s2d_ota", "s2d_sinks", "s2d"];
 
 pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
@@ -28,6 +29,7 @@ pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
         rdeg(kit, sizes)?,
         drivers::drivers(kit, sizes)?,
         ota::ota(kit, sizes)?,
+        sinks::sinks(kit, sizes)?,
         s2d::schematic(kit, sizes)?,
     ])
 }

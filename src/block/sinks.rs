@@ -1,0 +1,193 @@
+//! The two current sinks with their R12 resistors and boost amplifiers. The sink pair and the R12 array sit in
+//! a row above a channel of met2 tracks, and the two boosts sit side by side below it.
+
+use super::ota;
+use super::s2d::{self, Well};
+use crate::cell::{Cell, Port};
+use crate::device;
+use crate::error::Error;
+use crate::geom::{nm, Coord, Rect, Transform};
+use crate::kit::Kit;
+use crate::prim::{self, Drawn, MatchedArraySpec};
+use crate::sizes::Sizes;
+use std::rc::Rc;
+
+const LINE: Coord = 400;
+const PITCH: Coord = 800;
+const RAIL: Coord = 800;
+const CLEAR: Coord = 1000;
+// a met3 line must keep capm.space_met3 from the Miller capacitor at the boost's right edge
+const MIM_CLEAR: Coord = 1400;
+
+/// Channel tracks from the bottom up. VBP comes first so that the boosts reach it on met2 without crossing
+/// another track. K1 and K2 are the sink sources again, as sense lines.
+const TRACKS: &[&str] = &["VBP", "VDD", "VSS", "V12", "K1", "K2", "G1", "G2", "S1", "S2"];
+
+/// A vertical line from a group to a channel track.
+struct Drop {
+    net: &'static str,
+    layer: &'static str,
+    rect: Rect,
+}
+
+/// A child's pin rectangles of one net, in the parent's coordinates.
+fn pins(cell: &Cell, at: &Transform, net: &str) -> Vec<Rect> {
+    cell.pins.iter().filter(|pin| pin.net == net).map(|pin| at.apply(&pin.rect)).collect()
+}
+
+/// The highest met1 shape of a cell that spans the whole width of `side`, which for a ring's bottom side is
+/// the ring's top side.
+fn ring_top(cell: &Cell, side: &Rect) -> Rect {
+    cell.flat_on("met1")
+        .into_iter()
+        .filter(|rect| rect.x0 <= side.x0 && rect.x1 >= side.x1)
+        .max_by_key(|rect| rect.y1)
+        .unwrap()
+}
+
+pub fn sinks(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
+    let part = s2d::parts().into_iter().find(|part| part.name == "s2d_sinks").expect("s2d_sinks is a part");
+    let ports: Vec<Port> = part.ports.iter().map(|(port, _)| port.clone()).collect();
+    let mut core = Cell::new("s2d_sinks_core");
+
+    // groups
+    let pair = Rc::new(super::sink_pair(kit, sizes)?);
+    let boost = Rc::new(ota::two_stage(kit, sizes, "s2d_boost", "boost", Well::Tail)?);
+    let strip = sizes.res.get("r12").ok_or_else(|| Error("the sizes have no [res.r12]".into()))?;
+    if strip.units != 1 {
+        return Err(Error(format!("s2d_sinks: R12 is drawn as single units in parallel, not chains of {}", strip.units)));
+    }
+    let w = nm(strip.w);
+    let spec = MatchedArraySpec {
+        w,
+        body: device::poly_length(kit, w, strip.ohms * strip.parallel as f64),
+        units: strip.parallel,
+        a: "S1".into(),
+        b: "S2".into(),
+        sub: kit.substrate.clone(),
+    };
+    let (r12, r12_drawn) = prim::resistor_pair(kit, "s2d_sinks_r12", &spec)?;
+    let r12_box = r12.drawn_bbox().unwrap();
+    let boost_box = boost.drawn_bbox().unwrap();
+    let pair_box = pair.drawn_bbox().unwrap();
+
+    // boosts, each with its inputs' lines in the channel on its left
+    let boost1_x = 2 * PITCH + CLEAR;
+    let boost2_x = boost1_x + boost_box.width() + MIM_CLEAR + 2 * PITCH + CLEAR;
+    let mut drops: Vec<Drop> = Vec::new();
+    let mut boosts = Vec::new();
+    for (side, x) in [(1, boost1_x), (2, boost2_x)] {
+        let (gate, source) = if side == 1 { ("G1", "S1") } else { ("G2", "S2") };
+        let at = Transform::shift(x, 0);
+        let nets = [("INP", "V12"), ("INN", source), ("OUT", gate), ("VBP", "VBP"), ("VDD", "VDD"), ("VSS", "VSS")];
+        core.place_on(&format!("BOOST{side}"), boost.clone(), at, &nets);
+        boosts.push((side, x, at));
+    }
+    let channel_y0 = boost_box.height() + CLEAR;
+    let track = |net: &str| {
+        let index = TRACKS.iter().position(|known| *known == net).unwrap() as Coord;
+        Rect::new(0, channel_y0 + index * PITCH, 0, channel_y0 + index * PITCH + LINE)
+    };
+    let top_y = track(TRACKS[TRACKS.len() - 1]).y1 + CLEAR;
+
+    for &(side, x, at) in &boosts {
+        let (gate, sense) = if side == 1 { ("G1", "K1") } else { ("G2", "K2") };
+
+        // inputs from the left
+        for (port, net, column) in [("INP", "V12", x - CLEAR - 2 * PITCH), ("INN", sense, x - CLEAR - PITCH)] {
+            let pin = pins(&boost, &at, port)[0];
+            core.add("met2", Rect::new(column, pin.y0, pin.x1, pin.y1));
+            let end = Rect::new(column, pin.y0, column + LINE, pin.y1);
+            device::via_stack(&mut core, kit, end, "met2", "met3");
+            drops.push(Drop { net, layer: "met3", rect: end });
+        }
+
+        // output bus up to the sink's gate track
+        let out = pins(&boost, &at, "OUT")[0];
+        drops.push(Drop { net: gate, layer: "met3", rect: Rect::new(out.x0, out.y0, out.x1, out.y1) });
+
+        // VBP on met2 straight up from the end of its track
+        let vbp = pins(&boost, &at, "VBP")[0];
+        drops.push(Drop { net: "VBP", layer: "met2", rect: vbp });
+
+        // rails from the tops of the PMOS and NMOS rings
+        let vdd = at.apply(&ring_top(&boost, &boost.pins.iter().find(|pin| pin.net == "VDD").unwrap().rect));
+        drops.push(Drop { net: "VDD", layer: "met1", rect: Rect::new(vdd.x0 + CLEAR, vdd.y0, vdd.x0 + CLEAR + RAIL, vdd.y1) });
+        let vss = at.apply(&ring_top(&boost, &boost.pins.iter().find(|pin| pin.net == "VSS").unwrap().rect));
+        drops.push(Drop { net: "VSS", layer: "met1", rect: Rect::new(vss.x1 - 2 * CLEAR - RAIL, vss.y0, vss.x1 - 2 * CLEAR, vss.y1) });
+    }
+
+    // R12 and the sink pair above the channel; the pair is flipped so that its drains end near the top edge
+    let r12_at = Transform::shift(boost1_x - r12_box.x0, top_y - r12_box.y0);
+    let pair_x = boost1_x + r12_box.width() + CLEAR;
+    let pair_at = Transform::mirrored(pair_x - pair_box.x0, top_y + pair_box.y1);
+    core.place("R12", Rc::new(r12), r12_at);
+    let nets = [("D1", "X1"), ("D2", "X2"), ("G1", "G1"), ("G2", "G2"), ("S1", "S1"), ("S2", "S2"), ("VSS", "VSS")];
+    core.place_on("SINK", pair.clone(), pair_at, &nets);
+    let top_edge = top_y + pair_box.height();
+
+    for net in ["G1", "G2", "S1", "S2"] {
+        let bar = pins(&pair, &pair_at, net)[0];
+        drops.push(Drop { net, layer: "met3", rect: bar });
+    }
+    // Each boost senses its source at R12 on a sense line of its own, so that the drop along the source track
+    // from the sink stays outside the loop and out of the sink current.
+    for (net, layer, rect) in &r12_drawn.terminals {
+        let rect = r12_at.apply(rect);
+        match (net.as_str(), layer.as_str()) {
+            ("S1", "met3") => {
+                drops.push(Drop { net: "S1", layer: "met3", rect });
+                drops.push(Drop { net: "K1", layer: "met3", rect });
+            }
+            ("S2", "met2") => {
+                let end = Rect::new(rect.x0, rect.y0, rect.x1, rect.y0 + LINE);
+                device::via_stack(&mut core, kit, end, "met2", "met3");
+                drops.push(Drop { net: "S2", layer: "met3", rect: end });
+                drops.push(Drop { net: "K2", layer: "met3", rect: end });
+            }
+            _ => {}
+        }
+    }
+    let r12_ring = r12_at.apply(&r12_drawn.terminals.iter().find(|(net, layer, _)| net == "VSS" && layer == "met1").unwrap().2);
+    drops.push(Drop { net: "VSS", layer: "met1", rect: Rect::new(r12_ring.x0 + CLEAR, r12_ring.y0, r12_ring.x0 + CLEAR + RAIL, r12_ring.y1) });
+    let pair_ring = pair_at.apply(&ring_top(&pair, &pair.pins.iter().find(|pin| pin.net == "VSS").unwrap().rect));
+    drops.push(Drop { net: "VSS", layer: "met1", rect: Rect::new(pair_ring.x0 + CLEAR, pair_ring.y0, pair_ring.x0 + CLEAR + RAIL, pair_ring.y1) });
+
+    // drains straight up to the top edge
+    let mut drawn = Drawn::default();
+    for (port, net) in [("D1", "X1"), ("D2", "X2")] {
+        let bar = pins(&pair, &pair_at, port)[0];
+        core.add("met3", Rect::new(bar.x0, bar.y0, bar.x1, top_edge));
+        drawn.terminals.push((net.into(), "met3".into(), Rect::new(bar.x0, top_edge - 2 * LINE, bar.x1, top_edge)));
+    }
+
+    // lines to their tracks, and the tracks from end to end
+    let mut spans: Vec<(&str, Coord, Coord)> = Vec::new();
+    for drop in &drops {
+        let line = track(drop.net);
+        let reach = Rect::new(drop.rect.x0, line.y0.min(drop.rect.y0), drop.rect.x1, line.y1.max(drop.rect.y1));
+        core.add(drop.layer, reach);
+        let landing = Rect::new(drop.rect.x0, line.y0, drop.rect.x1, line.y1);
+        match drop.layer {
+            "met1" => {
+                device::via_stack(&mut core, kit, landing, "met1", "met2");
+            }
+            "met3" => {
+                device::via_stack(&mut core, kit, landing, "met2", "met3");
+            }
+            _ => {}
+        }
+        spans.push((drop.net, drop.rect.x0, drop.rect.x1));
+    }
+    for net in TRACKS {
+        let line = track(net);
+        let mut x0 = spans.iter().filter(|(n, _, _)| n == net).map(|(_, x0, _)| *x0).min().unwrap();
+        let x1 = spans.iter().filter(|(n, _, _)| n == net).map(|(_, _, x1)| *x1).max().unwrap();
+        if ports.iter().any(|port| port.name == *net) {
+            x0 = 0;
+            drawn.terminals.push((net.to_string(), "met2".into(), Rect::new(0, line.y0, 2 * LINE, line.y1)));
+        }
+        core.add("met2", Rect::new(x0, line.y0, x1, line.y1));
+    }
+    Ok(super::top("s2d_sinks", &ports, core, &drawn))
+}
