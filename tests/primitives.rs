@@ -388,3 +388,36 @@ fn an_lvt_centroid_pair_gets_one_implant_a_row() {
     assert!(drawn.units.iter().all(|(_, diff)| implant.iter().any(|r| r.contains(diff))));
     assert!(implant[0].y1 + kit.rule("lvtn.space") <= implant[1].y0 || implant[1].y1 + kit.rule("lvtn.space") <= implant[0].y0);
 }
+
+fn matched_array(units: usize) -> Result<(rigpair::cell::Cell, prim::Drawn), rigpair::error::Error> {
+    let kit = kit();
+    let w = nm(2.85);
+    let spec = prim::MatchedArraySpec { w, body: device::poly_length(&kit, w, 1000.0), units, a: "S1".into(), b: "S2".into(), sub: "VSS".into() };
+    prim::resistor_pair(&kit, "r12", &spec)
+}
+
+#[test]
+fn matched_resistors_share_one_centroid_between_dummies() {
+    for units in [1, 2] {
+        let (cell, drawn) = matched_array(units).unwrap();
+        let (ax, ay) = prim::centroid(&drawn.units, Slot::A);
+        let (bx, by) = prim::centroid(&drawn.units, Slot::B);
+        if units == 2 {
+            assert!((ax - bx).abs() < 1.0 && (ay - by).abs() < 1.0, "A at ({ax}, {ay}), B at ({bx}, {by})");
+        }
+        let mut strips = drawn.units.clone();
+        strips.sort_by_key(|(_, r)| r.x0);
+        assert_eq!(strips.first().unwrap().0, Slot::Dummy);
+        assert_eq!(strips.last().unwrap().0, Slot::Dummy);
+        for net in ["S1", "S2"] {
+            let live: Vec<_> = cell.devices.iter().filter(|d| !d.dummy && d.nets[0] == net).collect();
+            assert_eq!(live.len(), units, "{net}");
+            assert!(live.iter().all(|d| d.nets[1] == "VSS" && d.nets[2] == "VSS"));
+        }
+    }
+}
+
+#[test]
+fn matched_resistors_refuse_a_split_b() {
+    assert!(matched_array(3).is_err());
+}

@@ -16,7 +16,9 @@ guard ring), `s2d_fold_pair` (the two PMOS fold sources as a centroid pair in an
 drawn once as `s2d_ota`, which the converter will place twice, mirrored. Its input pair, its NMOS mirror
 with the second stage and its PMOS tail with the load each sit in one row between dummies and in a ring of
 their own, and the Miller capacitor is a cap_mim_m3_1 drawn by our code. The same code draws the sinks'
-boost amplifier. The layout of the whole converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
+boost amplifier. The sinks are drawn as `s2d_sinks`, which holds the sink pair, the two R12 resistors as
+one row of four res_high_po units between dummies (interleaved ABBA, so that both sides share a centroid) and
+the two boosts, and each boost senses its sink's source at R12 on a line of its own. The layout of the whole converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
 the specification that is not built or not met yet.
 
 ## Commands
