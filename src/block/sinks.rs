@@ -1,5 +1,5 @@
-//! The two current sinks with their R12 resistors and boost amplifiers. The sink pair and the R12 array sit in
-//! a row above a channel of met2 tracks, and the two boosts sit side by side below it.
+//! The two current sinks with their R12 resistors and boost amplifiers, in one row above a channel of met2
+//! tracks.
 
 use super::ota;
 use super::s2d::{self, Well};
@@ -16,10 +16,8 @@ const LINE: Coord = 400;
 const PITCH: Coord = 800;
 const RAIL: Coord = 800;
 const CLEAR: Coord = 1000;
-// a met3 line must keep capm.space_met3 from the Miller capacitor at the boost's right edge
-const MIM_CLEAR: Coord = 1400;
 
-/// Channel tracks from the bottom up. VBP comes first so that the boosts reach it on met2 without crossing
+/// Channel tracks from the top down. VBP comes first so that the boosts reach it on met2 without crossing
 /// another track. K1 and K2 are the sink sources again, as sense lines.
 const TRACKS: &[&str] = &["VBP", "VDD", "VSS", "V12", "K1", "K2", "G1", "G2", "S1", "S2"];
 
@@ -43,6 +41,16 @@ fn ring_top(cell: &Cell, side: &Rect) -> Rect {
         .filter(|rect| rect.x0 <= side.x0 && rect.x1 >= side.x1)
         .max_by_key(|rect| rect.y1)
         .unwrap()
+}
+
+/// The corner of a boost left of its buses and above its input pair, as the x where the buses begin and the
+/// depth of the free region below the top edge.
+fn free_corner(boost: &Cell) -> (Coord, Coord) {
+    let shapes: Vec<Rect> = boost.flat_shapes().into_iter().filter(|shape| shape.layer != "boundary").map(|shape| shape.rect).collect();
+    let buses = boost.flat_on("met3").iter().map(|rect| rect.x0).min().unwrap();
+    let below = shapes.iter().filter(|rect| rect.x0 < buses).map(|rect| rect.y1).max().unwrap();
+    let top = shapes.iter().map(|rect| rect.y1).max().unwrap();
+    (buses, top - below)
 }
 
 pub fn sinks(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
@@ -71,27 +79,33 @@ pub fn sinks(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let boost_box = boost.drawn_bbox().unwrap();
     let pair_box = pair.drawn_bbox().unwrap();
 
-    // boosts, each with its inputs' lines in the channel on its left
-    let boost1_x = 2 * PITCH + CLEAR;
-    let boost2_x = boost1_x + boost_box.width() + MIM_CLEAR + 2 * PITCH + CLEAR;
-    let mut drops: Vec<Drop> = Vec::new();
-    let mut boosts = Vec::new();
-    for (side, x) in [(1, boost1_x), (2, boost2_x)] {
-        let (gate, source) = if side == 1 { ("G1", "S1") } else { ("G2", "S2") };
-        let at = Transform::shift(x, 0);
-        let nets = [("INP", "V12"), ("INN", source), ("OUT", gate), ("VBP", "VBP"), ("VDD", "VDD"), ("VSS", "VSS")];
-        core.place_on(&format!("BOOST{side}"), boost.clone(), at, &nets);
-        boosts.push((side, x, at));
-    }
-    let channel_y0 = boost_box.height() + CLEAR;
+    // The boosts are flipped so that their pins face the channel below them. R12 sits in the corner that each
+    // boost leaves free left of its buses, and the sink pair sits between the boosts at the top edge, flipped
+    // too, so that its drains end there.
+    let boost1_x = 2 * PITCH + 2 * CLEAR;
+    let pair_x = boost1_x + boost_box.width() + CLEAR;
+    let boost2_x = pair_x + pair_box.width() + 2 * CLEAR + 2 * PITCH;
+    let channel_top = (TRACKS.len() as Coord - 1) * PITCH + LINE;
+    let boost_y = channel_top + CLEAR;
+    let top_edge = boost_y + boost_box.height();
     let track = |net: &str| {
         let index = TRACKS.iter().position(|known| *known == net).unwrap() as Coord;
-        Rect::new(0, channel_y0 + index * PITCH, 0, channel_y0 + index * PITCH + LINE)
+        Rect::new(0, channel_top - index * PITCH - LINE, 0, channel_top - index * PITCH)
     };
-    let top_y = track(TRACKS[TRACKS.len() - 1]).y1 + CLEAR;
 
-    for &(side, x, at) in &boosts {
-        let (gate, sense) = if side == 1 { ("G1", "K1") } else { ("G2", "K2") };
+    let (corner_x, corner_depth) = free_corner(&boost);
+    // R12 holds no met3 near its edges, so it may come close to the buses and to the boost's input lines
+    let r12_x1 = boost1_x + corner_x - 300;
+    if r12_box.height() + CLEAR > corner_depth || r12_x1 - r12_box.width() < boost1_x - CLEAR - PITCH + LINE + 200 {
+        return Err(Error(format!("s2d_sinks: R12 ({} by {} nm) does not fit beside the boost's buses", r12_box.width(), r12_box.height())));
+    }
+
+    let mut drops: Vec<Drop> = Vec::new();
+    for (side, x) in [(1, boost1_x), (2, boost2_x)] {
+        let (gate, source, sense) = if side == 1 { ("G1", "S1", "K1") } else { ("G2", "S2", "K2") };
+        let at = Transform::mirrored(x - boost_box.x0, top_edge + boost_box.y0);
+        let nets = [("INP", "V12"), ("INN", source), ("OUT", gate), ("VBP", "VBP"), ("VDD", "VDD"), ("VSS", "VSS")];
+        core.place_on(&format!("BOOST{side}"), boost.clone(), at, &nets);
 
         // inputs from the left
         for (port, net, column) in [("INP", "V12", x - CLEAR - 2 * PITCH), ("INN", sense, x - CLEAR - PITCH)] {
@@ -102,29 +116,26 @@ pub fn sinks(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
             drops.push(Drop { net, layer: "met3", rect: end });
         }
 
-        // output bus up to the sink's gate track
+        // output bus down to the sink's gate track
         let out = pins(&boost, &at, "OUT")[0];
-        drops.push(Drop { net: gate, layer: "met3", rect: Rect::new(out.x0, out.y0, out.x1, out.y1) });
+        drops.push(Drop { net: gate, layer: "met3", rect: out });
 
-        // VBP on met2 straight up from the end of its track
+        // VBP on met2 straight down from the end of its track
         let vbp = pins(&boost, &at, "VBP")[0];
         drops.push(Drop { net: "VBP", layer: "met2", rect: vbp });
 
-        // rails from the tops of the PMOS and NMOS rings
+        // rails from the far sides of the PMOS and NMOS rings, which face the channel
         let vdd = at.apply(&ring_top(&boost, &boost.pins.iter().find(|pin| pin.net == "VDD").unwrap().rect));
         drops.push(Drop { net: "VDD", layer: "met1", rect: Rect::new(vdd.x0 + CLEAR, vdd.y0, vdd.x0 + CLEAR + RAIL, vdd.y1) });
         let vss = at.apply(&ring_top(&boost, &boost.pins.iter().find(|pin| pin.net == "VSS").unwrap().rect));
         drops.push(Drop { net: "VSS", layer: "met1", rect: Rect::new(vss.x1 - 2 * CLEAR - RAIL, vss.y0, vss.x1 - 2 * CLEAR, vss.y1) });
     }
 
-    // R12 and the sink pair above the channel; the pair is flipped so that its drains end near the top edge
-    let r12_at = Transform::shift(boost1_x - r12_box.x0, top_y - r12_box.y0);
-    let pair_x = boost1_x + r12_box.width() + CLEAR;
-    let pair_at = Transform::mirrored(pair_x - pair_box.x0, top_y + pair_box.y1);
+    let r12_at = Transform::shift(r12_x1 - r12_box.x1, boost_y - r12_box.y0);
+    let pair_at = Transform::mirrored(pair_x - pair_box.x0, top_edge + pair_box.y0);
     core.place("R12", Rc::new(r12), r12_at);
     let nets = [("D1", "X1"), ("D2", "X2"), ("G1", "G1"), ("G2", "G2"), ("S1", "S1"), ("S2", "S2"), ("VSS", "VSS")];
     core.place_on("SINK", pair.clone(), pair_at, &nets);
-    let top_edge = top_y + pair_box.height();
 
     for net in ["G1", "G2", "S1", "S2"] {
         let bar = pins(&pair, &pair_at, net)[0];
