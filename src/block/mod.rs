@@ -8,6 +8,7 @@ pub mod parts;
 mod rows;
 pub mod s2d;
 mod schematic;
+mod sinks;
 
 use crate::cell::{Cell, Port, Role};
 use crate::device::{self, TapKind};
@@ -19,7 +20,7 @@ use crate::error::Error;
 use std::rc::Rc;
 
 /// Every cell that `build` writes, in order.
-pub const CELLS: &[&str] = &["s2d_followers", "s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d_rows", "s2d_drivers", "s2d_ota", "s2d_bias", "s2d"];
+pub const CELLS: &[&str] = &["s2d_followers", "s2d_sink_pair", "s2d_sinks", "s2d_fold_pair", "s2d_rdeg", "s2d_rows", "s2d_drivers", "s2d_ota", "s2d_bias", "s2d"];
 
 pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
@@ -28,6 +29,7 @@ pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     Ok(vec![
         followers::followers(kit, sizes)?,
         sink_pair(kit, sizes)?,
+        sinks::sinks(kit, sizes)?,
         fold_pair(kit, sizes)?,
         rdeg(kit, sizes)?,
         rows::rows(kit, sizes)?,

@@ -20,7 +20,10 @@ boost amplifier. `s2d_followers` holds the two followers, each in its own isolat
 n-well. The bias block is drawn as `s2d_bias`: the replica of R as 41 res_high_po units of R's own
 kind in two rows with dummies in a p-tap ring, the IBIAS mirror, the VBP diode with the replica PMOS and the
 amplifier's NMOS mirror each in one row between dummies, the amplifier's lvt pair in its own n-tap ring, and
-the V12 capacitor. The layout of the whole converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
+the V12 capacitor. The sinks are drawn as `s2d_sinks`, which holds the sink pair, the two R12 resistors as
+one row of four res_high_po units between dummies (interleaved ABBA, so that both sides share a centroid) and
+the two boosts, and each boost senses its sink's source at R12 on a line of its own. The layout of the whole
+converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
 the specification that is not built or not met yet.
 
 ## Commands
