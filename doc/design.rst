@@ -390,6 +390,16 @@ sign-off's drc, lvs, pex and lef checks (``make check``).
      - the code logic as a strip of our own inverters and NOR gates, the NMOS in a p-tap ring and the PMOS
        in an n-tap ring, codes in at the bottom and gate levels out at the top
      - G5 to G0, T4 to T0, the gate levels, VDD, VSS
+   * - ``s2d_sinks``
+     - the sink pair placed as a child, the two R12 resistors as one ABBA row of four res_high_po units
+       between dummies in a p-tap ring, and two boost amplifiers from the OTA's drawing code, each sensing
+       its sink's source at R12 on a line of its own
+     - X1, X2, V12, VBP, VDD, VSS
+   * - ``s2d_bias``
+     - the replica of R as 41 res_high_po units in two rows with dummies in a p-tap ring, the IBIAS mirror,
+       the PMOS row with the VBP diode, the tail and the replica device, the amplifier's NMOS mirror, its
+       lvt pair in an n-tap ring, and the 20 x 20 um V12 capacitor
+     - IBIAS, REF, VBP, VPR, V12, VDD, VSS
 
 Every drawn part is checked against the converter's schematic by ``tests/parts.rs``: the part's devices,
 dummies left out, must be the devices that the flat schematic gives it (``s2d::parts()`` cuts them by name
@@ -401,7 +411,7 @@ Parasitics on X1, X2, F1 and F2
 The phase budget counts the capacitance on X1, and the folding nodes sit in the follower loop, so each part
 keeps these nodes short. The extracted wiring on each part's port, from ``python3 benches/node_caps.py
 build/signoff/s2d_sky130/netlists/CELL.spice NET`` after ``signoff run signoff/s2d_sky130.toml --only
-drc,lvs,pex,lef,rebuilt`` on commit 7507727, is below (X2 and F2 are the mirror images, within 4 fF). The
+drc,lvs,pex,lef,rebuilt`` on commits 7507727 and 20310ac (the sinks), is below (X2 and F2 are the mirror images, within 4 fF). The
 total includes the coupling to other nets, and the part to the rails and substrate is given apart.
 
 .. list-table::
@@ -416,9 +426,9 @@ total includes the coupling to other nets, and the part to the rails and substra
      - 16.3 fF
      - 9.1 fF
    * - X1
-     - sink pair (D1)
-     - 16.0 fF
-     - 2.0 fF
+     - sinks with R12 and the boosts (X1), which hold the sink pair's 16.0 and 2.0 fF
+     - 16.6 fF
+     - 2.1 fF
    * - X1
      - R (X1)
      - 1.2 fF
