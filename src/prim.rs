@@ -237,23 +237,58 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
     if spec.units == 0 {
         return Err(Error(format!("{name}: a resistor array needs at least one unit")));
     }
-    if !kit.resistor.widths.iter().any(|w| crate::geom::nm(*w) == spec.w) {
-        return Err(Error(format!("{name}: {} um is not a width of {}", crate::geom::um(spec.w), kit.model("res"))));
+    check_strip(kit, name, spec.w, spec.body)?;
+    let nets: Vec<[String; 2]> = (0..spec.units).map(|unit| series_nets(spec, unit)).collect();
+    let (mut cell, mut drawn, pads) = strip_array(kit, name, spec.w, spec.body, &nets, &spec.sub);
+
+    // terminals on met1 over the end heads
+    for (net, heads, end) in terminal_heads(spec, &pads) {
+        let pad = device::via_stack(&mut cell, kit, heads[end], "li1", "met1");
+        drawn.terminals.push((net, "met1".into(), pad));
+    }
+    Ok((cell, drawn))
+}
+
+/// Resistor strips that each join their own two nets, side by side in one array with a dummy at each end,
+/// inside a p-tap ring on the substrate net. Heads of one net next to each other are joined on li1. Every
+/// head is returned as an li1 terminal, for the caller to contact where it suits the routing.
+pub fn resistor_legs(kit: &Kit, name: &str, w: Coord, body: Coord, legs: &[[String; 2]], sub: &str) -> Result<(Cell, Drawn), Error> {
+    if legs.is_empty() {
+        return Err(Error(format!("{name}: a resistor array needs at least one unit")));
+    }
+    check_strip(kit, name, w, body)?;
+    let (cell, mut drawn, pads) = strip_array(kit, name, w, body, legs, sub);
+    for (nets, heads) in &pads[1..pads.len() - 1] {
+        for end in 0..2 {
+            drawn.terminals.push((nets[end].clone(), "li1".into(), heads[end]));
+        }
+    }
+    Ok((cell, drawn))
+}
+
+fn check_strip(kit: &Kit, name: &str, w: Coord, body: Coord) -> Result<(), Error> {
+    if !kit.resistor.widths.iter().any(|known| crate::geom::nm(*known) == w) {
+        return Err(Error(format!("{name}: {} um is not a width of {}", crate::geom::um(w), kit.model("res"))));
     }
     let shortest = crate::geom::nm(kit.resistor.min_body_um);
-    if spec.body < shortest {
+    if body < shortest {
         return Err(Error(format!(
             "{name}: a unit of {} um is shorter than the {} um that the extractor accepts; use a wider strip or fewer units",
-            crate::geom::um(spec.body),
+            crate::geom::um(body),
             crate::geom::um(shortest)
         )));
     }
+    Ok(())
+}
+
+/// The strips of an array with their dummies, implants and ring; the ring's bottom side is the substrate's
+/// terminal. Returns the nets and li1 heads of every strip, dummies included.
+fn strip_array(kit: &Kit, name: &str, w: Coord, body: Coord, nets: &[[String; 2]], sub: &str) -> (Cell, Drawn, Vec<([String; 2], [Rect; 2])>) {
     let mut cell = Cell::new(name);
     let mut drawn = Drawn::default();
     let gap = (kit.rule("npc.space") + 2 * kit.rule("rpoly.npc_enc")).max(kit.rule("rpoly.space"));
-    let pitch = spec.w + kit.snap(gap);
-    let sub = spec.sub.as_str();
-    let count = spec.units + 2;
+    let pitch = w + kit.snap(gap);
+    let count = nets.len() + 2;
     let mut pads = Vec::new();
     for index in 0..count {
         let x = index as Coord * pitch;
@@ -262,10 +297,10 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
         let ends = if dummy {
             [sub.to_string(), sub.to_string()]
         } else {
-            series_nets(spec, unit)
+            nets[unit].clone()
         };
         let device_name = if dummy { format!("D{index}") } else { format!("R{unit}") };
-        let (poly, heads) = device::poly_strip(&mut cell, kit, x, 0, spec.w, spec.body, [&ends[0], &ends[1]], sub, &device_name, dummy);
+        let (poly, heads) = device::poly_strip(&mut cell, kit, x, 0, w, body, [&ends[0], &ends[1]], sub, &device_name, dummy);
         drawn.units.push((if dummy { Slot::Dummy } else { Slot::A }, poly));
         pads.push((ends, heads));
     }
@@ -298,13 +333,8 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
         }
     }
 
-    // terminals on met1 over the end heads
-    for (net, heads, end) in terminal_heads(spec, &pads) {
-        let pad = device::via_stack(&mut cell, kit, heads[end], "li1", "met1");
-        drawn.terminals.push((net, "met1".into(), pad));
-    }
-    drawn.terminals.push((spec.sub.clone(), "met1".into(), sides[0]));
-    Ok((cell, drawn))
+    drawn.terminals.push((sub.to_string(), "met1".into(), sides[0]));
+    (cell, drawn, pads)
 }
 
 /// Nets at the bottom and top head of unit `index`.
