@@ -221,6 +221,24 @@ fn resistor_array_dummies_sit_at_both_ends() {
 }
 
 #[test]
+fn resistor_legs_keep_their_own_nets_and_join_a_shared_end_on_li1() {
+    let kit = kit();
+    let w = nm(0.35);
+    let legs: Vec<[String; 2]> = ["P", "N"].iter().map(|end| ["S".to_string(), end.to_string()]).collect();
+    let (cell, drawn) = prim::resistor_legs(&kit, "legs", w, nm(20.0), &legs, "VSS").unwrap();
+    let live: Vec<Vec<String>> = cell.devices.iter().filter(|d| !d.dummy).map(|d| d.nets.clone()).collect();
+    assert_eq!(live, vec![vec!["S".to_string(), "P".to_string(), "VSS".to_string()], vec!["S".to_string(), "N".to_string(), "VSS".to_string()]]);
+    assert_eq!(cell.devices.iter().filter(|d| d.dummy).count(), 2);
+    let heads: Vec<Rect> = drawn.terminals.iter().filter(|(net, layer, _)| net == "S" && layer == "li1").map(|(_, _, r)| *r).collect();
+    assert_eq!(heads.len(), 2);
+    let joined = heads[0].union(&heads[1]);
+    assert!(cell.flat_on("li1").iter().any(|r| r.contains(&joined)), "the shared heads are not joined");
+    let head = |net: &str| drawn.terminals.iter().find(|(n, _, _)| n == net).unwrap().2;
+    let (p, n) = (head("P"), head("N"));
+    assert!(!cell.flat_on("li1").iter().any(|r| r.intersects(&p) && r.intersects(&n)), "the far ends are shorted");
+}
+
+#[test]
 fn resistor_array_refuses_a_width_that_the_kit_lacks() {
     let kit = kit();
     let spec = ArraySpec { w: nm(2.0), body: nm(1.0), units: 2, joining: Joining::Series, ends: ["A".into(), "B".into()], sub: "VSS".into() };

@@ -1,5 +1,6 @@
 //! The s2d converter's cells, built from the primitives with sizes from the design file.
 
+mod cmfb;
 mod drivers;
 pub mod ota;
 pub mod parts;
@@ -16,13 +17,13 @@ use crate::error::Error;
 use std::rc::Rc;
 
 /// Every cell that `build` writes, in order.
-pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d_drivers", "s2d_ota", "s2d"];
+pub const CELLS: &[&str] = &["s2d_sink_pair", "s2d_fold_pair", "s2d_rdeg", "s2d_drivers", "s2d_ota", "s2d_cmfb", "s2d"];
 
 pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
         return Err(Error(format!("the sizes are for kit '{}', not '{}'", sizes.kit, kit.name)));
     }
-    Ok(vec![sink_pair(kit, sizes)?, fold_pair(kit, sizes)?, rdeg(kit, sizes)?, drivers::drivers(kit, sizes)?, ota::ota(kit, sizes)?, s2d::schematic(kit, sizes)?])
+    Ok(vec![sink_pair(kit, sizes)?, fold_pair(kit, sizes)?, rdeg(kit, sizes)?, drivers::drivers(kit, sizes)?, ota::ota(kit, sizes)?, cmfb::cmfb(kit, sizes)?, s2d::schematic(kit, sizes)?])
 }
 
 /// The two matched current sinks of the Π degeneration, one centroid pair in a p-tap ring to VSS.

@@ -200,7 +200,8 @@ fn output_stage(s: &mut Schematic) -> Result<(), Error> {
         s.mos(Fet::N, &format!("LOAD{side}_FAST"), "load_fast", [output, "cmfb_fast", "VSS", "VSS"])?;
         s.mos(Fet::N, &format!("LOAD{side}_SLOW"), "load_slow", [output, "cmfb_slow", "VSS", "VSS"])?;
         s.res(&format!("CMFB_R{side}"), "cmfb_sense", [output, "cmfb_sense"], "VSS")?;
-        s.cap(&format!("CMFB_C{side}"), "cmfb_bypass", [output, "cmfb_sense"])?;
+        // the top plate, with next to no capacitance to the substrate, is on the sense node
+        s.cap(&format!("CMFB_C{side}"), "cmfb_bypass", ["cmfb_sense", output])?;
     }
 
     // fast path

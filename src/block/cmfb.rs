@@ -1,0 +1,309 @@
+//! The output loads and the two-path common-mode feedback, drawn as s2d_cmfb. The sense legs and the
+//! slow path's input resistor stand in one tall array on the left, with the sense node at its foot. Every
+//! net between groups runs on its own met3 riser in a channel right of the array, and the groups are stacked
+//! right of the channel: the two bypass capacitors at the bottom, next to the sense node, then the fast
+//! pair, the PMOS tails, the NMOS loads with their mirrors, the slow mirror, the slow capacitor and the slow
+//! pair.
+
+use super::{s2d, top};
+use crate::cell::{Cell, Port};
+use crate::device::{self, Mim, TapKind};
+use crate::error::Error;
+use crate::geom::{nm, Coord, Rect, Transform};
+use crate::kit::Kit;
+use crate::prim::{self, Drawn, MosNets, RowSpec};
+use crate::sizes::{Mos, Sizes};
+use std::collections::BTreeMap;
+use std::rc::Rc;
+
+// 2 um between groups clears the 1.27 um between n-wells on different nets (nwell.2a)
+const GROUP_GAP: Coord = 2000;
+const RISER_WIDTH: Coord = 400;
+const RISER_PITCH: Coord = 1000;
+const LINE_WIDTH: Coord = 300;
+const STRAP_WIDTH: Coord = 600;
+const TAB: Coord = 800;
+
+/// Risers from the array outwards. The slow path's input sits between the two outputs, so that what it picks
+/// up from them is common mode, and the sense riser is the last, next to the bypass capacitors.
+const RISERS: &[&str] = &["VSS", "VDD", "VBP", "VOCM", "OUTP", "slow_in", "OUTN", "sdiode", "stail", "slow", "ftail", "fdiode", "fast", "sense"];
+
+fn nets(drain: &str, gate: &str, source: &str) -> MosNets {
+    MosNets { drain: drain.into(), gate: gate.into(), source: source.into() }
+}
+
+fn size<'a>(sizes: &'a Sizes, key: &str) -> Result<&'a Mos, Error> {
+    sizes.mos.get(key).ok_or_else(|| Error(format!("the sizes have no [mos.{key}]")))
+}
+
+/// A group placed in the core, with its terminals in the core's coordinates.
+struct Placed {
+    bbox: Rect,
+    /// Outer edge of the group's ring.
+    ring: Rect,
+    terminals: Vec<(String, String, Rect)>,
+}
+
+impl Placed {
+    fn all(&self, net: &str, layer: &str) -> Vec<Rect> {
+        self.terminals.iter().filter(|(n, l, _)| n == net && l == layer).map(|(_, _, r)| *r).collect()
+    }
+}
+
+/// Place a group with the lower-left corner of its drawing at (x, y), upside down if `flip`.
+fn place(core: &mut Cell, name: &str, group: (Cell, Drawn), x: Coord, y: Coord, flip: bool) -> Placed {
+    let (cell, drawn) = group;
+    let bbox = cell.drawn_bbox().unwrap();
+    let at = if flip { Transform::mirrored(x - bbox.x0, y + bbox.y1) } else { Transform::shift(x - bbox.x0, y - bbox.y0) };
+    core.place(name, Rc::new(cell), at);
+    Placed { bbox: at.apply(&bbox), ring: at.apply(&drawn.ring.unwrap().1), terminals: drawn.terminals.iter().map(|(net, layer, rect)| (net.clone(), layer.clone(), at.apply(rect))).collect() }
+}
+
+/// The met3 risers of the channel and the met2 lines that reach them.
+struct Channel {
+    x0: Coord,
+    spans: BTreeMap<String, (Coord, Coord)>,
+}
+
+impl Channel {
+    fn centre(&self, net: &str) -> Coord {
+        let index = RISERS.iter().position(|known| *known == net).unwrap_or_else(|| panic!("no riser for {net}"));
+        self.x0 + index as Coord * RISER_PITCH + RISER_WIDTH / 2
+    }
+
+    fn extend(&mut self, net: &str, y0: Coord, y1: Coord) {
+        let span = self.spans.entry(net.to_string()).or_insert((y0, y1));
+        *span = (span.0.min(y0), span.1.max(y1));
+    }
+
+    /// A met2 line at height y from the riser of `net` to x, with a via2 onto the riser.
+    fn reach(&mut self, core: &mut Cell, kit: &Kit, net: &str, y: Coord, x: Coord) {
+        let centre = self.centre(net);
+        let size = kit.rule("via2.size");
+        let cut = Rect::centred(centre, y, size, size);
+        core.add("via2", cut);
+        let pad = core.add("met2", cut.grow_xy(kit.rule("via2.met2_enc_end"), kit.rule("via2.met2_enc")));
+        core.add("met3", cut.grow(kit.rule("via2.met3_enc")));
+        core.add("met2", Rect::new(x.min(pad.x0), y - LINE_WIDTH / 2, x.max(pad.x1), y + LINE_WIDTH / 2));
+        self.extend(net, y - RISER_WIDTH / 2, y + RISER_WIDTH / 2);
+    }
+
+    /// Every track of a group that ends on its left side lands on its riser.
+    fn land(&mut self, core: &mut Cell, kit: &Kit, group: &Placed) {
+        for (net, layer, track) in &group.terminals {
+            if layer == "met2" {
+                self.reach(core, kit, net, track.cy(), track.x0 + 10);
+            }
+        }
+    }
+
+    fn draw(&self, core: &mut Cell) -> BTreeMap<String, Rect> {
+        let mut risers = BTreeMap::new();
+        for (net, (y0, y1)) in &self.spans {
+            let x = self.centre(net) - RISER_WIDTH / 2;
+            // a riser with one landing still meets the met3 area rule
+            let (y0, y1) = if y1 - y0 < 1000 { ((y0 + y1) / 2 - 500, (y0 + y1) / 2 + 500) } else { (*y0, *y1) };
+            risers.insert(net.clone(), core.add("met3", Rect::new(x, y0, x + RISER_WIDTH, y1)));
+        }
+        risers
+    }
+}
+
+/// A met3 tab below a bottom plate's left corner, `depth` deep, and the y of the via2 near its foot.
+fn plate_tab(core: &mut Cell, kit: &Kit, mim: &Mim, depth: Coord) -> (Coord, Coord) {
+    let tab = core.add("met3", Rect::new(mim.bottom.x0, mim.bottom.y0 - depth, mim.bottom.x0 + TAB, mim.bottom.y0 + 10));
+    let y = tab.y0 + kit.rule("via2.size") / 2 + kit.rule("via2.met3_enc") + 100;
+    (tab.cx(), y)
+}
+
+/// A via2 at (x, y) with its landings, for a tab to its met2 line.
+fn tab_via(core: &mut Cell, kit: &Kit, x: Coord, y: Coord) {
+    let size = kit.rule("via2.size");
+    let cut = Rect::centred(x, y, size, size);
+    core.add("via2", cut);
+    core.add("met2", cut.grow_xy(kit.rule("via2.met2_enc_end"), kit.rule("via2.met2_enc")));
+}
+
+pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
+    let part = s2d::parts().into_iter().find(|part| part.name == "s2d_cmfb").expect("s2d_cmfb is a part");
+    let ports: Vec<Port> = part.ports.iter().map(|(port, _)| port.clone()).collect();
+    let name = "s2d_cmfb";
+    let mut core = Cell::new("s2d_cmfb_core");
+
+    // sizes
+    let (load_fast, load_slow) = (size(sizes, "load_fast")?, size(sizes, "load_slow")?);
+    let (fast_diode, fast_out) = (size(sizes, "cmfb_fast_diode")?, size(sizes, "cmfb_fast_out")?);
+    let (fast_tail, fast_bias, slow_tail) = (size(sizes, "cmfb_fast_tail")?, size(sizes, "cmfb_fast_bias")?, size(sizes, "cmfb_slow_tail")?);
+    let (fast_in, slow_in, slow_mirror) = (size(sizes, "cmfb_fast_in")?, size(sizes, "cmfb_slow_in")?, size(sizes, "cmfb_slow_mirror")?);
+    let one_row = |group: &str, devices: &[&Mos]| -> Result<(), Error> {
+        if devices.iter().any(|mos| nm(mos.l) != nm(devices[0].l) || mos.flavor != devices[0].flavor) {
+            return Err(Error(format!("{name}: the {group} share one row and need one model and length")));
+        }
+        Ok(())
+    };
+    one_row("loads and fast-path NMOS", &[load_fast, load_slow, fast_diode, fast_out])?;
+    one_row("PMOS tails", &[fast_tail, fast_bias, slow_tail])?;
+    for (key, mos) in [("cmfb_fast_diode", fast_diode), ("cmfb_fast_out", fast_out), ("cmfb_fast_bias", fast_bias), ("cmfb_slow_tail", slow_tail), ("cmfb_fast_in", fast_in), ("cmfb_slow_in", slow_in), ("cmfb_slow_mirror", slow_mirror)] {
+        if mos.count != 1 {
+            return Err(Error(format!("{name}: mos.{key} is drawn as one device, not {}", mos.count)));
+        }
+    }
+    let model = |fet: &str, mos: &Mos| kit.mos_model(fet, mos.flavor.as_deref(), mos.l).map(str::to_string);
+
+    // loads and fast-path NMOS, 1.6/0.5: the diode, the output diode and the mirror in the middle, and the
+    // loads of the two outputs mirrored about them with P and N swapped
+    let unit = |nets: MosNets| (nm(load_fast.w), nets);
+    let half = [("OUTN", "fast"), ("OUTP", "fast"), ("OUTN", "fast"), ("OUTP", "fast"), ("OUTP", "slow"), ("OUTN", "slow"), ("OUTP", "fast")];
+    let swap = |output: &str| if output == "OUTP" { "OUTN" } else { "OUTP" };
+    if load_fast.count != 5 || load_slow.count != 2 {
+        return Err(Error(format!("{name}: the load row is planned for 5 fast and 2 slow loads an output, not {} and {}", load_fast.count, load_slow.count)));
+    }
+    let mut devices: Vec<(Coord, MosNets)> = half.iter().map(|(output, gate)| unit(nets(output, gate, "VSS"))).collect();
+    devices.push((nm(fast_diode.w), nets("fdiode", "fdiode", "VSS")));
+    devices.push((nm(fast_out.w), nets("fast", "fast", "VSS")));
+    devices.push((nm(fast_diode.w), nets("fast", "fdiode", "VSS")));
+    devices.extend(half.iter().rev().map(|(output, gate)| unit(nets(swap(output), gate, "VSS"))));
+    let loads = RowSpec { model: model("nfet", load_fast)?, l: nm(load_fast.l), devices, body: "VSS".into(), ring: TapKind::P };
+
+    // PMOS tails on VBP
+    let mut devices = Vec::new();
+    for index in 0..fast_tail.count {
+        devices.push((nm(fast_tail.w), nets("ftail", "VBP", "VDD")));
+        if index == 0 {
+            devices.push((nm(fast_bias.w), nets("fast", "VBP", "VDD")));
+        }
+    }
+    devices.push((nm(slow_tail.w), nets("stail", "VBP", "VDD")));
+    let tails = RowSpec { model: model("pfet", fast_tail)?, l: nm(fast_tail.l), devices, body: "VDD".into(), ring: TapKind::N };
+
+    // The reference side comes first, so that the sense gate's track is the outermost one and the sense
+    // riser reaches it without crossing another track.
+    let fast_pair = RowSpec {
+        model: model("pfet", fast_in)?,
+        l: nm(fast_in.l),
+        devices: vec![(nm(fast_in.w), nets("fast", "VOCM", "ftail")), (nm(fast_in.w), nets("fdiode", "sense", "ftail"))],
+        body: "VDD".into(),
+        ring: TapKind::N,
+    };
+    let slow_pair = RowSpec {
+        model: model("pfet", slow_in)?,
+        l: nm(slow_in.l),
+        devices: vec![(nm(slow_in.w), nets("slow", "VOCM", "stail")), (nm(slow_in.w), nets("sdiode", "slow_in", "stail"))],
+        body: "stail".into(),
+        ring: TapKind::N,
+    };
+    let slow_loads = RowSpec {
+        model: model("nfet", slow_mirror)?,
+        l: nm(slow_mirror.l),
+        devices: vec![(nm(slow_mirror.w), nets("slow", "sdiode", "VSS")), (nm(slow_mirror.w), nets("sdiode", "sdiode", "VSS"))],
+        body: "VSS".into(),
+        ring: TapKind::P,
+    };
+
+    // resistors: the two legs and the slow path's input, one strip each, sense node at the bottom
+    let strip = |key: &str| -> Result<(Coord, Coord), Error> {
+        let strip = sizes.res.get(key).ok_or_else(|| Error(format!("the sizes have no [res.{key}]")))?;
+        if strip.units != 1 || strip.parallel != 1 {
+            return Err(Error(format!("{name}: res.{key} is drawn as one strip")));
+        }
+        let w = nm(strip.w);
+        Ok((w, device::poly_length(kit, w, strip.ohms)))
+    };
+    let (sense_strip, isolation_strip) = (strip("cmfb_sense")?, strip("cmfb_isolation")?);
+    if sense_strip != isolation_strip {
+        return Err(Error(format!("{name}: the sense legs and the isolation resistor share one array and need one strip")));
+    }
+    let legs: Vec<[String; 2]> = ["OUTP", "slow_in", "OUTN"].iter().map(|end| ["sense".to_string(), end.to_string()]).collect();
+    let cap = |key: &str| -> Result<(Coord, Coord), Error> {
+        let cap = sizes.cap.get(key).ok_or_else(|| Error(format!("the sizes have no [cap.{key}]")))?;
+        if cap.count != 1 {
+            return Err(Error(format!("{name}: cap.{key} is drawn as one MIM, not {}", cap.count)));
+        }
+        Ok((nm(cap.w), nm(cap.l)))
+    };
+    let (bypass, integrator) = (cap("cmfb_bypass")?, cap("cmfb_slow")?);
+
+    // array and channel
+    let array = prim::resistor_legs(kit, &format!("{name}_legs"), sense_strip.0, sense_strip.1, &legs, "VSS")?;
+    let array = place(&mut core, "LEGS", array, 0, 0, false);
+    let mut channel = Channel { x0: array.bbox.x1 + RISER_PITCH, spans: BTreeMap::new() };
+    let sense_x = channel.centre("sense");
+    let enc = kit.rule("capm.met3_enc");
+    let capm_x = sense_x + RISER_WIDTH / 2 + kit.rule("capm.space_met3") + 200;
+    let group_x = capm_x - enc;
+
+    // sense node: the foot of the last leg over to its riser, below every other line
+    let sense_head = array.all("sense", "li1").into_iter().max_by_key(|head| head.x0).unwrap();
+    let sense_y = sense_head.y0 + 400;
+    let region = Rect::new(sense_head.x0, sense_y - 160, sense_head.x1, sense_y + 160);
+    device::via_stack(&mut core, kit, region, "li1", "met2");
+    channel.reach(&mut core, kit, "sense", sense_y, region.x0);
+
+    // bypass capacitors, top plates on the sense node
+    let plate_y = sense_y + 2400;
+    let (bw, bl) = bypass;
+    let cp = device::mim_cap(&mut core, kit, capm_x, plate_y + enc, bw, bl, ["sense", "OUTP"], "CP");
+    let cn_x = cp.bottom.x1 + GROUP_GAP + enc;
+    let cn = device::mim_cap(&mut core, kit, cn_x, plate_y + enc, bw, bl, ["sense", "OUTN"], "CN");
+    let (x, y) = plate_tab(&mut core, kit, &cp, 1000);
+    tab_via(&mut core, kit, x, y);
+    channel.reach(&mut core, kit, "OUTP", y, x);
+    let (x, y) = plate_tab(&mut core, kit, &cn, 1800);
+    tab_via(&mut core, kit, x, y);
+    channel.reach(&mut core, kit, "OUTN", y, x);
+    let strap_y = cp.top.cy();
+    let strap = Rect::new(sense_x - RISER_WIDTH / 2, strap_y - STRAP_WIDTH / 2, cn.top.cx(), strap_y + STRAP_WIDTH / 2);
+    device::via_stack(&mut core, kit, Rect::new(strap.x0, strap.y0, strap.x0 + RISER_WIDTH, strap.y1), "met3", "met4");
+    core.add("met4", strap);
+    channel.extend("sense", strap.y0, strap.y1);
+
+    // the groups above them
+    let fast = place(&mut core, "FAST", prim::mirror(kit, &format!("{name}_fast"), &fast_pair)?, group_x, cp.bottom.y1 + GROUP_GAP, true);
+    let tails = place(&mut core, "TAILS", prim::mirror(kit, &format!("{name}_tails"), &tails)?, group_x, fast.bbox.y1 + GROUP_GAP, false);
+    let loads = place(&mut core, "LOADS", prim::mirror(kit, &format!("{name}_loads"), &loads)?, group_x, tails.bbox.y1 + GROUP_GAP, false);
+    let mirror = place(&mut core, "SLOWMIRROR", prim::mirror(kit, &format!("{name}_slow_mirror"), &slow_loads)?, group_x, loads.bbox.y1 + GROUP_GAP, false);
+    let (iw, il) = integrator;
+    let cs_y = mirror.bbox.y1 + GROUP_GAP + TAB + 1000;
+    let cs = device::mim_cap(&mut core, kit, capm_x, cs_y + enc, iw, il, ["slow", "VSS"], "CS");
+    let slow = place(&mut core, "SLOWPAIR", prim::mirror(kit, &format!("{name}_slow_pair"), &slow_pair)?, group_x, cs.bottom.y1 + GROUP_GAP, false);
+    if slow.bbox.y1 > array.bbox.y1 {
+        return Err(Error(format!("{name}: the groups stand {:.1} um above the resistor array", (slow.bbox.y1 - array.bbox.y1) as f64 / 1000.0)));
+    }
+    for group in [&fast, &tails, &loads, &mirror, &slow] {
+        channel.land(&mut core, kit, group);
+    }
+
+    // the integrating capacitor: top plate on met4 to its riser, bottom plate on a tab to VSS
+    let y = cs.top.cy();
+    let x = channel.centre("slow") - RISER_WIDTH / 2;
+    device::via_stack(&mut core, kit, Rect::new(x, y - STRAP_WIDTH / 2, x + RISER_WIDTH, y + STRAP_WIDTH / 2), "met3", "met4");
+    core.add("met4", Rect::new(x, y - STRAP_WIDTH / 2, cs.top.x0 + STRAP_WIDTH, y + STRAP_WIDTH / 2));
+    channel.extend("slow", y - STRAP_WIDTH / 2, y + STRAP_WIDTH / 2);
+    let (x, y) = plate_tab(&mut core, kit, &cs, TAB + 600);
+    tab_via(&mut core, kit, x, y);
+    channel.reach(&mut core, kit, "VSS", y, x);
+
+    // far ends of the legs, each on its own line across the heads of the others
+    for (index, net) in ["OUTP", "slow_in", "OUTN"].iter().enumerate() {
+        let head = array.all(net, "li1")[0];
+        let y = head.y0 + 400 + index as Coord * 650;
+        let region = Rect::new(head.x0, y - 160, head.x1, y + 160);
+        device::via_stack(&mut core, kit, region, "li1", "met2");
+        channel.reach(&mut core, kit, net, y, region.x0);
+    }
+
+    // the array's ring to VSS from its right side, below the far heads
+    let head = array.all("OUTP", "li1")[0];
+    let inset = kit.rule("licon.tap_enc_end") - kit.rule("met1.mcon_enc_end") - kit.rule("met1.mcon_enc");
+    let side = Rect::new(array.ring.x1 - device::tap_width(kit) + inset, head.y0 - 1500, array.ring.x1 - inset, head.y0 - 1000);
+    device::via_stack(&mut core, kit, side, "met1", "met2");
+    channel.reach(&mut core, kit, "VSS", side.cy(), side.x0);
+
+    let risers = channel.draw(&mut core);
+    let mut drawn = Drawn::default();
+    for port in &ports {
+        let riser = risers.get(&port.name).ok_or_else(|| Error(format!("{name}: port {} has no riser", port.name)))?;
+        drawn.terminals.push((port.name.clone(), "met3".into(), *riser));
+    }
+    Ok(top(name, &ports, core, &drawn))
+}
