@@ -359,6 +359,11 @@ sign-off's drc, lvs, pex and lef checks (``make check``).
      - the degeneration resistor R, four res_high_po units in series with a dummy strip at each end, in a
        p-tap ring to VSS
      - X1, X2, VSS
+   * - ``s2d_cmfb``
+     - the fourteen NMOS output loads and both CMFB paths: the sense legs with their MIM bypasses, the fast
+       pair with its diodes, mirror and PMOS tails, the slow pair with its mirror, isolation resistor and
+       integrating MIM
+     - OUTP, OUTN, VOCM, VBP, VDD, VSS
 
 Current sinks
 ~~~~~~~~~~~~~
@@ -479,6 +484,80 @@ with poly, POLYRES, PSDM and RPM.
 The heads are 2.08 um of contacted poly beyond the marker, because Magic's contact area is 2.16 um long and
 its POLYRES reaches 0.08 um into it. The dummies have both heads tied to the ring on li1, so they carry no
 current and the sign-off's comparison drops them. The cell is 21.47 x 13.74 um.
+
+Output loads and common-mode feedback
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two sense legs and the slow path's input resistor are one strip each of res_high_po_0p35, 217.465 um
+long, so they stand side by side in one array (RP, RS, RN between two dummies, in a p-tap ring to VSS) with
+the sense node at the foot. The three feet are joined on li1 across the strips, and the sense node leaves
+from there on a short met2 line to its own met3 riser. The cell is therefore as tall as the array, 223.7 um,
+and 91.8 um wide, most of which is the slow mirror's row of 16 um gates (20537 um²).
+
+Every other group is a mirror row with a dummy at each end in a ring of its own, stacked right of a channel
+of met3 risers, one for each net between groups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - ring
+   * - bypass capacitors
+     - CP and CN, 10 x 10 um cap_mim_m3_1, side by side at the bottom
+     - none
+   * - fast pair
+     - the reference and sense devices, lvt 16/0.35
+     - n-tap to VDD
+   * - tails
+     - the two fast tail fingers with the output diode's source between them, and the slow tail, all on VBP
+     - n-tap to VDD
+   * - loads
+     - the diode, output diode and mirror of the fast path in the middle, with the loads of the two outputs
+       placed symmetrically about them and P and N swapped
+     - p-tap to VSS
+   * - slow mirror
+     - 6/16
+     - p-tap to VSS
+   * - slow capacitor
+     - 22 x 22 um cap_mim_m3_1, top plate on the integrating node, bottom plate on VSS
+     - none
+   * - slow pair
+     - lvt 16/1.5 in an n-well on its tail
+     - n-tap to the tail
+
+The slow pair's well and ring are on the tail, not on VDD, so that group keeps 2 um from every other well.
+The top plate of each bypass sits on the sense node, because the bottom plate faces the substrate and the
+top plate is shielded by it. The netlist gives the top plate first, which is why the converter's schematic
+names the sense node first on CMFB_CP and CMFB_CN. No signal metal runs under the plates. The bottom plates
+are reached by met3 tabs below their left corners, and the top plates by one met4 strap from the sense
+riser. The fast pair is placed upside down, so that its sense gate track is the lowest one and the sense
+riser reaches it without passing another track. In the channel the two outputs run between the VSS and
+VDD risers with RS's far end between them, so that both outputs see the same neighbours and the slow path's
+input picks up only their common mode.
+
+The sign-off's pex netlist (``build/signoff/s2d_sky130/netlists/s2d_cmfb.spice``) gives these wiring
+capacitances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total
+     - of which
+   * - sense node
+     - 27.4 fF
+     - 9.4 fF to each output, across the bypasses, and 8.6 fF to the rest (5.7 fF to VSS, 1.1 fF to VOCM,
+       0.9 fF to VDD)
+   * - OUTP
+     - 61.5 fF
+     - 29.0 fF to VSS, 10.5 fF to OUTN, 8.0 fF to RS's far end
+   * - OUTN
+     - 62.6 fF
+     - 17.4 fF to VSS, 16.4 fF to VDD, 10.5 fF to OUTP, 8.1 fF to RS's far end
+
+The 8.6 fF on the sense node add about 2 % to the overshoot of a VOCM step, by the rule of thumb in
+"Common-mode feedback". The capacitance to the outputs only adds to the bypasses.
 
 Ports in the LEF view
 ~~~~~~~~~~~~~~~~~~~~~

@@ -24,9 +24,10 @@ const LINE_WIDTH: Coord = 300;
 const STRAP_WIDTH: Coord = 600;
 const TAB: Coord = 800;
 
-/// Risers from the array outwards. The slow path's input sits between the two outputs, so that what it picks
-/// up from them is common mode, and the sense riser is the last, next to the bypass capacitors.
-const RISERS: &[&str] = &["VSS", "VDD", "VBP", "VOCM", "OUTP", "slow_in", "OUTN", "sdiode", "stail", "slow", "ftail", "fdiode", "fast", "sense"];
+/// Risers from the array outwards. The outputs sit between VSS and VDD, which run their whole length, with
+/// the slow path's input between them, so that both outputs see the same neighbours and the input picks up
+/// only their common mode. The sense riser is the last, next to the bypass capacitors.
+const RISERS: &[&str] = &["VSS", "OUTP", "slow_in", "OUTN", "VDD", "VBP", "VOCM", "sdiode", "stail", "slow", "ftail", "fdiode", "fast", "sense"];
 
 fn nets(drain: &str, gate: &str, source: &str) -> MosNets {
     MosNets { drain: drain.into(), gate: gate.into(), source: source.into() }
@@ -299,6 +300,10 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     device::via_stack(&mut core, kit, side, "met1", "met2");
     channel.reach(&mut core, kit, "VSS", side.cy(), side.x0);
 
+    let outputs = (channel.spans["OUTP"].0.min(channel.spans["OUTN"].0), channel.spans["OUTP"].1.max(channel.spans["OUTN"].1));
+    for rail in ["VSS", "VDD"] {
+        channel.extend(rail, outputs.0, outputs.1);
+    }
     let risers = channel.draw(&mut core);
     let mut drawn = Drawn::default();
     for port in &ports {

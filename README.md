@@ -16,7 +16,9 @@ guard ring), `s2d_fold_pair` (the two PMOS fold sources as a centroid pair in an
 drawn once as `s2d_ota`, which the converter will place twice, mirrored. Its input pair, its NMOS mirror
 with the second stage and its PMOS tail with the load each sit in one row between dummies and in a ring of
 their own, and the Miller capacitor is a cap_mim_m3_1 drawn by our code. The same code draws the sinks'
-boost amplifier. The layout of the whole converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
+boost amplifier. The output loads and the common-mode feedback are drawn as `s2d_cmfb`, with the sense
+legs and the slow path's input resistor in one array and the bypass capacitors next to the sense node. The
+layout of the whole converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
 the specification that is not built or not met yet.
 
 ## Commands
