@@ -262,14 +262,19 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let fast = place(&mut core, "FAST", prim::mirror(kit, &format!("{name}_fast"), &fast_pair)?, group_x, cp.bottom.y1 + GROUP_GAP, true);
     let tails = place(&mut core, "TAILS", prim::mirror(kit, &format!("{name}_tails"), &tails)?, group_x, fast.bbox.y1 + GROUP_GAP, false);
     let loads = place(&mut core, "LOADS", prim::mirror(kit, &format!("{name}_loads"), &loads)?, group_x, tails.bbox.y1 + GROUP_GAP, false);
-    let mirror = place(&mut core, "SLOWMIRROR", prim::mirror(kit, &format!("{name}_slow_mirror"), &slow_loads)?, group_x, loads.bbox.y1 + GROUP_GAP, false);
+    // The slow pair and its capacitor hang from the top of the array, near the far end of RS, and the slow
+    // mirror's row of long gates lies across the top of the cell.
     let (iw, il) = integrator;
-    let cs_y = mirror.bbox.y1 + GROUP_GAP + TAB + 1000;
+    let slow_pair = prim::mirror(kit, &format!("{name}_slow_pair"), &slow_pair)?;
+    let height = slow_pair.0.drawn_bbox().unwrap().height();
+    let far_head = array.all("OUTP", "li1")[0];
+    let slow = place(&mut core, "SLOWPAIR", slow_pair, group_x, far_head.y0 - 1500 - height, false);
+    let cs_y = slow.bbox.y0 - GROUP_GAP - il - 2 * enc;
     let cs = device::mim_cap(&mut core, kit, capm_x, cs_y + enc, iw, il, ["slow", "VSS"], "CS");
-    let slow = place(&mut core, "SLOWPAIR", prim::mirror(kit, &format!("{name}_slow_pair"), &slow_pair)?, group_x, cs.bottom.y1 + GROUP_GAP, false);
-    if slow.bbox.y1 > array.bbox.y1 {
-        return Err(Error(format!("{name}: the groups stand {:.1} um above the resistor array", (slow.bbox.y1 - array.bbox.y1) as f64 / 1000.0)));
+    if cs.bottom.y0 - TAB - 1000 < loads.bbox.y1 + GROUP_GAP {
+        return Err(Error(format!("{name}: the groups do not fit beside the resistor array")));
     }
+    let mirror = place(&mut core, "SLOWMIRROR", prim::mirror(kit, &format!("{name}_slow_mirror"), &slow_loads)?, 0, array.bbox.y1 + GROUP_GAP, false);
     for group in [&fast, &tails, &loads, &mirror, &slow] {
         channel.land(&mut core, kit, group);
     }
