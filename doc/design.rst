@@ -491,11 +491,12 @@ Output loads and common-mode feedback
 The two sense legs and the slow path's input resistor are one strip each of res_high_po_0p35, 217.465 um
 long, so they stand side by side in one array (RP, RS, RN between two dummies, in a p-tap ring to VSS) with
 the sense node at the foot. The three feet are joined on li1 across the strips, and the sense node leaves
-from there on a short met2 line to its own met3 riser. The cell is therefore as tall as the array, 223.7 um,
-and 91.8 um wide, most of which is the slow mirror's row of 16 um gates (20537 um²).
+from there on a short met2 line to its own met3 riser. The array sets the height of the cell. The slow
+mirror's row of 16 um gates is the widest group and lies across the top, over the array and the channel,
+which makes the cell 70.35 by 236.585 um (16644 um²).
 
-Every other group is a mirror row with a dummy at each end in a ring of its own, stacked right of a channel
-of met3 risers, one for each net between groups:
+Every other group sits right of a channel of met3 risers, one for each net between groups. From the bottom
+up they are:
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +505,7 @@ of met3 risers, one for each net between groups:
      - devices
      - ring
    * - bypass capacitors
-     - CP and CN, 10 x 10 um cap_mim_m3_1, side by side at the bottom
+     - CP and CN, 10 x 10 um cap_mim_m3_1, side by side
      - none
    * - fast pair
      - the reference and sense devices, lvt 16/0.35
@@ -516,25 +517,27 @@ of met3 risers, one for each net between groups:
      - the diode, output diode and mirror of the fast path in the middle, with the loads of the two outputs
        placed symmetrically about them and P and N swapped
      - p-tap to VSS
-   * - slow mirror
-     - 6/16
-     - p-tap to VSS
    * - slow capacitor
      - 22 x 22 um cap_mim_m3_1, top plate on the integrating node, bottom plate on VSS
      - none
    * - slow pair
-     - lvt 16/1.5 in an n-well on its tail
+     - lvt 16/1.5 in an n-well on its tail, just below the far end of RS
      - n-tap to the tail
+   * - slow mirror
+     - 6/16, across the top of the cell
+     - p-tap to VSS
 
-The slow pair's well and ring are on the tail, not on VDD, so that group keeps 2 um from every other well.
-The top plate of each bypass sits on the sense node, because the bottom plate faces the substrate and the
-top plate is shielded by it. The netlist gives the top plate first, which is why the converter's schematic
-names the sense node first on CMFB_CP and CMFB_CN. No signal metal runs under the plates. The bottom plates
-are reached by met3 tabs below their left corners, and the top plates by one met4 strap from the sense
-riser. The fast pair is placed upside down, so that its sense gate track is the lowest one and the sense
-riser reaches it without passing another track. In the channel the two outputs run between the VSS and
-VDD risers with RS's far end between them, so that both outputs see the same neighbours and the slow path's
-input picks up only their common mode.
+Each MOS group is a mirror row with a dummy at each end. The slow pair's well and ring are on its tail, not
+on VDD, so that group keeps 2 um from every other well. The top plate of each bypass sits on the sense node,
+because the bottom plate faces the substrate and the top plate is shielded by it. The netlist gives the top
+plate first, which is why the converter's schematic names the sense node first on CMFB_CP and CMFB_CN. No
+signal metal runs under the plates. The bottom plates are reached by met3 tabs below their left corners, and
+the top plates by one met4 strap from the sense riser. The fast pair is placed upside down, so that its sense
+gate track is the lowest one and the sense riser reaches it without passing another track.
+
+In the channel the VSS riser runs the whole length of the two outputs, between them, so that they hardly
+couple to each other. OUTP has the array on its other side and OUTN an empty slot, and the two come out
+within 0.2 % of each other.
 
 The sign-off's pex netlist (``build/signoff/s2d_sky130/netlists/s2d_cmfb.spice``) gives these wiring
 capacitances:
@@ -546,17 +549,17 @@ capacitances:
      - total
      - of which
    * - sense node
-     - 27.4 fF
-     - 9.4 fF to each output, across the bypasses, and 8.6 fF to the rest (5.7 fF to VSS, 1.1 fF to VOCM,
-       0.9 fF to VDD)
+     - 27.5 fF
+     - 9.4 and 9.5 fF to OUTP and OUTN, across the bypasses, and 8.55 fF to the rest (5.7 fF to VSS,
+       1.1 fF to VOCM, 0.9 fF to VDD)
    * - OUTP
-     - 61.5 fF
-     - 29.0 fF to VSS, 10.5 fF to OUTN, 8.0 fF to RS's far end
+     - 58.0 fF
+     - 37.1 fF to VSS, 6.4 fF to OUTN, 3.6 fF to the fast path's diode
    * - OUTN
-     - 62.6 fF
-     - 17.4 fF to VSS, 16.4 fF to VDD, 10.5 fF to OUTP, 8.1 fF to RS's far end
+     - 57.9 fF
+     - 37.1 fF to VSS, 6.4 fF to OUTP, 2.6 fF to VOCM
 
-The 8.6 fF on the sense node add about 2 % to the overshoot of a VOCM step, by the rule of thumb in
+The 8.55 fF on the sense node add about 2 % to the overshoot of a VOCM step, by the rule of thumb in
 "Common-mode feedback". The capacitance to the outputs only adds to the bypasses.
 
 Ports in the LEF view

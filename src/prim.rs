@@ -411,9 +411,12 @@ fn check_strip(kit: &Kit, name: &str, w: Coord, body: Coord) -> Result<(), Error
     Ok(())
 }
 
+/// A strip's nets and li1 heads, bottom end first.
+type StripEnds = ([String; 2], [Rect; 2]);
+
 /// The strips of an array with their dummies, implants and ring; the ring's bottom side is the substrate's
 /// terminal. Returns the nets and li1 heads of every strip, dummies included.
-fn strip_array(kit: &Kit, name: &str, w: Coord, body: Coord, nets: &[[String; 2]], sub: &str) -> (Cell, Drawn, Vec<([String; 2], [Rect; 2])>) {
+fn strip_array(kit: &Kit, name: &str, w: Coord, body: Coord, nets: &[[String; 2]], sub: &str) -> (Cell, Drawn, Vec<StripEnds>) {
     let mut cell = Cell::new(name);
     let mut drawn = Drawn::default();
     let gap = (kit.rule("npc.space") + 2 * kit.rule("rpoly.npc_enc")).max(kit.rule("rpoly.space"));

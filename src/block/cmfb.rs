@@ -1,9 +1,9 @@
 //! The output loads and the two-path common-mode feedback, drawn as s2d_cmfb. The sense legs and the
 //! slow path's input resistor stand in one tall array on the left, with the sense node at its foot. Every
-//! net between groups runs on its own met3 riser in a channel right of the array, and the groups are stacked
-//! right of the channel: the two bypass capacitors at the bottom, next to the sense node, then the fast
-//! pair, the PMOS tails, the NMOS loads with their mirrors, the slow mirror, the slow capacitor and the slow
-//! pair.
+//! net between groups runs on its own met3 riser in a channel right of the array, and the groups stand right
+//! of the channel: the two bypass capacitors at the bottom, next to the sense node, then the fast pair, the
+//! PMOS tails and the NMOS loads with their mirrors. The slow capacitor and the slow pair hang below the far
+//! end of the slow path's resistor, and the slow mirror's long gates lie across the top.
 
 use super::{s2d, top};
 use crate::cell::{Cell, Port};
@@ -24,10 +24,10 @@ const LINE_WIDTH: Coord = 300;
 const STRAP_WIDTH: Coord = 600;
 const TAB: Coord = 800;
 
-/// Risers from the array outwards. The outputs sit between VSS and VDD, which run their whole length, with
-/// the slow path's input between them, so that both outputs see the same neighbours and the input picks up
-/// only their common mode. The sense riser is the last, next to the bypass capacitors.
-const RISERS: &[&str] = &["VSS", "OUTP", "slow_in", "OUTN", "VDD", "VBP", "VOCM", "sdiode", "stail", "slow", "ftail", "fdiode", "fast", "sense"];
+/// Risers from the array outwards, with an empty slot. VSS runs the whole length between the two outputs,
+/// so that they do not couple to each other, and each output has the same quiet space on its far side. The
+/// sense riser is the last, next to the bypass capacitors.
+const RISERS: &[&str] = &["OUTP", "VSS", "OUTN", "", "slow_in", "VDD", "VBP", "VOCM", "sdiode", "stail", "slow", "ftail", "fdiode", "fast", "sense"];
 
 fn nets(drain: &str, gate: &str, source: &str) -> MosNets {
     MosNets { drain: drain.into(), gate: gate.into(), source: source.into() }
@@ -68,7 +68,7 @@ struct Channel {
 
 impl Channel {
     fn centre(&self, net: &str) -> Coord {
-        let index = RISERS.iter().position(|known| *known == net).unwrap_or_else(|| panic!("no riser for {net}"));
+        let index = RISERS.iter().position(|known| *known == net && !net.is_empty()).unwrap_or_else(|| panic!("no riser for {net}"));
         self.x0 + index as Coord * RISER_PITCH + RISER_WIDTH / 2
     }
 
@@ -306,9 +306,7 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     channel.reach(&mut core, kit, "VSS", side.cy(), side.x0);
 
     let outputs = (channel.spans["OUTP"].0.min(channel.spans["OUTN"].0), channel.spans["OUTP"].1.max(channel.spans["OUTN"].1));
-    for rail in ["VSS", "VDD"] {
-        channel.extend(rail, outputs.0, outputs.1);
-    }
+    channel.extend("VSS", outputs.0, outputs.1);
     let risers = channel.draw(&mut core);
     let mut drawn = Drawn::default();
     for port in &ports {
