@@ -374,7 +374,7 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
     let end_a = if units[0][0] == *a { 0 } else { 1 };
     let end_b = if units[spec.units - 1][0] == *b { 0 } else { 1 };
     let terminals = [(a.clone(), 0, end_a), (b.clone(), spec.units - 1, end_b)];
-    strip_rows(kit, name, spec.w, spec.body, &units, &spec.sub, &terminals, 1)
+    strip_rows(kit, name, spec.w, spec.body, &units, &spec.sub, &terminals, 1, false)
 }
 
 /// Equal poly resistor strips in `rows` rows, each live unit on its own (bottom, top) nets, with a dummy strip
@@ -382,7 +382,9 @@ pub fn resistor_array(kit: &Kit, name: &str, spec: &ArraySpec) -> Result<(Cell, 
 /// li1, so a series string runs up and down a row. The rows take the units in turn, every other row from the
 /// right and drawn upside down, so that a string turns from the end of one row into the next across the gap
 /// between them; a short last row is filled out with dummies. Each terminal (net, unit, end) gets a
-/// met1 pad over that head.
+/// met1 pad over that head, and with `heads` every live head is also left as an li1 terminal for the
+/// caller to reach on its own.
+#[allow(clippy::too_many_arguments)]
 pub fn strip_rows(
     kit: &Kit,
     name: &str,
@@ -392,6 +394,7 @@ pub fn strip_rows(
     sub: &str,
     terminals: &[(String, usize, usize)],
     rows: usize,
+    heads: bool,
 ) -> Result<(Cell, Drawn), Error> {
     if units.is_empty() || rows == 0 {
         return Err(Error(format!("{name}: a resistor array needs at least one unit and one row")));
@@ -511,8 +514,25 @@ pub fn strip_rows(
         let pad = device::via_stack(&mut cell, kit, pads[row][slot].1[end], "li1", "met1");
         drawn.terminals.push((net.clone(), "met1".into(), pad));
     }
+    if heads {
+        for row_pads in &pads {
+            for (nets, ends) in &row_pads[1..count - 1] {
+                if nets[0] != sub || nets[1] != sub {
+                    for end in 0..2 {
+                        drawn.terminals.push((nets[end].clone(), "li1".into(), ends[end]));
+                    }
+                }
+            }
+        }
+    }
     drawn.terminals.push((sub.to_string(), "met1".into(), sides[0]));
     Ok((cell, drawn))
+}
+
+/// Strips in one row that each join their own two nets, with a dummy at each end, in one p-tap ring. Every
+/// head is left as an li1 terminal.
+pub fn resistor_legs(kit: &Kit, name: &str, w: Coord, body: Coord, legs: &[[String; 2]], sub: &str) -> Result<(Cell, Drawn), Error> {
+    strip_rows(kit, name, w, body, legs, sub, &[], 1, true)
 }
 
 /// Two matched resistors of equal parallel units, interleaved ABBA in one row with a dummy strip at each end.

@@ -151,7 +151,7 @@ pub fn bias(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     // buses on met3.
     let mut core = Cell::new(&format!("{name}_core"));
     let (w, body, units, terminals) = replica_strips(kit, sizes)?;
-    let strips = place(&mut core, "RREP", prim::strip_rows(kit, &format!("{name}_rrep"), w, body, &units, &kit.substrate, &terminals, STRIP_ROWS)?, 0, 0);
+    let strips = place(&mut core, "RREP", prim::strip_rows(kit, &format!("{name}_rrep"), w, body, &units, &kit.substrate, &terminals, STRIP_ROWS, false)?, 0, 0);
     let channel_y0 = strips.bbox.y1 + GROUP_GAP;
     let bus_y = |net: &str| channel_y0 + BUSES.iter().position(|bus| *bus == net).unwrap_or_else(|| panic!("no bus for {net}")) as Coord * PITCH;
     let row_y = bus_y(BUSES[BUSES.len() - 1]) + WIRE + GROUP_GAP;

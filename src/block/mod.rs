@@ -1,6 +1,7 @@
 //! The s2d converter's cells, built from the primitives with sizes from the design file.
 
 mod bias;
+mod cmfb;
 mod drivers;
 mod followers;
 pub mod ota;
@@ -20,7 +21,7 @@ use crate::error::Error;
 use std::rc::Rc;
 
 /// Every cell that `build` writes, in order.
-pub const CELLS: &[&str] = &["s2d_followers", "s2d_sink_pair", "s2d_sinks", "s2d_fold_pair", "s2d_rdeg", "s2d_rows", "s2d_drivers", "s2d_ota", "s2d_bias", "s2d"];
+pub const CELLS: &[&str] = &["s2d_followers", "s2d_sink_pair", "s2d_sinks", "s2d_fold_pair", "s2d_rdeg", "s2d_rows", "s2d_drivers", "s2d_ota", "s2d_bias", "s2d_cmfb", "s2d"];
 
 pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
@@ -36,6 +37,7 @@ pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
         drivers::drivers(kit, sizes)?,
         ota::ota(kit, sizes)?,
         bias::bias(kit, sizes)?,
+        cmfb::cmfb(kit, sizes)?,
         s2d::schematic(kit, sizes)?,
     ])
 }

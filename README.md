@@ -22,8 +22,10 @@ kind in two rows with dummies in a p-tap ring, the IBIAS mirror, the VBP diode w
 amplifier's NMOS mirror each in one row between dummies, the amplifier's lvt pair in its own n-tap ring, and
 the V12 capacitor. The sinks are drawn as `s2d_sinks`, which holds the sink pair, the two R12 resistors as
 one row of four res_high_po units between dummies (interleaved ABBA, so that both sides share a centroid) and
-the two boosts, and each boost senses its sink's source at R12 on a line of its own. The layout of the whole
-converter is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
+the two boosts, and each boost senses its sink's source at R12 on a line of its own. The output loads and
+the common-mode feedback are drawn as `s2d_cmfb`, with the sense legs and the slow path's input resistor in
+one array and the bypass capacitors next to the sense node. The layout of the whole converter, which places
+these parts, is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
 the specification that is not built or not met yet.
 
 ## Commands
