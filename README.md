@@ -9,24 +9,22 @@ serves as its gm-C integrator.
 
 On SKY130 the whole converter exists as a transistor-level schematic, `s2d`, written by the generator from
 `src/block/s2d.rs` and the sizes, and the sign-off holds that schematic to every row of the specification,
-the DC rows and the AC and transient ones (phase, thd, step, startup and the noise stretch row). Three
-of its matched groups are also drawn as cells: `s2d_sink_pair` (the two current sinks as a centroid pair in a
-guard ring), `s2d_fold_pair` (the two PMOS fold sources as a centroid pair in an n-tap ring) and `s2d_rdeg`
-(the degeneration resistor as four res_high_po units with dummies in a guard ring). The follower OTA is
-drawn once as `s2d_ota`, which the converter will place twice, mirrored. Its input pair, its NMOS mirror
-with the second stage and its PMOS tail with the load each sit in one row between dummies and in a ring of
-their own, and the Miller capacitor is a cap_mim_m3_1 drawn by our code. The same code draws the sinks'
-boost amplifier. `s2d_followers` holds the two followers, each in its own isolated p-well on its source, in one deep
-n-well. The bias block is drawn as `s2d_bias`: the replica of R as 41 res_high_po units of R's own
-kind in two rows with dummies in a p-tap ring, the IBIAS mirror, the VBP diode with the replica PMOS and the
-amplifier's NMOS mirror each in one row between dummies, the amplifier's lvt pair in its own n-tap ring, and
-the V12 capacitor. The sinks are drawn as `s2d_sinks`, which holds the sink pair, the two R12 resistors as
-one row of four res_high_po units between dummies (interleaved ABBA, so that both sides share a centroid) and
-the two boosts, and each boost senses its sink's source at R12 on a line of its own. The output loads and
-the common-mode feedback are drawn as `s2d_cmfb`, with the sense legs and the slow path's input resistor in
-one array and the bypass capacitors next to the sense node. The layout of the whole converter, which places
-these parts, is not drawn yet. `doc/design.rst` explains the design, and `signoff/pending` lists everything of
-the specification that is not built or not met yet.
+the DC rows and the AC and transient ones (phase, thd, step, startup and the noise stretch row). Every part
+of the converter is also drawn as a cell of its own, and each passes the sign-off's drc, lvs, pex and lef.
+The top cell that places them is not drawn yet. `doc/design.rst` explains the design and the cells, and
+`signoff/pending` lists everything of the specification that is not built or not met yet.
+
+| cell | part |
+| --- | --- |
+| `s2d_followers` | the two followers, each in its own isolated p-well on its source, in one deep n-well |
+| `s2d_sinks` | the sink pair (`s2d_sink_pair`), the two R12 resistors interleaved in one row and the two boost amplifiers |
+| `s2d_fold_pair` | the two PMOS fold sources as a centroid pair in an n-tap ring |
+| `s2d_rdeg` | R as four res_high_po units with dummies in a guard ring |
+| `s2d_ota` | the follower OTA, drawn once to be placed twice; the same code draws the boost amplifiers |
+| `s2d_rows` | both steering rows and their trim units, interleaved, in one n-tap ring |
+| `s2d_cmfb` | the output loads and both CMFB paths with the sense legs and the MIM capacitors |
+| `s2d_bias` | the reference mirror, VBP, the replica loop with its strips of R's own kind and the V12 capacitor |
+| `s2d_drivers` | the code logic, our own inverters and NOR gates |
 
 ## Commands
 
