@@ -1,14 +1,14 @@
 //! The bias block: the IBIAS mirror, the VBP diode and the replica loop that makes VPR and V12.
 
+use super::place;
 use super::s2d;
 use crate::cell::{Cell, Port};
 use crate::device::{self, TapKind};
 use crate::error::Error;
-use crate::geom::{nm, Coord, Rect, Transform};
+use crate::geom::{nm, Coord, Rect};
 use crate::kit::Kit;
 use crate::prim::{self, Drawn, MosNets, RowSpec, Slot};
 use crate::sizes::{Mos, Sizes, Strip};
-use std::rc::Rc;
 
 const GROUP_GAP: Coord = 1400;
 const DROP_OFFSET: Coord = 600;
@@ -23,25 +23,6 @@ const BUSES: &[&str] = &["V12", "top", "mirror", "tail", "VPR", "VBP", "REF", "I
 
 fn nets(drain: &str, gate: &str, source: &str) -> MosNets {
     MosNets { drain: drain.into(), gate: gate.into(), source: source.into() }
-}
-
-struct Placed {
-    bbox: Rect,
-    ring: (Rect, Rect),
-    terminals: Vec<(String, String, Rect)>,
-}
-
-fn place(core: &mut Cell, name: &str, group: (Cell, Drawn), x: Coord, y: Coord) -> Placed {
-    let (cell, drawn) = group;
-    let bbox = cell.drawn_bbox().unwrap();
-    let at = Transform::shift(x - bbox.x0, y - bbox.y0);
-    core.place(name, Rc::new(cell), at);
-    let (inner, outer) = drawn.ring.unwrap();
-    Placed {
-        bbox: at.apply(&bbox),
-        ring: (at.apply(&inner), at.apply(&outer)),
-        terminals: drawn.terminals.iter().map(|(net, layer, rect)| (net.clone(), layer.clone(), at.apply(rect))).collect(),
-    }
 }
 
 fn mos<'a>(sizes: &'a Sizes, key: &str) -> Result<&'a Mos, Error> {
@@ -151,7 +132,7 @@ pub fn bias(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     // buses on met3.
     let mut core = Cell::new(&format!("{name}_core"));
     let (w, body, units, terminals) = replica_strips(kit, sizes)?;
-    let strips = place(&mut core, "RREP", prim::strip_rows(kit, &format!("{name}_rrep"), w, body, &units, &kit.substrate, &terminals, STRIP_ROWS, false)?, 0, 0);
+    let strips = place(&mut core, "RREP", prim::strip_rows(kit, &format!("{name}_rrep"), w, body, &units, &kit.substrate, &terminals, STRIP_ROWS, false)?, 0, 0, false);
     let channel_y0 = strips.bbox.y1 + GROUP_GAP;
     let bus_y = |net: &str| channel_y0 + BUSES.iter().position(|bus| *bus == net).unwrap_or_else(|| panic!("no bus for {net}")) as Coord * PITCH;
     let row_y = bus_y(BUSES[BUSES.len() - 1]) + WIRE + GROUP_GAP;
@@ -160,7 +141,7 @@ pub fn bias(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let mut x = 0;
     let mut groups = Vec::new();
     for (label, spec) in [("NREF", &nref), ("PROW", &prow), ("PAIR", &pair), ("NMIRROR", &nmirror)] {
-        let group = place(&mut core, label, prim::mirror(kit, &format!("{name}_{}", label.to_lowercase()), spec)?, x, row_y);
+        let group = place(&mut core, label, prim::mirror(kit, &format!("{name}_{}", label.to_lowercase()), spec)?, x, row_y, false);
         let mut drop_x = group.ring.1.x1 + DROP_OFFSET;
         for (net, layer, track) in &group.terminals {
             if layer != "met2" || *net == spec.body {

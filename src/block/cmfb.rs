@@ -5,16 +5,16 @@
 //! PMOS tails and the NMOS loads with their mirrors. The slow capacitor and the slow pair hang below the far
 //! end of the slow path's resistor, and the slow mirror's long gates lie across the top.
 
+use super::{place, Placed};
 use super::{s2d, top};
 use crate::cell::{Cell, Port};
 use crate::device::{self, Mim, TapKind};
 use crate::error::Error;
-use crate::geom::{nm, Coord, Rect, Transform};
+use crate::geom::{nm, Coord, Rect};
 use crate::kit::Kit;
 use crate::prim::{self, Drawn, MosNets, RowSpec};
 use crate::sizes::{Mos, Sizes};
 use std::collections::BTreeMap;
-use std::rc::Rc;
 
 // 2 um between groups clears the 1.27 um between n-wells on different nets (nwell.2a)
 const GROUP_GAP: Coord = 2000;
@@ -38,28 +38,7 @@ fn size<'a>(sizes: &'a Sizes, key: &str) -> Result<&'a Mos, Error> {
 }
 
 /// A group placed in the core, with its terminals in the core's coordinates.
-struct Placed {
-    bbox: Rect,
-    /// Outer edge of the group's ring.
-    ring: Rect,
-    terminals: Vec<(String, String, Rect)>,
-}
-
-impl Placed {
-    fn all(&self, net: &str, layer: &str) -> Vec<Rect> {
-        self.terminals.iter().filter(|(n, l, _)| n == net && l == layer).map(|(_, _, r)| *r).collect()
-    }
-}
-
 /// Place a group with the lower-left corner of its drawing at (x, y), upside down if `flip`.
-fn place(core: &mut Cell, name: &str, group: (Cell, Drawn), x: Coord, y: Coord, flip: bool) -> Placed {
-    let (cell, drawn) = group;
-    let bbox = cell.drawn_bbox().unwrap();
-    let at = if flip { Transform::mirrored(x - bbox.x0, y + bbox.y1) } else { Transform::shift(x - bbox.x0, y - bbox.y0) };
-    core.place(name, Rc::new(cell), at);
-    Placed { bbox: at.apply(&bbox), ring: at.apply(&drawn.ring.unwrap().1), terminals: drawn.terminals.iter().map(|(net, layer, rect)| (net.clone(), layer.clone(), at.apply(rect))).collect() }
-}
-
 /// The met3 risers of the channel and the met2 lines that reach them.
 struct Channel {
     x0: Coord,
@@ -301,7 +280,7 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     // the array's ring to VSS from its right side, below the far heads
     let head = array.all("OUTP", "li1")[0];
     let inset = kit.rule("licon.tap_enc_end") - kit.rule("met1.mcon_enc_end") - kit.rule("met1.mcon_enc");
-    let side = Rect::new(array.ring.x1 - device::tap_width(kit) + inset, head.y0 - 1500, array.ring.x1 - inset, head.y0 - 1000);
+    let side = Rect::new(array.ring.1.x1 - device::tap_width(kit) + inset, head.y0 - 1500, array.ring.1.x1 - inset, head.y0 - 1000);
     device::via_stack(&mut core, kit, side, "met1", "met2");
     channel.reach(&mut core, kit, "VSS", side.cy(), side.x0);
 

@@ -13,7 +13,7 @@ mod sinks;
 
 use crate::cell::{Cell, Port, Role};
 use crate::device::{self, TapKind};
-use crate::geom::{nm, Rect, Transform};
+use crate::geom::{nm, Coord, Rect, Transform};
 use crate::kit::Kit;
 use crate::prim::{self, ArraySpec, Drawn, Joining, MosNets, PairSpec};
 use crate::sizes::Sizes;
@@ -105,6 +105,38 @@ pub fn rdeg(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let (core, drawn) = prim::resistor_array(kit, "s2d_rdeg_core", &spec)?;
     let ports = [Port::new("X1", Role::InOut), Port::new("X2", Role::InOut), Port::new("VSS", Role::Ground)];
     Ok(top("s2d_rdeg", &ports, core, &drawn))
+}
+
+/// A group placed in a parent cell: its drawn box, the inner and outer edges of its ring, and its terminals,
+/// all in the parent's coordinates.
+pub(crate) struct Placed {
+    pub(crate) bbox: Rect,
+    pub(crate) ring: (Rect, Rect),
+    pub(crate) terminals: Vec<(String, String, Rect)>,
+}
+
+impl Placed {
+    pub(crate) fn all(&self, net: &str, layer: &str) -> Vec<Rect> {
+        self.terminals.iter().filter(|(n, l, _)| n == net && l == layer).map(|(_, _, r)| *r).collect()
+    }
+
+    pub(crate) fn one(&self, net: &str, layer: &str) -> Rect {
+        self.all(net, layer)[0]
+    }
+}
+
+/// Places a group with the lower-left corner of its drawn box at (x, y), upside down when `flip` is set.
+pub(crate) fn place(core: &mut Cell, name: &str, group: (Cell, Drawn), x: Coord, y: Coord, flip: bool) -> Placed {
+    let (cell, drawn) = group;
+    let bbox = cell.drawn_bbox().unwrap();
+    let at = if flip { Transform::mirrored(x - bbox.x0, y + bbox.y1) } else { Transform::shift(x - bbox.x0, y - bbox.y0) };
+    core.place(name, Rc::new(cell), at);
+    let (inner, outer) = drawn.ring.unwrap();
+    Placed {
+        bbox: at.apply(&bbox),
+        ring: (at.apply(&inner), at.apply(&outer)),
+        terminals: drawn.terminals.iter().map(|(net, layer, rect)| (net.clone(), layer.clone(), at.apply(rect))).collect(),
+    }
 }
 
 /// A top cell around one primitive: the primitive placed at the origin, pins labelled here, and a boundary.

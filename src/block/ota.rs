@@ -4,15 +4,15 @@
 //! beyond the channel the NMOS row (mirror and second stage) and the PMOS row (tail and load) sit above the
 //! nulling resistor and the Miller capacitor.
 
+use super::place;
 use super::s2d::Well;
 use crate::cell::{Cell, Port, Role};
 use crate::device::{self, TapKind};
 use crate::error::Error;
-use crate::geom::{nm, Coord, Rect, Transform};
+use crate::geom::{nm, Coord, Rect};
 use crate::kit::Kit;
 use crate::prim::{self, ArraySpec, Drawn, Joining, MosNets, RowSpec, Slot};
 use crate::sizes::{Mos, Sizes};
-use std::rc::Rc;
 
 // Groups sit 1.4 um apart, which clears the 1.27 um between n-wells on different nets (nwell.2a) when the
 // pair's well is on its tail.
@@ -40,37 +40,6 @@ pub fn ports() -> Vec<Port> {
 
 fn nets(drain: &str, gate: &str, source: &str) -> MosNets {
     MosNets { drain: drain.into(), gate: gate.into(), source: source.into() }
-}
-
-/// A placed group: its terminals and ring in the parent's coordinates.
-struct Placed {
-    bbox: Rect,
-    /// Inner and outer edges of the group's ring.
-    ring: (Rect, Rect),
-    terminals: Vec<(String, String, Rect)>,
-}
-
-fn place(core: &mut Cell, name: &str, group: (Cell, Drawn), x: Coord, y: Coord) -> Placed {
-    let (cell, drawn) = group;
-    let bbox = cell.drawn_bbox().unwrap();
-    let at = Transform::shift(x - bbox.x0, y - bbox.y0);
-    core.place(name, Rc::new(cell), at);
-    let (inner, outer) = drawn.ring.unwrap();
-    Placed {
-        bbox: at.apply(&bbox),
-        ring: (at.apply(&inner), at.apply(&outer)),
-        terminals: drawn.terminals.iter().map(|(net, layer, rect)| (net.clone(), layer.clone(), at.apply(rect))).collect(),
-    }
-}
-
-impl Placed {
-    fn all(&self, net: &str, layer: &str) -> Vec<Rect> {
-        self.terminals.iter().filter(|(n, l, _)| n == net && l == layer).map(|(_, _, r)| *r).collect()
-    }
-
-    fn one(&self, net: &str, layer: &str) -> Rect {
-        self.all(net, layer)[0]
-    }
 }
 
 fn size<'a>(sizes: &'a Sizes, role: &str, part: &str) -> Result<&'a Mos, Error> {
@@ -165,16 +134,16 @@ pub fn two_stage(kit: &Kit, sizes: &Sizes, name: &str, role: &str, well: Well) -
 
     // the pair on the left, the channel, then the resistor and the capacitor with the two rows above them
     let buses = ["tail", "diode", "OUT", "first"];
-    let pair = place(&mut core, "PAIR", prim::mirror(kit, &format!("{name}_pair"), &pair)?, 0, 0);
+    let pair = place(&mut core, "PAIR", prim::mirror(kit, &format!("{name}_pair"), &pair)?, 0, 0, false);
     let channel_x = pair.bbox.x1 + CHANNEL_GAP;
     let bus_x = |net: &str| channel_x + buses.iter().position(|bus| *bus == net).unwrap() as Coord * BUS_PITCH;
     let right_x = bus_x("first") + BUS_WIDTH + CHANNEL_GAP;
-    let rz = place(&mut core, "RZ", prim::resistor_array(kit, &format!("{name}_rz"), &rz)?, right_x, 0);
+    let rz = place(&mut core, "RZ", prim::resistor_array(kit, &format!("{name}_rz"), &rz)?, right_x, 0, false);
     let enc = kit.rule("capm.met3_enc");
     let mim = device::mim_cap(&mut core, kit, rz.bbox.x1 + GROUP_GAP + enc, enc, nm(cap.w), nm(cap.l), ["OUT", "zero"], "CC");
     let above = rz.bbox.y1.max(mim.bottom.y1) + GROUP_GAP;
-    let nrow = place(&mut core, "NROW", prim::mirror(kit, &format!("{name}_nrow"), &nrow)?, right_x, above);
-    let prow = place(&mut core, "PROW", prim::mirror(kit, &format!("{name}_prow"), &prow)?, right_x, nrow.bbox.y1 + GROUP_GAP);
+    let nrow = place(&mut core, "NROW", prim::mirror(kit, &format!("{name}_nrow"), &nrow)?, right_x, above, false);
+    let prow = place(&mut core, "PROW", prim::mirror(kit, &format!("{name}_prow"), &prow)?, right_x, nrow.bbox.y1 + GROUP_GAP, false);
 
     // zero: resistor head over to the bottom plate
     let head = rz.one("zero", "met1");
