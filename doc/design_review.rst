@@ -492,8 +492,8 @@ These changes were built first and reviewed afterwards. A reviewer who had only 
 architecture plan and the text in ``doc/runs/bench_review/changed_plan.md`` worked concrete cases on
 device-level stand-ins built from the sizes and currents given there (not on our netlist), with the corner
 headers that the sign-off writes and two crossings (ss at -40 °C and ff at 125 °C, both at 1.62 V). The
-scripts that wrote the decks are in ``doc/runs/bench_review/`` (they include the headers by an absolute path
-in a scratch folder). Where the stand-in had to assume a size the plan does not give, its figure depends on
+scripts that wrote the decks are in ``doc/runs/bench_review/``; they take the headers from the folder that
+the environment variable HEADERS names. Where the stand-in had to assume a size the plan does not give, its figure depends on
 that choice, and the row says so.
 
 .. list-table::

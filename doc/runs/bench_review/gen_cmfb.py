@@ -1,4 +1,8 @@
+import os
 import sys
+
+# the corner headers as the sign-off writes them
+HEADERS = os.environ.get("HEADERS", "headers")
 P="sky130_fd_pr__pfet_01v8"; PL="sky130_fd_pr__pfet_01v8_lvt"; N="sky130_fd_pr__nfet_01v8"
 R="sky130_fd_pr__res_high_po_0p35"; C="sky130_fd_pr__cap_mim_m3_1"
 def core(rl=236):

@@ -1,7 +1,7 @@
 from gen_cmfb import *
 PL="sky130_fd_pr__pfet_01v8_lvt"
 for c in ["tt","slow_hot","fast_cold","slow_cold","fast_hot_low"]:
-    d=f"CMFB fast+slow path stand-in, corner {c}\n.include /tmp/w/review4/headers/{c}.sp\n"+core()+f"""
+    d=f"CMFB fast+slow path stand-in, corner {c}\n.include {HEADERS}/{c}.sp\n"+core()+f"""
 XRT rt1 0 0 {R} l=236
 VRT rt1 0 1
 .control

@@ -3,7 +3,7 @@ N="sky130_fd_pr__nfet_01v8"
 for c in ["tt","slow_hot","fast_cold","slow_cold","fast_hot_low"]:
     base=core()
     # (a) VOCM step 50 mV, 1 ns edges, judged on 1 us and on 20 us
-    a=f"CMFB stand-in, VOCM step, corner {c}\n.include /tmp/w/review4/headers/{c}.sp\n"+base.replace("VOCM vocm 0 {vocmv}","VOCM vocm 0 pwl(0 0.55 1u 0.55 1.001u 0.60 21u 0.60 21.001u 0.55)")+f"""
+    a=f"CMFB stand-in, VOCM step, corner {c}\n.include {HEADERS}/{c}.sp\n"+base.replace("VOCM vocm 0 {vocmv}","VOCM vocm 0 pwl(0 0.55 1u 0.55 1.001u 0.60 21u 0.60 21.001u 0.55)")+f"""
 .control
 tran 0.5n 41u
 let cm = (v(outp)+v(outn))/2
@@ -32,7 +32,7 @@ SWN vdd outn hctl 0 swm
 VH hctl 0 pwl(0 1 10u 1 10.01u 0)
 .model swm sw vt=0.5 vh=0.01 ron=10 roff=1e12
 """
-        d=f"CMFB stand-in, start-up {mode}, corner {c}\n.include /tmp/w/review4/headers/{c}.sp\n"+b+f"""
+        d=f"CMFB stand-in, start-up {mode}, corner {c}\n.include {HEADERS}/{c}.sp\n"+b+f"""
 .control
 tran 2n 40u
 let cm = (v(outp)+v(outn))/2

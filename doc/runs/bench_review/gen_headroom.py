@@ -1,9 +1,13 @@
+import os
 import sys
+
+# the corner headers as the sign-off writes them
+HEADERS = os.environ.get("HEADERS", "headers")
 corners=["tt","slow_hot","fast_cold","slow_cold","fast_hot_low"]
 P="sky130_fd_pr__pfet_01v8"; PL="sky130_fd_pr__pfet_01v8_lvt"; N="sky130_fd_pr__nfet_01v8"
 for c in corners:
     d=f"""headroom stand-in of the lvt input pairs, corner {c}
-.include /tmp/w/review4/headers/{c}.sp
+.include {HEADERS}/{c}.sp
 * ASSUMED: VBP from a pfet_01v8 4/1 diode at 10 uA; tails are 4/1 units (1 unit = 10 uA)
 * ASSUMED: pair loads are NMOS diodes (nfet 4/1 for the OTA, 1.6/0.5 for the CMFB) standing for the mirror diode / 2nd-stage VGS
 .param vin=0.22

@@ -1,6 +1,6 @@
 from gen_cmfb import *
 PL="sky130_fd_pr__pfet_01v8_lvt"; P="sky130_fd_pr__pfet_01v8"; N="sky130_fd_pr__nfet_01v8"
-hdr=open("/tmp/w/review4/headers/tt.sp").read().replace(".param MC_MM_SWITCH=0",".param MC_MM_SWITCH=1")
+hdr=open(f"{HEADERS}/tt.sp").read().replace(".param MC_MM_SWITCH=0",".param MC_MM_SWITCH=1")
 def pair(tag,w,l,body,itail,vcm,vd,model=PL):
     b = "vdd" if body=="vdd" else f"t{tag}"
     return f"""
@@ -15,7 +15,7 @@ B{tag}2 g{tag}2 0 V={vcm} - 1e7*(i(vd{tag}1)-i(vd{tag}2))
 for seed in range(1,21):
     h=hdr.replace(".option seed=1",f".option seed={seed}")
     open(f"tt_mm_seed{seed}.sp","w").write(h)
-    d=f"mismatch stand-ins seed {seed}\n.include /tmp/w/review4/runs/tt_mm_seed{seed}.sp\n"+core()
+    d=f"mismatch stand-ins seed {seed}\n.include tt_mm_seed{seed}.sp\n"+core()
     d+=pair("pa",24,0.7,"vdd","10u",0.42,0.67)     # follower OTA pair
     d+=pair("pc",16,0.35,"vdd","20u",0.55,0.78)    # CMFB fast
     d+=pair("pd",16,1.5,"tail","5u",0.55,0.70)     # CMFB slow
