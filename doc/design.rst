@@ -264,7 +264,9 @@ are the runs on the schematic of commit 2da73c2.
      - at most 8.5 %
      - at most 15.3 %
 
-Every row holds at slow and cold. At the fast and hot crossing the low-threshold pairs leave saturation (see
+Every row holds at slow and cold. The step and startup benches as they now stand (the IN step over the whole
+range, three starts and the state check, commit b88fd90) give 8.4 % and 0.29 mV there, with every loop node
+within 0.0001 mV of the operating point. At the fast and hot crossing the low-threshold pairs leave saturation (see
 the next section), and that crossing stays in ``signoff/pending`` with the two crossings of swapped resistor
 corners, which are defined in the file but not run yet.
 
