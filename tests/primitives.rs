@@ -405,6 +405,7 @@ fn an_lvt_centroid_pair_gets_one_implant_a_row() {
     assert_eq!(implant.len(), 2);
     assert!(drawn.units.iter().all(|(_, diff)| implant.iter().any(|r| r.contains(diff))));
     assert!(implant[0].y1 + kit.rule("lvtn.space") <= implant[1].y0 || implant[1].y1 + kit.rule("lvtn.space") <= implant[0].y0);
+}
 
 #[test]
 fn isolated_wells_sit_in_deep_nwell_with_nwell_everywhere_else() {
@@ -479,7 +480,7 @@ fn strip_rows_turn_a_string_into_the_next_row() {
     let kit = kit();
     let (w, body) = (nm(2.85), nm(7.51));
     let terminals = [("n0".to_string(), 0, 0), ("n5".to_string(), 4, 1)];
-    let (cell, drawn) = prim::strip_rows(&kit, "rows", w, body, &meander(5), "VSS", &terminals, 2).unwrap();
+    let (cell, drawn) = prim::strip_rows(&kit, "rows", w, body, &meander(5), "VSS", &terminals, 2, false).unwrap();
     assert_eq!(cell.devices.iter().filter(|d| !d.dummy).count(), 5);
 
     // three units and two dummies below, two units and three dummies above
@@ -507,7 +508,7 @@ fn strip_rows_turn_a_string_into_the_next_row() {
 #[test]
 fn strip_rows_refuse_a_row_that_ends_at_the_bottom() {
     let kit = kit();
-    let error = prim::strip_rows(&kit, "rows", nm(2.85), nm(7.51), &meander(4), "VSS", &[], 2).unwrap_err();
+    let error = prim::strip_rows(&kit, "rows", nm(2.85), nm(7.51), &meander(4), "VSS", &[], 2, false).unwrap_err();
     assert!(error.0.contains("odd number"), "{error}");
 }
 
