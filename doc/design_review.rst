@@ -239,7 +239,10 @@ the design description must follow from now on.
        interleaved. The guard-ring check requires both rings, and the
        junction capacitance of each well enters the phase budget on its own
        node.
-     - ``rigpair:review:split_wells``
+     - ``s2d_followers`` draws the two wells apart (LVS gives each body its
+       own net, X1 and X2). The guard-ring check is held by
+       ``rigpair:check:guard_ring``, and the well junction that the
+       extraction reads short by ``rigpair:review:well_junction``.
 
 
 Review of the changes
@@ -317,7 +320,7 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
        the CMFB crossing over at 83 MHz at slow_hot) and compared with the
        theory budget in ``doc/runs/phase_budget/``. The schematic has no
        isolated well, so the extracted netlist decides this row. Held by
-       ``s2d_sky130:spec:phase_error`` and ``rigpair:review:split_wells``.
+       ``s2d_sky130:spec:phase_error`` and ``rigpair:review:well_junction``.
    * - R5
      - With the deep n-well at VDD, supply ripple reaches X1 through the well
        capacitance, about -28 dB input-referred at 20 MHz and -54 dB at
