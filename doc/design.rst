@@ -410,7 +410,8 @@ sign-off's drc, lvs, pex and lef checks (``make check``).
 
 Every drawn part is checked against the converter's schematic by ``tests/parts.rs``: the part's devices,
 dummies left out, must be the devices that the flat schematic gives it (``s2d::parts()`` cuts them by name
-prefix), with the same models, sizes and port nets. LVS then holds the layout to the part's own netlist.
+prefix), with the same models, sizes and port nets, and every inner net touching the same kinds of
+terminal. LVS then holds the layout to the part's own netlist.
 
 Parasitics on X1, X2, F1 and F2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -183,3 +183,30 @@ fn a_port_on_no_device_and_an_unknown_prefix_fail() {
     let spec = PartSpec::new("toy_c", &["C_"], &[("VSS", Role::Ground, "VSS")]);
     assert!(cut(&toy_flat(), &spec).is_err());
 }
+
+#[test]
+fn a_miswired_inner_net_fails() {
+    // A mirror with the same devices and the same count of inner nets, but the diode moved from one
+    // device to the other: only the names by what each inner net touches tell them apart.
+    let mut flat = Cell::new("mirror");
+    flat.ports = vec![rigpair::cell::Port::new("VSS", Role::Ground)];
+    flat.device(mos("A_0", ["out", "in", "m1", "VSS"], 2.0));
+    flat.device(mos("A_1", ["m1", "m2", "VSS", "VSS"], 2.0));
+    flat.device(mos("A_2", ["m2", "m2", "VSS", "VSS"], 2.0));
+    flat.device(mos("B_0", ["in", "in", "VSS", "VSS"], 1.0));
+    let part = cut(&flat, &toy_spec()).unwrap();
+
+    let right = toy_drawn(vec![
+        mos("M0", ["OUT", "IN", "a", "VSS"], 2.0),
+        mos("M1", ["a", "b", "VSS", "VSS"], 2.0),
+        mos("M2", ["b", "b", "VSS", "VSS"], 2.0),
+    ]);
+    same_devices(&right, &part).unwrap();
+
+    let wrong = toy_drawn(vec![
+        mos("M0", ["OUT", "IN", "a", "VSS"], 2.0),
+        mos("M1", ["a", "a", "VSS", "VSS"], 2.0),
+        mos("M2", ["b", "a", "VSS", "VSS"], 2.0),
+    ]);
+    assert!(same_devices(&wrong, &part).is_err());
+}

@@ -4,7 +4,8 @@
 //! A drawn part writes its own netlist from what it draws, and LVS holds the layout to that netlist. This
 //! module links that netlist back to the converter: the part's devices, dummies left out, must be exactly
 //! the devices of the flat schematic whose names start with the part's prefixes, with the same models,
-//! sizes and port nets. Inner nets are compared only by count, since the two sides name them differently.
+//! sizes and port nets. The two sides name their inner nets differently, so an inner net is compared by
+//! what it touches.
 
 use crate::cell::{Cell, Device, Param, Port, Role};
 use crate::error::Error;
@@ -81,20 +82,9 @@ pub fn cut(flat: &Cell, spec: &PartSpec) -> Result<Cell, Error> {
 
 const JUNCTION: &[&str] = &["ad", "as", "pd", "ps"];
 
-/// How a device is compared: its model, its parameters, and its nets with inner nets as `*`. The two ends
-/// of a resistor and the drain and source of a MOS device are taken in either order.
-fn signature(device: &Device, ports: &BTreeSet<&str>) -> String {
-    let net = |name: &String| if ports.contains(name.as_str()) { name.clone() } else { "*".to_string() };
-    let mut nets: Vec<String> = device.nets.iter().map(net).collect();
-    // MOS: drain and source; resistor: its two ends. A capacitor keeps its plates in order.
-    if nets.len() == 4 {
-        if nets[0] > nets[2] {
-            nets.swap(0, 2);
-        }
-    } else if nets.len() == 3 && nets[0] > nets[1] {
-        nets.swap(0, 1);
-    }
-    // junction areas and perimeters follow from the drawing, and the extractor finds them there
+/// A device's model and its parameters, without the junction areas and perimeters, which follow from the
+/// drawing and which the extractor finds there.
+fn kind(device: &Device) -> String {
     let params: Vec<String> = device
         .params
         .iter()
@@ -104,19 +94,67 @@ fn signature(device: &Device, ports: &BTreeSet<&str>) -> String {
             Param::Text(text) => format!("{key}={text}"),
         })
         .collect();
-    format!("{} {} {}", device.model, params.join(" "), nets.join(" "))
+    format!("{} {}", device.model, params.join(" "))
+}
+
+/// The role of each terminal: a MOS device's drain and source are one role, and so are a resistor's ends.
+/// A capacitor keeps its plates apart.
+fn roles(device: &Device) -> Vec<&'static str> {
+    match device.nets.len() {
+        4 => vec!["ds", "g", "ds", "b"],
+        3 => vec!["end", "end", "sub"],
+        2 => vec!["top", "bottom"],
+        count => vec!["pin"; count],
+    }
+}
+
+/// Every inner net named by what it touches: the kinds and roles of all terminals on it, sorted. Two
+/// netlists that differ only in how they name their inner nets give the same names here, while a miswired
+/// inner net shows up as a name that the other side lacks.
+fn inner_names(devices: &[&Device], ports: &BTreeSet<&str>) -> BTreeMap<String, String> {
+    let mut touches: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    for device in devices {
+        for (net, role) in device.nets.iter().zip(roles(device)) {
+            if !ports.contains(net.as_str()) {
+                touches.entry(net.clone()).or_default().push(format!("{}/{role}", kind(device)));
+            }
+        }
+    }
+    touches
+        .into_iter()
+        .map(|(net, mut list)| {
+            list.sort();
+            (net, format!("[{}]", list.join(", ")))
+        })
+        .collect()
+}
+
+/// How a device is compared: its kind and its nets, the inner ones by what they touch. The two ends of a
+/// resistor and the drain and source of a MOS device are taken in either order.
+fn signature(device: &Device, ports: &BTreeSet<&str>, inner: &BTreeMap<String, String>) -> String {
+    let name = |net: &String| if ports.contains(net.as_str()) { net.clone() } else { inner[net].clone() };
+    let mut nets: Vec<String> = device.nets.iter().map(name).collect();
+    if nets.len() == 4 {
+        if nets[0] > nets[2] {
+            nets.swap(0, 2);
+        }
+    } else if nets.len() == 3 && nets[0] > nets[1] {
+        nets.swap(0, 1);
+    }
+    format!("{} {}", kind(device), nets.join(" "))
 }
 
 fn census(devices: &[&Device], ports: &BTreeSet<&str>) -> BTreeMap<String, usize> {
+    let inner = inner_names(devices, ports);
     let mut counts = BTreeMap::new();
     for device in devices {
-        *counts.entry(signature(device, ports)).or_insert(0) += 1;
+        *counts.entry(signature(device, ports, &inner)).or_insert(0) += 1;
     }
     counts
 }
 
 fn inner_nets(devices: &[&Device], ports: &BTreeSet<&str>) -> usize {
-    devices.iter().flat_map(|device| device.nets.iter()).filter(|net| !ports.contains(net.as_str())).collect::<BTreeSet<_>>().len()
+    inner_names(devices, ports).len()
 }
 
 /// Whether a drawn part holds the devices of its cut from the flat schematic. The drawn cell's dummies
