@@ -91,7 +91,8 @@ of the analog devices (it skips the code logic and devices carrying under 1 nA).
 calculation.
 
 The run ``signoff run signoff/s2d_sky130.toml --only spec`` on commit 2da73c2 (table in
-``build/signoff/s2d_sky130/spec/table.md``) gave these figures on the schematic, with the AC and transient
+``build/signoff/s2d_sky130/spec/table.md``), and the CI run of commit d790cea with the same figures, gave
+these on the schematic, with the AC and transient
 benches of the next section. The mismatch figures are the 10 fixed-seed samples at tt.
 
 .. list-table::

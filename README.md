@@ -62,17 +62,20 @@ crossing runs with, for example,
 runs `make check`. It fails when the tests or the sign-off fail.
 
 We time CI from a fresh clone of main, with the shared lock beside it, an empty `HOME`, and the whole run
-held to two cores by `taskset -c 0,1` on the `bash .ci/run` that we start.
+held to two cores by `taskset -c` on the `bash .ci/run` that we start (cores 0 and 1 until 10393e2, cores 6
+and 7 for d790cea).
 
 | run | wall time | of which |
 | --- | --- | --- |
 | `.ci/run` on commit 1ef3f64, two cores | 48 s | crate download and build 31 s, `cargo test` 12 s (three ngspice runs), `signoff run` about 6 s |
 | `.ci/run` on commit 10393e2, two cores | 8 min 45 s | build and `cargo test` about 1.5 min (the leak test 27 s, the strip tests 21 s), `signoff run` about 7 min: the benches 352 s, the two faults 85 s |
+| `.ci/run` on commit d790cea, two cores | 22 min 3 s | build and `cargo test` about 1.5 min, `signoff run` about 20.5 min: the benches 1073 s, the two faults 125 s, drc, lvs and pex of the ten drawn cells 36 s |
 
-The DC benches come to about 55 ngspice runs of the whole converter (gm, cm and headroom at the three
-corners, dgm at both ends of the range, and gm, dgm and cm in 10 samples), most of them 15 to 25 s on one
-core; each dgm run steps through ten DC sweeps. The budget of about 33 minutes of wall time for both kits
-still holds, with the AC and transient benches and the extracted netlists still to come.
+The benches come to about 80 ngspice runs of the whole converter at the three corners and in the 10
+mismatch samples, most of them 15 to 70 s on one core. The run of d790cea shared the machine with a second
+CI run on two other cores for part of its time. The budget of about 33 minutes of wall time for both kits no
+longer holds once SG13G2 doubles the benches, so the extracted benches of the next issues will need fewer
+runs or shorter transients to stay within the hour.
 
 ## Crates
 
