@@ -85,7 +85,6 @@ pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Dr
 
     let island_w = device::island_width(kit, 2, spec.l);
     let gap = kit.rule("diff.space").max(400);
-    let strap = device::strap_width(kit);
     let body = spec.body.as_str();
 
     // one track per net, so devices that share a gate or a source share its track
@@ -136,43 +135,16 @@ pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Dr
         cell.add(implant, diffs.grow(kit.rule("implant.diff_enc")));
         device::vt_implant(&mut cell, kit, &spec.model, islands.iter().map(|(_, i)| i.extent).reduce(|a, b| a.union(&b)).unwrap());
 
-        // met2 tracks below for sources and drains, above for gates
-        let row_x0 = diffs.x0 - 200;
-        let row_x1 = diffs.x1 + 200;
-        let mut row_tracks: Vec<(String, Rect)> = Vec::new();
-        for (index, net) in bottom_nets.iter().enumerate() {
-            let y1 = diff_y - 300 - index as Coord * TRACK_PITCH;
-            row_tracks.push((net.to_string(), Rect::new(row_x0, y1 - TRACK_WIDTH, row_x1, y1)));
-        }
-        let gate_top = islands.iter().map(|(_, i)| i.gate.y1).max().unwrap();
-        for (index, net) in top_nets.iter().enumerate() {
-            let y0 = gate_top + 300 + index as Coord * TRACK_PITCH;
-            row_tracks.push((net.to_string(), Rect::new(row_x0, y0, row_x1, y0 + TRACK_WIDTH)));
-        }
-        let find = |net: &str, below: bool| -> Rect {
-            let pool = if below { &row_tracks[..bottom_nets.len()] } else { &row_tracks[bottom_nets.len()..] };
-            pool.iter().find(|(n, _)| n == net).map(|(_, r)| *r).unwrap()
-        };
-        for (slot, island) in &islands {
-            for (net, column) in &island.columns {
-                let track = find(net, true);
-                let strap_rect = Rect::new(column.x0, track.y0, column.x1, column.y1);
-                cell.add("met1", strap_rect);
-                device::via_stack(&mut cell, kit, Rect::new(column.x0, track.y0, column.x1, track.y1), "met1", "met2");
-            }
-            let gate_net = match slot {
-                Slot::A => &spec.a.gate,
-                Slot::B => &spec.b.gate,
-                Slot::Dummy => &spec.body,
-            };
-            let track = find(gate_net, false);
-            let cx = island.gate.cx();
-            cell.add("met1", Rect::new(cx - strap / 2, island.gate.y0, cx + strap / 2, track.y1));
-            device::via_stack(&mut cell, kit, Rect::new(cx - strap / 2, track.y0, cx + strap / 2, track.y1), "met1", "met2");
-        }
-        for (_, track) in &row_tracks {
-            cell.add("met2", *track);
-        }
+        let gates: Vec<&str> = islands
+            .iter()
+            .map(|(slot, _)| match slot {
+                Slot::A => spec.a.gate.as_str(),
+                Slot::B => spec.b.gate.as_str(),
+                Slot::Dummy => spec.body.as_str(),
+            })
+            .collect();
+        let wired: Vec<(&str, &Island)> = gates.into_iter().zip(islands.iter().map(|(_, island)| island)).collect();
+        let row_tracks = wire_row(&mut cell, kit, &wired, &bottom_nets, &top_nets, diffs, diff_y);
         let row_extent = row_tracks.iter().map(|(_, r)| *r).fold(diffs, |a, b| a.union(&b));
         tracks.extend(row_tracks);
         row_y = row_extent.y1 + TRACK_PITCH;
@@ -243,7 +215,6 @@ pub fn mirror(kit: &Kit, name: &str, spec: &RowSpec) -> Result<(Cell, Drawn), Er
     let mut drawn = Drawn::default();
     let body = spec.body.as_str();
     let gap = kit.rule("diff.space").max(400);
-    let strap = device::strap_width(kit);
     let tie = MosNets { drain: spec.body.clone(), gate: spec.body.clone(), source: spec.body.clone() };
 
     // dummies take the width of their neighbours
@@ -292,37 +263,8 @@ pub fn mirror(kit: &Kit, name: &str, spec: &RowSpec) -> Result<(Cell, Drawn), Er
     cell.add(implant, diffs.grow(kit.rule("implant.diff_enc")));
     device::vt_implant(&mut cell, kit, &spec.model, extents);
 
-    // met2 tracks below for sources and drains, above for gates
-    let (x0, x1) = (diffs.x0 - 200, diffs.x1 + 200);
-    let mut tracks: Vec<(String, Rect)> = Vec::new();
-    for (index, net) in bottom_nets.iter().enumerate() {
-        let y1 = diff_y - 300 - index as Coord * TRACK_PITCH;
-        tracks.push((net.clone(), Rect::new(x0, y1 - TRACK_WIDTH, x1, y1)));
-    }
-    let gate_top = islands.iter().map(|(_, i)| i.gate.y1).max().unwrap();
-    for (index, net) in top_nets.iter().enumerate() {
-        let y0 = gate_top + 300 + index as Coord * TRACK_PITCH;
-        tracks.push((net.clone(), Rect::new(x0, y0, x1, y0 + TRACK_WIDTH)));
-    }
-    let below = bottom_nets.len();
-    let find = |net: &str, low: bool| -> Rect {
-        let pool = if low { &tracks[..below] } else { &tracks[below..] };
-        pool.iter().find(|(n, _)| n == net).map(|(_, r)| *r).unwrap()
-    };
-    for (nets, island) in &islands {
-        for (net, column) in &island.columns {
-            let track = find(net, true);
-            cell.add("met1", Rect::new(column.x0, track.y0, column.x1, column.y1));
-            device::via_stack(&mut cell, kit, Rect::new(column.x0, track.y0, column.x1, track.y1), "met1", "met2");
-        }
-        let track = find(&nets.gate, false);
-        let cx = island.gate.cx();
-        cell.add("met1", Rect::new(cx - strap / 2, island.gate.y0, cx + strap / 2, track.y1));
-        device::via_stack(&mut cell, kit, Rect::new(cx - strap / 2, track.y0, cx + strap / 2, track.y1), "met1", "met2");
-    }
-    for (_, track) in &tracks {
-        cell.add("met2", *track);
-    }
+    let wired: Vec<(&str, &Island)> = islands.iter().map(|(nets, island)| (nets.gate.as_str(), island)).collect();
+    let tracks = wire_row(&mut cell, kit, &wired, &bottom_nets, &top_nets, diffs, diff_y);
 
     // ring, clear of the row's implants
     let content = cell.drawn_bbox().unwrap();
@@ -350,6 +292,43 @@ pub fn mirror(kit: &Kit, name: &str, spec: &RowSpec) -> Result<(Cell, Drawn), Er
 pub enum Joining {
     Series,
     Parallel,
+}
+
+/// Met2 tracks across one row of islands, the source and drain nets below and the gate nets above, with
+/// every column and gate pad strapped on met1 to its net's track. Returns the tracks, the lower ones first.
+fn wire_row(cell: &mut Cell, kit: &Kit, islands: &[(&str, &Island)], bottom_nets: &[String], top_nets: &[String], diffs: Rect, diff_y: Coord) -> Vec<(String, Rect)> {
+    let strap = device::strap_width(kit);
+    let (x0, x1) = (diffs.x0 - 200, diffs.x1 + 200);
+    let mut tracks: Vec<(String, Rect)> = Vec::new();
+    for (index, net) in bottom_nets.iter().enumerate() {
+        let y1 = diff_y - 300 - index as Coord * TRACK_PITCH;
+        tracks.push((net.clone(), Rect::new(x0, y1 - TRACK_WIDTH, x1, y1)));
+    }
+    let gate_top = islands.iter().map(|(_, island)| island.gate.y1).max().unwrap();
+    for (index, net) in top_nets.iter().enumerate() {
+        let y0 = gate_top + 300 + index as Coord * TRACK_PITCH;
+        tracks.push((net.clone(), Rect::new(x0, y0, x1, y0 + TRACK_WIDTH)));
+    }
+    let below = bottom_nets.len();
+    let find = |net: &str, low: bool| -> Rect {
+        let pool = if low { &tracks[..below] } else { &tracks[below..] };
+        pool.iter().find(|(n, _)| n == net).map(|(_, r)| *r).unwrap()
+    };
+    for (gate, island) in islands {
+        for (net, column) in &island.columns {
+            let track = find(net, true);
+            cell.add("met1", Rect::new(column.x0, track.y0, column.x1, column.y1));
+            device::via_stack(cell, kit, Rect::new(column.x0, track.y0, column.x1, track.y1), "met1", "met2");
+        }
+        let track = find(gate, false);
+        let cx = island.gate.cx();
+        cell.add("met1", Rect::new(cx - strap / 2, island.gate.y0, cx + strap / 2, track.y1));
+        device::via_stack(cell, kit, Rect::new(cx - strap / 2, track.y0, cx + strap / 2, track.y1), "met1", "met2");
+    }
+    for (_, track) in &tracks {
+        cell.add("met2", *track);
+    }
+    tracks
 }
 
 #[derive(Clone, Debug)]
