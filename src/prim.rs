@@ -151,13 +151,7 @@ pub fn centroid_pair(kit: &Kit, name: &str, spec: &PairSpec) -> Result<(Cell, Dr
     }
 
     // ring, clear of the rows' implants
-    let content = cell.drawn_bbox().unwrap();
-    let inner = content.grow(kit.rule("implant.diff_enc") + 200);
-    let (sides, outer) = device::tap_ring(&mut cell, kit, inner, spec.ring);
-    drawn.ring = Some((inner, outer));
-    if spec.ring == TapKind::N {
-        cell.add("nwell", outer.grow(kit.rule("nwell.tap_enc")));
-    }
+    let (sides, outer) = ring_around(&mut cell, kit, spec.ring, &mut drawn);
 
     // body tracks land on the ring; the others run out to their met3 joins
     let mut join_x = outer.x1 + 600;
@@ -267,13 +261,7 @@ pub fn mirror(kit: &Kit, name: &str, spec: &RowSpec) -> Result<(Cell, Drawn), Er
     let tracks = wire_row(&mut cell, kit, &wired, &bottom_nets, &top_nets, diffs, diff_y);
 
     // ring, clear of the row's implants
-    let content = cell.drawn_bbox().unwrap();
-    let inner = content.grow(kit.rule("implant.diff_enc") + 200);
-    let (sides, outer) = device::tap_ring(&mut cell, kit, inner, spec.ring);
-    drawn.ring = Some((inner, outer));
-    if spec.ring == TapKind::N {
-        cell.add("nwell", outer.grow(kit.rule("nwell.tap_enc")));
-    }
+    let (sides, outer) = ring_around(&mut cell, kit, spec.ring, &mut drawn);
 
     // tracks out through the ring; the body's also land on it
     for (net, track) in &tracks {
@@ -292,6 +280,19 @@ pub fn mirror(kit: &Kit, name: &str, spec: &RowSpec) -> Result<(Cell, Drawn), Er
 pub enum Joining {
     Series,
     Parallel,
+}
+
+/// A closed tap ring around everything drawn so far, clear of its implants, with the n-well over it for an
+/// n-tap ring. Returns the ring's sides and outer edge, and records both edges in `drawn`.
+fn ring_around(cell: &mut Cell, kit: &Kit, kind: TapKind, drawn: &mut Drawn) -> ([Rect; 4], Rect) {
+    let content = cell.drawn_bbox().unwrap();
+    let inner = content.grow(kit.rule("implant.diff_enc") + 200);
+    let (sides, outer) = device::tap_ring(cell, kit, inner, kind);
+    drawn.ring = Some((inner, outer));
+    if kind == TapKind::N {
+        cell.add("nwell", outer.grow(kit.rule("nwell.tap_enc")));
+    }
+    (sides, outer)
 }
 
 /// Met2 tracks across one row of islands, the source and drain nets below and the gate nets above, with
