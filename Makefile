@@ -4,7 +4,7 @@ CARGO ?= cargo
 RIGPAIR := target/debug/rigpair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs kits/*.toml)
 
-.PHONY: all views test signoff check update-views nodeset clean
+.PHONY: all views test misses signoff check update-views nodeset clean
 
 all: views
 
@@ -18,12 +18,18 @@ views: $(RIGPAIR)
 test:
 	$(CARGO) test --locked
 
+# The listed misses are ignored tests, each with its row in signoff/pending; they are run and printed, and
+# their failures do not stop the build.
+misses:
+	@echo "Listed misses (signoff/pending, rigpair:miss:*):"
+	-$(CARGO) test --locked --no-fail-fast -- --ignored
+
 signoff: views
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	signoff run signoff/s2d_$(KIT).toml
 
-check: test signoff
+check: test misses signoff
 
 # Copy freshly built text views over the committed ones, after a change that moves them.
 update-views: views

@@ -271,6 +271,34 @@ within 0.0001 mV of the operating point. At the fast and hot crossing the low-th
 the next section), and that crossing stays in ``signoff/pending`` with the two crossings of swapped resistor
 corners, which are defined in the file but not run yet.
 
+The skewed corners sf and fs run at 1.8 V and 27 C with the nominal resistors and capacitors. These are the
+runs of the same ``signoff sim`` line on the schematic of commit 6c9ffc6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - sf (slow NMOS, fast PMOS)
+     - fs (fast NMOS, slow PMOS)
+   * - headroom (at least 0 mV)
+     - 78 mV, the trim taps
+     - -20.4 mV, OTA1's pair at IN = REF - 0.2 V (VDS 82 mV, Vdsat 102 mV)
+   * - thd, codes 41 and 63 (at most 1 %)
+     - 0.18, 0.18 %
+     - 0.15, 0.16 %
+   * - startup, ramp and release (at most 20 mV)
+     - 0.24 mV
+     - 3.6 mV
+   * - step, every edge (at most 25 %)
+     - at most 7.1 %
+     - at most 9.4 %
+
+At fs OTA1's lvt pair falls into triode at the negative peak, as at the fast and hot crossing. Its source
+sits one VSG (0.556 V) above the 0.22 V input, at 0.776 V, and its drains sit at the VGS of the NMOS mirror
+(0.694 V), which leaves 82 mV of VDS against a Vdsat of 102 mV. The common mode still settles, 3.6 mV above
+VOCM. The miss stays in
+``signoff/pending`` (``rigpair:crossing:fs``) until a design step mends it.
+
 The plan also asked for the two temperature extremes with R moved by the coefficients that the
 res_xhigh_po model drops. Every resistor is now res_high_po, whose temperature terms ngspice keeps (see
 "R over temperature"), so each corner and crossing already moves R with its temperature (4.77 kOhm at

@@ -210,3 +210,30 @@ fn a_miswired_inner_net_fails() {
     ]);
     assert!(same_devices(&wrong, &part).is_err());
 }
+
+// Listed miss: each boost amplifier sensing the other sink's source keeps every device's census, so the
+// part check cannot see it. `make misses` runs it until the LVS of the whole converter covers it.
+#[test]
+#[ignore = "listed miss rigpair:miss:crossed_halves"]
+fn crossed_boost_senses_are_refused() {
+    let part = s2d::parts().into_iter().find(|part| part.name == "s2d_sinks").unwrap();
+    let expected = cut(&flat(), &part).unwrap();
+
+    let mut crossed = expected.clone();
+    let mut swapped = [0, 0];
+    for device in crossed.devices.iter_mut() {
+        let (side, from, to) = if device.name.starts_with("BOOST1_") {
+            (0, "s2d_sinks:sink1_s", "s2d_sinks:sink2_s")
+        } else if device.name.starts_with("BOOST2_") {
+            (1, "s2d_sinks:sink2_s", "s2d_sinks:sink1_s")
+        } else {
+            continue;
+        };
+        for net in device.nets.iter_mut().filter(|net| net.as_str() == from) {
+            *net = to.to_string();
+            swapped[side] += 1;
+        }
+    }
+    assert!(swapped[0] > 0 && swapped[0] == swapped[1], "sense gates swapped {swapped:?}");
+    assert!(same_devices(&crossed, &expected).is_err(), "the crossed senses pass the part check");
+}

@@ -26,12 +26,30 @@ The top cell that places them is not drawn yet. `doc/design.rst` explains the de
 | `s2d_bias` | the reference mirror, VBP, the replica loop with its strips of R's own kind and the V12 capacitor |
 | `s2d_drivers` | the code logic, our own inverters and NOR gates |
 
+## Devices
+
+The specification's device list for SKY130 names res_xhigh_po for the resistors and pfet_01v8 for the PMOS.
+The converter uses two other devices of the same kit, and each stands as a row of `signoff/pending` until
+analysis and three recorded attempts with the listed device show it out of reach.
+
+| device | used for | listed device | why |
+| --- | --- | --- | --- |
+| `sky130_fd_pr__res_high_po` | every resistor (R, R12, the replica, the CMFB sense legs) | res_xhigh_po | the sign-off's model library drops res_xhigh_po's temperature terms, so R would stay flat from -40 to 125 C, and its voltage term sent the DC benches to false operating points |
+| `sky130_fd_pr__pfet_01v8_lvt` | the input pairs of the follower OTAs, the bias amplifier and the CMFB | pfet_01v8 | a pfet_01v8 pair needs over 1 V of VSG at ss, -40 C and 1.62 V, which left the headroom at -159 mV, against +31 mV with lvt pairs |
+
+Every other device is `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` or the MIM capacitor
+`sky130_fd_pr__cap_mim_m3_1`. The run `doc/runs/device_list/strip_temp.sp` gives one 2.85 x 10 um strip of
+each resistor at -40, 27 and 125 C (7.20, 7.21 and 7.19 kOhm against 1.249, 1.282 and 1.354 kOhm).
+`doc/design.rst` ("Low-threshold input pairs", "Degeneration resistor" and "R over temperature") has the
+headroom figures and the resistor models.
+
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `make views` | builds the generator and writes `build/sky130/{gds,spice,lef}/CELL.*` for every cell (a cell that is only a schematic gets no GDS or LEF) |
-| `make check` | the test command: `cargo test`, then `make views`, prints `signoff/pending`, and runs `signoff run signoff/s2d_sky130.toml` |
+| `make check` | the test command: `cargo test`, then `make misses`, then `make views`, prints `signoff/pending`, and runs `signoff run signoff/s2d_sky130.toml` |
+| `make misses` | runs the listed misses, the ignored tests that each stand on a `rigpair:miss:` row of `signoff/pending`, and prints their results; their failures do not fail the build |
 | `make update-views` | copies the freshly built SPICE and LEF views over the committed ones in `views/` |
 | `make nodeset` | rewrites the benches' starting guesses, `signoff/s2d_nodeset.spice`, from the tt operating point of the converter; run it after a change that moves that point |
 
