@@ -1,3 +1,6 @@
+use std::fmt::Debug;
+
+use rigpair::error::Error;
 use rigpair::kit::{Kit, ResistorData};
 use rigpair::theory::{self, Margin, NodeX1, Outputs, RowBias, SinkPoint, Stack, Strip};
 
@@ -7,6 +10,43 @@ fn near(actual: f64, expected: f64, relative: f64) -> bool {
 
 fn check(actual: f64, expected: f64, relative: f64, what: &str) {
     assert!(near(actual, expected, relative), "{what}: {actual}, expected {expected} within {} %", relative * 100.0);
+}
+
+fn passed<T: Debug>(result: Result<T, Error>, what: &str) -> T {
+    result.unwrap_or_else(|error| panic!("{what}: refused with '{error}'"))
+}
+
+fn refused<T: Debug>(result: Result<T, Error>, message: &str) {
+    match result {
+        Ok(value) => panic!("passed as {value:?}, expected a refusal naming '{message}'"),
+        Err(Error(text)) => assert!(text.contains(message), "refused with '{text}', expected it to name '{message}'"),
+    }
+}
+
+/// A refusal by the guard of one figure, whose message begins with the figure's name.
+fn refused_by<T: Debug>(result: Result<T, Error>, what: &str) {
+    match result {
+        Ok(value) => panic!("{what}: passed as {value:?}"),
+        Err(Error(text)) => assert!(text.starts_with(&format!("{what}: ")), "refused with '{text}', expected the guard of {what}"),
+    }
+}
+
+/// A figure that must be above zero: a small value passes, and zero, a negative, an infinite or a NaN
+/// value is refused by the guard of that name.
+fn positive_guard<T: Debug>(what: &str, small: f64, run: impl Fn(f64) -> Result<T, Error>) {
+    passed(run(small), &format!("{what} = {small}"));
+    for value in [0.0, -0.0, -small, f64::INFINITY, f64::NAN] {
+        refused_by(run(value), what);
+    }
+}
+
+/// A figure that may be zero: zero passes, and a small negative, an infinite or a NaN value is refused by
+/// the guard of that name.
+fn zero_or_more_guard<T: Debug>(what: &str, small: f64, run: impl Fn(f64) -> Result<T, Error>) {
+    passed(run(0.0), &format!("{what} = 0"));
+    for value in [-small, f64::INFINITY, f64::NAN] {
+        refused_by(run(value), what);
+    }
 }
 
 // paper, section III
@@ -39,6 +79,28 @@ fn bipolar_inputs_must_be_positive() {
     assert!(theory::paper_dgm(0.0, 1e5).is_err());
     assert!(theory::paper_dgm(1125.0, -1e5).is_err());
     assert!(theory::thermal_voltage(-300.0).is_err());
+}
+
+#[test]
+fn bipolar_guards_at_zero() {
+    positive_guard("collector current", 1e-12, |current| theory::bipolar_ro1(current, 20.0, 125.0, 0.0259));
+    positive_guard("Early voltage", 1e-6, |volts| theory::bipolar_ro1(800e-6, volts, 125.0, 0.0259));
+    positive_guard("R12", 1e-6, |ohms| theory::bipolar_ro1(800e-6, 20.0, ohms, 0.0259));
+    positive_guard("thermal voltage", 1e-9, |volts| theory::bipolar_ro1(800e-6, 20.0, 125.0, volts));
+    positive_guard("beta", 1e-6, |beta| theory::bipolar_ro1_boosted(800e-6, 20.0, beta));
+    positive_guard("collector current", 1e-12, |current| theory::bipolar_ro1_boosted(current, 20.0, 100.0));
+    positive_guard("R", 1e-6, |ohms| theory::paper_dgm(ohms, 1e5));
+    positive_guard("Ro1", 1e-6, |ohms| theory::paper_dgm(1125.0, ohms));
+}
+
+#[test]
+fn thermal_voltage_at_absolute_zero() {
+    // 0.01 K above absolute zero
+    check(passed(theory::thermal_voltage(-273.14), "-273.14 C"), 8.617e-7, 0.001, "VT at 0.01 K");
+    refused_by(theory::thermal_voltage(-273.15), "temperature in kelvin");
+    refused_by(theory::thermal_voltage(-273.16), "temperature in kelvin");
+    refused_by(theory::thermal_voltage(f64::NAN), "temperature");
+    refused_by(theory::thermal_voltage(f64::INFINITY), "temperature");
 }
 
 // CMOS form
@@ -81,6 +143,25 @@ fn garbled_leak_inputs_fail() {
     assert!(theory::cmos_dgm(4e3, 0.0, 0.3).is_err());
 }
 
+#[test]
+fn leak_at_the_ends_of_f() {
+    for edge in [1.0, -1.0] {
+        check(passed(theory::cmos_dgm(4e3, 1e6, edge), "f at an end"), 0.4e-2, 1e-12, "f = +/-1");
+    }
+    for outside in [1.0 + f64::EPSILON, 1.001, -1.0 - f64::EPSILON, -1.001] {
+        refused(theory::cmos_dgm(4e3, 1e6, outside), "outside -1 to 1");
+    }
+
+    // either side of f = 0
+    for small in [1e-9, -1e-9] {
+        check(passed(theory::cmos_dgm(4e3, 1e6, small), "f near 0"), 4e6, 1e-12, "f = +/-1e-9");
+    }
+    refused(theory::cmos_dgm(4e3, 1e6, 0.0), "fraction f is 0");
+    refused_by(theory::cmos_dgm(4e3, 1e6, f64::INFINITY), "fraction f");
+    positive_guard("R", 1e-6, |ohms| theory::cmos_dgm(ohms, 1e6, 0.3));
+    positive_guard("Ro1", 1e-6, |ohms| theory::cmos_dgm(4e3, ohms, 0.3));
+}
+
 fn sink(boost_gain: f64) -> SinkPoint {
     // doc/runs/sink_op.sp, tt, 27 C
     SinkPoint { gm: 1.14e-3, gds: 61e-6, gmb: 0.0, r12: 500.0, boost_gain }
@@ -116,6 +197,18 @@ fn garbled_sink_fails() {
         assert!(theory::sink_ro1(&point).is_err(), "{point:?}");
     }
     assert!(theory::boost_gain_for(0.0, &sink(0.0)).is_err());
+}
+
+#[test]
+fn sink_guards_at_zero() {
+    positive_guard("sink gm", 1e-9, |gm| theory::sink_ro1(&SinkPoint { gm, ..sink(100.0) }));
+    positive_guard("sink gds", 1e-12, |gds| theory::sink_ro1(&SinkPoint { gds, ..sink(100.0) }));
+    positive_guard("R12", 1e-6, |r12| theory::sink_ro1(&SinkPoint { r12, ..sink(100.0) }));
+    zero_or_more_guard("sink gmb", 1e-12, |gmb| theory::sink_ro1(&SinkPoint { gmb, ..sink(100.0) }));
+    zero_or_more_guard("boost gain", 1e-9, |boost_gain| theory::sink_ro1(&sink(boost_gain)));
+    for target in [0.0, -1e6, f64::INFINITY, f64::NAN] {
+        refused_by(theory::boost_gain_for(target, &sink(0.0)), "target Ro1");
+    }
 }
 
 // phase budget
@@ -167,6 +260,41 @@ fn garbled_phase_inputs_fail() {
     assert!(plan_node().admittance(0.0).is_err());
     assert!(Outputs { capacitance: 0.0, ..outputs(100e6) }.common_mode_ratio(20e6).is_err());
     assert!(outputs(-1.0).common_mode_ratio(20e6).is_err());
+}
+
+#[test]
+fn phase_guards_at_zero() {
+    zero_or_more_guard("X1 capacitance of the follower source", 1e-21, |farads| {
+        NodeX1 { follower_source: farads, ..plan_node() }.admittance(20e6)
+    });
+    zero_or_more_guard("X1 capacitance of the follower well", 1e-21, |farads| {
+        NodeX1 { follower_well: farads, ..plan_node() }.admittance(20e6)
+    });
+    zero_or_more_guard("X1 capacitance of the sink drain", 1e-21, |farads| {
+        NodeX1 { sink_drain: farads, ..plan_node() }.admittance(20e6)
+    });
+    zero_or_more_guard("X1 capacitance of the OTA gate", 1e-21, |farads| {
+        NodeX1 { ota_gate: farads, ..plan_node() }.admittance(20e6)
+    });
+    zero_or_more_guard("X1 capacitance of the wiring", 1e-21, |farads| NodeX1 { wiring: farads, ..plan_node() }.admittance(20e6));
+    positive_guard("sink impedance", 1e-3, |ohms| NodeX1 { sink_ohms: ohms, ..plan_node() }.admittance(20e6));
+    positive_guard("frequency", 1e-3, |hertz| plan_node().admittance(hertz));
+
+    positive_guard("frequency", 1e-3, |hertz| outputs(100e6).common_mode_ratio(hertz));
+    positive_guard("output capacitance", 1e-21, |farads| Outputs { capacitance: farads, ..outputs(100e6) }.common_mode_ratio(20e6));
+    zero_or_more_guard("CMFB unity-gain frequency", 1e-3, |hertz| outputs(hertz).common_mode_ratio(20e6));
+
+    // an infinite load between the outputs stands for none
+    for ohms in [1e-3, f64::INFINITY] {
+        passed(Outputs { differential_ohms: ohms, ..outputs(100e6) }.common_mode_ratio(20e6), "differential load");
+    }
+    for ohms in [0.0, -0.0, -1e-3, f64::NEG_INFINITY, f64::NAN] {
+        refused_by(Outputs { differential_ohms: ohms, ..outputs(100e6) }.common_mode_ratio(20e6), "differential load");
+    }
+
+    zero_or_more_guard("X1 admittance", 1e-12, |siemens| theory::phase_error_deg(siemens, 4e3, 0.3, 1.0));
+    positive_guard("R", 1e-6, |ohms| theory::phase_error_deg(12.5e-6, ohms, 0.3, 1.0));
+    zero_or_more_guard("common-mode ratio", 1e-9, |ratio| theory::phase_error_deg(12.5e-6, 4e3, 0.3, ratio));
 }
 
 // headroom
@@ -259,6 +387,88 @@ fn garbled_stack_fails() {
         Stack { output_low: 0.8, ..slow_stack() },
     ] {
         assert!(theory::headroom(&stack).is_err(), "{stack:?}");
+    }
+}
+
+const STACK_FIGURES: [&str; 17] = [
+    "vdd",
+    "x1_low",
+    "x1_high",
+    "sink_vdsat",
+    "r12_drop",
+    "follower_vgs",
+    "follower_vdsat",
+    "ota_load_vdsat",
+    "ota_pair_vsg",
+    "ota_tail_vdsat",
+    "fold_low",
+    "fold_high",
+    "fold_vdsat",
+    "steering_vdsat",
+    "load_vdsat",
+    "output_low",
+    "output_high",
+];
+
+const STACK_RANGES: [(&str, &str, &str); 3] =
+    [("X1", "x1_low", "x1_high"), ("folding node", "fold_low", "fold_high"), ("output", "output_low", "output_high")];
+
+fn stack_figure<'a>(stack: &'a mut Stack, name: &str) -> &'a mut f64 {
+    match name {
+        "vdd" => &mut stack.vdd,
+        "x1_low" => &mut stack.x1_low,
+        "x1_high" => &mut stack.x1_high,
+        "sink_vdsat" => &mut stack.sink_vdsat,
+        "r12_drop" => &mut stack.r12_drop,
+        "follower_vgs" => &mut stack.follower_vgs,
+        "follower_vdsat" => &mut stack.follower_vdsat,
+        "ota_load_vdsat" => &mut stack.ota_load_vdsat,
+        "ota_pair_vsg" => &mut stack.ota_pair_vsg,
+        "ota_tail_vdsat" => &mut stack.ota_tail_vdsat,
+        "fold_low" => &mut stack.fold_low,
+        "fold_high" => &mut stack.fold_high,
+        "fold_vdsat" => &mut stack.fold_vdsat,
+        "steering_vdsat" => &mut stack.steering_vdsat,
+        "load_vdsat" => &mut stack.load_vdsat,
+        "output_low" => &mut stack.output_low,
+        "output_high" => &mut stack.output_high,
+        _ => panic!("no stack figure {name}"),
+    }
+}
+
+#[test]
+fn every_stack_figure_at_zero() {
+    for name in STACK_FIGURES {
+        for value in [0.0, -1e-9, f64::INFINITY, f64::NAN] {
+            let mut stack = slow_stack();
+            *stack_figure(&mut stack, name) = value;
+            refused_by(theory::headroom(&stack), name);
+        }
+
+        // a high end just above zero takes its low end down with it
+        let mut stack = slow_stack();
+        *stack_figure(&mut stack, name) = 1e-9;
+        for (_, low, high) in STACK_RANGES {
+            if name == high {
+                *stack_figure(&mut stack, low) = 1e-9;
+            }
+        }
+        passed(theory::headroom(&stack), name);
+    }
+}
+
+#[test]
+fn stack_ranges_closed_and_crossed() {
+    for (what, low, high) in STACK_RANGES {
+        let mut stack = slow_stack();
+        let top = *stack_figure(&mut stack, high);
+        *stack_figure(&mut stack, low) = top;
+        passed(theory::headroom(&stack), &format!("{what} range closed"));
+
+        for past in [top.next_up(), top + 1e-3] {
+            *stack_figure(&mut stack, low) = past;
+            refused(theory::headroom(&stack), &format!("{what} range: low end"));
+        }
     }
 }
 
@@ -396,4 +606,20 @@ fn garbled_temperature_inputs_fail() {
     assert!(theory::peak_load(0.2, 0.0, 4e3, 70e-6, RowBias::Fixed).is_err());
     assert!(theory::peak_load(0.2, -2.7e3, 4e3, 70e-6, RowBias::Replica).is_err());
     assert!(theory::peak_load(0.2, 2.7e3, 4e3, 0.0, RowBias::Fixed).is_err());
+}
+
+#[test]
+fn temperature_at_the_ends_of_the_models() {
+    // body 883.5 of 998.6 Ohm, with 1 + 0.514e-3 (T - 30) + 1.22e-6 (T - 30)^2 against 0.99847 at 27 C
+    let kit = kit();
+    let data = &kit.resistor;
+    let strip = theory::strip(data, 2.85, 7.51, 325.0, 1.0).unwrap();
+    check(passed(theory::resistor_ratio(data, 325.0, strip, 175.0), "175 C"), 1.0901, 1e-4, "175 C");
+    check(passed(theory::resistor_ratio(data, 325.0, strip, -60.0), "-60 C"), 0.9691, 1e-4, "-60 C");
+    for outside in [175.1, 175f64.next_up(), -60.1, (-60f64).next_down()] {
+        refused(theory::resistor_ratio(data, 325.0, strip, outside), "outside the models' range");
+    }
+    for value in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+        refused_by(theory::resistor_ratio(data, 325.0, strip, value), "temperature");
+    }
 }
