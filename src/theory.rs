@@ -110,11 +110,18 @@ pub fn sink_ro1(point: &SinkPoint) -> Result<f64, Error> {
 }
 
 /// Boost gain that gives the sink a target Ro1 (the boost_gain field of the point is not read).
+/// A target below the unboosted Ro1 is refused, since it would take A < 0, a boost amplifier with its inputs
+/// swapped. No boost at all would give more Ro1 than was asked for, not the target.
 pub fn boost_gain_for(target_ro1: f64, point: &SinkPoint) -> Result<f64, Error> {
-    let (gm, gds, gmb, r12, _) = point.checked()?;
-    let ro = 1.0 / gds;
-    let gain = (positive("target Ro1", target_ro1)? - ro - r12) / (ro * r12 * gm) - 1.0 - gmb / gm;
-    Ok(gain.max(0.0))
+    let (gm, gds, _, r12, _) = point.checked()?;
+    let target_ro1 = positive("target Ro1", target_ro1)?;
+    let unboosted = sink_ro1(&SinkPoint { boost_gain: 0.0, ..*point })?;
+    if target_ro1 < unboosted {
+        return Err(Error(format!(
+            "target Ro1 {target_ro1} Ohm is below the {unboosted} Ohm of the unboosted sink, which only a negative boost gain could give"
+        )));
+    }
+    Ok((target_ro1 - unboosted) * gds / (r12 * gm))
 }
 
 // Phase budget

@@ -211,6 +211,25 @@ fn sink_guards_at_zero() {
     }
 }
 
+#[test]
+fn boost_gain_at_the_unboosted_sink() {
+    // With ro = 16.39 kOhm the unboosted sink has ro + R12 + ro R12 gm = 26.238 kOhm, and each ohm above
+    // that takes 1/(ro R12 gm) = 1/9344 of gain.
+    let unboosted = theory::sink_ro1(&sink(0.0)).unwrap();
+    check(unboosted, 26_237.7, 1e-5, "unboosted Ro1");
+    assert_eq!(passed(theory::boost_gain_for(unboosted, &sink(0.0)), "unboosted Ro1"), 0.0);
+    check(passed(theory::boost_gain_for(26.3e3, &sink(0.0)), "26.3 kOhm"), 62.3 / 9344.3, 0.001, "gain for 26.3 kOhm");
+
+    // below it, A < 0 would mean a boost amplifier with its inputs swapped
+    refused(theory::boost_gain_for(26.2e3, &sink(0.0)), "below");
+    refused(theory::boost_gain_for(unboosted * (1.0 - 1e-9), &sink(0.0)), "below");
+
+    // gmb raises the unboosted Ro1 by ro R12 gmb = 2.05 kOhm, past a 27 kOhm target
+    let with_body = SinkPoint { gmb: 0.25e-3, ..sink(0.0) };
+    check(passed(theory::boost_gain_for(27e3, &sink(0.0)), "27 kOhm"), 762.3 / 9344.3, 0.001, "gain for 27 kOhm");
+    refused(theory::boost_gain_for(27e3, &with_body), "below");
+}
+
 // phase budget
 
 fn plan_node() -> NodeX1 {
