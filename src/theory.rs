@@ -194,6 +194,9 @@ pub fn phase_error_deg(admittance: f64, r: f64, fraction: f64, common_mode_ratio
     if fraction == 0.0 {
         return Err(Error("fraction f is 0, where the phase of a zero differential current is undefined".into()));
     }
+    if fraction.abs() > 1.0 {
+        return Err(Error(format!("fraction f = {fraction} is outside -1 to 1")));
+    }
     let radians = not_negative("X1 admittance", admittance)? * positive("R", r)? / fraction.abs()
         * not_negative("common-mode ratio", common_mode_ratio)?;
     Ok(radians.to_degrees())

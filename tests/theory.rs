@@ -316,6 +316,24 @@ fn phase_guards_at_zero() {
     zero_or_more_guard("common-mode ratio", 1e-9, |ratio| theory::phase_error_deg(12.5e-6, 4e3, 0.3, ratio));
 }
 
+#[test]
+fn phase_at_the_ends_of_f() {
+    // 12.5 uS times 4 kOhm is 0.05 rad at |f| = 1
+    for edge in [1.0, -1.0] {
+        check(passed(theory::phase_error_deg(12.5e-6, 4e3, edge, 1.0), "f at an end"), 2.8648, 1e-4, "f = +/-1");
+    }
+    for outside in [1.0 + f64::EPSILON, 1.001, -1.0 - f64::EPSILON, -1.001] {
+        refused(theory::phase_error_deg(12.5e-6, 4e3, outside, 1.0), "outside -1 to 1");
+    }
+
+    // either side of f = 0
+    for small in [1e-9, -1e-9] {
+        check(passed(theory::phase_error_deg(12.5e-6, 4e3, small, 1.0), "f near 0"), 2.8648e9, 1e-4, "f = +/-1e-9");
+    }
+    refused(theory::phase_error_deg(12.5e-6, 4e3, 0.0, 1.0), "fraction f is 0");
+    refused_by(theory::phase_error_deg(12.5e-6, 4e3, f64::NAN, 1.0), "fraction f");
+}
+
 // headroom
 
 /// The slow-corner column of the plan's headroom table, SKY130 at 1.62 V.
