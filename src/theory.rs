@@ -327,7 +327,7 @@ pub struct Strip {
 pub fn strip(data: &ResistorData, w_um: f64, l_um: f64, sheet_ohms: f64, head_factor: f64) -> Result<Strip, Error> {
     let w_um = positive("strip width", w_um)?;
     let weff = positive("effective strip width", data.effective_width_um(w_um))?;
-    let leff = positive("effective strip length", finite("strip length", l_um)? - data.dl_um)?;
+    let leff = positive("effective strip length", positive("strip length", l_um)? - data.dl_um)?;
     let sheet_ohms = positive("sheet resistance", sheet_ohms)?;
     let body_tc1 = data.body_tc1 + data.body_tc1_per_sheet_ohm * sheet_ohms;
     Ok(Strip {
@@ -374,9 +374,11 @@ pub struct PeakLoad {
 /// Peak signal current against the steering row's current, at an actual R.
 pub fn peak_load(peak_volts: f64, r: f64, nominal_r: f64, nominal_row: f64, bias: RowBias) -> Result<PeakLoad, Error> {
     let signal = positive("peak input", peak_volts)? / positive("R", r)?;
+    let nominal_r = positive("nominal R", nominal_r)?;
+    let nominal_row = positive("row current", nominal_row)?;
     let row = match bias {
-        RowBias::Replica => positive("row current", nominal_row)? * positive("nominal R", nominal_r)? / r,
-        RowBias::Fixed => positive("row current", nominal_row)?,
+        RowBias::Replica => nominal_row * nominal_r / r,
+        RowBias::Fixed => nominal_row,
     };
     Ok(PeakLoad { signal, row, ratio: signal / row })
 }

@@ -660,3 +660,45 @@ fn temperature_at_the_ends_of_the_models() {
         refused_by(theory::resistor_ratio(data, 325.0, strip, value), "temperature");
     }
 }
+
+#[test]
+fn strip_guards_at_their_limits() {
+    let kit = kit();
+    let data = &kit.resistor;
+    for width in [0.0, -2.85, f64::INFINITY, f64::NAN] {
+        refused_by(theory::strip(data, width, 7.51, 325.0, 1.0), "strip width");
+    }
+
+    // weff = 1.0672 w - 0.0474 um below 0.69 um, zero at w = 0.04439 um
+    passed(theory::strip(data, 0.0444, 7.51, 325.0, 1.0), "w = 0.0444 um");
+    refused_by(theory::strip(data, 0.0443, 7.51, 325.0, 1.0), "effective strip width");
+
+    // res_high_po has leff = l + 0.247 um, so only the drawn length's own guard refuses a short negative one
+    passed(theory::strip(data, 2.85, 1e-6, 325.0, 1.0), "l = 1e-6 um");
+    for length in [0.0, -0.1, f64::INFINITY, f64::NAN] {
+        refused_by(theory::strip(data, 2.85, length, 325.0, 1.0), "strip length");
+    }
+
+    // res_xhigh_po has leff = l - 0.0592 um
+    passed(theory::strip(&xhigh(), 2.85, 0.0593, 2000.0, 1.0), "l = 0.0593 um");
+    refused_by(theory::strip(&xhigh(), 2.85, 0.0592, 2000.0, 1.0), "effective strip length");
+    refused_by(theory::strip(&xhigh(), 2.85, 0.0591, 2000.0, 1.0), "effective strip length");
+
+    positive_guard("sheet resistance", 1e-3, |sheet| theory::strip(data, 2.85, 7.51, sheet, 1.0));
+    zero_or_more_guard("head factor", 1e-9, |factor| theory::strip(data, 2.85, 7.51, 325.0, factor));
+
+    let strip = theory::strip(data, 2.85, 7.51, 325.0, 1.0).unwrap();
+    positive_guard("sheet resistance", 1e-3, |sheet| theory::resistor_ratio(data, sheet, strip, 125.0));
+    positive_guard("strip body", 1e-6, |ohms| theory::resistor_ratio(data, 325.0, Strip { body_ohms: ohms, ..strip }, 125.0));
+    zero_or_more_guard("strip heads", 1e-6, |ohms| theory::resistor_ratio(data, 325.0, Strip { head_ohms: ohms, ..strip }, 125.0));
+}
+
+#[test]
+fn peak_load_guards_at_zero() {
+    for bias in [RowBias::Fixed, RowBias::Replica] {
+        positive_guard("peak input", 1e-6, |volts| theory::peak_load(volts, 2.7e3, 4e3, 70e-6, bias));
+        positive_guard("R", 1e-3, |ohms| theory::peak_load(0.2, ohms, 4e3, 70e-6, bias));
+        positive_guard("nominal R", 1e-3, |ohms| theory::peak_load(0.2, 2.7e3, ohms, 70e-6, bias));
+        positive_guard("row current", 1e-12, |amperes| theory::peak_load(0.2, 2.7e3, 4e3, amperes, bias));
+    }
+}
