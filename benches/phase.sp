@@ -35,9 +35,11 @@ let error_deg = 180 - abs(angle)
 let gain_p = mag(v(outp))
 let gain_n = mag(v(outn))
 if gain_p lt 0.1 * gain_n
+  echo "OUTP gain is below 0.1 of OUTN gain, $&gain_p against $&gain_n, so error_deg is set to 180"
   let error_deg = 180
 end
 if gain_n lt 0.1 * gain_p
+  echo "OUTN gain is below 0.1 of OUTP gain, $&gain_n against $&gain_p, so error_deg is set to 180"
   let error_deg = 180
 end
 echo "error_deg = $&error_deg"

@@ -66,7 +66,18 @@ impl Route {
         }
     }
 
-    fn params(self, side: &'static str) -> Vec<(String, f64)> {
+    /// Gain at 20 MHz of the route at a weight of one.
+    fn magnitude(self) -> f64 {
+        let omega = 2.0 * PI * PHASE_HERTZ;
+        match self {
+            Route::Direct => 1.0,
+            Route::Dead => 0.0,
+            Route::Lag(tau) => 1.0 / (omega * tau).hypot(1.0),
+            Route::Lead(tau) => omega * tau / (omega * tau).hypot(1.0),
+        }
+    }
+
+    fn params(self, side: &'static str, weight: f64) -> Vec<(String, f64)> {
         let (direct, lag, lead, tau) = match self {
             Route::Direct => (1.0, 0.0, 0.0, 1e-9),
             Route::Lag(tau) => (0.0, 1.0, 0.0, tau),
@@ -74,25 +85,26 @@ impl Route {
             Route::Dead => (0.0, 0.0, 0.0, 1e-9),
         };
         vec![
-            (format!("s2d_direct{side}"), direct),
-            (format!("s2d_lag{side}"), lag),
-            (format!("s2d_lead{side}"), lead),
+            (format!("s2d_direct{side}"), weight * direct),
+            (format!("s2d_lag{side}"), weight * lag),
+            (format!("s2d_lead{side}"), weight * lead),
             (format!("s2d_tau{side}"), tau),
         ]
     }
 }
 
-fn phase_params(plus: Route, minus: Route) -> Vec<(String, f64)> {
-    let mut params = plus.params("p");
-    params.extend(minus.params("n"));
-    params.push(("gm_end".to_string(), 0.0));
-    params
+/// The log of one phase run, each output through its route at its weight.
+fn phase_log(name: &str, plus: (Route, f64), minus: (Route, f64)) -> Result<String, String> {
+    let mut owned = plus.0.params("p", plus.1);
+    owned.extend(minus.0.params("n", minus.1));
+    owned.push(("gm_end".to_string(), 0.0));
+    let params: Vec<(&str, f64)> = owned.iter().map(|(k, v)| (k.as_str(), *v)).collect();
+    let (_, log) = try_simulate_text(name, &bench_deck("phase.sp"), "s2d_phase.sp", 27.0, &params)?;
+    Ok(log)
 }
 
 fn phase_readout(name: &str, plus: Route, minus: Route) -> Result<Vec<f64>, String> {
-    let owned = phase_params(plus, minus);
-    let params: Vec<(&str, f64)> = owned.iter().map(|(k, v)| (k.as_str(), *v)).collect();
-    readout(name, "phase.sp", "s2d_phase.sp", &params, "error_deg")
+    figure(&phase_log(name, (plus, 1.0), (minus, 1.0))?, "error_deg")
 }
 
 fn phase_case(name: &str, plus: Route, minus: Route) {
@@ -141,6 +153,42 @@ fn phase_refuses_a_dead_outp() {
             values.iter().all(|value| *value >= 90.0),
             "a dead OUTP reads {values:?} deg"
         );
+    }
+}
+
+#[test]
+fn phase_refuses_two_dead_outputs() {
+    let measured = phase_readout("phase_dead_pn", Route::Dead, Route::Dead);
+    assert!(measured.is_err(), "two dead outputs read {measured:?} deg");
+}
+
+/// One output at `ratio` of the other's gain at 20 MHz through a 0.7 ns lag, the other direct.
+fn weak_output_log(name: &str, weak_outp: bool, ratio: f64) -> String {
+    let lag = Route::Lag(0.7e-9);
+    let weak = (lag, ratio / lag.magnitude());
+    let strong = (Route::Direct, 1.0);
+    let (plus, minus) = if weak_outp { (weak, strong) } else { (strong, weak) };
+    phase_log(name, plus, minus).unwrap_or_else(|error| panic!("{name}: {error}"))
+}
+
+const WEAK_OUTP: &str = "OUTP gain is below 0.1 of OUTN gain";
+const WEAK_OUTN: &str = "OUTN gain is below 0.1 of OUTP gain";
+
+#[test]
+fn phase_judges_outputs_just_above_a_tenth() {
+    for (name, weak_outp) in [("phase_weak_p_0.11", true), ("phase_weak_n_0.11", false)] {
+        let log = weak_output_log(name, weak_outp, 0.11);
+        assert_near(name, single(&log, "error_deg"), Route::Lag(0.7e-9).degrees().abs(), 0.01);
+        assert!(!log.contains(WEAK_OUTP) && !log.contains(WEAK_OUTN), "{name}: the guard fired\n{log}");
+    }
+}
+
+#[test]
+fn phase_refuses_outputs_just_below_a_tenth() {
+    for (name, weak_outp, message) in [("phase_weak_p_0.09", true, WEAK_OUTP), ("phase_weak_n_0.09", false, WEAK_OUTN)] {
+        let log = weak_output_log(name, weak_outp, 0.09);
+        assert_eq!(single(&log, "error_deg"), 180.0, "{name}");
+        assert!(log.contains(message), "{name}: no '{message}' in\n{log}");
     }
 }
 

@@ -9,7 +9,7 @@ einn inn VSS REF IN 1
 rn inn lown 1k
 cn lown VSS {s2d_taun/1k}
 
-* each output takes one of the three, picked by weights of 0 or 1
+* each output takes one of the three at a weight of 1, or a weaker copy at a smaller weight
 bplus OUTP VSS v = v(VOCM,VSS) + s2d_directp*v(inp) + s2d_lagp*v(lowp) + s2d_leadp*(v(inp) - v(lowp))
 bminus OUTN VSS v = v(VOCM,VSS) + s2d_directn*v(inn) + s2d_lagn*v(lown) + s2d_leadn*(v(inn) - v(lown))
 
