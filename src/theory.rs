@@ -110,11 +110,18 @@ pub fn sink_ro1(point: &SinkPoint) -> Result<f64, Error> {
 }
 
 /// Boost gain that gives the sink a target Ro1 (the boost_gain field of the point is not read).
+/// A target below the unboosted Ro1 is refused, since it would take A < 0, a boost amplifier with its inputs
+/// swapped. No boost at all would give more Ro1 than was asked for, not the target.
 pub fn boost_gain_for(target_ro1: f64, point: &SinkPoint) -> Result<f64, Error> {
-    let (gm, gds, gmb, r12, _) = point.checked()?;
-    let ro = 1.0 / gds;
-    let gain = (positive("target Ro1", target_ro1)? - ro - r12) / (ro * r12 * gm) - 1.0 - gmb / gm;
-    Ok(gain.max(0.0))
+    let (gm, gds, _, r12, _) = point.checked()?;
+    let target_ro1 = positive("target Ro1", target_ro1)?;
+    let unboosted = sink_ro1(&SinkPoint { boost_gain: 0.0, ..*point })?;
+    if target_ro1 < unboosted {
+        return Err(Error(format!(
+            "target Ro1 {target_ro1} Ohm is below the {unboosted} Ohm of the unboosted sink, which only a negative boost gain could give"
+        )));
+    }
+    Ok((target_ro1 - unboosted) * gds / (r12 * gm))
 }
 
 // Phase budget
@@ -186,6 +193,9 @@ pub fn phase_error_deg(admittance: f64, r: f64, fraction: f64, common_mode_ratio
     let fraction = finite("fraction f", fraction)?;
     if fraction == 0.0 {
         return Err(Error("fraction f is 0, where the phase of a zero differential current is undefined".into()));
+    }
+    if fraction.abs() > 1.0 {
+        return Err(Error(format!("fraction f = {fraction} is outside -1 to 1")));
     }
     let radians = not_negative("X1 admittance", admittance)? * positive("R", r)? / fraction.abs()
         * not_negative("common-mode ratio", common_mode_ratio)?;
@@ -317,7 +327,7 @@ pub struct Strip {
 pub fn strip(data: &ResistorData, w_um: f64, l_um: f64, sheet_ohms: f64, head_factor: f64) -> Result<Strip, Error> {
     let w_um = positive("strip width", w_um)?;
     let weff = positive("effective strip width", data.effective_width_um(w_um))?;
-    let leff = positive("effective strip length", finite("strip length", l_um)? - data.dl_um)?;
+    let leff = positive("effective strip length", positive("strip length", l_um)? - data.dl_um)?;
     let sheet_ohms = positive("sheet resistance", sheet_ohms)?;
     let body_tc1 = data.body_tc1 + data.body_tc1_per_sheet_ohm * sheet_ohms;
     Ok(Strip {
@@ -364,9 +374,11 @@ pub struct PeakLoad {
 /// Peak signal current against the steering row's current, at an actual R.
 pub fn peak_load(peak_volts: f64, r: f64, nominal_r: f64, nominal_row: f64, bias: RowBias) -> Result<PeakLoad, Error> {
     let signal = positive("peak input", peak_volts)? / positive("R", r)?;
+    let nominal_r = positive("nominal R", nominal_r)?;
+    let nominal_row = positive("row current", nominal_row)?;
     let row = match bias {
-        RowBias::Replica => positive("row current", nominal_row)? * positive("nominal R", nominal_r)? / r,
-        RowBias::Fixed => positive("row current", nominal_row)?,
+        RowBias::Replica => nominal_row * nominal_r / r,
+        RowBias::Fixed => nominal_row,
     };
     Ok(PeakLoad { signal, row, ratio: signal / row })
 }
