@@ -31,14 +31,15 @@ ac lin 1 20meg 20meg
 let angle = 180 / pi * cph(v(outp) / v(outn))
 let error_deg = 180 - abs(angle)
 
-* a dead OUTP would give a ratio of zero, whose angle reads as a perfect 180
+* a dead OUTP would give a ratio of zero, whose angle reads as a perfect 180, and two dead
+* outputs a ratio of 0 / 0; "le" catches both
 let gain_p = mag(v(outp))
 let gain_n = mag(v(outn))
-if gain_p lt 0.1 * gain_n
+if gain_p le 0.1 * gain_n
   echo "OUTP gain is below 0.1 of OUTN gain, $&gain_p against $&gain_n, so error_deg is set to 180"
   let error_deg = 180
 end
-if gain_n lt 0.1 * gain_p
+if gain_n le 0.1 * gain_p
   echo "OUTN gain is below 0.1 of OUTP gain, $&gain_n against $&gain_p, so error_deg is set to 180"
   let error_deg = 180
 end

@@ -158,8 +158,14 @@ fn phase_refuses_a_dead_outp() {
 
 #[test]
 fn phase_refuses_two_dead_outputs() {
-    let measured = phase_readout("phase_dead_pn", Route::Dead, Route::Dead);
-    assert!(measured.is_err(), "two dead outputs read {measured:?} deg");
+    // a refused run and a guarded 180 both fail the row
+    match phase_log("phase_dead_pn", (Route::Dead, 1.0), (Route::Dead, 1.0)) {
+        Err(_) => {}
+        Ok(log) => {
+            assert_eq!(figure(&log, "error_deg"), Ok(vec![180.0]), "{log}");
+            assert!(log.contains(WEAK_OUTP), "{log}");
+        }
+    }
 }
 
 /// One output at `ratio` of the other's gain at 20 MHz through a 0.7 ns lag, the other direct.
