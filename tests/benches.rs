@@ -328,20 +328,26 @@ fn headroom_limits() {
     );
 
     // low: a sink 1 mV out of saturation, and a PMOS in raw polarity at 510 mV
-    // high: 0.9 nA is off even at -200 mV, 1.1 nA is judged at 2 mV
+    // high: the sink at 300 mV, so that 1.1 nA judged at 2 mV is the worst
+    // both: 0.9 nA is off even at -200 mV
     let worst = figure(&String::from_utf8_lossy(&run.stdout), "worst_mv").unwrap();
     assert_eq!(worst.len(), 2);
     assert_close("worst_mv low", worst[0], -1.0);
     assert_close("worst_mv high", worst[1], 2.0);
 
     let report = fs::read_to_string(folder.join("headroom.txt")).unwrap();
-    let status = |device: &str| {
-        let line = report.lines().find(|line| line.contains(device)).unwrap();
+    let status = |level: &str, device: &str| {
+        let line = report
+            .lines()
+            .find(|line| line.starts_with(level) && line.contains(device))
+            .unwrap();
         line.split_whitespace().nth(1).unwrap().to_string()
     };
-    assert_eq!(status("xrow1_xm5"), "off");
-    assert_eq!(status("xrow1_xm6"), "judged");
-    assert_eq!(status("xdrv_xm4"), "logic");
+    for level in ["low ", "high"] {
+        assert_eq!(status(level, "xrow1_xm5"), "off");
+        assert_eq!(status(level, "xrow1_xm6"), "judged");
+        assert_eq!(status(level, "xdrv_xm4"), "logic");
+    }
     assert!(report.contains("510.0 mV"), "{report}");
 }
 
