@@ -47,25 +47,39 @@ def read_levels(lines):
             devices = levels[level] = []
             device = None
             continue
+
+        # ngspice's banner and the first analysis come before the first dump
         if devices is None:
             continue
 
         header = DEVICE.match(line)
         if header:
-            device = {"name": header.group(1), "model": ""}
+            name = header.group(1)
+            if any(listed["name"] == name for listed in devices):
+                raise Garbled(f"{where}: {name} is listed twice at the {level} level")
+            device = {"name": name}
             devices.append(device)
             continue
-        if device is None:
+
+        # A dump line that finds no open block means that its header was missed.
+        if line[:1].isspace() and line.strip():
+            if device is None:
+                raise Garbled(f"{where}: '{line.strip()}' stands outside a device block")
+            model = MODEL.match(line)
+            value = VALUE.match(line)
+            if model:
+                key, text = "model", model.group(1)
+            elif value and value.group(1) in PARAMETERS:
+                key, text = value.group(1), value.group(2)
+            else:
+                raise Garbled(f"{where}: '{line.strip()}' is not a model or parameter line of {device['name']}")
+            if key in device:
+                raise Garbled(f"{where}: {device['name']} gives {key} twice")
+            device[key] = text if key == "model" else number(text, where)
             continue
 
-        model = MODEL.match(line)
-        if model:
-            device["model"] = model.group(1)
-            continue
-        value = VALUE.match(line)
-        if value and value.group(1) in PARAMETERS:
-            device[value.group(1)] = number(value.group(2), where)
-            continue
+        if line.rstrip().endswith(":"):
+            raise Garbled(f"{where}: '{line.strip()}' is not a device header")
 
         # any other line closes the device block
         device = None
@@ -74,9 +88,16 @@ def read_levels(lines):
         if level not in levels:
             raise Garbled(f"run.log has no dump for the {level} input level")
         for device in levels[level]:
-            missing = [name for name in PARAMETERS if name not in device]
+            missing = [name for name in ["model"] + PARAMETERS if name not in device]
             if missing:
                 raise Garbled(f"{device['name']} at the {level} level lacks {', '.join(missing)}")
+
+    # both levels list the same devices
+    names = {level: {device["name"] for device in levels[level]} for level in LEVELS}
+    for level, other in [LEVELS, LEVELS[::-1]]:
+        lacking = sorted(names[other] - names[level])
+        if lacking:
+            raise Garbled(f"the {level} level lacks {', '.join(lacking)}, which the {other} level lists")
     return levels
 
 

@@ -373,3 +373,162 @@ fn headroom_refuses_a_log_without_devices() {
     assert!(!run.status.success());
     assert!(run.stdout.is_empty());
 }
+
+fn headroom_on_text(text: &str, name: &str) -> (Output, PathBuf) {
+    let folder = scratch(name);
+    fs::write(folder.join("run.log"), text).unwrap();
+    (headroom(&folder), folder)
+}
+
+fn headroom_edges() -> String {
+    fs::read_to_string(project().join("tests/cases/headroom/edges.txt")).unwrap()
+}
+
+/// edges.txt with `from` replaced `count` times, where it stands exactly that often.
+fn edges_edited(from: &str, to: &str, count: usize) -> String {
+    let text = headroom_edges();
+    assert_eq!(text.matches(from).count(), count, "'{from}' in edges.txt");
+    text.replace(from, to)
+}
+
+/// A failed run that printed no figure and gave `reason` on stderr.
+fn assert_refused(run: &Output, case: &str, reason: &str) {
+    let stderr = String::from_utf8_lossy(&run.stderr);
+    assert!(
+        !run.status.success(),
+        "{case} passed\n{}",
+        String::from_utf8_lossy(&run.stdout)
+    );
+    assert!(run.stdout.is_empty(), "{case} printed a figure");
+    assert!(
+        stderr.contains(reason),
+        "{case} failed for another reason: {stderr}"
+    );
+}
+
+const SINK_HEADER: &str = "m.xdut.xsink1_xm2.msky130_fd_pr__nfet_01v8:";
+const SINK_MODEL: &str = "    model              = xdut.xsink1_xm2:nshort_model.21\n";
+
+/// The sink's block at the low level, header to last line.
+fn sink_block(edges: &str) -> &str {
+    let start = edges.find(SINK_HEADER).unwrap();
+    let end = start + edges[start..].find("\nm.xdut.").unwrap() + 1;
+    &edges[start..end]
+}
+
+#[test]
+fn headroom_refuses_a_device_header_that_does_not_parse() {
+    let spaced = SINK_HEADER.replace(':', " :");
+    let cases = [
+        (
+            "spaced_low",
+            headroom_edges().replacen(SINK_HEADER, &spaced, 1),
+            "is not a device header",
+        ),
+        // at both levels the two lists still match, so only the header itself can fail
+        (
+            "spaced_both",
+            edges_edited(SINK_HEADER, &spaced, 2),
+            "is not a device header",
+        ),
+        (
+            "no_colon",
+            edges_edited(SINK_HEADER, &SINK_HEADER.replace(':', ""), 2),
+            "stands outside a device block",
+        ),
+        (
+            "indented",
+            edges_edited(SINK_HEADER, &format!(" {SINK_HEADER}"), 2),
+            "is not a model or parameter line",
+        ),
+    ];
+    for (case, text, reason) in cases {
+        let (run, _) = headroom_on_text(&text, &format!("headroom_header_{case}"));
+        assert_refused(&run, case, reason);
+    }
+}
+
+#[test]
+fn headroom_refuses_levels_that_list_different_devices() {
+    // a log cut at a device boundary, two devices at the low level and one at the high
+    let (run, _) = headroom_on(Some("cut.txt"), "headroom_cut");
+    assert_refused(&run, "cut.txt", "the high level lacks");
+
+    // edges.txt cut after each device of the high level
+    let edges = headroom_edges();
+    let high = edges.find("headroom level high").unwrap();
+    let boundaries: Vec<usize> = edges[high..]
+        .match_indices("\nm.xdut.")
+        .map(|(at, _)| high + at + 1)
+        .skip(1)
+        .collect();
+    assert_eq!(boundaries.len(), 5);
+    for (kept, at) in boundaries.iter().enumerate() {
+        let (run, _) = headroom_on_text(&edges[..*at], &format!("headroom_cut_{}", kept + 1));
+        assert_refused(
+            &run,
+            &format!("high level cut after {} devices", kept + 1),
+            "the high level lacks",
+        );
+    }
+
+    // the sink gone from the low level only, and one name changed at the high level
+    let lacking_low = edges.replacen(sink_block(&edges), "", 1);
+    assert_eq!(lacking_low.matches(SINK_HEADER).count(), 1);
+    let renamed_high = {
+        let at = edges.rfind(SINK_HEADER).unwrap();
+        format!(
+            "{}{}",
+            &edges[..at],
+            edges[at..].replacen("xsink1_xm2", "xsink1_xm7", 1)
+        )
+    };
+    for (case, text) in [("lacking_low", lacking_low), ("renamed_high", renamed_high)] {
+        let (run, _) = headroom_on_text(&text, &format!("headroom_{case}"));
+        assert_refused(&run, case, "the low level lacks");
+    }
+}
+
+#[test]
+fn headroom_refuses_a_device_listed_twice() {
+    // twice at the low level, where the names still make the same set as at the high level
+    let edges = headroom_edges();
+    let block = sink_block(&edges);
+    let twice = edges.replace(block, &block.repeat(2));
+    assert_eq!(twice.matches(SINK_HEADER).count(), 3);
+    let (run, _) = headroom_on_text(&twice, "headroom_twice");
+    assert_refused(
+        &run,
+        "sink listed twice",
+        "is listed twice at the low level",
+    );
+}
+
+#[test]
+fn headroom_refuses_a_device_line_it_does_not_read() {
+    let vds = "        vds                 0.401\n";
+    assert_eq!(headroom_edges().matches(vds).count(), 2);
+    let after_vds = |to: &str| headroom_edges().replacen(vds, to, 1);
+    let cases = [
+        (
+            "unknown",
+            after_vds(&format!("{vds}         gm             1.0e-04\n")),
+            "is not a model or parameter line",
+        ),
+        (
+            "repeated",
+            after_vds(&format!("{vds}        vds                 0.100\n")),
+            "gives vds twice",
+        ),
+        (
+            "unit",
+            after_vds("        vds                 0.401 V\n"),
+            "is not a model or parameter line",
+        ),
+        ("no_model", edges_edited(SINK_MODEL, "", 2), "lacks model"),
+    ];
+    for (case, text, reason) in cases {
+        let (run, _) = headroom_on_text(&text, &format!("headroom_line_{case}"));
+        assert_refused(&run, case, reason);
+    }
+}
