@@ -8,9 +8,24 @@ import math
 import re
 import sys
 
-GROUNDS = {"VSS", "VDD", "untied_substrate", "0"}
-CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-SUFFIX = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
+GROUNDS = {"vss", "vdd", "untied_substrate", "0"}
+CAPACITOR = re.compile(r"^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)$")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([A-Za-z]*)")
+
+# meg and mil come before m, which is milli
+SUFFIXES = [
+    ("meg", 1e6),
+    ("mil", 25.4e-6),
+    ("t", 1e12),
+    ("g", 1e9),
+    ("k", 1e3),
+    ("m", 1e-3),
+    ("u", 1e-6),
+    ("n", 1e-9),
+    ("p", 1e-12),
+    ("f", 1e-15),
+    ("a", 1e-18),
+]
 
 
 class Garbled(Exception):
@@ -18,29 +33,47 @@ class Garbled(Exception):
 
 
 def value(text, line):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpan]?)[fF]?", text)
+    """Farads of a SPICE value, whose letters after the scale suffix are a unit and are ignored."""
+    match = NUMBER.fullmatch(text)
     if not match:
         raise Garbled(f"line {line}: '{text}' is not a capacitance")
-    try:
-        farads = float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-    except ValueError:
-        raise Garbled(f"line {line}: '{text}' is not a capacitance")
+    letters = match.group(2).lower()
+    scale = 1.0
+    if letters:
+        scales = [factor for suffix, factor in SUFFIXES if letters.startswith(suffix)]
+        if not scales:
+            raise Garbled(f"line {line}: '{text}' has letters but no SPICE scale suffix")
+        scale = scales[0]
+    farads = float(match.group(1)) * scale
     if not math.isfinite(farads) or farads < 0:
         raise Garbled(f"line {line}: '{text}' is not a capacitance")
     return farads
 
 
+def statements(netlist):
+    """Each line of the netlist with its continuation lines joined, and the number of its first line."""
+    joined = []
+    for number, line in enumerate(netlist, 1):
+        text = line.strip()
+        if text.startswith("+") and joined:
+            joined[-1][1] += " " + text[1:]
+        else:
+            joined.append([number, text])
+    return joined
+
+
 def read(path):
-    """Every capacitor of the netlist as (net, net, farads)."""
+    """Every capacitor of the netlist as (net, net, farads), with the nets in lower case as SPICE reads them."""
     capacitors = []
     with open(path) as netlist:
-        for number, line in enumerate(netlist, 1):
-            if not line.startswith("C"):
+        for number, text in statements(netlist):
+            if text[:1] not in ("C", "c"):
                 continue
-            found = CAPACITOR.match(line.strip())
+            found = CAPACITOR.match(text)
             if not found:
-                raise Garbled(f"line {number}: '{line.strip()}' is not a two-terminal capacitor")
-            capacitors.append((found.group(1), found.group(2), value(found.group(3), number)))
+                raise Garbled(f"line {number}: '{text}' is not a two-terminal capacitor")
+            first, second = found.group(1).lower(), found.group(2).lower()
+            capacitors.append((first, second, value(found.group(3), number)))
     return capacitors
 
 
@@ -51,18 +84,19 @@ def main(arguments):
     path, nets = arguments[0], arguments[1:]
     try:
         capacitors = read(path)
-    except (OSError, Garbled) as error:
+    except (OSError, UnicodeDecodeError, Garbled) as error:
         print(f"node_caps: {error}", file=sys.stderr)
         return 1
     # every net is summed before anything is printed, so that a failed run prints no figure
     lines = []
     for net in nets:
-        touching = [(a, b, c) for a, b, c in capacitors if net in (a, b) and a != b]
+        name = net.lower()
+        touching = [(a, b, c) for a, b, c in capacitors if name in (a, b) and a != b]
         if not touching:
             print(f"node_caps: no capacitor touches {net}", file=sys.stderr)
             return 1
         total = sum(c for _, _, c in touching)
-        grounded = sum(c for a, b, c in touching if (b if a == net else a) in GROUNDS)
+        grounded = sum(c for a, b, c in touching if (b if a == name else a) in GROUNDS)
         lines += [f"{net}_total_ff = {total * 1e15:.4g}", f"{net}_ground_ff = {grounded * 1e15:.4g}"]
     print("\n".join(lines))
     return 0
