@@ -32,11 +32,13 @@ vt0 t0 0 0
 let codes = vector(2)
 let codes[0] = 41
 let codes[1] = 63
-let gm_us = vector(2)
+let gplus_us = vector(2)
+let gminus_us = vector(2)
 
 let end = 0
 while end lt 2
-  let rest = codes[end]
+  let code = codes[end]
+  let rest = code
   let bit = 0
   while bit lt 6
     let level = supply * (rest % 2)
@@ -52,21 +54,41 @@ while end lt 2
     echo "gm: expected 2 DC points, got $&points"
     quit 1
   end
-  let gplus = (i(vp)[0] - i(vp)[1]) / 0.02
-  let gminus = (i(vn)[0] - i(vn)[1]) / 0.02
-  let gm_us[end] = 1e6 * (abs(gplus) + abs(gminus)) / 2
+  let gplus = 1e6 * (i(vp)[0] - i(vp)[1]) / 0.02
+  let gminus = 1e6 * (i(vn)[0] - i(vn)[1]) / 0.02
+
+  * live sides and the output sense
+  if abs(gplus) lt 1 or abs(gminus) lt 1
+    echo "gm: too little gain at code $&code (g+ $&gplus uS, g- $&gminus uS, floor 1 uS)"
+    quit 1
+  end
+  if gplus * gminus gt 0
+    echo "gm: both outputs move the same way with IN at code $&code (g+ $&gplus uS, g- $&gminus uS)"
+    quit 1
+  end
+  if gplus lt 0
+    echo "gm: the current into OUTP falls with IN at code $&code, the reverse of the design sense (g+ $&gplus uS, g- $&gminus uS)"
+    quit 1
+  end
+
+  let gplus_us[end] = gplus
+  let gminus_us[end] = gminus
   let end = end + 1
 end
 
-let gm_low_us = gm_us[0]
-let gm_high_us = gm_us[1]
+let gplus_low_us = gplus_us[0]
+let gminus_low_us = gminus_us[0]
+let gplus_high_us = gplus_us[1]
+let gminus_high_us = gminus_us[1]
+let gm_low_us = (abs(gplus_low_us) + abs(gminus_low_us)) / 2
+let gm_high_us = (abs(gplus_high_us) + abs(gminus_high_us)) / 2
+let ratio = gm_high_us / gm_low_us
+echo "gplus_low_us = $&gplus_low_us"
+echo "gminus_low_us = $&gminus_low_us"
+echo "gplus_high_us = $&gplus_high_us"
+echo "gminus_high_us = $&gminus_high_us"
 echo "gm_low_us = $&gm_low_us"
 echo "gm_high_us = $&gm_high_us"
-if gm_low_us gt 0
-  let ratio = gm_high_us / gm_low_us
-  echo "ratio = $&ratio"
-else
-  echo "gm: no gm at the bottom code, so no ratio"
-end
+echo "ratio = $&ratio"
 .endc
 .end

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 mod common;
-use common::{figure, project, scratch, simulate};
+use common::{bench_deck, figure, project, scratch, simulate, try_simulate_text};
 
 const LSB: f64 = 4e-4;
 const BOTTOM_FRACTION: f64 = 19.0 / 63.0;
@@ -22,6 +22,70 @@ fn assert_close(name: &str, measured: f64, expected: f64) {
         (measured - expected).abs() <= tolerance,
         "{name}: measured {measured}, expected {expected}"
     );
+}
+
+/// Runs a deck and returns its log, or the reason that the run failed.
+fn attempt(
+    name: &str,
+    deck: &str,
+    standin: &str,
+    params: &[(&str, f64)],
+) -> Result<String, String> {
+    try_simulate_text(name, deck, standin, 27.0, params).map(|(_, log)| log)
+}
+
+/// A run that the deck itself ended, with an exit code and its message.
+fn assert_refused(result: Result<String, String>, message: &str) {
+    match result {
+        Ok(log) => panic!("passed, expected '{message}'\n{log}"),
+        Err(error) => {
+            assert!(error.starts_with("ngspice failed"), "{error}");
+            assert!(error.contains(message), "expected '{message}'\n{error}");
+        }
+    }
+}
+
+/// Runs gm.sp or dgm.sp on the signed stand-in. Each pair holds g+ and g- in
+/// uS, as the slopes of the currents into OUTP and OUTN against IN, at code 41
+/// and at code 63.
+fn on_signed(
+    name: &str,
+    deck: &str,
+    gm_end: f64,
+    low: (f64, f64),
+    high: (f64, f64),
+) -> Result<String, String> {
+    let params = [
+        ("gm_end", gm_end),
+        ("s2d_gplus_low", 1e-6 * low.0),
+        ("s2d_gminus_low", 1e-6 * low.1),
+        ("s2d_gplus_high", 1e-6 * high.0),
+        ("s2d_gminus_high", 1e-6 * high.1),
+    ];
+    attempt(name, &bench_deck(deck), "s2d_signed.sp", &params)
+}
+
+const DEAD: [(f64, f64); 5] = [
+    (0.0, 0.0),
+    (0.0, -100.0),
+    (100.0, 0.0),
+    (0.99, -100.0),
+    (100.0, -0.99),
+];
+
+const SAME_WAY: [(f64, f64); 4] = [
+    (100.0, 120.0),
+    (120.0, 100.0),
+    (-100.0, -120.0),
+    (-120.0, -100.0),
+];
+
+const OPPOSITE: [(f64, f64); 2] = [(-100.0, 120.0), (-120.0, 100.0)];
+
+fn case_name(prefix: &str, gains: (f64, f64)) -> String {
+    format!("{prefix}_{}_{}", gains.0, gains.1)
+        .replace('.', "p")
+        .replace('-', "m")
 }
 
 fn headroom(folder: &Path) -> Output {
@@ -101,6 +165,119 @@ fn gm_against_hand_calculation() {
     assert_close("gm_low_us", single(&log, "gm_low_us"), low);
     assert_close("gm_high_us", single(&log, "gm_high_us"), high);
     assert_close("ratio", single(&log, "ratio"), high / low);
+
+    // the offset of 2 % puts 1 % more on OUTP and 1 % less on OUTN
+    let cube = 1e6 * cubic * 1e-4;
+    let plus_low = 1e6 * gm * BOTTOM_FRACTION * 1.01 + cube;
+    let minus_low = -(1e6 * gm * BOTTOM_FRACTION * 0.99 + cube);
+    assert_close("gplus_low_us", single(&log, "gplus_low_us"), plus_low);
+    assert_close("gminus_low_us", single(&log, "gminus_low_us"), minus_low);
+    assert_close(
+        "gplus_high_us",
+        single(&log, "gplus_high_us"),
+        1e6 * gm * 1.01 + cube,
+    );
+    assert_close(
+        "gminus_high_us",
+        single(&log, "gminus_high_us"),
+        -(1e6 * gm * 0.99 + cube),
+    );
+}
+
+#[test]
+fn gm_reports_the_signs_of_unequal_sides() {
+    for (low, high) in [
+        ((120.0, -100.0), (240.0, -200.0)),
+        ((100.0, -120.0), (200.0, -240.0)),
+    ] {
+        let name = case_name("gm_sense", low);
+        let log =
+            on_signed(&name, "gm.sp", 0.0, low, high).unwrap_or_else(|error| panic!("{error}"));
+        assert_close("gplus_low_us", single(&log, "gplus_low_us"), low.0);
+        assert_close("gminus_low_us", single(&log, "gminus_low_us"), low.1);
+        assert_close("gplus_high_us", single(&log, "gplus_high_us"), high.0);
+        assert_close("gminus_high_us", single(&log, "gminus_high_us"), high.1);
+        assert_close("gm_low_us", single(&log, "gm_low_us"), 110.0);
+        assert_close("gm_high_us", single(&log, "gm_high_us"), 220.0);
+        assert_close("ratio", single(&log, "ratio"), 2.0);
+    }
+}
+
+#[test]
+fn gm_refuses_a_dead_converter() {
+    for gains in DEAD {
+        let name = case_name("gm_dead", gains);
+        let result = on_signed(&name, "gm.sp", 0.0, gains, gains);
+        assert_refused(result, "gm: too little gain at code 41");
+    }
+}
+
+#[test]
+fn gm_passes_just_over_the_floor() {
+    for gains in [(1.01, -100.0), (100.0, -1.01)] {
+        let name = case_name("gm_floor", gains);
+        let log =
+            on_signed(&name, "gm.sp", 0.0, gains, gains).unwrap_or_else(|error| panic!("{error}"));
+        assert_close("gplus_low_us", single(&log, "gplus_low_us"), gains.0);
+        assert_close("gminus_low_us", single(&log, "gminus_low_us"), gains.1);
+        assert_close("gm_low_us", single(&log, "gm_low_us"), 50.505);
+    }
+}
+
+#[test]
+fn gm_refuses_no_gain_at_one_code() {
+    // a dead bottom code ends the run before the ratio
+    let result = on_signed("gm_dead_low", "gm.sp", 0.0, (0.0, 0.0), (120.0, -100.0));
+    assert_refused(result.clone(), "gm: too little gain at code 41");
+    assert!(!result.unwrap_err().contains("ratio ="));
+
+    let result = on_signed("gm_dead_high", "gm.sp", 0.0, (120.0, -100.0), (0.0, 0.0));
+    assert_refused(result, "gm: too little gain at code 63");
+}
+
+#[test]
+fn gm_refuses_outputs_moving_the_same_way() {
+    for gains in SAME_WAY {
+        let name = case_name("gm_same", gains);
+        let result = on_signed(&name, "gm.sp", 0.0, gains, gains);
+        assert_refused(
+            result,
+            "gm: both outputs move the same way with IN at code 41",
+        );
+    }
+}
+
+#[test]
+fn gm_refuses_the_opposite_sense() {
+    for gains in OPPOSITE {
+        let name = case_name("gm_opposite", gains);
+        let result = on_signed(&name, "gm.sp", 0.0, gains, gains);
+        assert_refused(result, "gm: the current into OUTP falls with IN at code 41");
+    }
+    let result = on_signed(
+        "gm_opposite_high",
+        "gm.sp",
+        0.0,
+        (120.0, -100.0),
+        (-120.0, 100.0),
+    );
+    assert_refused(result, "gm: the current into OUTP falls with IN at code 63");
+}
+
+#[test]
+fn gm_refuses_a_third_dc_point() {
+    let deck = bench_deck("gm.sp");
+    let sweep = "dc vin 0.41 0.43 0.02";
+    assert!(deck.contains(sweep));
+    let deck = deck.replace(sweep, "dc vin 0.41 0.45 0.02");
+    let params = [
+        ("s2d_gplus_low", 120e-6),
+        ("s2d_gminus_low", -100e-6),
+        ("s2d_gplus_high", 120e-6),
+        ("s2d_gminus_high", -100e-6),
+    ];
+    let result = attempt("gm_three_points", &deck, "s2d_signed.sp", &params);
+    assert_refused(result, "gm: expected 2 DC points, got 3");
 }
 
 // Delta-gm arithmetic
