@@ -55,6 +55,10 @@ let held = 0
 let top_code = 0
 let raw_pct = -1
 let trimmed_pct = -1
+let gplus_raw_us = 0
+let gminus_raw_us = 0
+let gplus_trimmed_us = 0
+let gminus_trimmed_us = 0
 let step = 0
 while step lt 10
   let phase = step % 4
@@ -116,14 +120,26 @@ while step lt 10
     quit 1
   end
 
-  * g+ and g- from the currents into OUTP and OUTN
-  let gplus = abs(i(vp)[0] - i(vp)[1]) / 0.02
-  let gminus = abs(i(vn)[0] - i(vn)[1]) / 0.02
-  let error = gplus - gminus
-  let pct = 0
-  if gplus + gminus gt 0
-    let pct = 200 * abs(error) / (gplus + gminus)
+  * g+ and g- in uS from the currents into OUTP and OUTN
+  let gplus = 1e6 * (i(vp)[0] - i(vp)[1]) / 0.02
+  let gminus = 1e6 * (i(vn)[0] - i(vn)[1]) / 0.02
+
+  * live sides and the output sense
+  if abs(gplus) lt 1 or abs(gminus) lt 1
+    echo "dgm: too little gain at code $&gm_code and trim $&trim (g+ $&gplus uS, g- $&gminus uS, floor 1 uS)"
+    quit 1
   end
+  if gplus * gminus gt 0
+    echo "dgm: both outputs move the same way with IN at code $&gm_code and trim $&trim (g+ $&gplus uS, g- $&gminus uS)"
+    quit 1
+  end
+  if gplus lt 0
+    echo "dgm: the current into OUTP falls with IN at code $&gm_code and trim $&trim, the reverse of the design sense (g+ $&gplus uS, g- $&gminus uS)"
+    quit 1
+  end
+
+  let error = 1e-6 * (abs(gplus) - abs(gminus))
+  let pct = 200 * abs(abs(gplus) - abs(gminus)) / (abs(gplus) + abs(gminus))
 
   if step lt 8
     let errors[phase] = error
@@ -168,14 +184,22 @@ while step lt 10
 
   if step eq 8
     let raw_pct = pct
+    let gplus_raw_us = gplus
+    let gminus_raw_us = gminus
   end
   if step eq 9
     let trimmed_pct = pct
+    let gplus_trimmed_us = gplus
+    let gminus_trimmed_us = gminus
   end
   let step = step + 1
 end
 
 let top_code_lsb = abs(top_code - held)
+echo "gplus_raw_us = $&gplus_raw_us"
+echo "gminus_raw_us = $&gminus_raw_us"
+echo "gplus_trimmed_us = $&gplus_trimmed_us"
+echo "gminus_trimmed_us = $&gminus_trimmed_us"
 echo "raw_pct = $&raw_pct"
 echo "trimmed_pct = $&trimmed_pct"
 echo "trim_code = $&held"

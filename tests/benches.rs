@@ -301,6 +301,15 @@ fn dgm_on_gains(name: &str, gplus: f64, gminus: f64) {
     // no code moves the error, so the search falls back to code 0
     assert_eq!(single(&log, "trim_code"), 0.0);
     assert_eq!(single(&log, "top_code_lsb"), 0.0);
+
+    // The stand-in drives OUTN from REF - IN, so a positive s2d_gminus is a
+    // current into OUTN that falls with IN.
+    for stage in ["raw", "trimmed"] {
+        let plus = format!("gplus_{stage}_us");
+        let minus = format!("gminus_{stage}_us");
+        assert_close(&plus, single(&log, &plus), 1e6 * gplus);
+        assert_close(&minus, single(&log, &minus), -1e6 * gminus);
+    }
 }
 
 #[test]
@@ -311,6 +320,93 @@ fn dgm_with_gplus_larger() {
 #[test]
 fn dgm_with_gminus_larger() {
     dgm_on_gains("dgm_gminus_larger", 100e-6, 120e-6); // 18.18 %
+}
+
+#[test]
+fn dgm_refuses_a_dead_converter() {
+    for gains in DEAD {
+        let name = case_name("dgm_dead", gains);
+        let result = on_signed(&name, "dgm.sp", 0.0, gains, gains);
+        assert_refused(result, "dgm: too little gain at code 41");
+    }
+}
+
+#[test]
+fn dgm_passes_just_over_the_floor() {
+    for gains in [(1.01, -100.0), (100.0, -1.01)] {
+        let name = case_name("dgm_floor", gains);
+        let log =
+            on_signed(&name, "dgm.sp", 0.0, gains, gains).unwrap_or_else(|error| panic!("{error}"));
+        assert_close("gplus_raw_us", single(&log, "gplus_raw_us"), gains.0);
+        assert_close("gminus_raw_us", single(&log, "gminus_raw_us"), gains.1);
+        assert_close("raw_pct", single(&log, "raw_pct"), 200.0 * 98.99 / 101.01);
+        assert_close(
+            "trimmed_pct",
+            single(&log, "trimmed_pct"),
+            200.0 * 98.99 / 101.01,
+        );
+    }
+}
+
+#[test]
+fn dgm_refuses_no_gain_at_the_other_code() {
+    // each end also searches at the other code, at 27 C
+    let result = on_signed("dgm_dead_high", "dgm.sp", 0.0, (120.0, -100.0), (0.0, 0.0));
+    assert_refused(result, "dgm: too little gain at code 63");
+    let result = on_signed("dgm_dead_low", "dgm.sp", 1.0, (0.0, 0.0), (120.0, -100.0));
+    assert_refused(result, "dgm: too little gain at code 41");
+}
+
+#[test]
+fn dgm_refuses_outputs_moving_the_same_way() {
+    for gains in SAME_WAY {
+        let name = case_name("dgm_same", gains);
+        let result = on_signed(&name, "dgm.sp", 0.0, gains, gains);
+        assert_refused(
+            result,
+            "dgm: both outputs move the same way with IN at code 41",
+        );
+    }
+}
+
+#[test]
+fn dgm_refuses_the_opposite_sense() {
+    for gains in OPPOSITE {
+        let name = case_name("dgm_opposite", gains);
+        let result = on_signed(&name, "dgm.sp", 1.0, gains, gains);
+        assert_refused(
+            result,
+            "dgm: the current into OUTP falls with IN at code 41",
+        );
+    }
+    let result = on_signed(
+        "dgm_opposite_high",
+        "dgm.sp",
+        0.0,
+        (120.0, -100.0),
+        (-120.0, 100.0),
+    );
+    assert_refused(
+        result,
+        "dgm: the current into OUTP falls with IN at code 63",
+    );
+}
+
+#[test]
+fn dgm_refuses_a_third_dc_point() {
+    let deck = bench_deck("dgm.sp");
+    let sweep = "dc vin 0.41 0.43 0.02";
+    assert_eq!(deck.matches(sweep).count(), 2);
+    let deck = deck.replace(sweep, "dc vin 0.41 0.45 0.02");
+    let params = [
+        ("gm_end", 0.0),
+        ("s2d_gplus_low", 120e-6),
+        ("s2d_gminus_low", -100e-6),
+        ("s2d_gplus_high", 120e-6),
+        ("s2d_gminus_high", -100e-6),
+    ];
+    let result = attempt("dgm_three_points", &deck, "s2d_signed.sp", &params);
+    assert_refused(result, "dgm: expected 2 DC points, got 3");
 }
 
 // trim search
