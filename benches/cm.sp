@@ -29,6 +29,8 @@ vt0 t0 0 0
 
 .control
 * IN at REF, REF + 0.2 V and REF - 0.2 V
+let difference = vector(3)
+let index = 0
 foreach level 0.42 0.62 0.22
   alter vin dc = $level
   op
@@ -36,6 +38,22 @@ foreach level 0.42 0.62 0.22
   let idd_ua = -1e6 * i(vdd)
   echo "error_mv = $&error_mv"
   echo "idd_ua = $&idd_ua"
+  let difference[index] = v(outp) - v(outn)
+  let index = index + 1
+end
+
+* OUTP falls against OUTN across the load as IN rises. A swing under 100 mV
+* fails, because the lowest gm_high of the specification, 150 uS, gives about
+* 300 mV over the 0.4 V of IN, and a converter without gain gives none.
+let swing_mv = 1000 * (difference[1] - difference[2])
+echo "swing_mv = $&swing_mv"
+if abs(swing_mv) lt 100
+  echo "cm: too little gain, v(outp) - v(outn) moves $&swing_mv mV from IN = REF - 0.2 V to REF + 0.2 V (floor 100 mV)"
+  quit 1
+end
+if swing_mv gt 0
+  echo "cm: OUTP rises against OUTN with IN, the reverse of the design sense (swing $&swing_mv mV)"
+  quit 1
 end
 .endc
 .end

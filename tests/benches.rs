@@ -506,33 +506,41 @@ fn trim_search_at_the_high_end() {
 
 // common mode and supply current
 
+/// Runs cm.sp on its stand-in, whose sources move OUTP by `gain_plus` and OUTN
+/// by minus `gain_minus` times IN - REF.
+fn cm_on(name: &str, gain_plus: f64, gain_minus: f64) -> Result<String, String> {
+    let params = [
+        ("s2d_offset", 7e-3),
+        ("s2d_gainp", gain_plus),
+        ("s2d_gainn", gain_minus),
+        ("s2d_idd", 400e-6),
+        ("s2d_idd_slope", 1e-4),
+        ("s2d_idd_curve", 2.5e-3),
+    ];
+    attempt(name, &bench_deck("cm.sp"), "s2d_cm.sp", &params)
+}
+
+/// The change of v(OUTP) - v(OUTN) in mV from IN = REF - 0.2 V to REF + 0.2 V.
+/// The 1 kOhm output resistances and the 5 kOhm load leave 5/7 of the sources'
+/// difference across the load.
+fn cm_swing(gain_plus: f64, gain_minus: f64) -> f64 {
+    1e3 * 5.0 / 7.0 * (gain_plus + gain_minus) * 0.4
+}
+
 #[test]
 fn cm_against_hand_calculation() {
+    // OUTP falls against OUTN as IN rises, as on the converter
     let offset = 7e-3;
-    let (gain_plus, gain_minus) = (0.6, 0.5);
+    let (gain_plus, gain_minus) = (-0.6, -0.5);
     let (idd, slope, curve) = (400e-6, 1e-4, 2.5e-3);
-    let (_, log) = simulate(
-        "cm",
-        "cm.sp",
-        "s2d_cm.sp",
-        27.0,
-        &[
-            ("s2d_offset", offset),
-            ("s2d_gainp", gain_plus),
-            ("s2d_gainn", gain_minus),
-            ("s2d_idd", idd),
-            ("s2d_idd_slope", slope),
-            ("s2d_idd_curve", curve),
-        ],
-    );
+    let log = cm_on("cm", gain_plus, gain_minus).unwrap_or_else(|error| panic!("{error}"));
 
-    // The 1 kOhm output resistances and the 5 kOhm load form a symmetric
-    // divider, so the output common mode is that of the two sources.
+    // The divider is symmetric, so the output common mode is that of the two sources.
     let levels = [0.0, 0.2, -0.2];
     let error: Vec<f64> = levels
         .iter()
         .map(|x| 1e3 * (offset + (gain_plus - gain_minus) / 2.0 * x).abs())
-        .collect(); // 7, 17, 3 mV
+        .collect(); // 7, 3, 17 mV
     let supply: Vec<f64> = levels
         .iter()
         .map(|x| 1e6 * (idd + slope * x + curve * x * x) + 10.0)
@@ -545,6 +553,48 @@ fn cm_against_hand_calculation() {
     for k in 0..3 {
         assert_close("error_mv", measured_error[k], error[k]);
         assert_close("idd_ua", measured_supply[k], supply[k]);
+    }
+    assert_close(
+        "swing_mv",
+        single(&log, "swing_mv"),
+        cm_swing(gain_plus, gain_minus),
+    ); // -314 mV
+}
+
+#[test]
+fn cm_refuses_a_dead_converter() {
+    // -0.173 on each side gives a swing of -98.9 mV
+    for (name, gains) in [("cm_dead", (0.0, 0.0)), ("cm_under", (-0.173, -0.173))] {
+        assert_refused(cm_on(name, gains.0, gains.1), "cm: too little gain");
+    }
+}
+
+#[test]
+fn cm_passes_just_over_the_floor() {
+    // unequal sides in both orders, -101.1 mV each
+    for (name, gains) in [
+        ("cm_over_plus", (-0.254, -0.1)),
+        ("cm_over_minus", (-0.1, -0.254)),
+    ] {
+        let log = cm_on(name, gains.0, gains.1).unwrap_or_else(|error| panic!("{error}"));
+        assert_close(
+            "swing_mv",
+            single(&log, "swing_mv"),
+            cm_swing(gains.0, gains.1),
+        );
+    }
+}
+
+#[test]
+fn cm_refuses_the_opposite_sense() {
+    for (name, gains) in [
+        ("cm_opposite_plus", (0.6, 0.5)),
+        ("cm_opposite_minus", (0.5, 0.6)),
+    ] {
+        assert_refused(
+            cm_on(name, gains.0, gains.1),
+            "cm: OUTP rises against OUTN with IN",
+        );
     }
 }
 
