@@ -62,6 +62,19 @@ to the rows (the items ``ROW/schematic``).
        that integrates on 1 pF
      - loads 1.6/0.5, fast pair 16/0.35 lvt, slow pair 16/1.5 lvt
 
+The current into OUTP rises with IN and the current into OUTN falls. A rise of IN lifts X1 against X2, so
+follower 1 takes more of its fold source's current out of F1 and follower 2 less out of F2. At every code
+from 32 up, most units of row 1 steer F1 to OUTP and most of row 2 steer F2 to OUTN. With the outputs held at
+VOCM, g+ (the slope of the current into OUTP against IN) is positive and g- is negative, and across the test
+load OUTP falls against OUTN as IN rises. The gm and Δgm benches end the run with a message when either slope
+is under 1 uS, when both have the same sign or when g+ is negative, and the cm bench when v(OUTP) - v(OUTN)
+falls by less than 100 mV from IN = REF - 0.2 V to REF + 0.2 V. On commit 2ff6d77,
+``signoff sim signoff/s2d_sky130.toml gm --corner tt --schematic --samples 0`` gave g+ = 74.7 uS and
+g- = -74.7 uS at code 41 and 247.8 uS and -247.8 uS at code 63, and the same run of the cm bench a fall of
+477 mV. A copy of the schematic with F1 and F2 crossed at the rows and trim taps, which
+``doc/runs/crossed_folds/run.sh`` makes, gives the same gm with both signs reversed. The benches of commit
+6c9ffc6 passed it, and those of commit 2ff6d77 refuse it.
+
 Every MOS finger is written with the junction areas and perimeters of an outer contacted source or drain,
 so the schematic carries junction capacitance, and the inner nodes are tied to the rails through the
 junction diodes. Every resistor is res_high_po (see "Degeneration resistor" for the reason). With the
