@@ -96,8 +96,12 @@ the trim at 27 C and code 41 (points -8 and +8, their zero crossing, then the tw
 best code, and measures at the bench's end of the range and the corner's own temperature. The 27 C points
 are a DC sweep with the temperature as its outer variable, and ngspice puts the header's temperature back
 afterwards, so the deck never needs to know the corner. The deck also searches at code 63 and prints the
-distance between the two codes, which a goal bounds at one LSB. ``cm.sp`` settles the test load at IN = REF
-and REF ± 0.2 V and prints the common-mode error and the supply current for each. ``headroom.sp`` dumps the
+distance between the two codes, which a goal bounds at one LSB. Both decks print g+ and g- with their signs
+and stop the run with a message when either side is under 1 uS, when both sides have the same sign or when
+the sense is the reverse of the one above. ``cm.sp`` settles the test load at IN = REF
+and REF ± 0.2 V and prints the common-mode error and the supply current for each, and the change of
+v(OUTP) - v(OUTN) over the input range (``swing_mv``, -477 mV at tt), which must be negative and at least
+100 mV in size. ``headroom.sp`` dumps the
 operating point of every MOS device at both input peaks, and ``headroom.py`` prints the smallest VDS - Vdsat
 of the analog devices (it skips the code logic and devices carrying under 1 nA). The tests in
 ``tests/benches.rs`` run each deck on behavioural stand-ins in ``tests/cases/`` and compare it with a hand

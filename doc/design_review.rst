@@ -616,3 +616,105 @@ The reviewer also found that these hold in the stand-ins: the OTA tail keeps 211
 corners and its pair 256 mV at the high peak everywhere; the output diode carries 9.6 to 10.3 uA at every
 corner but fast and hot, and 8.0 to 11.6 uA over the mismatch samples; the fast loop crosses over at 63 to
 160 MHz with 66 to 84 degrees of margin; and both starts settle with no latch at every corner and crossing.
+
+Repairs from the third review
+-----------------------------
+
+A review of main at 6c9ffc6 probed our own checks on copies of the project and found that several of them
+read a dead or garbled input as a pass. Each finding got its test case first, seen failing on the old check,
+and then the fix. The rows below name the tests in ``tests/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Finding and case
+     - Severity
+     - What we did
+     - Test or run that covers it
+   * - Q1
+     - A dead converter read as a perfect Δgm. With both gains of the stand-in at 0, dgm.sp gave raw_pct 0,
+       trimmed_pct 0 and top_code_lsb 0, which the dgm_trimmed row and the top_code goal both passed. gm.sp
+       and cm.sp had no such case either.
+     - major
+     - gm.sp and dgm.sp stop the run with a message when either side's gain is under 1 uS at any step.
+       cm.sp prints the swing of v(OUTP) - v(OUTN) over the input range and stops when it is under 100 mV
+       (150 uS, the least gm_high of the specification, gives about 300 mV).
+     - ``gm_refuses_a_dead_converter``, ``gm_passes_just_over_the_floor`` (0.99 and 1.01 uS on either
+       side), ``gm_refuses_no_gain_at_one_code``, the same three for dgm, ``cm_refuses_a_dead_converter``
+       and ``cm_passes_just_over_the_floor`` (98.9 and 101.1 mV).
+   * - Q2
+     - headroom.py passed over a device header that missed its pattern (201 mV instead of -1 mV), and a log
+       cut at a device boundary passed with 410 mV, because nothing compared the devices of the two levels.
+     - major
+     - The script fails on a header or dump line it cannot read, a device listed twice, a block without its
+       model line, and two levels that list different devices.
+     - ``headroom_refuses_a_device_header_that_does_not_parse``,
+       ``headroom_refuses_levels_that_list_different_devices``, ``headroom_refuses_a_device_listed_twice``,
+       ``headroom_refuses_a_device_line_it_does_not_read``.
+   * - Q3
+     - node_caps.py read ``2F`` as 2 F and skipped a lowercase ``c1`` line.
+     - minor
+     - SPICE scale suffixes are read as ngspice reads them, in either case (``M`` is milli, ``meg`` mega),
+       element letters and net names in either case, and a capacitor line that does not parse fails.
+     - ``reads_every_scale_suffix_as_spice_does`` (each of 30 lines against what ngspice 45 reads),
+       ``reads_net_names_in_either_case``, ``reads_a_continued_capacitor_line``,
+       ``refuses_a_capacitor_line_that_does_not_parse``.
+   * - Q4
+     - gm and Δgm took each side's current as an absolute value, so outputs moving the same way, or the
+       sense reversed by F1 crossed with F2, gave the same figures.
+     - major
+     - The current into OUTP rises with IN and the current into OUTN falls ("The converter schematic" in
+       ``doc/design.rst``). gm.sp and dgm.sp print g+ and g- with their signs and stop on the same sign
+       or the reversed sense, and cm.sp stops on a positive swing. The run in ``doc/runs/crossed_folds``
+       crosses F1 and F2 in a copy of the flat schematic: the decks of 6c9ffc6 passed it, and gm, dgm and
+       cm now stop with their messages.
+     - ``gm_refuses_outputs_moving_the_same_way`` and ``gm_refuses_the_opposite_sense`` (both orders and
+       both signs), ``gm_reports_the_signs_of_unequal_sides``, the same for dgm,
+       ``cm_refuses_the_opposite_sense``; ``doc/runs/crossed_folds/run.sh``.
+   * - Q5
+     - nodeset.py had no test, nor did two branches of gm.sp.
+     - minor
+     - nodeset.py fails on a missing, empty or garbled operating point and on one without the converter's
+       nets. gm's "no ratio" branch could no longer be reached behind the 1 uS floor and was removed; the
+       "expected 2 DC points" branch is tested.
+     - ``tests/nodeset.rs`` (the written guesses against ``tests/cases/nodeset/expected.spice``, and the
+       refusals), ``gm_refuses_a_third_dc_point``, ``dgm_refuses_a_third_dc_point``.
+   * - Q6
+     - The theory's limits were tested only far outside them, the phase deck's 0.1 guard only with a dead
+       output, and a negative boost gain was clamped to 0.
+     - minor
+     - Each limit is tested just inside and just outside (175 and 175.1 °C, -60 and -60.1 °C, f of 1 and
+       1 + ε, 0.09 and 0.11 of the other output's gain, either output). A target Ro1 below the unboosted
+       sink is now an error, because a negative gain would be a boost amplifier with its inputs swapped
+       and 0 gave the unboosted Ro1 rather than the target. The phase error refuses \|f\| above 1, and two
+       dead outputs take the phase deck's guard.
+     - ``temperature_at_the_ends_of_the_models``, ``leak_at_the_ends_of_f``, ``phase_at_the_ends_of_f``,
+       ``boost_gain_at_the_unboosted_sink``, ``phase_judges_outputs_just_above_a_tenth``,
+       ``phase_refuses_outputs_just_below_a_tenth``, ``phase_refuses_two_dead_outputs``.
+   * - Q7
+     - The part check names an inner net by what it touches, so each boost amplifier sensing the other
+       sink's source passes ``same_devices``.
+     - major
+     - The case is written and kept as a listed miss (an ignored test that ``make misses`` runs and prints
+       in CI) on ``rigpair:miss:crossed_halves``, until the LVS of the assembled converter against the flat
+       schematic covers it.
+     - ``crossed_boost_senses_are_refused`` in ``tests/parts.rs`` (fails, listed).
+   * - Q8
+     - At fs with tt supply and temperature the headroom bench gives -20.4 mV, with OTA1's lvt pair in
+       triode at IN = REF - 0.2 V.
+     - major
+     - sf and fs are in the crossings configuration and were run with the headroom, thd, startup and step
+       benches on the schematic of 6c9ffc6 ("Corner crossings" in ``doc/design.rst``). sf meets every row
+       (78 mV). fs misses headroom and meets the rest. Mending it is a design step of its own.
+     - ``rigpair:crossing:fs`` on ``signoff/pending``.
+   * - Q9
+     - The specification's device list names res_xhigh_po and pfet_01v8, and the design uses res_high_po
+       and pfet_01v8_lvt, which only ``doc/design.rst`` explained.
+     - minor
+     - Two rows stand on ``signoff/pending``, each until analysis and three recorded attempts with the
+       listed device show it out of reach. The resistor row starts with 'tool:' and names
+       ``tests/resistor_model.rs`` as the check that stands in. The README has a table of the devices.
+     - ``rigpair:device:res_xhigh_po`` and ``rigpair:device:pfet_01v8``;
+       ``doc/runs/device_list/strip_temp.sp``.

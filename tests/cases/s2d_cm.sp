@@ -1,4 +1,5 @@
 * s2d stand-in with a known output common mode and supply current
+* a positive s2d_gainp lifts OUTP with IN, which is the reverse of the converter's sense
 .subckt s2d VDD VSS IN REF VOCM IBIAS G5 G4 G3 G2 G1 G0 T4 T3 T2 T1 T0 OUTP OUTN
 
 * unequal output gains move the common mode with the input
