@@ -715,7 +715,7 @@ fn edges_edited(from: &str, to: &str, count: usize) -> String {
 }
 
 /// A failed run that printed no figure and gave `reason` on stderr.
-fn assert_refused(run: &Output, case: &str, reason: &str) {
+fn assert_script_refused(run: &Output, case: &str, reason: &str) {
     let stderr = String::from_utf8_lossy(&run.stderr);
     assert!(
         !run.status.success(),
@@ -767,7 +767,7 @@ fn headroom_refuses_a_device_header_that_does_not_parse() {
     ];
     for (case, text, reason) in cases {
         let (run, _) = headroom_on_text(&text, &format!("headroom_header_{case}"));
-        assert_refused(&run, case, reason);
+        assert_script_refused(&run, case, reason);
     }
 }
 
@@ -775,7 +775,7 @@ fn headroom_refuses_a_device_header_that_does_not_parse() {
 fn headroom_refuses_levels_that_list_different_devices() {
     // a log cut at a device boundary, two devices at the low level and one at the high
     let (run, _) = headroom_on(Some("cut.txt"), "headroom_cut");
-    assert_refused(&run, "cut.txt", "the high level lacks");
+    assert_script_refused(&run, "cut.txt", "the high level lacks");
 
     // edges.txt cut after each device of the high level
     let edges = headroom_edges();
@@ -788,7 +788,7 @@ fn headroom_refuses_levels_that_list_different_devices() {
     assert_eq!(boundaries.len(), 5);
     for (kept, at) in boundaries.iter().enumerate() {
         let (run, _) = headroom_on_text(&edges[..*at], &format!("headroom_cut_{}", kept + 1));
-        assert_refused(
+        assert_script_refused(
             &run,
             &format!("high level cut after {} devices", kept + 1),
             "the high level lacks",
@@ -808,7 +808,7 @@ fn headroom_refuses_levels_that_list_different_devices() {
     };
     for (case, text) in [("lacking_low", lacking_low), ("renamed_high", renamed_high)] {
         let (run, _) = headroom_on_text(&text, &format!("headroom_{case}"));
-        assert_refused(&run, case, "the low level lacks");
+        assert_script_refused(&run, case, "the low level lacks");
     }
 }
 
@@ -820,7 +820,7 @@ fn headroom_refuses_a_device_listed_twice() {
     let twice = edges.replace(block, &block.repeat(2));
     assert_eq!(twice.matches(SINK_HEADER).count(), 3);
     let (run, _) = headroom_on_text(&twice, "headroom_twice");
-    assert_refused(
+    assert_script_refused(
         &run,
         "sink listed twice",
         "is listed twice at the low level",
@@ -852,6 +852,6 @@ fn headroom_refuses_a_device_line_it_does_not_read() {
     ];
     for (case, text, reason) in cases {
         let (run, _) = headroom_on_text(&text, &format!("headroom_line_{case}"));
-        assert_refused(&run, case, reason);
+        assert_script_refused(&run, case, reason);
     }
 }
