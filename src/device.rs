@@ -116,6 +116,21 @@ pub fn sd_widths(kit: &Kit) -> (Coord, Coord) {
     (outer, inner)
 }
 
+/// A finger's width, length and the junctions of an outer contacted source or drain, as the flat schematic
+/// writes them, so that a run on a part's netlist sees the junction capacitance of the drawn device.
+pub fn mos_params(kit: &Kit, w: Coord, l: Coord) -> Vec<(String, Param)> {
+    let (outer, _) = sd_widths(kit);
+    let (area, perimeter) = (um(w) * um(outer), 2.0 * (um(w) + um(outer)));
+    let mut params = vec![("w".into(), Param::Num(um(w))), ("l".into(), Param::Num(um(l)))];
+    for key in ["ad", "as"] {
+        params.push((key.into(), Param::Num(area)));
+    }
+    for key in ["pd", "ps"] {
+        params.push((key.into(), Param::Num(perimeter)));
+    }
+    params
+}
+
 pub fn island_width(kit: &Kit, fingers: usize, l: Coord) -> Coord {
     let (outer, inner) = sd_widths(kit);
     2 * outer + fingers as Coord * l + (fingers as Coord - 1) * inner
@@ -253,7 +268,7 @@ fn island(cell: &mut Cell, kit: &Kit, x: Coord, y: Coord, spec: &MosSpec, split:
             name: format!("{name}_{finger}"),
             model: spec.model.to_string(),
             nets: vec![drain.to_string(), gate_net.to_string(), source.to_string(), spec.body.to_string()],
-            params: vec![("w".into(), Param::Num(um(spec.w))), ("l".into(), Param::Num(um(spec.l)))],
+            params: mos_params(kit, spec.w, spec.l),
             dummy: spec.dummy,
         });
     }

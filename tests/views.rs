@@ -90,3 +90,61 @@ fn the_import_scan_sees_a_cycle_and_a_lib_import() {
     assert!(imports("use crate::Error;").contains("Error"));
     assert_eq!(imports("use crate::kit::Kit;\nlet x = crate::geom::nm(1.0);"), ["geom", "kit"].iter().map(|s| s.to_string()).collect());
 }
+
+const JUNCTIONS: [&str; 4] = ["ad", "as", "pd", "ps"];
+
+/// The MOS lines of a SPICE view that lack a junction area or perimeter, each with what it lacks. A MOS
+/// line is an instance whose model is a kit nfet or pfet.
+fn mos_without_junctions(text: &str) -> Vec<String> {
+    let mut out = Vec::new();
+    for line in text.lines().filter(|line| line.starts_with('X') || line.starts_with('x')) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(model) = words.iter().position(|word| word.starts_with("sky130_fd_pr__nfet") || word.starts_with("sky130_fd_pr__pfet")) else {
+            continue;
+        };
+        let keys: BTreeSet<&str> = words[model + 1..].iter().filter_map(|word| word.split_once('=')).map(|(key, _)| key).collect();
+        let missing: Vec<&str> = JUNCTIONS.iter().copied().filter(|key| !keys.contains(key)).collect();
+        if !missing.is_empty() {
+            out.push(format!("{line} (no {})", missing.join(", ")));
+        }
+    }
+    out
+}
+
+#[test]
+fn every_mos_line_of_every_view_carries_its_junctions() {
+    let out = root().join("target").join("view-tests-junctions");
+    let _ = std::fs::remove_dir_all(&out);
+    rigpair::build_views("sky130", &root().join("designs/s2d/sky130.toml"), &out).unwrap();
+    let mut mos_lines = 0;
+    for folder in [out.join("spice"), root().join("views/sky130/spice")] {
+        let mut files = 0;
+        for entry in std::fs::read_dir(&folder).unwrap() {
+            let path = entry.unwrap().path();
+            let text = std::fs::read_to_string(&path).unwrap();
+            let bare = mos_without_junctions(&text);
+            assert!(bare.is_empty(), "{}: {} MOS lines without junctions, first {}", path.display(), bare.len(), bare[0]);
+            mos_lines += text.lines().filter(|line| line.contains("sky130_fd_pr__nfet") || line.contains("sky130_fd_pr__pfet")).count();
+            files += 1;
+        }
+        assert!(files >= 10, "{} holds {files} views", folder.display());
+    }
+    assert!(mos_lines > 1000, "only {mos_lines} MOS lines read");
+}
+
+#[test]
+fn the_junction_scan_sees_a_bare_line_and_a_missing_perimeter() {
+    let whole = "XM0 d g s b sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58\n";
+    assert!(mos_without_junctions(whole).is_empty());
+    let bare = "XM0 d g s b sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5\n";
+    assert_eq!(mos_without_junctions(bare).len(), 1);
+    let no_ps = "xm1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58\n";
+    let found = mos_without_junctions(no_ps);
+    assert_eq!(found.len(), 1);
+    assert!(found[0].ends_with("(no ps)"), "{}", found[0]);
+    // a resistor or capacitor line needs none
+    assert!(mos_without_junctions("XR0 a b VSS sky130_fd_pr__res_high_po_2p85 l=7.51\n").is_empty());
+    // a key that only ends in ad does not count
+    let lookalike = "XM0 d g s b sky130_fd_pr__nfet_01v8 w=4 l=0.5 load=1 as=1 pd=1 ps=1\n";
+    assert_eq!(mos_without_junctions(lookalike).len(), 1);
+}

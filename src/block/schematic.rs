@@ -65,17 +65,8 @@ impl<'a> Schematic<'a> {
         // Each finger gets the junctions of an outer contacted source or drain. Besides the capacitance, the
         // junction diodes keep the DC solver off false states where a resistor's voltage coefficient lets a
         // node float far above the supply.
-        let (outer, _) = device::sd_widths(self.kit);
-        let (area, perimeter) = (w * um(outer), 2.0 * (w + um(outer)));
         for index in 0..count {
-            let mut params = vec![("w".into(), Param::Num(um(nm(w)))), ("l".into(), Param::Num(um(nm(l))))];
-            for key in ["ad", "as"] {
-                params.push((key.into(), Param::Num(area)));
-            }
-            for key in ["pd", "ps"] {
-                params.push((key.into(), Param::Num(perimeter)));
-            }
-            self.push(format!("{name}_{index}"), model.clone(), &nets, params)?;
+            self.push(format!("{name}_{index}"), model.clone(), &nets, device::mos_params(self.kit, nm(w), nm(l)))?;
         }
         Ok(())
     }
