@@ -6,10 +6,13 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import netlist  # noqa: E402
+
 LEVELS = ["low", "high"]
 PARAMETERS = ["vds", "vdsat", "vgs", "id"]
 OFF_CURRENT = 1e-9
-LOGIC_MARK = "xdrv"
+NETLIST = "cells.spice"
 REPORT = "headroom.txt"
 
 MARKER = re.compile(r"^headroom level (\w+)\s*$")
@@ -101,10 +104,22 @@ def read_levels(lines):
     return levels
 
 
-def judge(device):
+def device_path(name, known):
+    """The netlist path of a dumped device: m.xdut.x3.msky130_fd_pr__nfet_01v8 is the kit model's own M
+    element inside the instance xdut.x3, and m.xdut.m3 is an M element of the cell."""
+    parts = name.lower().split(".")
+    if parts[:2] != ["m", "xdut"] or len(parts) < 3:
+        raise Garbled(f"'{name}' is not the name of a MOS device under xdut")
+    for path in (".".join(parts[1:]), ".".join(parts[1:-1])):
+        if path in known:
+            return path
+    raise Garbled(f"{name} is not a device of {NETLIST}")
+
+
+def judge(device, logic):
     """Status and margin in mV of one device."""
     name = device["name"].lower()
-    if LOGIC_MARK in name:
+    if device["path"] in logic:
         return "logic", None
     if abs(device["id"]) < OFF_CURRENT:
         return "off", None
@@ -138,6 +153,23 @@ def main():
         print(f"headroom: {error}", file=sys.stderr)
         return 1
 
+    # the code logic, told apart by the nets that its devices touch
+    cells = os.path.join(folder, NETLIST)
+    try:
+        with open(cells, errors="replace") as handle:
+            devices = netlist.flatten(netlist.subcircuits(handle.read()))
+        logic = netlist.logic_devices(devices)
+        known = {path for path, _, _ in devices}
+        for level in LEVELS:
+            for device in levels[level]:
+                device["path"] = device_path(device["name"], known)
+    except OSError as error:
+        print(f"headroom: cannot read {cells}: {error}", file=sys.stderr)
+        return 1
+    except (Garbled, netlist.Garbled) as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+
     report = []
     worst = {}
     failed = False
@@ -151,7 +183,7 @@ def main():
         counts = {"judged": 0, "off": 0, "logic": 0}
         worst_device = None
         for device in devices:
-            status, margin = judge(device)
+            status, margin = judge(device, logic)
             counts[status] += 1
             if margin is not None and (worst_device is None or margin < worst[level]):
                 worst[level] = margin

@@ -96,8 +96,14 @@ fn headroom(folder: &Path) -> Output {
         .expect("python3 must be on the path")
 }
 
+/// The netlist beside a run's log, as the sign-off leaves it in the run folder.
+fn with_cells(folder: &Path) {
+    fs::copy(project().join("tests/cases/headroom/cells.spice"), folder.join("cells.spice")).unwrap();
+}
+
 fn headroom_on(case: Option<&str>, name: &str) -> (Output, PathBuf) {
     let folder = scratch(name);
+    with_cells(&folder);
     if let Some(case) = case {
         fs::copy(
             project().join("tests/cases/headroom").join(case),
@@ -603,6 +609,7 @@ fn cm_refuses_the_opposite_sense() {
 #[test]
 fn headroom_deck_and_script() {
     let (folder, _) = simulate("headroom", "headroom.sp", "s2d_mos.sp", 27.0, &[]);
+    fs::copy(project().join("tests/cases/s2d_mos.sp"), folder.join("cells.spice")).unwrap();
     let run = headroom(&folder);
     let stdout = String::from_utf8_lossy(&run.stdout);
     assert!(
@@ -699,6 +706,7 @@ fn headroom_refuses_a_log_without_devices() {
 
 fn headroom_on_text(text: &str, name: &str) -> (Output, PathBuf) {
     let folder = scratch(name);
+    with_cells(&folder);
     fs::write(folder.join("run.log"), text).unwrap();
     (headroom(&folder), folder)
 }
@@ -854,4 +862,63 @@ fn headroom_refuses_a_device_line_it_does_not_read() {
         let (run, _) = headroom_on_text(&text, &format!("headroom_line_{case}"));
         assert_script_refused(&run, case, reason);
     }
+}
+
+#[test]
+fn headroom_tells_the_logic_by_its_nets_not_its_name() {
+    // the driver renamed as extraction would name it, and a steering switch given the driver's old name
+    let netlist = fs::read_to_string(project().join("tests/cases/headroom/cells.spice")).unwrap();
+    let renamed = netlist.replace("xdrv_xm4 ", "x17 ").replace("xrow1_xm6 ", "xdrv_xm6 ");
+    let log = headroom_edges().replace("xdrv_xm4", "x17").replace("xrow1_xm6", "xdrv_xm6");
+    let folder = scratch("headroom_renamed");
+    fs::write(folder.join("cells.spice"), renamed).unwrap();
+    fs::write(folder.join("run.log"), log).unwrap();
+    let run = headroom(&folder);
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let report = fs::read_to_string(folder.join("headroom.txt")).unwrap();
+    let status = |device: &str| {
+        let line = report.lines().find(|line| line.ends_with(device)).unwrap_or_else(|| panic!("{device}\n{report}"));
+        line.split_whitespace().nth(1).unwrap().to_string()
+    };
+    assert_eq!(status("m.xdut.x17.msky130_fd_pr__nfet_01v8"), "logic");
+    assert_eq!(status("m.xdut.xdrv_xm6.msky130_fd_pr__pfet_01v8"), "judged");
+}
+
+#[test]
+fn headroom_refuses_a_missing_netlist_and_a_device_it_lacks() {
+    let folder = scratch("headroom_no_cells");
+    fs::write(folder.join("run.log"), headroom_edges()).unwrap();
+    assert_script_refused(&headroom(&folder), "no cells.spice", "cannot read");
+
+    let netlist = fs::read_to_string(project().join("tests/cases/headroom/cells.spice")).unwrap();
+    let lacking: String = netlist.lines().filter(|line| !line.starts_with("xsink1_xm2")).map(|line| format!("{line}\n")).collect();
+    fs::write(folder.join("cells.spice"), lacking).unwrap();
+    assert_script_refused(&headroom(&folder), "sink not in cells.spice", "is not a device of cells.spice");
+
+    fs::write(folder.join("cells.spice"), netlist.replace(".ends s2d\n", "")).unwrap();
+    assert_script_refused(&headroom(&folder), "unclosed subcircuit", "ends inside a subcircuit");
+}
+
+
+#[test]
+fn the_logic_by_its_nets_is_exactly_the_code_drivers_of_the_converter() {
+    // On the committed view of the converter, the devices that benches/netlist.py finds by their nets must
+    // be the devices of the code drivers, which the schematic names DRV.
+    let script = "import sys; sys.path.insert(0, sys.argv[1]); import netlist\n\
+        devices = netlist.flatten(netlist.subcircuits(open(sys.argv[2]).read()))\n\
+        logic = netlist.logic_devices(devices)\n\
+        drivers = {path for path, model, nets in devices if 'drv' in path and 'fet' in model}\n\
+        print(len(devices), len(logic), len(drivers), len(logic ^ drivers))";
+    let run = Command::new("python3")
+        .args(["-c", script])
+        .arg(project().join("benches"))
+        .arg(project().join("views/sky130/spice/s2d.spice"))
+        .output()
+        .unwrap();
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let counts: Vec<usize> = String::from_utf8_lossy(&run.stdout).split_whitespace().map(|word| word.parse().unwrap()).collect();
+    assert!(counts[0] > 600, "{counts:?}");
+    assert_eq!(counts[1], 82, "{counts:?}");
+    assert_eq!(counts[2], 82, "{counts:?}");
+    assert_eq!(counts[3], 0, "{counts:?}");
 }

@@ -14,9 +14,9 @@ vfold_gate VDD fold_gate 1.0
 bfold_drain fold_drain VSS v = v(VDD,VSS) - 0.8 + 0.5*v(IN,REF)
 mxfold_m2 fold_drain fold_gate VDD VDD pmos_standin w=8u l=1u
 
-* code driver in the linear region, never judged
+* code driver in the linear region, never judged; its gate is G0, high at code 63
 rdriver VDD driver_out 100k
-mxdrv_m3 driver_out VDD VSS VSS nmos_standin w=4u l=1u
+mxdrv_m3 driver_out G0 VSS VSS nmos_standin w=4u l=1u
 
 * steering unit switched off
 mxrow1_m4 VDD VSS VSS VSS nmos_standin w=4u l=1u
