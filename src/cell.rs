@@ -1,5 +1,6 @@
 //! A drawn cell: shapes, labelled pins, placed children and the devices they hold.
 
+use crate::error::Error;
 use crate::geom::{Rect, Transform};
 use std::rc::Rc;
 
@@ -60,11 +61,16 @@ pub struct Device {
     pub dummy: bool,
 }
 
+/// A placed child. `nets` holds this cell's net on each of the child's ports, in the child's port order. A
+/// subcircuit instance is written as one X line of the netlist; any other child had its devices copied into
+/// this cell when it was placed.
 #[derive(Clone, Debug)]
 pub struct Instance {
     pub name: String,
     pub cell: Rc<Cell>,
     pub at: Transform,
+    pub nets: Vec<String>,
+    pub subcircuit: bool,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -73,6 +79,8 @@ pub struct Cell {
     pub ports: Vec<Port>,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    /// Names of inner nets, written on their metal so that they survive extraction; no port is made of them.
+    pub labels: Vec<Pin>,
     pub instances: Vec<Instance>,
     pub devices: Vec<Device>,
 }
@@ -92,6 +100,10 @@ impl Cell {
         self.pins.push(Pin { net: net.to_string(), layer: layer.to_string(), rect });
     }
 
+    pub fn label(&mut self, net: &str, layer: &str, rect: Rect) {
+        self.labels.push(Pin { net: net.to_string(), layer: layer.to_string(), rect });
+    }
+
     pub fn port_names(&self) -> Vec<&str> {
         self.ports.iter().map(|port| port.name.as_str()).collect()
     }
@@ -108,7 +120,8 @@ impl Cell {
             device.name = format!("{name}_{}", device.name);
             self.devices.push(device);
         }
-        self.instances.push(Instance { name: name.to_string(), cell: child, at });
+        let nets = child.ports.iter().map(|port| port.name.clone()).collect();
+        self.instances.push(Instance { name: name.to_string(), cell: child, at, nets, subcircuit: false });
     }
 
     /// Place a child whose ports carry other nets here. `nets` maps the child's ports to this cell's nets, and
@@ -125,7 +138,34 @@ impl Cell {
             }
             self.devices.push(device);
         }
-        self.instances.push(Instance { name: name.to_string(), cell: child, at });
+        let outer = |port: &str| nets.iter().find(|(known, _)| *known == port).map_or_else(|| format!("{}_{port}", name.to_lowercase()), |(_, net)| net.to_string());
+        let nets = child.ports.iter().map(|port| outer(&port.name)).collect();
+        self.instances.push(Instance { name: name.to_string(), cell: child, at, nets, subcircuit: false });
+    }
+
+    /// Place a child as a subcircuit of its own, with `nets` giving this cell's net on every one of the child's
+    /// ports. Its devices stay in the child, and the netlist names the child once.
+    pub fn instance(&mut self, name: &str, child: Rc<Cell>, at: Transform, nets: &[(&str, &str)]) -> Result<(), Error> {
+        if self.instances.iter().any(|known| known.name == name) {
+            return Err(Error(format!("{}: instance {name} is placed twice", self.name)));
+        }
+        for (port, _) in nets {
+            if !child.ports.iter().any(|known| known.name == *port) {
+                return Err(Error(format!("{}: {name} of {} has no port {port}", self.name, child.name)));
+            }
+        }
+        let mut joined = Vec::new();
+        for port in &child.ports {
+            let found: Vec<&str> = nets.iter().filter(|(known, _)| *known == port.name).map(|(_, net)| *net).collect();
+            match found.as_slice() {
+                [net] if net.is_empty() => return Err(Error(format!("{}: port {} of {name} ({}) is given an empty net", self.name, port.name, child.name))),
+                [net] => joined.push(net.to_string()),
+                [] => return Err(Error(format!("{}: port {} of {name} ({}) is on no net", self.name, port.name, child.name))),
+                _ => return Err(Error(format!("{}: port {} of {name} ({}) is given {} nets", self.name, port.name, child.name, found.len()))),
+            }
+        }
+        self.instances.push(Instance { name: name.to_string(), cell: child, at, nets: joined, subcircuit: true });
+        Ok(())
     }
 
     /// Every shape of the hierarchy in this cell's coordinates.

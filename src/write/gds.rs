@@ -42,6 +42,18 @@ fn structure(kit: &Kit, cell: &Cell, top: bool) -> GdsStruct {
                 ..Default::default()
             }));
         }
+        // an inner net's name is text on its metal, with no pin shape, so that it makes no port
+        for label in &cell.labels {
+            let spec = kit.layer(&label.layer);
+            let layer = spec.label.unwrap_or(spec.gds);
+            out.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: label.net.clone(),
+                layer: layer.0,
+                texttype: layer.1,
+                xy: GdsPoint::new(label.rect.cx() as i32, label.rect.cy() as i32),
+                ..Default::default()
+            }));
+        }
     }
     out
 }

@@ -1,9 +1,33 @@
 use crate::cell::{Cell, Param};
 use std::fmt::Write;
 
-/// The cell as one flat subcircuit of kit devices; this is the schematic for LVS.
+/// The cell's netlist for LVS. A cell of kit devices is one flat subcircuit. A cell that places parts as
+/// subcircuits has one X line for each, and every part's own subcircuit comes first, so that the file stands
+/// alone.
 pub fn subckt(cell: &Cell, source: &str) -> String {
     let mut out = super::banner("*", source);
+    let mut written: Vec<String> = Vec::new();
+    for part in parts(cell) {
+        if !written.contains(&part.name) {
+            body(&mut out, part);
+            written.push(part.name.clone());
+        }
+    }
+    body(&mut out, cell);
+    out
+}
+
+/// Every cell below this one that a netlist names as a subcircuit, children before parents.
+fn parts(cell: &Cell) -> Vec<&Cell> {
+    let mut out = Vec::new();
+    for instance in cell.instances.iter().filter(|instance| instance.subcircuit) {
+        out.extend(parts(&instance.cell));
+        out.push(instance.cell.as_ref());
+    }
+    out
+}
+
+fn body(out: &mut String, cell: &Cell) {
     writeln!(out, ".subckt {} {}", cell.name, cell.port_names().join(" ")).unwrap();
     for device in &cell.devices {
         let params: Vec<String> = device
@@ -16,8 +40,10 @@ pub fn subckt(cell: &Cell, source: &str) -> String {
             .collect();
         writeln!(out, "X{} {} {} {}", device.name, device.nets.join(" "), device.model, params.join(" ")).unwrap();
     }
+    for instance in cell.instances.iter().filter(|instance| instance.subcircuit) {
+        writeln!(out, "X{} {} {}", instance.name, instance.nets.join(" "), instance.cell.name).unwrap();
+    }
     writeln!(out, ".ends {}", cell.name).unwrap();
-    out
 }
 
 fn trim(value: f64) -> String {
