@@ -34,11 +34,9 @@ fn builds_every_view_of_every_cell() {
     let exists = |path: PathBuf| path.metadata().map(|m| m.len() > 0).unwrap_or(false);
     for cell in rigpair::block::CELLS {
         assert!(exists(out.join("spice").join(format!("{cell}.spice"))), "{cell}: no SPICE view");
-        // the converter is a schematic only until its layout is drawn
-        let drawn = *cell != "s2d";
         for (sub, ext) in [("gds", "gds"), ("lef", "lef")] {
             let path = out.join(sub).join(format!("{cell}.{ext}"));
-            assert_eq!(exists(path.clone()), drawn, "{}", path.display());
+            assert!(exists(path.clone()), "{}", path.display());
         }
     }
 }

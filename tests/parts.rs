@@ -51,7 +51,8 @@ fn every_drawn_cell_holds_its_part() {
     let flat = s2d::schematic(&kit, &sizes).unwrap();
     let cells = rigpair::block::build(&kit, &sizes).unwrap();
     let mut checked = 0;
-    for cell in cells.iter().filter(|cell| cell.is_drawn()) {
+    // the converter itself is checked whole in tests/top.rs
+    for cell in cells.iter().filter(|cell| cell.is_drawn() && cell.name != "s2d") {
         let placements: Vec<PartSpec> = s2d::parts().into_iter().filter(|part| part.name == cell.name).collect();
         assert!(!placements.is_empty(), "{} is drawn but is no part of the converter", cell.name);
         for part in placements {

@@ -10,6 +10,7 @@ mod rows;
 pub mod s2d;
 mod schematic;
 mod sinks;
+mod top;
 
 use crate::cell::{Cell, Port, Role};
 use crate::device::{self, TapKind};
@@ -27,7 +28,7 @@ pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
         return Err(Error(format!("the sizes are for kit '{}', not '{}'", sizes.kit, kit.name)));
     }
-    Ok(vec![
+    let parts: Vec<Rc<Cell>> = vec![
         followers::followers(kit, sizes)?,
         sink_pair(kit, sizes)?,
         sinks::sinks(kit, sizes)?,
@@ -38,8 +39,14 @@ pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
         ota::ota(kit, sizes)?,
         bias::bias(kit, sizes)?,
         cmfb::cmfb(kit, sizes)?,
-        s2d::schematic(kit, sizes)?,
-    ])
+    ]
+    .into_iter()
+    .map(Rc::new)
+    .collect();
+    let converter = top::converter(kit, &parts)?;
+    let mut cells: Vec<Cell> = parts.iter().map(|part| part.as_ref().clone()).collect();
+    cells.push(converter);
+    Ok(cells)
 }
 
 /// The two matched current sinks of the Π degeneration, one centroid pair in a p-tap ring to VSS.
@@ -127,7 +134,11 @@ impl Placed {
 
 /// Places a group with the lower-left corner of its drawn box at (x, y), upside down when `flip` is set.
 pub(crate) fn place(core: &mut Cell, name: &str, group: (Cell, Drawn), x: Coord, y: Coord, flip: bool) -> Placed {
-    let (cell, drawn) = group;
+    let (mut cell, drawn) = group;
+    // the terminals stay on the group as pins, so that a level above can find an inner net's metal
+    for (net, layer, rect) in &drawn.terminals {
+        cell.pin(net, layer, *rect);
+    }
     let bbox = cell.drawn_bbox().unwrap();
     let at = if flip { Transform::mirrored(x - bbox.x0, y + bbox.y1) } else { Transform::shift(x - bbox.x0, y - bbox.y0) };
     core.place(name, Rc::new(cell), at);
