@@ -928,3 +928,49 @@ fn labels(board: &mut Board) -> Result<(), Error> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn board(kit: &Kit) -> Board<'_> {
+        Board { kit, cell: Cell::new("test"), parts: Vec::new(), wires: Vec::new(), flat: BTreeMap::new() }
+    }
+
+    #[test]
+    fn two_nets_are_a_clash_only_inside_the_spacing() {
+        let kit = Kit::load("sky130").unwrap();
+        for (gap, clash) in [(295, true), (300, false)] {
+            let mut board = board(&kit);
+            board.add("A", "met3", Rect::new(0, 0, 400, 5000));
+            board.add("B", "met3", Rect::new(400 + gap, 0, 800 + gap, 5000));
+            board.add("A", "met4", Rect::new(400, 0, 800, 5000));
+            assert_eq!(!board.clashes().is_empty(), clash, "gap {gap}");
+        }
+        // one net may come as close as it likes
+        let mut board = board(&kit);
+        board.add("A", "met3", Rect::new(0, 0, 400, 5000));
+        board.add("A", "met3", Rect::new(500, 0, 900, 5000));
+        assert!(board.clashes().is_empty());
+    }
+
+    #[test]
+    fn a_line_above_another_takes_a_higher_track() {
+        let lines = |a: (Coord, Coord), b: (Coord, Coord)| vec![("a".to_string(), a.0, a.1), ("b".to_string(), b.0, b.1)];
+        // b's bottom sits under a's top: a above b, whichever comes first
+        for (first, second) in [((1000, 5000), (3000, 1200)), ((3000, 1200), (1000, 5000))] {
+            let list = lines(first, second);
+            let (tracks, count) = assign_tracks(&list, 640).unwrap();
+            let (upper, lower) = if list[0].1 == 1000 { (0, 1) } else { (1, 0) };
+            assert!(tracks[upper].unwrap() < tracks[lower].unwrap());
+            assert_eq!(count, 2);
+        }
+        // b starts further left and goes first, unless its bottom comes within the clearance of a's top
+        for (bottom, a_first) in [(1639, true), (1640, false)] {
+            let (tracks, _) = assign_tracks(&lines((1000, 3000), (200, bottom)), 640).unwrap();
+            assert_eq!(tracks[0] < tracks[1], a_first, "b's bottom at {bottom}");
+        }
+        // each under the other's top: no order without a dogleg
+        assert!(assign_tracks(&lines((1000, 3000), (3000, 1000)), 640).is_none());
+    }
+}
