@@ -76,18 +76,16 @@ def flatten(found, top="S2D", path="xdut"):
     return devices
 
 
-def logic_devices(devices):
-    """Paths of the MOS devices of the code logic. A net is logic when it is a code input, or when every
-    device on whose drain or source it sits has its gate on a logic net; a device is logic when its gate,
-    drain and source are all logic nets or rails. A steering switch has its gate on a logic net but its
-    drain on an output, so it stays analog."""
-    mos = [(path, nets) for path, model, nets in devices if model == "mos" or MOS_MODEL.fullmatch(model)]
-    logic = {net for _, nets in mos for net in nets[:3] if CODE_PORT.fullmatch(net)}
+def logic_nets(devices):
+    """The nets of the code logic: the code inputs, and every net that sits only on the drains and
+    sources of devices whose gates are on logic nets."""
+    mos = [nets for _, model, nets in devices if model == "mos" or MOS_MODEL.fullmatch(model)]
+    logic = {net for nets in mos for net in nets[:3] if CODE_PORT.fullmatch(net)}
     if not logic:
         raise Garbled("no MOS gate or channel touches a code input")
 
     sides = {}
-    for path, nets in mos:
+    for nets in mos:
         for net in (nets[0], nets[2]):
             sides.setdefault(net, []).append(nets[1])
     changed = True
@@ -97,6 +95,13 @@ def logic_devices(devices):
             if net not in logic and net not in RAILS and all(gate in logic for gate in gates):
                 logic.add(net)
                 changed = True
+    return logic
 
+
+def logic_devices(devices):
+    """Paths of the MOS devices of the code logic: gate, drain and source all on logic nets or rails. A
+    steering switch has its gate on a logic net but its drain on an output, so it stays analog."""
+    mos = [(path, nets) for path, model, nets in devices if model == "mos" or MOS_MODEL.fullmatch(model)]
+    logic = logic_nets(devices)
     known = logic | RAILS
     return {path for path, nets in mos if nets[1] in logic and nets[0] in known and nets[2] in known}

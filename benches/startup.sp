@@ -48,7 +48,7 @@ alter vdd pwl = [ 0 $&supply 40u $&supply ]
 alter ibias pwl = [ 0 10u 40u 10u ]
 op
 let index = 0
-foreach node xdut.x1 xdut.x2 xdut.ota1_out xdut.ota2_out xdut.boost1_out xdut.boost2_out xdut.bias_vpr xdut.cmfb_fast xdut.cmfb_slow outp outn
+foreach node xdut.x1 xdut.x2 xdut.ota1_out xdut.ota2_out xdut.xsinks.g1 xdut.xsinks.g2 xdut.bias_vpr xdut.xcmfb.fast xdut.xcmfb.slow outp outn
   let reference[index] = v($node)
   let index = index + 1
 end
@@ -75,7 +75,7 @@ while run lt 3
 
   let state_mv = 0
   let index = 0
-  foreach node xdut.x1 xdut.x2 xdut.ota1_out xdut.ota2_out xdut.boost1_out xdut.boost2_out xdut.bias_vpr xdut.cmfb_fast xdut.cmfb_slow outp outn
+  foreach node xdut.x1 xdut.x2 xdut.ota1_out xdut.ota2_out xdut.xsinks.g1 xdut.xsinks.g2 xdut.bias_vpr xdut.xcmfb.fast xdut.xcmfb.slow outp outn
     meas tran final avg v($node) from=38u to=40u
     let state_mv = max(state_mv, 1000 * abs(final - reference[index]))
     let index = index + 1
