@@ -1,9 +1,10 @@
 //! The output loads and the two-path common-mode feedback, drawn as s2d_cmfb. The sense legs and the
-//! slow path's input resistor stand in one tall array on the left, with the sense node at its foot. Every
-//! net between groups runs on its own met3 riser in a channel right of the array, and the groups stand right
-//! of the channel: the two bypass capacitors at the bottom, next to the sense node, then the fast pair, the
-//! PMOS tails and the NMOS loads with their mirrors. The slow capacitor and the slow pair hang below the far
-//! end of the slow path's resistor, and the slow mirror's long gates lie across the top.
+//! slow path's input resistor stand in one array on the left, each folded into units that share one
+//! centroid, with the sense node at the foot of the middle strips. Every net between groups runs on its own
+//! met3 riser in a channel right of the array, and the groups stand right of the channel: the two bypass
+//! capacitors at the bottom, next to the sense node, then the fast pair, the PMOS tails, the NMOS loads with
+//! their mirrors, and the slow pair with the slow capacitor beside it. The slow mirror's long gates lie
+//! across the top.
 
 use super::{place, Placed};
 use super::{s2d, top};
@@ -23,6 +24,71 @@ const RISER_PITCH: Coord = 1000;
 const LINE_WIDTH: Coord = 300;
 const STRAP_WIDTH: Coord = 600;
 const TAB: Coord = 800;
+
+// met2 tracks over a row of heads, four in the 2.16 um of a head
+const HEAD_TRACK: Coord = 400;
+const HEAD_PITCH: Coord = 500;
+const HEAD_TRACKS: usize = 4;
+const HEAD_GAP: Coord = 1000;
+
+/// The three resistors, each named as its inner nets are, with the net at its far end.
+const RESISTORS: [(&str, &str); 3] = [("rp", "OUTP"), ("rs", "slow_in"), ("rn", "OUTN")];
+
+/// The units of the resistors from left to right, as (resistor, unit), with unit 0 on the sense node. With
+/// three units all three resistors have their centroid on the middle strip, where the first units stand
+/// together, and the first two units of each leg stand side by side, so that they join on li1.
+fn slots(units: usize) -> Option<&'static [(&'static str, usize)]> {
+    match units {
+        1 => Some(&[("rp", 0), ("rs", 0), ("rn", 0)]),
+        3 => Some(&[("rs", 1), ("rn", 2), ("rp", 1), ("rp", 0), ("rs", 0), ("rn", 0), ("rn", 1), ("rp", 2), ("rs", 2)]),
+        _ => None,
+    }
+}
+
+/// Node k of a resistor of `units` units, from the sense node at 0 to its far end.
+fn node(resistor: &str, k: usize, units: usize) -> String {
+    let far = RESISTORS.iter().find(|(known, _)| *known == resistor).expect("a known resistor").1;
+    match k {
+        0 => "sense".to_string(),
+        k if k == units => far.to_string(),
+        k => format!("{resistor}_{k}"),
+    }
+}
+
+/// A met2 line over one row of heads: to its riser from the head at x0, or between two heads.
+struct HeadLine {
+    net: String,
+    heads: Vec<Rect>,
+    to_channel: bool,
+}
+
+/// Lines over one row of heads, each on the first track that is free along its length, with a via stack on
+/// every head it joins. Returns the height of each net's line.
+fn head_lines(core: &mut Cell, kit: &Kit, channel: &mut Channel, lines: &[HeadLine], name: &str) -> Result<Vec<(String, Coord)>, Error> {
+    let head_y0 = lines[0].heads[0].y0;
+    let mut tracks: Vec<Vec<(Coord, Coord)>> = vec![Vec::new(); HEAD_TRACKS];
+    let mut heights = Vec::new();
+    for line in lines {
+        let x0 = line.heads.iter().map(|head| head.x0).min().unwrap();
+        let x1 = if line.to_channel { Coord::MAX / 2 } else { line.heads.iter().map(|head| head.x1).max().unwrap() };
+        let free = |track: &Vec<(Coord, Coord)>| track.iter().all(|(a, b)| x1 + HEAD_GAP < *a || *b + HEAD_GAP < x0);
+        let Some(track) = tracks.iter().position(free) else {
+            return Err(Error(format!("{name}: a row of the array's heads has room for {HEAD_TRACKS} lines, and {} needs another", line.net)));
+        };
+        tracks[track].push((x0, x1));
+        let y = head_y0 + HEAD_TRACK + track as Coord * HEAD_PITCH;
+        for head in &line.heads {
+            device::via_stack(core, kit, Rect::new(head.x0, y - 160, head.x1, y + 160), "li1", "met2");
+        }
+        if line.to_channel {
+            channel.reach(core, kit, &line.net, y, x0);
+        } else {
+            core.add("met2", Rect::new(x0, y - LINE_WIDTH / 2, x1, y + LINE_WIDTH / 2));
+        }
+        heights.push((line.net.clone(), y));
+    }
+    Ok(heights)
+}
 
 /// Risers from the array outwards, with an empty slot. VSS runs the whole length between the two outputs,
 /// so that they do not couple to each other, and each output has the same quiet space on its far side. The
@@ -180,20 +246,31 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
         ring: TapKind::P,
     };
 
-    // resistors: the two legs and the slow path's input, one strip each, sense node at the bottom
-    let strip = |key: &str| -> Result<(Coord, Coord), Error> {
+    // resistors: the two legs and the slow path's input, in series units about one centroid
+    let strip = |key: &str| -> Result<(Coord, Coord, usize), Error> {
         let strip = sizes.res.get(key).ok_or_else(|| Error(format!("the sizes have no [res.{key}]")))?;
-        if strip.units != 1 || strip.parallel != 1 {
-            return Err(Error(format!("{name}: res.{key} is drawn as one strip")));
+        if strip.parallel != 1 {
+            return Err(Error(format!("{name}: res.{key} is drawn as one string of units, not {} in parallel", strip.parallel)));
+        }
+        if slots(strip.units).is_none() {
+            return Err(Error(format!("{name}: res.{key} has {} units, and the array is planned for one or three units a resistor", strip.units)));
         }
         let w = nm(strip.w);
-        Ok((w, device::poly_length(kit, w, strip.ohms)))
+        Ok((w, device::poly_length(kit, w, strip.ohms / strip.units as f64), strip.units))
     };
     let (sense_strip, isolation_strip) = (strip("cmfb_sense")?, strip("cmfb_isolation")?);
     if sense_strip != isolation_strip {
-        return Err(Error(format!("{name}: the sense legs and the isolation resistor share one array and need one strip")));
+        return Err(Error(format!("{name}: the sense legs and the isolation resistor share one array and need one strip and one number of units")));
     }
-    let legs: Vec<[String; 2]> = ["OUTP", "slow_in", "OUTN"].iter().map(|end| ["sense".to_string(), end.to_string()]).collect();
+    let (strip_w, strip_l, units) = sense_strip;
+    let order = slots(units).unwrap();
+    let legs: Vec<[String; 2]> = order
+        .iter()
+        .map(|(resistor, k)| {
+            let (near, far) = (node(resistor, *k, units), node(resistor, k + 1, units));
+            if k % 2 == 0 { [near, far] } else { [far, near] }
+        })
+        .collect();
     let cap = |key: &str| -> Result<(Coord, Coord), Error> {
         let cap = sizes.cap.get(key).ok_or_else(|| Error(format!("the sizes have no [cap.{key}]")))?;
         if cap.count != 1 {
@@ -204,7 +281,7 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let (bypass, integrator) = (cap("cmfb_bypass")?, cap("cmfb_slow")?);
 
     // array and channel
-    let array = prim::resistor_legs(kit, &format!("{name}_legs"), sense_strip.0, sense_strip.1, &legs, "VSS")?;
+    let array = prim::resistor_legs(kit, &format!("{name}_legs"), strip_w, strip_l, &legs, "VSS")?;
     let array = place(&mut core, "LEGS", array, 0, 0, false);
     let mut channel = Channel { x0: array.bbox.x1 + RISER_PITCH, spans: BTreeMap::new() };
     let sense_x = channel.centre("sense");
@@ -212,12 +289,31 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let capm_x = sense_x + RISER_WIDTH / 2 + kit.rule("capm.space_met3") + 200;
     let group_x = capm_x - enc;
 
-    // sense node: the foot of the last leg over to its riser, below every other line
-    let sense_head = array.all("sense", "li1").into_iter().max_by_key(|head| head.x0).unwrap();
-    let sense_y = sense_head.y0 + 400;
-    let region = Rect::new(sense_head.x0, sense_y - 160, sense_head.x1, sense_y + 160);
-    device::via_stack(&mut core, kit, region, "li1", "met2");
-    channel.reach(&mut core, kit, "sense", sense_y, region.x0);
+    // Lines over the heads: the sense node from the right end of its heads and each far end to their risers,
+    // and the turns between units that do not stand side by side.
+    let middle = array.bbox.cy();
+    let mut rows: [Vec<HeadLine>; 2] = [Vec::new(), Vec::new()];
+    let rightmost = array.all("sense", "li1").into_iter().max_by_key(|head| head.x0).unwrap();
+    rows[0].push(HeadLine { net: "sense".into(), heads: vec![rightmost], to_channel: true });
+    for (_, far) in RESISTORS {
+        rows[1].push(HeadLine { net: far.into(), heads: array.all(far, "li1"), to_channel: true });
+    }
+    for (resistor, _) in RESISTORS {
+        for k in 1..units {
+            let at = |unit: usize| order.iter().position(|slot| *slot == (resistor, unit)).unwrap();
+            if at(k - 1).abs_diff(at(k)) > 1 {
+                let net = node(resistor, k, units);
+                let heads = array.all(&net, "li1");
+                rows[usize::from(heads[0].cy() > middle)].push(HeadLine { net, heads, to_channel: false });
+            }
+        }
+    }
+    let mut line_y = BTreeMap::new();
+    for lines in &rows {
+        line_y.extend(head_lines(&mut core, kit, &mut channel, lines, name)?);
+    }
+    let sense_y = line_y["sense"];
+    let far_y0 = rows[1][0].heads[0].y0;
 
     // bypass capacitors, top plates on the sense node
     let plate_y = sense_y + 2400;
@@ -241,19 +337,15 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let fast = place(&mut core, "FAST", prim::mirror(kit, &format!("{name}_fast"), &fast_pair)?, group_x, cp.bottom.y1 + GROUP_GAP, true);
     let tails = place(&mut core, "TAILS", prim::mirror(kit, &format!("{name}_tails"), &tails)?, group_x, fast.bbox.y1 + GROUP_GAP, false);
     let loads = place(&mut core, "LOADS", prim::mirror(kit, &format!("{name}_loads"), &loads)?, group_x, tails.bbox.y1 + GROUP_GAP, false);
-    // The slow pair and its capacitor hang from the top of the array, near the far end of RS, and the slow
-    // mirror's row of long gates lies across the top of the cell.
+
+    // The slow pair and its capacitor stand side by side above the loads. The VSS line from the capacitor's
+    // tab passes under the pair, so both stand clear of the loads by the tab's depth.
     let (iw, il) = integrator;
-    let slow_pair = prim::mirror(kit, &format!("{name}_slow_pair"), &slow_pair)?;
-    let height = slow_pair.0.drawn_bbox().unwrap().height();
-    let far_head = array.all("OUTP", "li1")[0];
-    let slow = place(&mut core, "SLOWPAIR", slow_pair, group_x, far_head.y0 - 1500 - height, false);
-    let cs_y = slow.bbox.y0 - GROUP_GAP - il - 2 * enc;
-    let cs = device::mim_cap(&mut core, kit, capm_x, cs_y + enc, iw, il, ["slow", "VSS"], "CS");
-    if cs.bottom.y0 - TAB - 1000 < loads.bbox.y1 + GROUP_GAP {
-        return Err(Error(format!("{name}: the groups do not fit beside the resistor array")));
-    }
-    let mirror = place(&mut core, "SLOWMIRROR", prim::mirror(kit, &format!("{name}_slow_mirror"), &slow_loads)?, 0, array.bbox.y1 + GROUP_GAP, false);
+    let slow_y = loads.bbox.y1 + GROUP_GAP + TAB + 1000;
+    let slow = place(&mut core, "SLOWPAIR", prim::mirror(kit, &format!("{name}_slow_pair"), &slow_pair)?, group_x, slow_y, false);
+    let cs = device::mim_cap(&mut core, kit, slow.bbox.x1 + GROUP_GAP + enc, slow_y + enc, iw, il, ["slow", "VSS"], "CS");
+    let mirror_y = array.bbox.y1.max(slow.bbox.y1).max(cs.bottom.y1) + GROUP_GAP;
+    let mirror = place(&mut core, "SLOWMIRROR", prim::mirror(kit, &format!("{name}_slow_mirror"), &slow_loads)?, 0, mirror_y, false);
     for group in [&fast, &tails, &loads, &mirror, &slow] {
         channel.land(&mut core, kit, group);
     }
@@ -268,19 +360,9 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     tab_via(&mut core, kit, x, y);
     channel.reach(&mut core, kit, "VSS", y, x);
 
-    // far ends of the legs, each on its own line across the heads of the others
-    for (index, net) in ["OUTP", "slow_in", "OUTN"].iter().enumerate() {
-        let head = array.all(net, "li1")[0];
-        let y = head.y0 + 400 + index as Coord * 650;
-        let region = Rect::new(head.x0, y - 160, head.x1, y + 160);
-        device::via_stack(&mut core, kit, region, "li1", "met2");
-        channel.reach(&mut core, kit, net, y, region.x0);
-    }
-
     // the array's ring to VSS from its right side, below the far heads
-    let head = array.all("OUTP", "li1")[0];
     let inset = kit.rule("licon.tap_enc_end") - kit.rule("met1.mcon_enc_end") - kit.rule("met1.mcon_enc");
-    let side = Rect::new(array.ring.1.x1 - device::tap_width(kit) + inset, head.y0 - 1500, array.ring.1.x1 - inset, head.y0 - 1000);
+    let side = Rect::new(array.ring.1.x1 - device::tap_width(kit) + inset, far_y0 - 1500, array.ring.1.x1 - inset, far_y0 - 1000);
     device::via_stack(&mut core, kit, side, "met1", "met2");
     channel.reach(&mut core, kit, "VSS", side.cy(), side.x0);
 
