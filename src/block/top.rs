@@ -693,6 +693,7 @@ fn route_channel(board: &mut Board) -> Result<BTreeMap<String, Rect>, Error> {
     let (ota1, ota2, cmfb, fold) = (board.part("OTA1"), board.part("OTA2"), board.part("CMFB"), board.part("FOLD_PAIR"));
     let (inp1, inp2) = (ota1.pin("INP")?, ota2.pin("INP")?);
     let (vbp1, vbp2, cmfb_vbp, fold_g) = (ota1.pin("VBP")?, ota2.pin("VBP")?, cmfb.pin("VBP")?, fold.pin("G")?);
+    let cmfb_vdd = cmfb.pin("VDD")?;
     let corridor = ota1.bbox.y1.max(ota2.bbox.y1) + 1300;
     let (ref_y, vbp_y) = (corridor, corridor + 1200);
     let input_x = |inp: &Rect| inp.x0 + 1150;
@@ -742,6 +743,11 @@ fn route_channel(board: &mut Board) -> Result<BTreeMap<String, Rect>, Error> {
     board.wire("bias_vpr", "met4", LINE, (vpr_x, y), (fold_g.cx(), y));
     board.via("bias_vpr", "via3", fold_g.cx(), y);
     reach(&mut spans, "VPR", y);
+
+    // The supplies meet the CMFB's risers on met5 somewhere along its VDD riser (see supplies), so both
+    // supply columns run up to the riser's top wherever the CMFB stands.
+    reach(&mut spans, "VDD", cmfb_vdd.y1 - 1000);
+    reach(&mut spans, "VSS", cmfb_vdd.y1 - 1000);
 
     // the columns, and the port pins of the inputs at the bottom edge
     let mut drawn = BTreeMap::new();
@@ -824,8 +830,15 @@ fn route_supplies(board: &mut Board, columns: &BTreeMap<String, Rect>) -> Result
     let (cmfb_vdd, cmfb_vss) = (cmfb.pin("VDD")?, cmfb.pin("VSS")?);
     let column = |net: &str| columns.get(net).copied().ok_or_else(|| Error(format!("s2d: no {net} column")));
     let (vdd_column, vss_column) = (column("VDD")?, column("VSS")?);
-    let vdd_y = vdd_column.cy().max(cmfb_vdd.y0 + 1000).min(cmfb_vdd.y1 - 1000);
-    let vss_y = vdd_y + 2 * FINGER + kit.rule("met5.space");
+    // the lowest pair of finger heights on the riser that keeps clear of every finger placed so far
+    let pitch = 2 * FINGER + kit.rule("met5.space");
+    let clear = |y: Coord| contacts.iter().all(|(_, _, other)| (y - other).abs() >= pitch);
+    let vdd_y = (0..)
+        .map(|step| cmfb_vdd.y0 + 1000 + step * 100)
+        .take_while(|y| y + pitch <= cmfb_vdd.y1 - 1000)
+        .find(|y| clear(*y) && clear(y + pitch))
+        .ok_or_else(|| Error("s2d: no room on the CMFB's VDD riser for the supply fingers".into()))?;
+    let vss_y = vdd_y + pitch;
     on_met3(board, "VDD", vdd_column.cx(), vdd_y, &mut contacts);
     on_met3(board, "VDD", cmfb_vdd.cx(), vdd_y, &mut contacts);
     on_met3(board, "VSS", vss_column.cx(), vss_y, &mut contacts);
