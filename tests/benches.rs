@@ -903,11 +903,11 @@ fn headroom_refuses_a_missing_netlist_and_a_device_it_lacks() {
 #[test]
 fn the_logic_by_its_nets_is_exactly_the_code_drivers_of_the_converter() {
     // On the committed view of the converter, the devices that benches/netlist.py finds by their nets must
-    // be the devices of the code drivers, which the schematic names DRV.
+    // be the devices of the code drivers' instance.
     let script = "import sys; sys.path.insert(0, sys.argv[1]); import netlist\n\
         devices = netlist.flatten(netlist.subcircuits(open(sys.argv[2]).read()))\n\
         logic = netlist.logic_devices(devices)\n\
-        drivers = {path for path, model, nets in devices if 'drv' in path and 'fet' in model}\n\
+        drivers = {path for path, model, nets in devices if path.startswith('xdut.xdrivers.') and 'fet' in model}\n\
         print(len(devices), len(logic), len(drivers), len(logic ^ drivers))";
     let run = Command::new("python3")
         .args(["-c", script])

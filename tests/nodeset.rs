@@ -9,7 +9,7 @@ mod common;
 use common::{project, scratch};
 
 const CASES: &str = "tests/cases/nodeset";
-const NETLIST: &str = "tests/cases/s2d_mos.sp";
+const NETLIST: &str = "tests/cases/nodeset/s2d.spice";
 
 fn nodeset(op: &Path, netlist: &str) -> Output {
     let path = format!(
@@ -53,7 +53,7 @@ fn assert_refused(run: &Output, case: &str, reason: &str) {
 }
 
 #[test]
-fn writes_a_guess_for_each_top_level_net_of_the_converter() {
+fn writes_a_guess_for_each_analog_net_of_the_netlist() {
     let run = nodeset(&project().join(CASES).join("op.txt"), NETLIST);
     assert!(
         run.status.success(),

@@ -833,9 +833,11 @@ fn route_supplies(board: &mut Board, columns: &BTreeMap<String, Rect>) -> Result
     // the lowest pair of finger heights on the riser that keeps clear of every finger placed so far
     let pitch = 2 * FINGER + kit.rule("met5.space");
     let clear = |y: Coord| contacts.iter().all(|(_, _, other)| (y - other).abs() >= pitch);
+    let lowest = (cmfb_vdd.y0 + 1000).max(vdd_column.y0 + 300).max(vss_column.y0 + 300 - pitch);
+    let highest = (cmfb_vdd.y1 - 1000).min(vdd_column.y1 - 300).min(vss_column.y1 - 300 - pitch);
     let vdd_y = (0..)
-        .map(|step| cmfb_vdd.y0 + 1000 + step * 100)
-        .take_while(|y| y + pitch <= cmfb_vdd.y1 - 1000)
+        .map(|step| lowest + step * 100)
+        .take_while(|y| *y <= highest)
         .find(|y| clear(*y) && clear(y + pitch))
         .ok_or_else(|| Error("s2d: no room on the CMFB's VDD riser for the supply fingers".into()))?;
     let vss_y = vdd_y + pitch;

@@ -22,9 +22,18 @@ bx1 x1 VSS v = v(IN,VSS) + s2d_wrong * v(latch,VSS)
 rx2 REF x2 1k
 rota1 x1 ota1_out 1k
 rota2 x2 ota2_out 1k
-rboost1 boost1_out VSS 1k
-rboost2 boost2_out VSS 1k
+xsinks VSS s2d_sinks_standin
 rvpr VDD bias_vpr 1k
-rfast cmfb_fast VSS 1k
-rslow cmfb_slow VSS 1k
+xcmfb VSS s2d_cmfb_standin
 .ends s2d
+
+* the boost outputs and the CMFB's gate lines sit inside parts, as in the converter
+.subckt s2d_sinks_standin VSS
+rboost1 g1 VSS 1k
+rboost2 g2 VSS 1k
+.ends s2d_sinks_standin
+
+.subckt s2d_cmfb_standin VSS
+rfast fast VSS 1k
+rslow slow VSS 1k
+.ends s2d_cmfb_standin
