@@ -37,9 +37,11 @@ update-views: views
 	rm -rf views/$(KIT)/spice views/$(KIT)/lef
 	cp -r build/$(KIT)/spice build/$(KIT)/lef views/$(KIT)/
 
-# Starting guesses for the benches, from the tt operating point; run after a change that moves it.
+# Starting guesses for the benches, from the tt operating point of the extracted converter, under the
+# names that the benches simulate; run after a change that moves that point or renames a net.
 nodeset: views
-	python3 benches/nodeset.py build/$(KIT)/spice/s2d.spice > signoff/s2d_nodeset.spice.new
+	signoff extract signoff/s2d_$(KIT).toml s2d
+	python3 benches/nodeset.py build/extracted/s2d.spice > signoff/s2d_nodeset.spice.new
 	mv signoff/s2d_nodeset.spice.new signoff/s2d_nodeset.spice
 
 clean:

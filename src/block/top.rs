@@ -809,7 +809,9 @@ fn route_supplies(board: &mut Board, columns: &BTreeMap<String, Rect>) -> Result
         Ok(())
     };
     lead(board, "FOLLOWERS", "VDD", true, &mut contacts)?;
-    lead(board, "RDEG", "VSS", true, &mut contacts)?;
+    // R's VSS leaves east, so that its finger from the east spine stops short of the followers' VDD finger
+    // from the west, whatever the heights of the two rails
+    lead(board, "RDEG", "VSS", false, &mut contacts)?;
     lead(board, "FOLD_PAIR", "VDD", true, &mut contacts)?;
     lead(board, "ROWS", "VDD", true, &mut contacts)?;
     lead(board, "DRIVERS", "VDD", false, &mut contacts)?;
@@ -867,7 +869,12 @@ fn route_supplies(board: &mut Board, columns: &BTreeMap<String, Rect>) -> Result
     }
     for (index, a) in fingers.iter().enumerate() {
         for b in &fingers[index + 1..] {
-            if a.0 != b.0 && a.1 - half < b.2 + half + kit.rule("met5.space") && b.1 - half < a.2 + half + kit.rule("met5.space") {
+            // a VDD finger runs from the west spine to its last contact and a VSS finger from its first
+            // contact to the east spine, so two of them clash only where both their heights and their
+            // lengths meet
+            let (vdd, vss) = if a.0 == "VDD" { (a, b) } else { (b, a) };
+            let lengths_meet = vdd.4 + half + kit.rule("met5.space") > vss.3 - half;
+            if a.0 != b.0 && lengths_meet && a.1 - half < b.2 + half + kit.rule("met5.space") && b.1 - half < a.2 + half + kit.rule("met5.space") {
                 return Err(Error(format!("s2d: the {} finger at {:.3} um and the {} finger at {:.3} um overlap", a.0, um(a.1), b.0, um(b.1))));
             }
         }
