@@ -16,6 +16,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import netlist  # noqa: E402
 
 LINE = re.compile(r"(\S+)\s*=\s*(\S+)")
+# The extraction names a net that the schematic does not name, such as the joint of two merged series
+# resistors, after its place in the layout, so the name moves with any change to the layout.
+PLACED = re.compile(r"(xdut\.)?net_[0-9_]+")
 FEWEST_NETS = 20
 
 BENCH = """
@@ -59,7 +62,7 @@ def analog_nets(text):
     nets = set()
     for _, _, nodes in devices:
         for node in nodes:
-            if node in logic or node in ports:
+            if node in logic or node in ports or PLACED.fullmatch(node.lower()):
                 continue
             # a net of the top cell is plain, one inside a part carries the part's path
             nets.add((node if node.startswith("xdut.") else f"xdut.{node}").lower())

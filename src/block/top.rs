@@ -467,7 +467,15 @@ fn route_core(board: &mut Board) -> Result<(), Error> {
         let gate_y = gate.cy();
         let gate_x = gate.cx();
         let net = side.out;
-        if sign < 0 {
+        // On the right the line crosses X on met4 instead where the gate sits below X's turn to the OTA,
+        // which happens when a shorter R brings the followers down.
+        let crosses_x = sign > 0 && gate_y < top_y + LINE + kit.rule("met3.space");
+        if crosses_x {
+            board.add(net, "met3", Rect::new(out.x0, out.y1 - 10, out.x1, gate_y + LINE / 2));
+            board.stack(net, out.cx(), gate_y, "met3", "met4");
+            board.wire(net, "met4", LINE, (out.cx(), gate_y), (gate_x, gate_y));
+            board.stack(net, gate_x, gate_y, "met2", "met4");
+        } else if sign < 0 {
             let foot = out.y1 - 300;
             board.via(net, "via3", out.cx(), foot);
             board.wire(net, "met4", LINE, (out.cx(), foot), (out.cx(), gate_y));
@@ -808,7 +816,6 @@ fn route_supplies(board: &mut Board, columns: &BTreeMap<String, Rect>) -> Result
         contacts.push((net, x, rail.cy()));
         Ok(())
     };
-    lead(board, "FOLLOWERS", "VDD", true, &mut contacts)?;
     // R's VSS leaves east, so that its finger from the east spine stops short of the followers' VDD finger
     // from the west, whatever the heights of the two rails
     lead(board, "RDEG", "VSS", false, &mut contacts)?;
@@ -820,6 +827,22 @@ fn route_supplies(board: &mut Board, columns: &BTreeMap<String, Rect>) -> Result
         lead(board, ota, "VDD", false, &mut contacts)?;
         lead(board, ota, "VSS", false, &mut contacts)?;
     }
+
+    // The followers sit between the OTAs, whose VSS fingers cross the middle from the east, so their VDD
+    // contact climbs on met4 to the nearest height that keeps a finger's pitch from every VSS contact.
+    let followers = board.part("FOLLOWERS");
+    let rail = followers.pins("VDD").into_iter().find(|(layer, _)| layer == "met1").map(|(_, r)| r).ok_or_else(|| Error("s2d: FOLLOWERS has no VDD rail".into()))?;
+    let x = followers.bbox.x0 - 1300;
+    let pitch = FINGER + kit.rule("met5.space");
+    let y = (0..=60)
+        .flat_map(|step: Coord| [rail.cy() + step * 100, rail.cy() - step * 100])
+        .find(|y| contacts.iter().all(|(net, _, other)| *net == "VDD" || (y - other).abs() >= pitch))
+        .ok_or_else(|| Error("s2d: no clear height within 6 um for the followers' VDD finger".into()))?;
+    board.add("VDD", "met1", Rect::new(followers.bbox.x0 - 1700, rail.y0, rail.x0 + 400, rail.y1));
+    board.stack("VDD", x, rail.cy(), "met1", "met4");
+    board.wire("VDD", "met4", LINE, (x, rail.cy()), (x, y));
+    board.stack("VDD", x, y, "met4", "met5");
+    contacts.push(("VDD", x, y));
 
     // rails on met3: the rows' VSS stripe, the CMFB's risers and the channel's columns
     let on_met3 = |board: &mut Board, net: &'static str, x: Coord, y: Coord, contacts: &mut Vec<(&'static str, Coord, Coord)>| {

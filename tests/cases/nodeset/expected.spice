@@ -1,6 +1,7 @@
 * The .nodeset lines that benches/nodeset.py writes for op.txt, worked out by hand for the nodeset test.
 * The bench's own nets, branch currents, device nodes, the code logic's nets (drv_* and those inside
-* xdrivers) and the nodes inside the kit's device models are left out; the nets inside xsinks and xcmfb stay.
+* xdrivers), the nets named after their place in the layout (net_*) and the nodes inside the kit's
+* device models are left out; the nets inside xsinks and xcmfb stay.
 .nodeset v(xdut.bias_mirror)=0.761
 .nodeset v(xdut.bias_r12_mid)=0.005271
 .nodeset v(xdut.bias_tail)=1.172

@@ -8,6 +8,8 @@ xbias_v12 bias_v12 bias_vpr bias_r12_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=1
 xfold2 f2 bias_vpr VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1
 xota1_in ota1_out x1 ota1_tail VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.7
 xrdeg_a x1 rdeg_n1 VSS sky130_fd_pr__res_high_po_2p85 l=7.51
+* a joint that the extraction names after its place, which moves with the layout
+xrdeg_c x2 net_1_845_153_42 VSS sky130_fd_pr__res_high_po_2p85 l=7.51
 xrdeg_b rdeg_n1 x2 VSS sky130_fd_pr__res_high_po_2p85 l=7.51
 xtrim1 trim1_tap bias_vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.7
 xsinks x1 x2 bias_v12 VSS s2d_sinks
