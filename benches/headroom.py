@@ -131,7 +131,10 @@ def judge(device, logic):
     # polarity. A model that does not shows an on PMOS with negative VGS.
     if is_pmos and device["vgs"] < 0:
         vds = -vds
-    return "judged", 1000 * (vds - abs(vdsat))
+
+    # The extraction names either end of a channel its drain, so a device whose named drain sits on the
+    # low side reads a negative VDS; the channel is the same, and its size is what counts.
+    return "judged", 1000 * (abs(vds) - abs(vdsat))
 
 
 def main():

@@ -454,10 +454,78 @@ sign-off's drc, lvs, pex and lef checks (``make check``).
        integrating MIM
      - OUTP, OUTN, VOCM, VBP, VDD, VSS
 
-Every drawn part is checked against the converter's schematic by ``tests/parts.rs``: the part's devices,
-dummies left out, must be the devices that the flat schematic gives it (``s2d::parts()`` cuts them by name
-prefix), with the same models, sizes and port nets, and every inner net touching the same kinds of
-terminal. LVS then holds the layout to the part's own netlist.
+The top cell
+~~~~~~~~~~~~
+
+``s2d`` places every part once (the OTA twice) and routes them, in ``src/block/top.rs``. The netlist of
+``s2d`` is written from the same placement: one instance of each part's own subcircuit on the nets that the
+routes join, with every part's subcircuit written first in the same file, so that the SPICE, GDS and LEF of
+the converter come from one call, as they do for each part. The sign-off's LVS compares the flattened layout
+with that netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - place
+     - parts
+   * - the stack, bottom to top
+     - bias block, sinks, the core (R under the followers, with OTA1 to its left and OTA2 to its right), the
+       fold sources, the rows, and the code drivers upside down along the top edge
+   * - west of the stack
+     - the CMFB with the output loads, level with the rows, and a channel of met3 columns between the two
+       that carries the bias levels, the supplies of the bias block and the sinks, and IN, REF and IBIAS down
+       to their pins on the bottom edge
+   * - over everything
+     - a met5 comb, VDD from a spine on the west edge and VSS from one on the east edge, with a finger over
+       every part's rail
+
+The folding nodes run straight up from the followers' drains through the fold sources' drain stripes into
+the rows' F stripes, and X1 and X2 leave the followers' sources for R, the sinks and the OTAs' inverting
+inputs. OUTP and OUTN cross the channel to the CMFB's risers on met4, at a height where the CMFB leaves met4
+free, and the drivers reach the rows' gate stripes through a two-layer channel of their own. Every port is
+pinned on metal in the top cell, and the nets that a bench probes are labelled there too.
+
+Within the parts the nets keep the names of each part's own netlist, so the benches probe them by their
+path in the hierarchy (``v(xdut.xsinks.g1)`` for the boost amplifier's output on SINK1's gate,
+``v(xdut.xcmfb.fast)`` for the fast CMFB line), and the sign-off turns those paths into the names of the
+extracted netlist (``xsinks_g1``).
+
+The wiring on the signal nodes of the whole block, from ``python3 benches/node_caps.py
+build/signoff/s2d_sky130/netlists/s2d.spice X1 X2 F1 F2 OUTP OUTN ota1_out ota2_out`` after ``signoff run
+signoff/s2d_sky130.toml --only pex`` on commit 82ad00d, counts the parts' own wiring as well as the top
+cell's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total
+     - to the rails and substrate
+   * - X1, X2
+     - 46.7, 46.7 fF
+     - 19.0, 15.2 fF
+   * - F1, F2
+     - 147.6, 149.4 fF
+     - 34.5, 36.4 fF
+   * - OUTP, OUTN
+     - 273.2, 275.0 fF
+     - 92.8, 101.5 fF
+   * - ota1_out, ota2_out
+     - 39.6, 40.9 fF
+     - 17.7, 19.6 fF
+
+X1 carries about 4 fF more to ground than X2, because it crosses the top of OTA1 to reach the inverting input
+on the far edge, and a part can be mirrored only top to bottom, so the two OTAs cannot face the core alike.
+OUTN carries about 9 fF more to ground than OUTP, most of it from the CMFB's CN plate and its longer tab.
+
+The block is 217.2 x 274.0 um, 59,502 um2 (``s2d.area_um2``), against the area stretch row of 30,000 um2.
+The parts alone come to 28,321 um2 (the OTA counted twice), and most of the rest is empty space beside the CMFB and around the
+rows. The largest parts are the CMFB (6,970 um2), the sinks (6,717 um2), the rows (5,735 um2) and the bias
+block (5,115 um2), each with open area inside its own ring.
+
+Before the flat schematic was retired, the sign-off's LVS compared the assembled layout with it once
+(``doc/runs/flat_lvs``): 676 devices and 19 ports matched. The same run with each boost amplifier sensing the
+other sink's source fails, which the part check of the earlier cells could not see.
 
 Parasitics on X1, X2, F1 and F2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -700,12 +768,17 @@ F and X.
 Output loads and common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The two sense legs and the slow path's input resistor are one strip each of res_high_po_0p35, 217.465 um
-long, so they stand side by side in one array (RP, RS, RN between two dummies, in a p-tap ring to VSS) with
-the sense node at the foot. The three feet are joined on li1 across the strips, and the sense node leaves
-from there on a short met2 line to its own met3 riser. The array sets the height of the cell. The slow
-mirror's row of 16 um gates is the widest group and lies across the top, over the array and the channel,
-which makes the cell 70.35 by 236.585 um (16644 um²).
+The two sense legs and the slow path's input resistor (RP, RN and RS, 217,660 Ohm each) are three units
+each of res_high_po_0p35, 71.845 um long and 0.35 um wide (``units = 3`` in the sizes). The nine units stand
+in one row between two dummies, in a p-tap ring to VSS, in the order RS RN RP RP RS RN RN RP RS, so that all
+three resistors have their centroid on the middle strip. The first unit of each, on the sense node, stands
+in the middle of the row, and the three are joined on li1 across their heads, as the single strips were
+before. Where a leg's next unit stands beside it the two join on li1, and the other joins are met2 lines over
+the heads. Folding left the strips 0.35 um wide, because half of each strip's poly capacitance sits on its
+end nodes and the sense node now carries only the first unit's half (15.8 fF of the model's strip
+capacitance at tt, against 45.9 fF with one strip each). The slow pair stands above the loads with the slow
+capacitor beside it, and the slow mirror lies 2 um above the taller of the array and the groups, across the
+top. The cell is 70.35 by 99.075 um (6,970 um²), against 70.35 by 236.585 um with one strip each.
 
 Every other group sits right of a channel of met3 risers, one for each net between groups. From the bottom
 up they are:
@@ -748,10 +821,12 @@ the top plates by one met4 strap from the sense riser. The fast pair is placed u
 gate track is the lowest one and the sense riser reaches it without passing another track.
 
 In the channel the VSS riser runs the whole length of the two outputs, between them, so that they hardly
-couple to each other. OUTP has the array on its other side and OUTN an empty slot, and the two come out
-within 0.2 % of each other.
+couple to each other. With the shorter risers of the folded array the two outputs no longer balance: the CN
+plate and its longer tab add about 1 fF to OUTN, and OUTP's riser no longer runs beside the array's ring for
+220 um.
 
-The sign-off's pex netlist (``build/signoff/s2d_sky130/netlists/s2d_cmfb.spice``) gives these wiring
+The sign-off's pex netlist (``build/signoff/s2d_sky130/netlists/s2d_cmfb.spice`` after ``signoff run
+signoff/s2d_sky130.toml --only pex`` on commit 82ad00d, read by ``benches/node_caps.py``) gives these wiring
 capacitances:
 
 .. list-table::
@@ -759,20 +834,24 @@ capacitances:
 
    * - net
      - total
-     - of which
+     - to the rails and substrate
    * - sense node
-     - 27.5 fF
-     - 9.4 and 9.5 fF to OUTP and OUTN, across the bypasses, and 8.55 fF to the rest (5.7 fF to VSS,
-       1.1 fF to VOCM, 0.9 fF to VDD)
+     - 28.0 fF
+     - 6.3 fF
    * - OUTP
-     - 58.0 fF
-     - 37.1 fF to VSS, 6.4 fF to OUTN, 3.6 fF to the fast path's diode
+     - 39.2 fF
+     - 18.2 fF
    * - OUTN
-     - 57.9 fF
-     - 37.1 fF to VSS, 6.4 fF to OUTP, 2.6 fF to VOCM
+     - 41.0 fF
+     - 22.5 fF
 
-The 8.55 fF on the sense node add about 2 % to the overshoot of a VOCM step, by the rule of thumb in
-"Common-mode feedback". The capacitance to the outputs only adds to the bypasses.
+The VOCM step moved little with the fold: the schematic's step bench (``signoff sim signoff/s2d_sky130.toml
+step --corner CORNER --schematic --samples 0``) gave 6.13 and 6.01 % overshoot at tt before and after, 4.32
+and 4.19 % at slow_hot, and 7.16 and 7.07 % at fast_cold, and the common-mode error of the cm bench at tt
+did not move.
+
+The wiring to the rails on the sense node adds about 1.5 % to the overshoot of a VOCM step, by the rule of
+thumb in "Common-mode feedback". The capacitance to the outputs only adds to the bypasses.
 
 Ports in the LEF view
 ~~~~~~~~~~~~~~~~~~~~~

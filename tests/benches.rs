@@ -922,3 +922,21 @@ fn the_logic_by_its_nets_is_exactly_the_code_drivers_of_the_converter() {
     assert_eq!(counts[2], 82, "{counts:?}");
     assert_eq!(counts[3], 0, "{counts:?}");
 }
+
+#[test]
+fn headroom_judges_a_channel_named_backwards_by_its_size() {
+    // The sink and the fold source dumped with drain and source swapped, as extraction may name them: the
+    // sink reads VDS -0.199 V against 0.200 V of Vdsat and the fold source 0.700 V against 0.190 V, so the
+    // margins stay -1 mV and 510 mV.
+    let edges = headroom_edges();
+    let backwards = edges_edited("        vds                 0.199\n", "        vds                -0.199\n", 1);
+    let backwards = backwards.replacen("        vds                -0.700\n", "        vds                 0.700\n", 1);
+    assert_ne!(backwards, edges);
+    let (run, folder) = headroom_on_text(&backwards, "headroom_backwards");
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let worst = figure(&String::from_utf8_lossy(&run.stdout), "worst_mv").unwrap();
+    assert_close("worst_mv low", worst[0], -1.0);
+    let report = fs::read_to_string(folder.join("headroom.txt")).unwrap();
+    assert!(report.contains("510.0 mV"), "{report}");
+}
+

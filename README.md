@@ -7,12 +7,12 @@ by kit PCells. The first block is `s2d`, a tunable single-ended-to-differential 
 Wyszynski's bipolar design, on SKY130 and IHP SG13G2. The next is the fully differential OTA with CMFB that
 serves as its gm-C integrator.
 
-On SKY130 the whole converter exists as a transistor-level schematic, `s2d`, written by the generator from
-`src/block/s2d.rs` and the sizes, and the sign-off holds that schematic to every row of the specification,
-the DC rows and the AC and transient ones (phase, thd, step, startup and the noise stretch row). Every part
-of the converter is also drawn as a cell of its own, and each passes the sign-off's drc, lvs, pex and lef.
-The top cell that places them is not drawn yet. `doc/design.rst` explains the design and the cells, and
-`signoff/pending` lists everything of the specification that is not built or not met yet.
+On SKY130 the converter is laid out whole as the cell `s2d`, which places the parts below and routes them.
+Its netlist is written from the same placement, one instance of each part's own subcircuit, so the SPICE,
+GDS and LEF of every cell come from one description. The sign-off judges every cell in drc, lvs, pex and
+lef, and holds the extracted converter to every row of the specification at the three corners and in the
+10 mismatch samples. `doc/design.rst` explains the design and the cells, and `signoff/pending` lists
+everything of the specification that is not built or not met yet.
 
 | cell | part |
 | --- | --- |
@@ -25,6 +25,7 @@ The top cell that places them is not drawn yet. `doc/design.rst` explains the de
 | `s2d_cmfb` | the output loads and both CMFB paths with the sense legs and the MIM capacitors |
 | `s2d_bias` | the reference mirror, VBP, the replica loop with its strips of R's own kind and the V12 capacitor |
 | `s2d_drivers` | the code logic, our own inverters and NOR gates |
+| `s2d` | the converter: every part above placed once (the OTA twice) and routed, with a met5 supply comb |
 
 ## Devices
 
@@ -47,11 +48,11 @@ headroom figures and the resistor models.
 
 | command | what it does |
 | --- | --- |
-| `make views` | builds the generator and writes `build/sky130/{gds,spice,lef}/CELL.*` for every cell (a cell that is only a schematic gets no GDS or LEF) |
+| `make views` | builds the generator and writes `build/sky130/{gds,spice,lef}/CELL.*` for every cell |
 | `make check` | the test command: `cargo test`, then `make misses`, then `make views`, prints `signoff/pending`, and runs `signoff run signoff/s2d_sky130.toml` |
 | `make misses` | runs the listed misses, the ignored tests that each stand on a `rigpair:miss:` row of `signoff/pending`, and prints their results; their failures do not fail the build |
 | `make update-views` | copies the freshly built SPICE and LEF views over the committed ones in `views/` |
-| `make nodeset` | rewrites the benches' starting guesses, `signoff/s2d_nodeset.spice`, from the tt operating point of the converter; run it after a change that moves that point |
+| `make nodeset` | extracts the converter (`signoff extract`) and rewrites the benches' starting guesses, `signoff/s2d_nodeset.spice`, from the tt operating point of the extracted netlist under its names; run it after a change to the layout or to that point, since a guess on a net that the simulated netlist lacks fails the bench run |
 
 `make views` runs `target/debug/rigpair build --kit sky130 --out build/sky130`, which reads
 `designs/s2d/sky130.toml`. A kit that rigpair does not know, a missing sizes file or a garbled one ends the
@@ -69,10 +70,10 @@ and met.
 The locked specification is copied from the shared lock with `rsync -rl --exclude pending` into `signoff/`
 and included by `signoff/s2d_sky130.toml`. Its limits are never changed here.
 
-The corner crossings outside CI (slow and cold, fast and hot at low supply, and the two with swapped
-resistor corners) are in `signoff/s2d_sky130_crossings.toml`, which CI does not run. One bench at one
-crossing runs with, for example,
-`signoff sim signoff/s2d_sky130_crossings.toml thd --corner slow_cold --schematic --samples 0`.
+The corner crossings outside CI (slow and cold, fast and hot at low supply, the two with swapped resistor
+corners, and sf and fs) are in `signoff/s2d_sky130_crossings.toml`, which CI does not run. They run on the
+extracted netlist of the converter, as CI does, one bench at one crossing at a time, for example
+`signoff sim signoff/s2d_sky130_crossings.toml thd --corner slow_cold --samples 0` after `make views`.
 
 ## Continuous integration
 
