@@ -718,3 +718,62 @@ and then the fix. The rows below name the tests in ``tests/``.
        ``tests/resistor_model.rs`` as the check that stands in. The README has a table of the devices.
      - ``rigpair:device:res_xhigh_po`` and ``rigpair:device:pfet_01v8``;
        ``doc/runs/device_list/strip_temp.sp``.
+
+Findings 16 to 20 of the review record
+--------------------------------------
+
+The review record of the plan gained five findings when the top cell and its netlist from the placement were
+planned. The table gives what we did with each and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Finding and case
+     - Severity
+     - What we did
+     - Test or run that covers it
+   * - 16
+     - With the top netlist written from the same routes as the layout, LVS cannot see a route that joins
+       the wrong pins. F1 crossed with F2 only flips the sign of gm, and the 4 and 8 LSB trim lines crossed
+       leave a trim that passes the 1 % row.
+     - major
+     - The gm, dgm and cm benches require the sense in "The converter schematic" of ``doc/design.rst`` (Q4
+       above). The LVS of the assembled layout against the flat schematic passed once before that schematic
+       was retired. The trim steps of the all-codes bench are not built yet.
+     - ``gm_refuses_the_opposite_sense`` and its dgm and cm twins; ``doc/runs/crossed_folds/run.sh``;
+       ``doc/runs/flat_lvs`` (676 devices and 19 ports matched, and the crossed boost senses refused);
+       the crossed trim lines are held by ``rigpair:review:code_sweep``.
+   * - 17
+     - 74 of the 83 starting guesses named nets that sit inside a part after the change, and ngspice drops
+       such a guess with a warning and goes on, two to three times slower.
+     - major
+     - ``make nodeset`` extracts the converter and writes the guesses under the extracted netlist's names,
+       leaving out the code logic by the nets its devices touch and the nets that the extraction names after
+       their place. Every bench's post runs ``benches/guesses.py``, which fails the run on a guess that the
+       netlist lacks.
+     - ``tests/guesses.rs`` (a guess on a missing net in an ngspice run, refused), ``tests/nodeset.rs``;
+       the CI time of the extracted run in the README.
+   * - 18
+     - The part views carried no junction areas or perimeters, so a run on the generator's netlist lost
+       about 90 fF on each output.
+     - major
+     - Every MOS of every part's netlist carries ad, as, pd and ps, from the same routine as the flat
+       schematic used. The crossings run on the extracted netlist. The loop-gain bench is not built yet.
+     - ``every_mos_line_of_every_view_carries_its_junctions`` and
+       ``the_junction_scan_sees_a_bare_line_and_a_missing_perimeter`` in ``tests/views.rs``; the loop-gain
+       bench is held by ``rigpair:review:loop_gain``.
+   * - 19
+     - The CMFB's slow lvt pair has its well on its own tail, which the guard-ring rule did not allow for.
+     - minor
+     - The rule in the plan allows n-type to the body net around a PMOS in a well of its own. The guard-ring
+       check is not written yet.
+     - ``rigpair:check:guard_ring`` and ``rigpair:fault:guard_removed``.
+   * - 20
+     - The resistor row stood until the sign-off's models serve res_xhigh_po, which the kit on this machine
+       never will.
+     - minor
+     - The row has the exit of the lvt row: analysis and three recorded attempts with res_xhigh_po, after
+       which it may stand at a release, named in its notes.
+     - ``rigpair:device:res_xhigh_po`` (Q9 above).
