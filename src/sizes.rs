@@ -2,7 +2,8 @@
 
 use crate::error::Error;
 use serde::Deserialize;
-use std::collections::BTreeMap;
+use std::cell::RefCell;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 /// A matched MOS pair drawn as two-finger islands of width `w`, `units` islands per device.
@@ -22,7 +23,7 @@ pub struct Rdeg {
     pub w: f64,
 }
 
-/// One MOS device of the converter's schematic, repeated `count` times in the netlist.
+/// One MOS device of a drawn cell, repeated `count` times in the netlist.
 #[derive(Debug, Deserialize, Clone, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Mos {
@@ -61,20 +62,24 @@ fn one() -> usize {
     1
 }
 
+/// The sizes of a block. The drawn cells take each table through its reader, which marks it read, so that a
+/// build can refuse a table that no cell took.
 #[derive(Debug, Deserialize, Clone)]
 #[serde(deny_unknown_fields)]
 pub struct Sizes {
     pub kit: String,
-    pub sink: Pair,
-    pub fold: Pair,
-    pub rdeg: Rdeg,
-    /// Devices of the converter's schematic that no drawn cell holds yet, by role.
+    sink: Pair,
+    fold: Pair,
+    rdeg: Rdeg,
+    /// Devices by role.
     #[serde(default)]
-    pub mos: BTreeMap<String, Mos>,
+    mos: BTreeMap<String, Mos>,
     #[serde(default)]
-    pub res: BTreeMap<String, Strip>,
+    res: BTreeMap<String, Strip>,
     #[serde(default)]
-    pub cap: BTreeMap<String, Cap>,
+    cap: BTreeMap<String, Cap>,
+    #[serde(skip)]
+    read: RefCell<BTreeSet<String>>,
 }
 
 impl Sizes {
@@ -112,6 +117,61 @@ impl Sizes {
             counted(&format!("cap.{name}.count"), cap.count)?;
         }
         Ok(sizes)
+    }
+
+    fn mark(&self, key: &str) {
+        self.read.borrow_mut().insert(key.to_string());
+    }
+
+    pub fn sink(&self) -> &Pair {
+        self.mark("sink");
+        &self.sink
+    }
+
+    pub fn fold(&self) -> &Pair {
+        self.mark("fold");
+        &self.fold
+    }
+
+    pub fn rdeg(&self) -> &Rdeg {
+        self.mark("rdeg");
+        &self.rdeg
+    }
+
+    pub fn mos(&self, name: &str) -> Result<&Mos, Error> {
+        let mos = self.mos.get(name).ok_or_else(|| Error(format!("the sizes have no [mos.{name}]")))?;
+        self.mark(&format!("mos.{name}"));
+        Ok(mos)
+    }
+
+    pub fn res(&self, name: &str) -> Result<&Strip, Error> {
+        let strip = self.res.get(name).ok_or_else(|| Error(format!("the sizes have no [res.{name}]")))?;
+        self.mark(&format!("res.{name}"));
+        Ok(strip)
+    }
+
+    pub fn cap(&self, name: &str) -> Result<&Cap, Error> {
+        let cap = self.cap.get(name).ok_or_else(|| Error(format!("the sizes have no [cap.{name}]")))?;
+        self.mark(&format!("cap.{name}"));
+        Ok(cap)
+    }
+
+    /// Forgets every table read so far, before a build that must read them all.
+    pub fn forget_reads(&self) {
+        self.read.borrow_mut().clear();
+    }
+
+    /// The tables that no reader took since the last `forget_reads`, as sink, fold, rdeg, mos.NAME, res.NAME
+    /// and cap.NAME, sorted.
+    pub fn unread(&self) -> Vec<String> {
+        let mut keys: Vec<String> = ["sink", "fold", "rdeg"].iter().map(|key| key.to_string()).collect();
+        keys.extend(self.mos.keys().map(|name| format!("mos.{name}")));
+        keys.extend(self.res.keys().map(|name| format!("res.{name}")));
+        keys.extend(self.cap.keys().map(|name| format!("cap.{name}")));
+        let read = self.read.borrow();
+        let mut unread: Vec<String> = keys.into_iter().filter(|key| !read.contains(key)).collect();
+        unread.sort();
+        unread
     }
 }
 

@@ -15,10 +15,14 @@ fn setup() -> (Kit, Sizes) {
 }
 
 fn with_units(sense: usize, isolation: usize) -> Sizes {
-    let (_, mut sizes) = setup();
-    sizes.res.get_mut("cmfb_sense").unwrap().units = sense;
-    sizes.res.get_mut("cmfb_isolation").unwrap().units = isolation;
-    sizes
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let mut text = std::fs::read_to_string(root.join("designs/s2d/sky130.toml")).unwrap();
+    for (key, units) in [("cmfb_sense", sense), ("cmfb_isolation", isolation)] {
+        let table = format!("[res.{key}]\nohms = 217660.0\nw = 0.35\nunits = 3\n");
+        assert!(text.contains(&table), "the sizes have no {table:?}");
+        text = text.replacen(&table, &table.replace("units = 3", &format!("units = {units}")), 1);
+    }
+    Sizes::parse(&text).unwrap()
 }
 
 fn cmfb(sizes: &Sizes) -> Result<Cell, Error> {

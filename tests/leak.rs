@@ -73,7 +73,7 @@ fn theory_leak_agrees_with_the_schematic_at_the_bottom_code() {
     let cell = rigpair::block::s2d::schematic(&kit, &sizes).unwrap();
     let netlist = rigpair::write::spice::subckt(&cell, "designs/s2d/sky130.toml");
     let fingers: Vec<String> = cell.devices.iter().filter(|d| d.name.starts_with("SINK1_")).map(|d| d.name.clone()).collect();
-    assert_eq!(fingers.len(), 2 * sizes.sink.units);
+    assert_eq!(fingers.len(), 2 * sizes.sink().units);
 
     let folder = root().join("target").join("leak-test");
     let _ = std::fs::remove_dir_all(&folder);
@@ -88,7 +88,7 @@ fn theory_leak_agrees_with_the_schematic_at_the_bottom_code() {
 
     // the sink's output resistance two ways: from its operating point by the theory, and from the run, where
     // the sink's current is the current in R12
-    let r12 = sizes.res["r12"].ohms;
+    let r12 = sizes.res("r12").unwrap().ohms;
     let point = SinkPoint { gm: one("sink_gm"), gds: one("sink_gds"), gmb: one("sink_gmb"), r12, boost_gain: one("boost_gain") };
     let ro1_theory = theory::sink_ro1(&point).unwrap();
     let ro1_run = one("x1_per_volt") / (one("s1_per_volt") / r12);
@@ -96,7 +96,7 @@ fn theory_leak_agrees_with_the_schematic_at_the_bottom_code() {
     assert!((1.0 / 1.5..=1.5).contains(&ratio), "Ro1 {ro1_theory:.4e} ohms by theory, {ro1_run:.4e} ohms in the run");
 
     // Delta gm at the bottom code
-    let predicted = 100.0 * theory::cmos_dgm_at_code(sizes.rdeg.ohms, ro1_theory, BOTTOM_CODE).unwrap();
+    let predicted = 100.0 * theory::cmos_dgm_at_code(sizes.rdeg().ohms, ro1_theory, BOTTOM_CODE).unwrap();
     let simulated = one("raw_pct");
     let ratio = predicted / simulated;
     println!("Ro1 {ro1_theory:.4e} by theory, {ro1_run:.4e} in the run; Delta gm {predicted:.3e} % by theory, {simulated:.3e} % in the run");

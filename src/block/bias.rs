@@ -8,7 +8,7 @@ use crate::error::Error;
 use crate::geom::{nm, Coord, Rect};
 use crate::kit::Kit;
 use crate::prim::{self, Drawn, MosNets, RowSpec, Slot};
-use crate::sizes::{Mos, Sizes, Strip};
+use crate::sizes::{Mos, Sizes};
 
 const GROUP_GAP: Coord = 1400;
 const DROP_OFFSET: Coord = 600;
@@ -23,14 +23,6 @@ const BUSES: &[&str] = &["V12", "top", "mirror", "tail", "VPR", "VBP", "REF", "I
 
 fn nets(drain: &str, gate: &str, source: &str) -> MosNets {
     MosNets { drain: drain.into(), gate: gate.into(), source: source.into() }
-}
-
-fn mos<'a>(sizes: &'a Sizes, key: &str) -> Result<&'a Mos, Error> {
-    sizes.mos.get(key).ok_or_else(|| Error(format!("the sizes have no [mos.{key}]")))
-}
-
-fn strip<'a>(sizes: &'a Sizes, key: &str) -> Result<&'a Strip, Error> {
-    sizes.res.get(key).ok_or_else(|| Error(format!("the sizes have no [res.{key}]")))
 }
 
 /// One row of MOS devices of one model and length, each size repeated `count` times.
@@ -57,7 +49,7 @@ fn replica_strips(kit: &Kit, sizes: &Sizes) -> Result<(Coord, Coord, Vec<[String
     let mut units: Vec<[String; 2]> = Vec::new();
     let mut terminals = Vec::new();
     for (key, from, to) in sections {
-        let strip = strip(sizes, key)?;
+        let strip = sizes.res(key)?;
         let w = nm(strip.w);
         let body = device::poly_length(kit, w, strip.ohms * strip.parallel as f64 / strip.units as f64);
         match unit_size {
@@ -98,8 +90,9 @@ pub fn bias(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let part = s2d::parts().into_iter().find(|part| part.name == "s2d_bias").expect("s2d_bias is a part");
     let ports: Vec<Port> = part.ports.iter().map(|(port, _)| port.clone()).collect();
     let name = "s2d_bias";
-    let (reference, diode, tail, input, mirror, replica) =
-        (mos(sizes, "bias_ref")?, mos(sizes, "bias_diode")?, mos(sizes, "bias_tail")?, mos(sizes, "bias_in")?, mos(sizes, "bias_mirror")?, mos(sizes, "bias_replica")?);
+    let mos = |fet: &str, key: &str| super::fet(kit, sizes, fet, key).map(|(mos, _)| mos);
+    let (reference, diode, tail) = (mos("nfet", "bias_ref")?, mos("pfet", "bias_diode")?, mos("pfet", "bias_tail")?);
+    let (input, mirror, replica) = (mos("pfet", "bias_in")?, mos("nfet", "bias_mirror")?, mos("pfet", "bias_replica")?);
 
     // groups
     let nref = row(kit, "nfet", &[(reference, nets("IBIAS", "IBIAS", "VSS")), (reference, nets("VBP", "IBIAS", "VSS"))], "VSS", TapKind::P)?;
@@ -122,7 +115,7 @@ pub fn bias(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
         body: "VDD".into(),
         ring: TapKind::N,
     };
-    let cap = sizes.cap.get("bias_c12").ok_or_else(|| Error("the sizes have no [cap.bias_c12]".into()))?;
+    let cap = sizes.cap("bias_c12")?;
     if cap.count != 1 {
         return Err(Error(format!("{name}: the V12 capacitor is drawn as one MIM, not {}", cap.count)));
     }

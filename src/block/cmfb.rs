@@ -99,8 +99,8 @@ fn nets(drain: &str, gate: &str, source: &str) -> MosNets {
     MosNets { drain: drain.into(), gate: gate.into(), source: source.into() }
 }
 
-fn size<'a>(sizes: &'a Sizes, key: &str) -> Result<&'a Mos, Error> {
-    sizes.mos.get(key).ok_or_else(|| Error(format!("the sizes have no [mos.{key}]")))
+fn size<'a>(kit: &Kit, sizes: &'a Sizes, fet: &str, key: &str) -> Result<&'a Mos, Error> {
+    super::fet(kit, sizes, fet, key).map(|(mos, _)| mos)
 }
 
 /// A group placed in the core, with its terminals in the core's coordinates.
@@ -177,10 +177,12 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let mut core = Cell::new("s2d_cmfb_core");
 
     // sizes
-    let (load_fast, load_slow) = (size(sizes, "load_fast")?, size(sizes, "load_slow")?);
-    let (fast_diode, fast_out) = (size(sizes, "cmfb_fast_diode")?, size(sizes, "cmfb_fast_out")?);
-    let (fast_tail, fast_bias, slow_tail) = (size(sizes, "cmfb_fast_tail")?, size(sizes, "cmfb_fast_bias")?, size(sizes, "cmfb_slow_tail")?);
-    let (fast_in, slow_in, slow_mirror) = (size(sizes, "cmfb_fast_in")?, size(sizes, "cmfb_slow_in")?, size(sizes, "cmfb_slow_mirror")?);
+    let (load_fast, load_slow) = (size(kit, sizes, "nfet", "load_fast")?, size(kit, sizes, "nfet", "load_slow")?);
+    let (fast_diode, fast_out) = (size(kit, sizes, "nfet", "cmfb_fast_diode")?, size(kit, sizes, "nfet", "cmfb_fast_out")?);
+    let fast_tail = size(kit, sizes, "pfet", "cmfb_fast_tail")?;
+    let (fast_bias, slow_tail) = (size(kit, sizes, "pfet", "cmfb_fast_bias")?, size(kit, sizes, "pfet", "cmfb_slow_tail")?);
+    let (fast_in, slow_in) = (size(kit, sizes, "pfet", "cmfb_fast_in")?, size(kit, sizes, "pfet", "cmfb_slow_in")?);
+    let slow_mirror = size(kit, sizes, "nfet", "cmfb_slow_mirror")?;
     let one_row = |group: &str, devices: &[&Mos]| -> Result<(), Error> {
         if devices.iter().any(|mos| nm(mos.l) != nm(devices[0].l) || mos.flavor != devices[0].flavor) {
             return Err(Error(format!("{name}: the {group} share one row and need one model and length")));
@@ -248,7 +250,7 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
 
     // resistors: the two legs and the slow path's input, in series units about one centroid
     let strip = |key: &str| -> Result<(Coord, Coord, usize), Error> {
-        let strip = sizes.res.get(key).ok_or_else(|| Error(format!("the sizes have no [res.{key}]")))?;
+        let strip = sizes.res(key)?;
         if strip.parallel != 1 {
             return Err(Error(format!("{name}: res.{key} is drawn as one string of units, not {} in parallel", strip.parallel)));
         }
@@ -272,7 +274,7 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
         })
         .collect();
     let cap = |key: &str| -> Result<(Coord, Coord), Error> {
-        let cap = sizes.cap.get(key).ok_or_else(|| Error(format!("the sizes have no [cap.{key}]")))?;
+        let cap = sizes.cap(key)?;
         if cap.count != 1 {
             return Err(Error(format!("{name}: cap.{key} is drawn as one MIM, not {}", cap.count)));
         }

@@ -90,11 +90,10 @@ struct Fet {
 }
 
 fn fet(kit: &Kit, sizes: &Sizes, key: &str, kind: &str) -> Result<Fet, Error> {
-    let mos = sizes.mos.get(key).ok_or_else(|| Error(format!("the sizes have no [mos.{key}]")))?;
+    let (mos, model) = super::fet(kit, sizes, kind, key)?;
     if mos.count != 1 {
         return Err(Error(format!("s2d_drivers draws one device for each of mos.{key}, not {}", mos.count)));
     }
-    let model = kit.mos_model(kind, mos.flavor.as_deref(), mos.l).map_err(|e| Error(format!("mos.{key}: {}", e.0)))?;
     Ok(Fet { model: model.to_string(), w: nm(mos.w), l: nm(mos.l) })
 }
 

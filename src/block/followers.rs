@@ -20,11 +20,10 @@ struct Half {
 /// MF1 on the left and MF2 mirrored on the right, in one deep n-well with n-well between the two p-wells,
 /// inside one n-tap ring to VDD.
 pub fn followers(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
-    let mos = sizes.mos.get("follower").ok_or_else(|| Error("the sizes have no [mos.follower]".into()))?;
+    let (mos, model) = super::fet(kit, sizes, "nfet", "follower")?;
     if mos.count == 0 {
         return Err(Error("mos.follower.count must be at least 1".into()));
     }
-    let model = kit.mos_model("nfet", mos.flavor.as_deref(), mos.l).map_err(|e| Error(format!("mos.follower: {}", e.0)))?;
     let (w, l) = (nm(mos.w), nm(mos.l));
     let left = half(kit, model, w, l, mos.count, 1);
     let right = half(kit, model, w, l, mos.count, 2);

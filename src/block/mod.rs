@@ -17,7 +17,7 @@ use crate::device::{self, TapKind};
 use crate::geom::{nm, Coord, Rect, Transform};
 use crate::kit::Kit;
 use crate::prim::{self, ArraySpec, Drawn, Joining, MosNets, PairSpec};
-use crate::sizes::Sizes;
+use crate::sizes::{Mos, Sizes};
 use crate::error::Error;
 use std::rc::Rc;
 
@@ -28,6 +28,7 @@ pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     if sizes.kit != kit.name {
         return Err(Error(format!("the sizes are for kit '{}', not '{}'", sizes.kit, kit.name)));
     }
+    sizes.forget_reads();
     let parts: Vec<Rc<Cell>> = vec![
         followers::followers(kit, sizes)?,
         sink_pair(kit, sizes)?,
@@ -43,20 +44,34 @@ pub fn build(kit: &Kit, sizes: &Sizes) -> Result<Vec<Cell>, Error> {
     .into_iter()
     .map(Rc::new)
     .collect();
+
+    // a size that no drawn cell reads is likely a typo
+    let unread = sizes.unread();
+    if !unread.is_empty() {
+        return Err(Error(format!("s2d: no device uses the sizes {}", unread.join(", "))));
+    }
     let converter = top::converter(kit, &parts)?;
     let mut cells: Vec<Cell> = parts.iter().map(|part| part.as_ref().clone()).collect();
     cells.push(converter);
     Ok(cells)
 }
 
+/// The size `mos.NAME` and its kit model, with the size named when the kit refuses its flavor or length.
+pub(crate) fn fet<'k, 's>(kit: &'k Kit, sizes: &'s Sizes, fet: &str, name: &str) -> Result<(&'s Mos, &'k str), Error> {
+    let mos = sizes.mos(name)?;
+    let model = kit.mos_model(fet, mos.flavor.as_deref(), mos.l).map_err(|e| Error(format!("mos.{name}: {}", e.0)))?;
+    Ok((mos, model))
+}
+
 /// The two matched current sinks of the Π degeneration, one centroid pair in a p-tap ring to VSS.
 pub fn sink_pair(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let nets = |d: &str, g: &str, s: &str| MosNets { drain: d.into(), gate: g.into(), source: s.into() };
+    let sink = sizes.sink();
     let spec = PairSpec {
-        model: kit.model("nfet").to_string(),
-        w: nm(sizes.sink.w),
-        l: nm(sizes.sink.l),
-        units: sizes.sink.units,
+        model: kit.mos_model("nfet", None, sink.l).map_err(|e| Error(format!("sink: {}", e.0)))?.to_string(),
+        w: nm(sink.w),
+        l: nm(sink.l),
+        units: sink.units,
         a: nets("D1", "G1", "S1"),
         b: nets("D2", "G2", "S2"),
         body: kit.substrate.clone(),
@@ -79,11 +94,12 @@ pub fn sink_pair(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
 /// block, in an n-tap ring to VDD.
 pub fn fold_pair(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let nets = |d: &str| MosNets { drain: d.into(), gate: "G".into(), source: "VDD".into() };
+    let fold = sizes.fold();
     let spec = PairSpec {
-        model: kit.model("pfet").to_string(),
-        w: nm(sizes.fold.w),
-        l: nm(sizes.fold.l),
-        units: sizes.fold.units,
+        model: kit.mos_model("pfet", None, fold.l).map_err(|e| Error(format!("fold: {}", e.0)))?.to_string(),
+        w: nm(fold.w),
+        l: nm(fold.l),
+        units: fold.units,
         a: nets("D1"),
         b: nets("D2"),
         body: "VDD".into(),
@@ -96,14 +112,15 @@ pub fn fold_pair(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
 
 /// The degeneration resistor R between X1 and X2, equal poly resistor units in series with dummies.
 pub fn rdeg(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
-    let units = sizes.rdeg.units;
+    let rdeg = sizes.rdeg();
+    let units = rdeg.units;
     if units == 0 {
         return Err(Error("rdeg.units must be at least 1".into()));
     }
-    let w = nm(sizes.rdeg.w);
+    let w = nm(rdeg.w);
     let spec = ArraySpec {
         w,
-        body: device::poly_length(kit, w, sizes.rdeg.ohms / units as f64),
+        body: device::poly_length(kit, w, rdeg.ohms / units as f64),
         units,
         joining: Joining::Series,
         ends: ["X1".into(), "X2".into()],

@@ -12,7 +12,7 @@ use crate::error::Error;
 use crate::geom::{nm, Coord, Rect};
 use crate::kit::Kit;
 use crate::prim::{self, ArraySpec, Drawn, Joining, MosNets, RowSpec, Slot};
-use crate::sizes::{Mos, Sizes};
+use crate::sizes::Sizes;
 
 // Groups sit 1.4 um apart, which clears the 1.27 um between n-wells on different nets (nwell.2a) when the
 // pair's well is on its tail.
@@ -42,16 +42,11 @@ fn nets(drain: &str, gate: &str, source: &str) -> MosNets {
     MosNets { drain: drain.into(), gate: gate.into(), source: source.into() }
 }
 
-fn size<'a>(sizes: &'a Sizes, role: &str, part: &str) -> Result<&'a Mos, Error> {
-    let key = format!("{role}_{part}");
-    sizes.mos.get(&key).ok_or_else(|| Error(format!("the sizes have no [mos.{key}]")))
-}
-
 /// The amplifier of a size role, with its input pair's body on VDD or on its own tail.
 pub fn two_stage(kit: &Kit, sizes: &Sizes, name: &str, role: &str, well: Well) -> Result<Cell, Error> {
-    let (tail, input, mirror, stage, load) =
-        (size(sizes, role, "tail")?, size(sizes, role, "in")?, size(sizes, role, "mirror")?, size(sizes, role, "stage")?, size(sizes, role, "load")?);
-    let pfet = kit.mos_model("pfet", tail.flavor.as_deref(), tail.l)?;
+    let size = |part: &str, fet: &str| super::fet(kit, sizes, fet, &format!("{role}_{part}"));
+    let ((tail, pfet), (input, pair_model), (mirror, nfet)) = (size("tail", "pfet")?, size("in", "pfet")?, size("mirror", "nfet")?);
+    let ((stage, _), (load, _)) = (size("stage", "nfet")?, size("load", "pfet")?);
     if nm(tail.l) != nm(load.l) || tail.flavor != load.flavor {
         return Err(Error(format!("{name}: the tail and the load share one row and need one model and length")));
     }
@@ -78,7 +73,7 @@ pub fn two_stage(kit: &Kit, sizes: &Sizes, name: &str, role: &str, well: Well) -
         devices.push(stage_nets());
     }
     let nrow = RowSpec {
-        model: kit.mos_model("nfet", mirror.flavor.as_deref(), mirror.l)?.to_string(),
+        model: nfet.to_string(),
         l: nm(mirror.l),
         devices,
         body: "VSS".into(),
@@ -107,14 +102,14 @@ pub fn two_stage(kit: &Kit, sizes: &Sizes, name: &str, role: &str, well: Well) -
         })
         .collect();
     let pair = RowSpec {
-        model: kit.mos_model("pfet", input.flavor.as_deref(), input.l)?.to_string(),
+        model: pair_model.to_string(),
         l: nm(input.l),
         devices,
         body: body.into(),
         ring: TapKind::N,
     };
 
-    let strip = sizes.res.get(&format!("{role}_rz")).ok_or_else(|| Error(format!("the sizes have no [res.{role}_rz]")))?;
+    let strip = sizes.res(&format!("{role}_rz"))?;
     if strip.parallel != 1 {
         return Err(Error(format!("{name}: the nulling resistor is drawn as one series chain, not {} in parallel", strip.parallel)));
     }
@@ -127,7 +122,7 @@ pub fn two_stage(kit: &Kit, sizes: &Sizes, name: &str, role: &str, well: Well) -
         ends: ["first".into(), "zero".into()],
         sub: "VSS".into(),
     };
-    let cap = sizes.cap.get(&format!("{role}_cc")).ok_or_else(|| Error(format!("the sizes have no [cap.{role}_cc]")))?;
+    let cap = sizes.cap(&format!("{role}_cc"))?;
     if cap.count != 1 {
         return Err(Error(format!("{name}: the Miller capacitor is drawn as one MIM, not {}", cap.count)));
     }

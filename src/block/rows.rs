@@ -65,11 +65,11 @@ struct Tie {
 }
 
 fn size<'a>(kit: &'a Kit, sizes: &Sizes, key: &str) -> Result<Size<'a>, Error> {
-    let mos = sizes.mos.get(key).ok_or_else(|| Error(format!("the sizes have no [mos.{key}]")))?;
+    let (mos, model) = super::fet(kit, sizes, "pfet", key)?;
     if mos.count != 1 {
         return Err(Error(format!("s2d_rows draws mos.{key} as single devices, not count = {}", mos.count)));
     }
-    Ok(Size { model: kit.mos_model("pfet", mos.flavor.as_deref(), mos.l)?, w: nm(mos.w), l: nm(mos.l) })
+    Ok(Size { model, w: nm(mos.w), l: nm(mos.l) })
 }
 
 /// Trailing zeros of a position, which pick its bit in a ruler order: every second place takes the top

@@ -54,12 +54,12 @@ pub fn schematic(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
         let sink_source = format!("sink{side}_s");
         two_stage(&mut s, &format!("OTA{side}"), "ota", input, &x, &gate, Well::Supply)?;
         s.mos(Fet::N, &format!("MF{side}"), "follower", [&fold, &gate, &x, &x])?;
-        s.fingers(Fet::N, &format!("SINK{side}"), sizes.sink.w, sizes.sink.l, 2 * sizes.sink.units, [&x, &sink_gate, &sink_source, "VSS"])?;
+        s.fingers(Fet::N, &format!("SINK{side}"), sizes.sink().w, sizes.sink().l, 2 * sizes.sink().units, [&x, &sink_gate, &sink_source, "VSS"])?;
         s.res(&format!("R12_{side}"), "r12", [&sink_source, "VSS"], "VSS")?;
         two_stage(&mut s, &format!("BOOST{side}"), "boost", "bias_v12", &sink_source, &sink_gate, Well::Tail)?;
-        s.fingers(Fet::P, &format!("FOLD{side}"), sizes.fold.w, sizes.fold.l, 2 * sizes.fold.units, [&fold, "bias_vpr", "VDD", "VDD"])?;
+        s.fingers(Fet::P, &format!("FOLD{side}"), sizes.fold().w, sizes.fold().l, 2 * sizes.fold().units, [&fold, "bias_vpr", "VDD", "VDD"])?;
     }
-    s.series("RDEG", sizes.rdeg.ohms, sizes.rdeg.w, sizes.rdeg.units, ["X1", "X2"], "VSS")?;
+    s.series("RDEG", sizes.rdeg().ohms, sizes.rdeg().w, sizes.rdeg().units, ["X1", "X2"], "VSS")?;
 
     code_drivers(&mut s)?;
     steering_rows(&mut s)?;

@@ -6,7 +6,6 @@ use crate::error::Error;
 use crate::geom::{nm, um};
 use crate::kit::Kit;
 use crate::sizes::Sizes;
-use std::collections::BTreeSet;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Fet {
@@ -27,14 +26,13 @@ pub struct Schematic<'a> {
     kit: &'a Kit,
     sizes: &'a Sizes,
     cell: Cell,
-    used: BTreeSet<String>,
 }
 
 impl<'a> Schematic<'a> {
     pub fn new(kit: &'a Kit, sizes: &'a Sizes, name: &str, ports: &[Port]) -> Schematic<'a> {
         let mut cell = Cell::new(name);
         cell.ports = ports.to_vec();
-        Schematic { kit, sizes, cell, used: BTreeSet::new() }
+        Schematic { kit, sizes, cell }
     }
 
     fn push(&mut self, name: String, model: String, nets: &[&str], params: Vec<(String, Param)>) -> Result<(), Error> {
@@ -49,8 +47,7 @@ impl<'a> Schematic<'a> {
     /// `count` equal MOS devices in parallel, named NAME_0, NAME_1 and so on, sized by `mos.SIZE`.
     /// The nets are drain, gate, source and body.
     pub fn mos(&mut self, fet: Fet, name: &str, size: &str, nets: [&str; 4]) -> Result<(), Error> {
-        let mos = self.sizes.mos.get(size).ok_or_else(|| Error(format!("the sizes have no [mos.{size}] for {name}")))?.clone();
-        self.used.insert(format!("mos.{size}"));
+        let mos = self.sizes.mos(size)?.clone();
         let model = self.kit.mos_model(fet.key(), mos.flavor.as_deref(), mos.l).map_err(|e| Error(format!("mos.{size} of {name}: {}", e.0)))?;
         self.parallel(model.to_string(), name, mos.w, mos.l, mos.count, nets)
     }
@@ -73,8 +70,7 @@ impl<'a> Schematic<'a> {
 
     /// A resistor of `res.SIZE` between two nets: equal poly resistor units in series, their bodies on `sub`.
     pub fn res(&mut self, name: &str, size: &str, ends: [&str; 2], sub: &str) -> Result<(), Error> {
-        let strip = self.sizes.res.get(size).ok_or_else(|| Error(format!("the sizes have no [res.{size}] for {name}")))?.clone();
-        self.used.insert(format!("res.{size}"));
+        let strip = self.sizes.res(size)?.clone();
         if strip.parallel == 1 {
             return self.series(name, strip.ohms, strip.w, strip.units, ends, sub);
         }
@@ -106,8 +102,7 @@ impl<'a> Schematic<'a> {
     /// `cap.SIZE` MIM capacitors between a top and a bottom plate net, in that order, which is the order
     /// that netgen takes from the extracted layout.
     pub fn cap(&mut self, name: &str, size: &str, plates: [&str; 2]) -> Result<(), Error> {
-        let cap = self.sizes.cap.get(size).ok_or_else(|| Error(format!("the sizes have no [cap.{size}] for {name}")))?.clone();
-        self.used.insert(format!("cap.{size}"));
+        let cap = self.sizes.cap(size)?.clone();
         let model = self.kit.model("mim").to_string();
         for index in 0..cap.count {
             let params = vec![("w".into(), Param::Num(um(nm(cap.w)))), ("l".into(), Param::Num(um(nm(cap.l))))];
@@ -116,20 +111,7 @@ impl<'a> Schematic<'a> {
         Ok(())
     }
 
-    /// The finished cell; a size in the file that no device used is an error, since it is likely a typo.
     pub fn finish(self) -> Result<Cell, Error> {
-        let mut unused = Vec::new();
-        for (kind, names) in [("mos", self.sizes.mos.keys().collect::<Vec<_>>()), ("res", self.sizes.res.keys().collect()), ("cap", self.sizes.cap.keys().collect())] {
-            for name in names {
-                let key = format!("{kind}.{name}");
-                if !self.used.contains(&key) {
-                    unused.push(key);
-                }
-            }
-        }
-        if !unused.is_empty() {
-            return Err(Error(format!("{}: no device uses the sizes {}", self.cell.name, unused.join(", "))));
-        }
         Ok(self.cell)
     }
 }

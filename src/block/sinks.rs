@@ -61,7 +61,7 @@ pub fn sinks(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     // groups
     let pair = Rc::new(super::sink_pair(kit, sizes)?);
     let boost = Rc::new(ota::two_stage(kit, sizes, "s2d_boost", "boost", Well::Tail)?);
-    let strip = sizes.res.get("r12").ok_or_else(|| Error("the sizes have no [res.r12]".into()))?;
+    let strip = sizes.res("r12")?;
     if strip.units != 1 {
         return Err(Error(format!("s2d_sinks: R12 is drawn as single units in parallel, not chains of {}", strip.units)));
     }
