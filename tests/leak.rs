@@ -1,7 +1,7 @@
-//! The theory's Delta-gm of the driven sink against the converter's schematic in ngspice, at tt and the bottom
+//! The theory's Delta-gm of the driven sink against the converter's netlist in ngspice, at tt and the bottom
 //! code. One run of the kit's models on the whole converter, about half a minute.
 
-use rigpair::kit::Kit;
+use rigpair::cell::{Cell, Device};
 use rigpair::sizes::Sizes;
 use rigpair::theory::{self, SinkPoint};
 use std::path::PathBuf;
@@ -15,9 +15,58 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
+/// The driven sink as it sits in the converter's netlist: the part's instance, the fingers, and the part's own
+/// names of the boost amplifier's output and of the R12 side.
+struct Sink {
+    instance: String,
+    fingers: Vec<String>,
+    gate: String,
+    source: String,
+}
+
+/// The fingers of the driven sink, told apart by the nets they touch: the drain on X1, the gate on the output
+/// of an amplifier (a net that a PMOS from VDD and an NMOS from VSS both drive), and the source on a net that
+/// a resistor joins to VSS.
+fn driven_sink(top: &Cell) -> Sink {
+    let mut found: Vec<Sink> = Vec::new();
+    for instance in top.instances.iter().filter(|instance| instance.subcircuit) {
+        let ports = instance.cell.port_names();
+        let outer = |net: &str| ports.iter().position(|port| *port == net).map(|at| instance.nets[at].as_str());
+        let live: Vec<&Device> = instance.cell.devices.iter().filter(|device| !device.dummy).collect();
+        let mos = |device: &&&Device| device.nets.len() == 4;
+        let reaches = |device: &Device, net: &str, rail: &str| {
+            (device.nets[0] == net && outer(&device.nets[2]) == Some(rail)) || (device.nets[2] == net && outer(&device.nets[0]) == Some(rail))
+        };
+        let amplifier_output = |net: &str| {
+            outer(net).is_none()
+                && live.iter().filter(mos).any(|device| device.model.contains("pfet") && reaches(device, net, "VDD"))
+                && live.iter().filter(mos).any(|device| device.model.contains("nfet") && reaches(device, net, "VSS"))
+        };
+        let resistor_to_vss = |net: &str| {
+            outer(net).is_none() && live.iter().filter(|device| device.nets.len() == 3).any(|device| {
+                (device.nets[0] == net && outer(&device.nets[1]) == Some("VSS")) || (device.nets[1] == net && outer(&device.nets[0]) == Some("VSS"))
+            })
+        };
+        let fingers: Vec<&&Device> = live
+            .iter()
+            .filter(mos)
+            .filter(|device| device.model.contains("nfet") && outer(&device.nets[0]) == Some("X1"))
+            .filter(|device| amplifier_output(&device.nets[1]) && resistor_to_vss(&device.nets[2]))
+            .collect();
+        if fingers.is_empty() {
+            continue;
+        }
+        let (gate, source) = (fingers[0].nets[1].clone(), fingers[0].nets[2].clone());
+        assert!(fingers.iter().all(|device| device.nets[1] == gate && device.nets[2] == source), "{}: the sink's fingers disagree on their gate or source", instance.name);
+        found.push(Sink { instance: instance.name.clone(), fingers: fingers.iter().map(|device| device.name.clone()).collect(), gate, source });
+    }
+    assert_eq!(found.len(), 1, "the driven sink is in {} parts: {:?}", found.len(), found.iter().map(|sink| &sink.instance).collect::<Vec<_>>());
+    found.remove(0)
+}
+
 /// The deck: the converter with its outputs held at VOCM, the sink's operating point finger by finger, then a
 /// 1 Hz small-signal run with IN as the source.
-fn deck(netlist: &str, fingers: &[String]) -> String {
+fn deck(netlist: &str, sink: &Sink) -> String {
     let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder of the process kits");
     let mut deck = String::from("* s2d leak of the driven sink at the bottom code, tt\n");
     deck += &format!(".lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 27\n.param vdd=1.8\n");
@@ -46,14 +95,14 @@ vt0 t0 0 0
 op
 ";
     for (kind, name) in [("gm", "gm"), ("gds", "gds"), ("gmbs", "gmb")] {
-        let terms: Vec<String> = fingers.iter().map(|f| format!("@m.xdut.x{}.msky130_fd_pr__nfet_01v8[{kind}]", f.to_lowercase())).collect();
+        let terms: Vec<String> =
+            sink.fingers.iter().map(|finger| format!("@m.xdut.x{}.x{}.msky130_fd_pr__nfet_01v8[{kind}]", sink.instance, finger).to_lowercase()).collect();
         deck += &format!("let sink_{name} = {}\necho \"sink_{name} = $&sink_{name}\"\n", terms.join(" + "));
     }
-    deck += "ac lin 1 1 1
-let boost_gain = abs(v(xdut.boost1_out) / v(xdut.sink1_s))
-let x1_per_volt = abs(v(xdut.x1))
-let s1_per_volt = abs(v(xdut.sink1_s))
-let gplus = abs(i(vp))
+    let node = |net: &str| format!("xdut.x{}.{net}", sink.instance).to_lowercase();
+    let (gate, source) = (node(&sink.gate), node(&sink.source));
+    deck += &format!("ac lin 1 1 1\nlet boost_gain = abs(v({gate}) / v({source}))\nlet x1_per_volt = abs(v(xdut.x1))\nlet s1_per_volt = abs(v({source}))\n");
+    deck += "let gplus = abs(i(vp))
 let gminus = abs(i(vn))
 let raw_pct = 200 * abs(gplus - gminus) / (gplus + gminus)
 echo \"boost_gain = $&boost_gain\"
@@ -68,17 +117,17 @@ echo \"raw_pct = $&raw_pct\"
 
 #[test]
 fn theory_leak_agrees_with_the_schematic_at_the_bottom_code() {
-    let kit = Kit::load("sky130").unwrap();
-    let sizes = Sizes::read(&root().join("designs/s2d/sky130.toml")).unwrap();
-    let cell = rigpair::block::s2d::schematic(&kit, &sizes).unwrap();
-    let netlist = rigpair::write::spice::subckt(&cell, "designs/s2d/sky130.toml");
-    let fingers: Vec<String> = cell.devices.iter().filter(|d| d.name.starts_with("SINK1_")).map(|d| d.name.clone()).collect();
-    assert_eq!(fingers.len(), 2 * sizes.sink().units);
+    let path = root().join("designs/s2d/sky130.toml");
+    let sizes = Sizes::read(&path).unwrap();
+    let (_, views) = rigpair::render("sky130", &path).unwrap();
+    let top = views.iter().find(|view| view.cell.name == "s2d").expect("no s2d view");
+    let sink = driven_sink(&top.cell);
+    assert_eq!(sink.fingers.len(), 2 * sizes.sink().units);
 
     let folder = root().join("target").join("leak-test");
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(folder.join("leak.sp"), deck(&netlist, &fingers)).unwrap();
+    std::fs::write(folder.join("leak.sp"), deck(&top.spice, &sink)).unwrap();
     let text = run_ngspice(&folder, "leak.sp").unwrap_or_else(|message| panic!("{message}"));
     let one = |name: &str| -> f64 {
         let values = figure(&text, name).unwrap_or_else(|e| panic!("{e}\n{text}"));
