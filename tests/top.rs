@@ -1,7 +1,6 @@
-// The converter's top cell: one subcircuit instance of each part on the nets of the flat schematic, a pin
-// for every port, and a label on every net that the benches probe.
+// The converter's top cell: one subcircuit instance of each part on the nets of its placement, a pin for
+// every port, and a label on every net that the benches probe.
 
-use rigpair::block::parts::same_devices;
 use rigpair::block::s2d;
 use rigpair::cell::{Cell, Device, Port, Role};
 use rigpair::geom::{Rect, Transform};
@@ -26,12 +25,11 @@ fn views() -> &'static (String, String) {
     })
 }
 
-fn converter() -> (Cell, Cell) {
+fn converter() -> Cell {
     let kit = Kit::load("sky130").unwrap();
     let sizes = Sizes::read(&root().join("designs/s2d/sky130.toml")).unwrap();
     let cells = rigpair::block::build(&kit, &sizes).unwrap();
-    let top = cells.into_iter().find(|cell| cell.name == "s2d").expect("no s2d cell");
-    (top, s2d::schematic(&kit, &sizes).unwrap())
+    cells.into_iter().find(|cell| cell.name == "s2d").expect("no s2d cell")
 }
 
 /// Each subcircuit of a netlist: its ports, and its X lines as (instance, nets, cell).
@@ -71,78 +69,31 @@ fn the_netlist_places_each_part_once_on_its_nets() {
     let wanted: Vec<String> = s2d::ports().iter().map(|port| port.name.clone()).collect();
     assert_eq!(ports, &wanted);
 
-    let parts: Vec<_> = s2d::parts().into_iter().filter(|part| part.name != "s2d_sink_pair").collect();
-    assert_eq!(instances.len(), parts.len(), "{instances:?}");
-    for part in &parts {
-        // the placement whose nets are this entry's: the OTA is placed twice, on different nets
-        let found: Vec<&(String, Vec<String>, String)> = instances
-            .iter()
-            .filter(|(_, nets, cell)| {
-                *cell == part.name && {
-                    let order = &subs[cell].0;
-                    part.ports.iter().all(|(port, net)| order.iter().position(|p| *p == port.name).is_some_and(|at| nets[at] == *net))
-                }
-            })
-            .collect();
-        assert_eq!(found.len(), 1, "{} with {:?}: {found:?}", part.name, part.ports);
+    let placements = s2d::placements();
+    assert_eq!(instances.len(), placements.len(), "{instances:?}");
+    for placement in &placements {
+        let found: Vec<&(String, Vec<String>, String)> = instances.iter().filter(|(name, _, _)| *name == format!("X{}", placement.instance)).collect();
+        assert_eq!(found.len(), 1, "{}: {found:?}", placement.instance);
         let (_, nets, cell) = found[0];
+        // every port of the part on the net that its placement gives it, and no other
         let order = &subs[cell].0;
-        assert_eq!(nets.len(), order.len());
-        // a port that the flat schematic leaves out of the part is a supply
+        assert_eq!(nets.len(), order.len(), "{}", placement.instance);
+        assert_eq!(placement.nets.len(), order.len(), "{}", placement.instance);
         for (port, net) in order.iter().zip(nets) {
-            if !part.ports.iter().any(|(p, _)| p.name == *port) {
-                assert!(["VDD", "VSS"].contains(&port.as_str()) && port == net, "{}: {port} on {net}", part.name);
-            }
+            let given: Vec<&String> = placement.nets.iter().filter(|(p, _)| p == port).map(|(_, n)| n).collect();
+            assert_eq!(given, [net], "{}: {port}", placement.instance);
         }
     }
     // every part's own subcircuit is in the file, before the converter
     let position = |name: &str| spice.find(&format!(".subckt {name} ")).unwrap_or_else(|| panic!("no subcircuit {name}"));
-    for part in &parts {
-        assert!(position(&part.name) < position("s2d"), "{} comes after s2d", part.name);
+    for (_, _, cell) in instances {
+        assert!(position(cell) < position("s2d"), "{cell} comes after s2d");
     }
-}
-
-/// The converter's devices, each part's with its port nets taken from its instance and its inner nets
-/// named after the instance.
-fn flatten(top: &Cell) -> Cell {
-    let mut out = Cell::new("s2d");
-    out.ports = top.ports.clone();
-    for instance in top.instances.iter().filter(|instance| instance.subcircuit) {
-        let ports = instance.cell.port_names();
-        for device in &instance.cell.devices {
-            let mut device: Device = device.clone();
-            device.name = format!("{}_{}", instance.name, device.name);
-            for net in device.nets.iter_mut() {
-                *net = match ports.iter().position(|port| port == net) {
-                    Some(at) => instance.nets[at].clone(),
-                    None => format!("{}:{net}", instance.name),
-                };
-            }
-            out.device(device);
-        }
-    }
-    out
-}
-
-#[test]
-fn the_parts_together_are_the_flat_schematic() {
-    let (top, flat) = converter();
-    assert!(top.devices.is_empty(), "the converter holds devices of its own");
-    same_devices(&flatten(&top), &flat).unwrap_or_else(|error| panic!("{}", error.0));
-}
-
-#[test]
-fn a_part_on_a_wrong_net_is_told_apart_from_the_flat_schematic() {
-    let (mut top, flat) = converter();
-    let ota = top.instances.iter_mut().find(|instance| instance.name == "OTA2").expect("no OTA2");
-    let inn = ota.cell.ports.iter().position(|port| port.name == "INN").unwrap();
-    ota.nets[inn] = "X1".into();
-    assert!(same_devices(&flatten(&top), &flat).is_err());
 }
 
 #[test]
 fn every_port_has_a_pin_and_the_lef_gives_its_role() {
-    let (top, _) = converter();
+    let top = converter();
     for port in s2d::ports() {
         assert!(top.pins.iter().any(|pin| pin.net == port.name), "port {} has no pin", port.name);
     }
@@ -175,8 +126,7 @@ fn probed() -> Vec<String> {
             .iter()
             .map(|net| net.to_string())
             .collect();
-    let rows = s2d::parts().into_iter().find(|part| part.name == "s2d_rows").unwrap();
-    out.extend(rows.ports.iter().filter(|(port, _)| port.role == Role::Code).map(|(_, net)| net.clone()));
+    out.extend(s2d::levels().iter().map(|level| s2d::level_net(level)));
     out
 }
 
@@ -195,7 +145,7 @@ fn on_metal(top: &Cell) -> Vec<String> {
 
 #[test]
 fn every_probed_net_is_labelled_on_metal() {
-    let (top, _) = converter();
+    let top = converter();
     let labelled = on_metal(&top);
     let probed = probed();
     assert_eq!(probed.len(), 13 + 28);
@@ -206,7 +156,7 @@ fn every_probed_net_is_labelled_on_metal() {
 
 #[test]
 fn a_label_beside_its_metal_is_not_counted() {
-    let (mut top, _) = converter();
+    let mut top = converter();
     let label = top.labels.iter_mut().find(|label| label.net == "boost1_out").expect("no boost1_out label");
     label.rect = label.rect.translate(0, -1_000_000);
     assert!(!on_metal(&top).contains(&"boost1_out".to_string()));

@@ -1,8 +1,7 @@
 //! The bias block: the IBIAS mirror, the VBP diode and the replica loop that makes VPR and V12.
 
 use super::place;
-use super::s2d;
-use crate::cell::{Cell, Port};
+use crate::cell::{Cell, Port, Role};
 use crate::device::{self, TapKind};
 use crate::error::Error;
 use crate::geom::{nm, Coord, Rect};
@@ -86,9 +85,20 @@ fn replica_strips(kit: &Kit, sizes: &Sizes) -> Result<(Coord, Coord, Vec<[String
     Ok((w, body, units, terminals))
 }
 
+fn ports() -> Vec<Port> {
+    vec![
+        Port::new("IBIAS", Role::Input),
+        Port::new("REF", Role::Input),
+        Port::new("VBP", Role::Output),
+        Port::new("VPR", Role::Output),
+        Port::new("V12", Role::Output),
+        Port::new("VDD", Role::Power),
+        Port::new("VSS", Role::Ground),
+    ]
+}
+
 pub fn bias(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
-    let part = s2d::parts().into_iter().find(|part| part.name == "s2d_bias").expect("s2d_bias is a part");
-    let ports: Vec<Port> = part.ports.iter().map(|(port, _)| port.clone()).collect();
+    let ports = ports();
     let name = "s2d_bias";
     let mos = |fet: &str, key: &str| super::fet(kit, sizes, fet, key).map(|(mos, _)| mos);
     let (reference, diode, tail) = (mos("nfet", "bias_ref")?, mos("pfet", "bias_diode")?, mos("pfet", "bias_tail")?);

@@ -7,8 +7,8 @@
 //! across the top.
 
 use super::{place, Placed};
-use super::{s2d, top};
-use crate::cell::{Cell, Port};
+use super::top;
+use crate::cell::{Cell, Port, Role};
 use crate::device::{self, Mim, TapKind};
 use crate::error::Error;
 use crate::geom::{nm, Coord, Rect};
@@ -170,9 +170,19 @@ fn tab_via(core: &mut Cell, kit: &Kit, x: Coord, y: Coord) {
     core.add("met2", cut.grow_xy(kit.rule("via2.met2_enc_end"), kit.rule("via2.met2_enc")));
 }
 
+fn ports() -> Vec<Port> {
+    vec![
+        Port::new("OUTP", Role::InOut),
+        Port::new("OUTN", Role::InOut),
+        Port::new("VOCM", Role::Input),
+        Port::new("VBP", Role::Input),
+        Port::new("VDD", Role::Power),
+        Port::new("VSS", Role::Ground),
+    ]
+}
+
 pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
-    let part = s2d::parts().into_iter().find(|part| part.name == "s2d_cmfb").expect("s2d_cmfb is a part");
-    let ports: Vec<Port> = part.ports.iter().map(|(port, _)| port.clone()).collect();
+    let ports = ports();
     let name = "s2d_cmfb";
     let mut core = Cell::new("s2d_cmfb_core");
 

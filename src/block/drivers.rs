@@ -1,7 +1,7 @@
 //! The code drivers: a strip of our own CMOS gates, code inputs on the bottom edge and gate levels on the top.
 
 use super::{s2d, top};
-use crate::cell::{Cell, Port};
+use crate::cell::{Cell, Port, Role};
 use crate::device::{self, Island, MosSpec, TapKind};
 use crate::error::Error;
 use crate::geom::{nm, Coord, Rect, Transform};
@@ -142,9 +142,17 @@ fn pack_tracks(spans: &[(String, Coord, Coord)], space: Coord) -> (BTreeMap<Stri
     (row_of, ends.len())
 }
 
+/// The code inputs, then the levels, then the supplies.
+fn ports() -> Vec<Port> {
+    let mut ports: Vec<Port> = s2d::ports().into_iter().filter(|port| port.role == Role::Code).collect();
+    ports.extend(s2d::levels().iter().map(|level| Port::new(level, Role::Code)));
+    ports.push(Port::new("VDD", Role::Power));
+    ports.push(Port::new("VSS", Role::Ground));
+    ports
+}
+
 pub fn drivers(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
-    let part = s2d::parts().into_iter().find(|part| part.name == "s2d_drivers").expect("s2d_drivers is a part");
-    let ports: Vec<Port> = part.ports.iter().map(|(port, _)| port.clone()).collect();
+    let ports = ports();
     let is_port = |net: &str| ports.iter().any(|port| port.name == net);
     let is_input = |net: &str| is_port(net) && (net.starts_with('G') || net.starts_with('T')) && !net.contains('_');
     let nfet = fet(kit, sizes, "drv_n", "nfet")?;

@@ -52,8 +52,7 @@ pub fn followers(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let (sides, _) = prim::isolated_wells(&mut core, kit, &[left.well, mirror(&right.well)])?;
     drawn.terminals.push(("VDD".into(), "met1".into(), sides[0]));
 
-    // VDD biases the deep n-well and is no port of the part in s2d::parts(), since the flat schematic's
-    // followers have no terminal on it; the part check lets a drawn cell have more ports than its cut
+    // VDD reaches no device, only the deep n-well and its ring
     let ports = [
         Port::new("D1", Role::Output),
         Port::new("D2", Role::Output),

@@ -5,10 +5,8 @@ mod cmfb;
 mod drivers;
 mod followers;
 pub mod ota;
-pub mod parts;
 mod rows;
 pub mod s2d;
-mod schematic;
 mod sinks;
 mod top;
 

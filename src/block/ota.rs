@@ -5,7 +5,6 @@
 //! nulling resistor and the Miller capacitor.
 
 use super::place;
-use super::s2d::Well;
 use crate::cell::{Cell, Port, Role};
 use crate::device::{self, TapKind};
 use crate::error::Error;
@@ -21,6 +20,15 @@ const CHANNEL_GAP: Coord = 600;
 const BUS_WIDTH: Coord = 400;
 const BUS_PITCH: Coord = 800;
 const STRAP_WIDTH: Coord = 400;
+
+/// Body of a PMOS input pair: its own well tied to the tail, or the n-well on VDD. The lvt pairs sit on
+/// VDD, because the body effect then raises their threshold at a low input, where their drains at the
+/// mirror's VGS would otherwise leave them in triode.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Well {
+    Tail,
+    Supply,
+}
 
 /// The follower OTA of the converter, placed twice (OTA1 and OTA2).
 pub fn ota(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {

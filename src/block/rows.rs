@@ -6,7 +6,7 @@
 //! so that both rows and every bit see the same gradient. The trim of each side has a line of its own.
 
 use super::s2d::{self, GM_BITS, TRIM_BITS};
-use crate::cell::{Cell, Port};
+use crate::cell::{Cell, Port, Role};
 use crate::device::{self, MosSpec, TapKind};
 use crate::error::Error;
 use crate::geom::{nm, Coord, Rect};
@@ -348,7 +348,13 @@ pub fn rows(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     }
     drawn.terminals.push(("VDD".into(), "met1".into(), sides[0]));
 
-    let part = s2d::parts().into_iter().find(|part| part.name == "s2d_rows").ok_or_else(|| Error("s2d has no part s2d_rows".into()))?;
-    let ports: Vec<Port> = part.ports.into_iter().map(|(port, _)| port).collect();
-    Ok(super::top("s2d_rows", &ports, core, &drawn))
+    Ok(super::top("s2d_rows", &ports(), core, &drawn))
+}
+
+fn ports() -> Vec<Port> {
+    let mut ports = vec![Port::new("F1", Role::Input), Port::new("F2", Role::Input), Port::new("OUTP", Role::Output), Port::new("OUTN", Role::Output)];
+    ports.extend(s2d::levels().iter().map(|level| Port::new(level, Role::Code)));
+    ports.push(Port::new("VDD", Role::Power));
+    ports.push(Port::new("VSS", Role::Ground));
+    ports
 }

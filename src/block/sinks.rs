@@ -1,9 +1,8 @@
 //! The two current sinks with their R12 resistors and boost amplifiers, in one row above a channel of met2
 //! tracks.
 
-use super::ota;
-use super::s2d::{self, Well};
-use crate::cell::{Cell, Port};
+use super::ota::{self, Well};
+use crate::cell::{Cell, Port, Role};
 use crate::device;
 use crate::error::Error;
 use crate::geom::{nm, Coord, Rect, Transform};
@@ -53,9 +52,19 @@ fn free_corner(boost: &Cell) -> (Coord, Coord) {
     (buses, top - below)
 }
 
+fn ports() -> Vec<Port> {
+    vec![
+        Port::new("X1", Role::InOut),
+        Port::new("X2", Role::InOut),
+        Port::new("V12", Role::Input),
+        Port::new("VBP", Role::Input),
+        Port::new("VDD", Role::Power),
+        Port::new("VSS", Role::Ground),
+    ]
+}
+
 pub fn sinks(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
-    let part = s2d::parts().into_iter().find(|part| part.name == "s2d_sinks").expect("s2d_sinks is a part");
-    let ports: Vec<Port> = part.ports.iter().map(|(port, _)| port.clone()).collect();
+    let ports = ports();
     let mut core = Cell::new("s2d_sinks_core");
 
     // groups

@@ -32,8 +32,8 @@ const LANDING: Coord = 500;
 /// Channel columns from the CMFB side inwards.
 const COLUMNS: &[&str] = &["VBP", "VPR", "V12", "VDD", "VSS", "IBIAS", "REF", "IN"];
 
-/// The nets that the benches and the nodeset name inside a part, as the flat name, the instance and the
-/// path and net of the child's own drawing where its metal is found.
+/// The nets that the benches and the nodeset name inside a part, as the top cell's name, the instance and
+/// the path and net of the child's own drawing where its metal is found.
 const INNER: &[(&str, &str, &[&str], &str)] = &[
     ("boost1_out", "SINKS", &["X0", "SINK"], "G1"),
     ("boost2_out", "SINKS", &["X0", "SINK"], "G2"),
@@ -278,16 +278,7 @@ fn size(cell: &Cell) -> (Coord, Coord) {
     (bbox.width(), bbox.height())
 }
 
-/// The instance name of each entry of `s2d::parts()`.
-fn instance_name(cell: &str, prefixes: &[String]) -> String {
-    match cell {
-        "s2d_ota" => prefixes[0].trim_end_matches('_').to_string(),
-        _ => cell.trim_start_matches("s2d_").to_uppercase(),
-    }
-}
-
 pub fn converter(kit: &Kit, cells: &[Rc<Cell>]) -> Result<Cell, Error> {
-    let specs: Vec<_> = s2d::parts().into_iter().filter(|spec| spec.name != "s2d_sink_pair").collect();
     let get = |name: &str| find(cells, name).map(Rc::clone);
     let (cmfb, bias, sinks, rdeg, followers) = (get("s2d_cmfb")?, get("s2d_bias")?, get("s2d_sinks")?, get("s2d_rdeg")?, get("s2d_followers")?);
     let (ota, fold, rows, drivers) = (get("s2d_ota")?, get("s2d_fold_pair")?, get("s2d_rows")?, get("s2d_drivers")?);
@@ -352,19 +343,13 @@ pub fn converter(kit: &Kit, cells: &[Rc<Cell>]) -> Result<Cell, Error> {
     let drivers_y = rows_top + plan.height;
     place(&mut board, "DRIVERS", &drivers, plan.drivers_x, drivers_y, true);
 
-    // one instance of each part, on the nets that parts() gives its ports
-    for spec in &specs {
-        let instance = instance_name(&spec.name, &spec.prefixes);
-        let part = board.parts.iter().find(|part| part.instance == instance).ok_or_else(|| Error(format!("s2d: {instance} is not placed")))?;
-        let mut nets: Vec<(&str, &str)> = spec.ports.iter().map(|(port, net)| (port.name.as_str(), net.as_str())).collect();
-        for port in &part.cell.ports {
-            if !nets.iter().any(|(known, _)| *known == port.name) && (port.name == "VDD" || port.name == "VSS") {
-                nets.push((port.name.as_str(), port.name.as_str()));
-            }
-        }
-        cell.instance(&instance, part.cell.clone(), part.at, &nets)?;
-        let joined = nets.iter().map(|(port, net)| (port.to_string(), net.to_string())).collect();
-        board.parts.iter_mut().find(|part| part.instance == instance).unwrap().nets = joined;
+    // one instance of each part, on the nets that its placement gives its ports
+    for placement in s2d::placements() {
+        let instance = placement.instance;
+        let part = board.parts.iter_mut().find(|part| part.instance == instance).ok_or_else(|| Error(format!("s2d: {instance} is not placed")))?;
+        let nets: Vec<(&str, &str)> = placement.nets.iter().map(|(port, net)| (port.as_str(), net.as_str())).collect();
+        cell.instance(instance, part.cell.clone(), part.at, &nets)?;
+        part.nets = placement.nets;
     }
 
     board.index();
@@ -611,7 +596,7 @@ fn route_code(board: &mut Board, plan: &CodePlan) -> Result<(), Error> {
     };
     let d2_low = plan.lines.iter().zip(&stripes).filter(|((n, _, _, _), _)| n.starts_with("D2")).map(|(_, (r, _))| r.y0).min().unwrap_or(rows_top);
     for ((name, top, bottom, track), (stripe, pin)) in plan.lines.iter().zip(&stripes) {
-        let net = flat_level(name);
+        let net = s2d::level_net(name);
         // the driver's output pin up to met4
         let pin_y = pin.cy();
         board.stack(&net, *top, pin_y, "met2", "met4");
@@ -647,15 +632,6 @@ fn route_code(board: &mut Board, plan: &CodePlan) -> Result<(), Error> {
     Ok(())
 }
 
-/// The flat schematic's name of a level between the drivers and the rows.
-fn flat_level(port: &str) -> String {
-    s2d::parts()
-        .into_iter()
-        .find(|spec| spec.name == "s2d_rows")
-        .and_then(|spec| spec.ports.into_iter().find(|(p, _)| p.name == port).map(|(_, net)| net))
-        .unwrap_or_else(|| port.to_lowercase())
-}
-
 /// The channel: every left-edge pin of the bias block and the sinks on met2 to its column, the columns, and
 /// the lines that leave them for the OTAs, the fold sources and the CMFB.
 fn route_channel(board: &mut Board) -> Result<BTreeMap<String, Rect>, Error> {
@@ -671,7 +647,7 @@ fn route_channel(board: &mut Board) -> Result<BTreeMap<String, Rect>, Error> {
     };
 
     // left-edge pins, bias block and sinks
-    fn flat(net: &str) -> &str {
+    fn top_net(net: &str) -> &str {
         match net {
             "VBP" => "bias_vbp",
             "VPR" => "bias_vpr",
@@ -692,8 +668,8 @@ fn route_channel(board: &mut Board) -> Result<BTreeMap<String, Rect>, Error> {
         for (net, rect) in list {
             let x = columns[net];
             let y = rect.cy();
-            board.add(flat(net), "met2", Rect::new(x - 200, rect.y0, rect.x0 + 500, rect.y1));
-            board.via(flat(net), "via2", x, y);
+            board.add(top_net(net), "met2", Rect::new(x - 200, rect.y0, rect.x0 + 500, rect.y1));
+            board.via(top_net(net), "via2", x, y);
             reach(&mut spans, net, y);
         }
     }
@@ -762,7 +738,7 @@ fn route_channel(board: &mut Board) -> Result<BTreeMap<String, Rect>, Error> {
     for (net, (y0, y1)) in &spans {
         let x = columns[net];
         let bottom = if *y0 == 0 { 0 } else { *y0 - 300 };
-        let rect = board.add(flat(net), "met3", Rect::new(x - COLUMN_WIDTH / 2, bottom, x + COLUMN_WIDTH / 2, (*y1 + 300).max(bottom + 1000)));
+        let rect = board.add(top_net(net), "met3", Rect::new(x - COLUMN_WIDTH / 2, bottom, x + COLUMN_WIDTH / 2, (*y1 + 300).max(bottom + 1000)));
         if ["IN", "REF", "IBIAS"].contains(net) {
             board.cell.pin(net, "met3", Rect::new(rect.x0, rect.y0, rect.x1, rect.y0 + 1000));
         }
