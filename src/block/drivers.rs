@@ -1,7 +1,7 @@
 //! The code drivers: a strip of our own CMOS gates, code inputs on the bottom edge and gate levels on the top.
 
 use super::{s2d, top};
-use crate::cell::{Cell, Port};
+use crate::cell::{Cell, Port, Role};
 use crate::device::{self, Island, MosSpec, TapKind};
 use crate::error::Error;
 use crate::geom::{nm, Coord, Rect, Transform};
@@ -90,11 +90,10 @@ struct Fet {
 }
 
 fn fet(kit: &Kit, sizes: &Sizes, key: &str, kind: &str) -> Result<Fet, Error> {
-    let mos = sizes.mos.get(key).ok_or_else(|| Error(format!("the sizes have no [mos.{key}]")))?;
+    let (mos, model) = super::fet(kit, sizes, kind, key)?;
     if mos.count != 1 {
         return Err(Error(format!("s2d_drivers draws one device for each of mos.{key}, not {}", mos.count)));
     }
-    let model = kit.mos_model(kind, mos.flavor.as_deref(), mos.l).map_err(|e| Error(format!("mos.{key}: {}", e.0)))?;
     Ok(Fet { model: model.to_string(), w: nm(mos.w), l: nm(mos.l) })
 }
 
@@ -143,9 +142,17 @@ fn pack_tracks(spans: &[(String, Coord, Coord)], space: Coord) -> (BTreeMap<Stri
     (row_of, ends.len())
 }
 
+/// The code inputs, then the levels, then the supplies.
+fn ports() -> Vec<Port> {
+    let mut ports: Vec<Port> = s2d::ports().into_iter().filter(|port| port.role == Role::Code).collect();
+    ports.extend(s2d::levels().iter().map(|level| Port::new(level, Role::Code)));
+    ports.push(Port::new("VDD", Role::Power));
+    ports.push(Port::new("VSS", Role::Ground));
+    ports
+}
+
 pub fn drivers(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
-    let part = s2d::parts().into_iter().find(|part| part.name == "s2d_drivers").expect("s2d_drivers is a part");
-    let ports: Vec<Port> = part.ports.iter().map(|(port, _)| port.clone()).collect();
+    let ports = ports();
     let is_port = |net: &str| ports.iter().any(|port| port.name == net);
     let is_input = |net: &str| is_port(net) && (net.starts_with('G') || net.starts_with('T')) && !net.contains('_');
     let nfet = fet(kit, sizes, "drv_n", "nfet")?;

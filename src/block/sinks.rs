@@ -1,9 +1,8 @@
 //! The two current sinks with their R12 resistors and boost amplifiers, in one row above a channel of met2
 //! tracks.
 
-use super::ota;
-use super::s2d::{self, Well};
-use crate::cell::{Cell, Port};
+use super::ota::{self, Well};
+use crate::cell::{Cell, Port, Role};
 use crate::device;
 use crate::error::Error;
 use crate::geom::{nm, Coord, Rect, Transform};
@@ -53,15 +52,25 @@ fn free_corner(boost: &Cell) -> (Coord, Coord) {
     (buses, top - below)
 }
 
+fn ports() -> Vec<Port> {
+    vec![
+        Port::new("X1", Role::InOut),
+        Port::new("X2", Role::InOut),
+        Port::new("V12", Role::Input),
+        Port::new("VBP", Role::Input),
+        Port::new("VDD", Role::Power),
+        Port::new("VSS", Role::Ground),
+    ]
+}
+
 pub fn sinks(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
-    let part = s2d::parts().into_iter().find(|part| part.name == "s2d_sinks").expect("s2d_sinks is a part");
-    let ports: Vec<Port> = part.ports.iter().map(|(port, _)| port.clone()).collect();
+    let ports = ports();
     let mut core = Cell::new("s2d_sinks_core");
 
     // groups
     let pair = Rc::new(super::sink_pair(kit, sizes)?);
     let boost = Rc::new(ota::two_stage(kit, sizes, "s2d_boost", "boost", Well::Tail)?);
-    let strip = sizes.res.get("r12").ok_or_else(|| Error("the sizes have no [res.r12]".into()))?;
+    let strip = sizes.res("r12")?;
     if strip.units != 1 {
         return Err(Error(format!("s2d_sinks: R12 is drawn as single units in parallel, not chains of {}", strip.units)));
     }
