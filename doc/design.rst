@@ -9,17 +9,16 @@ hold what we have built so far, the sizes we chose and why, and the changes we m
 The converter schematic
 -----------------------
 
-On SKY130 the whole converter exists as one flat schematic of kit devices, ``s2d``, which the generator
-writes from ``src/block/s2d.rs`` with the sizes of ``designs/s2d/sky130.toml``. Every size is looked up by
-its role (``[mos.ota_in]``, ``[res.r12]`` and so on), and a size that no device uses is an error, so a
-renamed role cannot leave a stale size behind. A ``[mos.*]`` entry may also name a device flavor
-(``flavor = "lvt"``), which the ``[models]`` table of the kit file maps to a model (``pfet_lvt`` is
-``sky130_fd_pr__pfet_01v8_lvt``). A flavor that the kit does not have for that device, such as an lvt
-nfet on SKY130, is an error, and so is a gate shorter than the ``[mos_min_l]`` entry of its model. Each
-device name starts with its part (BIAS, OTA1, MF1, SINK1, BOOST1, FOLD1, ROW1, TRIM1, DRV, LOADP, CMFB) and
-each inner net with the same word in lower case, which is how the benches probe it (``v(xdut.f1)``,
-``v(xdut.boost1_out)``). The layout of the converter is not drawn yet, so the sign-off holds this schematic
-to the rows (the items ``ROW/schematic``).
+On SKY130 the converter is the cell ``s2d``, which the generator writes from ``src/block/top.rs`` and the
+part files of ``src/block/`` with the sizes of ``designs/s2d/sky130.toml``. Its netlist holds one instance
+of each part's own subcircuit (see "The top cell"). Every size is looked up by its role (``[mos.ota_in]``,
+``[res.r12]`` and so on), and a size that no drawn cell reads is an error, so a renamed role cannot leave a
+stale size behind. A ``[mos.*]`` entry may also name a device flavor (``flavor = "lvt"``), which the
+``[models]`` table of the kit file maps to a model (``pfet_lvt`` is ``sky130_fd_pr__pfet_01v8_lvt``). A
+flavor that the kit does not have for that device, such as an lvt nfet on SKY130, is an error, and so is a
+gate shorter than the ``[mos_min_l]`` entry of its model. The converter was first sized as one flat
+schematic of kit devices; that schematic was retired once the LVS of the assembled layout against it had
+passed (``doc/runs/flat_lvs``). The figures of the earlier sections that name it were run on it.
 
 .. list-table::
    :header-rows: 1
@@ -107,59 +106,84 @@ of the analog devices (it skips the code logic and devices carrying under 1 nA).
 ``tests/benches.rs`` run each deck on behavioural stand-ins in ``tests/cases/`` and compare it with a hand
 calculation.
 
-The run ``signoff run signoff/s2d_sky130.toml --only spec`` on commit 2da73c2 (table in
-``build/signoff/s2d_sky130/spec/table.md``), and the CI run of commit d790cea with the same figures, gave
-these on the schematic, with the AC and transient
-benches of the next section. The mismatch figures are the 10 fixed-seed samples at tt.
+The schematic column comes from the run ``signoff run signoff/s2d_sky130.toml --only spec`` on commit
+2da73c2, when the sign-off held the flat schematic to the rows, and the CI run of commit d790cea gave the same
+figures. The extracted column comes from the whole ``signoff run signoff/s2d_sky130.toml`` on commit 6b1a463
+(table in ``build/signoff/s2d_sky130/spec/table.md``), where every row is judged on the extracted netlist of
+the laid-out converter with its wiring capacitance, and its headroom from ``signoff sim
+signoff/s2d_sky130.toml headroom --corner CORNER --samples 0`` on commit 13a30ab, once the headroom script
+read a channel that the extraction names backwards. The mismatch figures are the 10 fixed-seed samples at
+tt, with the AC and transient benches of the next section.
 
 .. list-table::
    :header-rows: 1
 
    * - row
-     - figure
+     - schematic
+     - extracted
      - limit
    * - gm_high
      - 207 uS (slow_hot) to 296 uS (fast_cold)
+     - 207 to 296 uS
      - 150 to 400 uS
    * - gm_ratio
      - 3.20 to 3.42 over the samples
+     - 3.20 to 3.43
      - at least 3
    * - dgm_trimmed
      - at most 0.051 %
+     - at most 0.044 %
      - at most 1 %
    * - phase_error
      - 0.42 to 3.14 degrees, the most at slow_hot and code 41
+     - 0.83 to 4.52 degrees, the most at slow_hot and code 41
      - at most 10 degrees
    * - thd
      - 0.12 to 0.27 %
+     - 0.13 to 0.28 %
      - at most 1 %
    * - supply_current
+     - 465 to 592 uA
      - 465 to 592 uA
      - at most 1000 uA
    * - cm_error
      - at most 7.7 mV
+     - at most 6.6 mV
      - at most 20 mV
    * - startup_cm
+     - 0.45 to 1.3 mV
      - 0.45 to 1.3 mV
      - at most 20 mV
    * - step_overshoot
      - 0.54 to 7.2 %, the most for the VOCM step at fast_cold
+     - 0.46 to 18.2 %, the most for the VOCM step at fast_cold
      - at most 25 %
    * - step_settle (own)
      - at most 0.054 %
+     - at most 0.085 %
      - at most 2 %
    * - noise (stretch)
+     - 755 to 1055 uVrms
      - 755 to 1055 uVrms
      - at most 80 uVrms
    * - headroom (own)
      - -26 mV at slow_hot
+     - -26.8 mV at slow_hot, 13.7 mV at fast_cold, 59.6 mV at tt
      - at least 0 mV
    * - top_code (own)
+     - 0 LSB
      - 0 LSB
      - at most 1 LSB
    * - startup_state (own)
      - at most 0.0011 mV
+     - at most 0.0035 mV
      - at most 5 mV
+
+Extraction moved two rows. The phase error at slow_hot and code 41 grew from 3.14 to 4.52 degrees with the
+wiring on X1, X2 and the outputs. The VOCM step's overshoot grew from about 6 to 14 to 18 %, while the
+differential step stayed under 1 %. We have not found the cause of the second yet. The CMFB cell's extraction gives
+the sense node only 6.3 fF of wiring to the rails, which by the rule of thumb in "Common-mode feedback" adds about
+1.5 % (6.6 fF in the whole block's extraction), so the cause stays open as ``rigpair:review:vocm_step``.
 
 The two rows of the step and startup benches' own checks, step_settle and startup_state, come from
 ``signoff sim signoff/s2d_sky130.toml step`` and ``startup`` with ``--schematic --samples 0`` on commit
@@ -384,12 +408,14 @@ settled common-mode error of 9.1 mV at that crossing), and the crossing stays op
 Δgm from the sink, against the theory
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The test ``theory_leak_agrees_with_the_schematic_at_the_bottom_code`` (``tests/leak.rs``) runs the converter
-at tt with the outputs held at VOCM and code 41. It sums the driven sink's gm, gds and gmbs over its fingers,
-takes the boost amplifier's DC gain from a 1 Hz small-signal run (about 17500), and gives them to
-``theory::sink_ro1``. The theory then gives Ro1 = 722 MOhm, and the same run gives 722 MOhm from the swing
-of X1 over the current in R12. The predicted Δgm at the bottom code, R/(Ro1 f), is 0.00184 %, and the run's
-small-signal Δgm is 0.00186 %. The dgm bench's own raw figure at tt in the CI run of commit 10393e2, from
+The test ``theory_leak_agrees_with_the_schematic_at_the_bottom_code`` (``tests/leak.rs``) runs the
+generator's netlist of the converter at tt with the outputs held at VOCM and code 41. It finds the driven
+sink's fingers by the nets they touch, sums their gm, gds and gmbs, takes the boost amplifier's DC gain from
+a 1 Hz small-signal run (about 17500), and gives them to ``theory::sink_ro1``. The theory then gives
+Ro1 = 719.5 MOhm, and the same run gives 719.5 MOhm from the swing of X1 over the current in R12. The
+predicted Δgm at the bottom code, R/(Ro1 f), is 0.00184 %, and the run's small-signal Δgm is 0.00187 %
+(the run of ``cargo test`` on commit 2f68e32; on the flat schematic they were 722 MOhm, 0.00184 % and
+0.00186 %). The dgm bench's own raw figure at tt in the CI run of commit 10393e2, from
 its DC points, is 0.00186 %. The
 test requires agreement within a factor of 1.5. The two-stage boost amplifiers make Ro1 far larger than the
 1 MOhm that the trim needs, so the held trim mostly corrects mismatch.

@@ -280,7 +280,7 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
        at most 0.4 %, and the theory module reports the leak at -40, 27 and
        125 °C and requires it to move by no more than 0.25 %.
      - The dgm bench's raw and held figures at every corner (built). The
-       boost amplifiers give Ro1 of 722 MOhm at tt (``tests/leak.rs``). The
+       boost amplifiers give Ro1 of 722 MOhm at tt (``tests/leak.rs`` on the flat schematic). The
        theory module does not report the leak at -40, 27 and 125 °C yet. Held
        by ``rigpair:review:leak_temperature``.
    * - R2
@@ -411,7 +411,7 @@ against code and temperature (``gen_p2.py`` and ``p2_*.sp``), headroom at four c
        at 27 °C the held error at the bottom code stays under 1 % only if Ro1 at 125 °C is at least
        0.705 MOhm.
      - major
-     - Kept as is, because the boost amplifiers give Ro1 of 722 MOhm at tt (``tests/leak.rs``), far above
+     - Kept as is, because the boost amplifiers give Ro1 of 722 MOhm at tt (``tests/leak.rs`` on the flat schematic), far above
        the bound.
      - dgm_trimmed at the three corners and in 10 samples (CI run of commit 10393e2: at most
        0.046 %).
@@ -697,10 +697,11 @@ and then the fix. The rows below name the tests in ``tests/``.
      - The part check names an inner net by what it touches, so each boost amplifier sensing the other
        sink's source passes ``same_devices``.
      - major
-     - The case is written and kept as a listed miss (an ignored test that ``make misses`` runs and prints
+     - The case was written and kept as a listed miss (an ignored test that ``make misses`` ran and printed
        in CI) on ``rigpair:miss:crossed_halves``, until the LVS of the assembled converter against the flat
-       schematic covers it.
-     - ``crossed_boost_senses_are_refused`` in ``tests/parts.rs`` (fails, listed).
+       schematic covered it. That LVS passed, and the same run with the crossed senses failed, so the part
+       check, its test and the row went.
+     - ``doc/runs/flat_lvs`` (``crossed.sh``).
    * - Q8
      - At fs with tt supply and temperature the headroom bench gives -20.4 mV, with OTA1's lvt pair in
        triode at IN = REF - 0.2 V.

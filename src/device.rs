@@ -116,8 +116,8 @@ pub fn sd_widths(kit: &Kit) -> (Coord, Coord) {
     (outer, inner)
 }
 
-/// A finger's width, length and the junctions of an outer contacted source or drain, as the flat schematic
-/// writes them, so that a run on a part's netlist sees the junction capacitance of the drawn device.
+/// A finger's width, length and the junctions of an outer contacted source or drain, so that a run on a
+/// part's netlist sees about the junction capacitance of the drawn device.
 pub fn mos_params(kit: &Kit, w: Coord, l: Coord) -> Vec<(String, Param)> {
     let (outer, _) = sd_widths(kit);
     let (area, perimeter) = (um(w) * um(outer), 2.0 * (um(w) + um(outer)));
