@@ -90,7 +90,7 @@ and 7 for d790cea).
 | `.ci/run` on commit 10393e2, two cores | 8 min 45 s | build and `cargo test` about 1.5 min (the leak test 27 s, the strip tests 21 s), `signoff run` about 7 min: the benches 352 s, the two faults 85 s |
 | `.ci/run` on commit d790cea, two cores | 22 min 3 s | build and `cargo test` about 1.5 min, `signoff run` about 20.5 min: the benches 1073 s, the two faults 125 s, drc, lvs and pex of the ten drawn cells 36 s |
 | `.ci/run` on commit c0b50b7, two cores | 18 min 12 s | `signoff run` about 16 min: the benches 881 s, the two faults 99 s; the listed misses and the new bench tests add under a minute to `cargo test` |
-| `.ci/run` on commit 93dfa9f, two cores | 20 min 48 s | every row judged on the extracted converter: `signoff run` about 19.5 min, the benches 1013 s (about 80 runs), the two faults 116 s, drc, lvs and pex of the eleven cells about 35 s each |
+| `.ci/run` on commit 93dfa9f, two cores | 20 min 48 s | every row judged on the extracted converter: `signoff run` about 19.5 min, the benches 1013 s (about 80 runs), the two faults 116 s, drc of the eleven cells 26 s and lvs and pex 35 s each |
 
 The benches come to about 80 ngspice runs of the whole converter at the three corners and in the 10
 mismatch samples, most of them 15 to 70 s on one core. The run of d790cea shared the machine with a second
