@@ -46,7 +46,8 @@ let order[3] = 1
 
 * Steps 0 to 3 search at the bottom code and 4 to 7 at the top code, both at
 * 27 C. Steps 8 and 9 measure at the bench's end of the range and the corner's
-* own temperature, with trim 0 and then with the held code.
+* own temperature, with trim 0 and then with the held code. The top-code search
+* runs only for the top end, whose run prints its distance from the held code.
 *
 * Vectors made after the first analysis belong to that analysis's plot and are
 * gone after the next one, so every result is made here. -1 marks a step that
@@ -61,6 +62,9 @@ let gplus_trimmed_us = 0
 let gminus_trimmed_us = 0
 let step = 0
 while step lt 10
+  if step eq 4 and end_select eq 0
+    let step = 8
+  end
   let phase = step % 4
   let gm_code = 41
   if step ge 4
@@ -195,7 +199,6 @@ while step lt 10
   let step = step + 1
 end
 
-let top_code_lsb = abs(top_code - held)
 echo "gplus_raw_us = $&gplus_raw_us"
 echo "gminus_raw_us = $&gminus_raw_us"
 echo "gplus_trimmed_us = $&gplus_trimmed_us"
@@ -203,6 +206,9 @@ echo "gminus_trimmed_us = $&gminus_trimmed_us"
 echo "raw_pct = $&raw_pct"
 echo "trimmed_pct = $&trimmed_pct"
 echo "trim_code = $&held"
-echo "top_code_lsb = $&top_code_lsb"
+if end_select eq 1
+  let top_code_lsb = abs(top_code - held)
+  echo "top_code_lsb = $&top_code_lsb"
+end
 .endc
 .end

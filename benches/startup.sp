@@ -35,6 +35,7 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 .csparam supply={vdd}
+.csparam short = {short_form}
 
 .control
 * The loop nodes after each start are compared with the operating point of
@@ -44,6 +45,18 @@ vt0 t0 0 0
 let nodes = 11
 let reference = vector(nodes)
 let run = 0
+
+* The short form ends at 20 us and takes the worst over its last 3 us, since
+* every start settles within about 1 us of its last event at the corners.
+let finish = 40u
+let window = 10u
+if short
+  let finish = 20u
+  let window = 3u
+end
+let error_start = finish - window
+let state_start = finish - 2u
+
 alter vdd pwl = [ 0 $&supply 40u $&supply ]
 alter ibias pwl = [ 0 10u 40u 10u ]
 op
@@ -66,17 +79,17 @@ while run lt 3
   if run eq 2
     alter ibias pwl = [ 0 0 10u 0 15u 10u ]
   end
-  tran 5n 40u 0 20n uic
+  tran 5n $&finish 0 20n uic
   let output_common = (v(outp) + v(outn)) / 2
-  meas tran highest max output_common from=30u to=40u
-  meas tran lowest min output_common from=30u to=40u
+  meas tran highest max output_common from=$&error_start to=$&finish
+  meas tran lowest min output_common from=$&error_start to=$&finish
   let error_mv = 1000 * max(abs(highest - 0.55), abs(lowest - 0.55))
   echo "error_mv = $&error_mv"
 
   let state_mv = 0
   let index = 0
   foreach node xdut.x1 xdut.x2 xdut.ota1_out xdut.ota2_out xdut.xsinks.g1 xdut.xsinks.g2 xdut.bias_vpr xdut.xcmfb.fast xdut.xcmfb.slow outp outn
-    meas tran final avg v($node) from=38u to=40u
+    meas tran final avg v($node) from=$&state_start to=$&finish
     let state_mv = max(state_mv, 1000 * abs(final - reference[index]))
     let index = index + 1
   end

@@ -7,9 +7,12 @@ ibias vdd ibias 10u
 vref ref 0 0.42
 
 * IN steps over the whole input range, REF - 0.2 V to REF + 0.2 V, at 0.1 us
-* and back at 1.1 us; VOCM steps up by 50 mV at 2.1 us and back at 3.1 us
-vin in 0 pulse(0.22 0.62 0.1u 1n 1n 1u 4u)
-vvocm vocm 0 pulse(0.55 0.6 2.1u 1n 1n 1u 4u)
+* and back one window later; VOCM steps up by 50 mV after two windows and back
+* after three. The window is 1 us in the full form and 0.6 us in the short
+* one, where the common mode at slow_hot is within 0.03 % of its level.
+.param window = {short_form ? 0.6u : 1u}
+vin in 0 pulse(0.22 0.62 0.1u 1n 1n {window} {4 * window})
+vvocm vocm 0 pulse(0.55 0.6 {0.1u + 2 * window} 1n 1n {window} {4 * window})
 
 * test load
 cp outp 0 0.5p
@@ -29,29 +32,27 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
+.csparam window = {window}
+
 .control
 * A maximum step of 1 ns reads a 50 MHz ring about 0.4 points high, 0.5 ns
 * about 0.07 points.
-tran 0.1n 4.2u 0 0.5n
+let finish = 4 * window + 0.2u
+tran 0.1n $&finish 0 0.5n
 let differential = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 
-* Each edge is judged on the 1 us that follows it: the level before, the
+* Each edge is judged on the window that follows it: the level before, the
 * level over its last 0.1 us, and the extreme beyond that level. settle_pct
 * adds what overshoot misses: the peak-to-peak over the last 0.3 us, which a
 * small limit cycle leaves, and any excursion back past the level before.
-let edges = vector(4)
-let edges[0] = 0.1u
-let edges[1] = 1.1u
-let edges[2] = 2.1u
-let edges[3] = 3.1u
 let edge = 0
 while edge lt 4
-  let start = edges[edge]
+  let start = 0.1u + edge * window
   let before_start = start - 50n
-  let settled_start = start + 0.9u
-  let late_start = start + 0.7u
-  let stop = start + 1u
+  let stop = start + window
+  let settled_start = stop - 0.1u
+  let late_start = stop - 0.3u
   if edge lt 2
     meas tran before avg differential from=$&before_start to=$&start
     meas tran settled avg differential from=$&settled_start to=$&stop

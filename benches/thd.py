@@ -8,11 +8,11 @@ import os
 import sys
 
 FREQUENCY = 1e6
-SETTLE_PERIODS = 3
 PERIODS = 2
 POINTS_PER_PERIOD = 1000
 HARMONICS = range(2, 10)
 WAVE = "thd_wave.txt"
+LOG = "run.log"
 
 
 class Garbled(Exception):
@@ -53,13 +53,28 @@ def at(times, values, time):
     return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
 
 
-def harmonics(times, values):
+def settle_periods(path):
+    """The settling periods that the deck printed, exactly once, as a whole number of at least one."""
+    with open(path, errors="replace") as log:
+        values = [line.split("=", 1)[1].strip() for line in log if line.split("=", 1)[0].strip() == "settle_periods"]
+    if len(values) != 1:
+        raise Garbled(f"{LOG} prints settle_periods {len(values)} times, not once")
+    try:
+        count = float(values[0])
+    except ValueError:
+        raise Garbled(f"{LOG}: settle_periods = '{values[0]}' is not a number")
+    if not (math.isfinite(count) and count >= 1 and count == int(count)):
+        raise Garbled(f"{LOG}: settle_periods = {values[0]} is not a whole number of at least 1")
+    return int(count)
+
+
+def harmonics(times, values, settle):
     """Amplitude of each harmonic over the last PERIODS periods, resampled evenly."""
     period = 1 / FREQUENCY
     end = times[-1]
     start = end - PERIODS * period
-    if start < times[0] + SETTLE_PERIODS * period * (1 - 1e-9):
-        raise Garbled(f"{WAVE} holds {end - times[0]:.6g} s, short of {SETTLE_PERIODS + PERIODS} periods")
+    if start < times[0] + settle * period * (1 - 1e-9):
+        raise Garbled(f"{WAVE} holds {end - times[0]:.6g} s, short of {settle + PERIODS} periods")
     count = PERIODS * POINTS_PER_PERIOD
     samples = [at(times, values, start + n * period * PERIODS / count) for n in range(count)]
     amplitudes = {}
@@ -78,10 +93,11 @@ def main():
         print("thd: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
+        settle = settle_periods(os.path.join(folder, LOG))
         times, values = read_wave(os.path.join(folder, WAVE))
         if len(times) < 2:
             raise Garbled(f"{WAVE} holds {len(times)} points")
-        amplitudes = harmonics(times, values)
+        amplitudes = harmonics(times, values, settle)
     except (OSError, Garbled) as error:
         print(f"thd: {error}", file=sys.stderr)
         return 1

@@ -26,10 +26,20 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
+.csparam short = {short_form}
+
 .control
-* three periods to settle, then two that benches/thd.py reads
-tran 1n 5u 0 2n
+* Periods to settle before the two that benches/thd.py reads. One is enough
+* for the short form, because the run starts from the operating point at the
+* sine's zero crossing.
+let settle_periods = 3
+if short
+  let settle_periods = 1
+end
+let stop = (settle_periods + 2) * 1u
+tran 1n $&stop 0 2n
 let differential = v(outp) - v(outn)
 wrdata thd_wave.txt differential
+echo "settle_periods = $&settle_periods"
 .endc
 .end

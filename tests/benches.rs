@@ -304,9 +304,9 @@ fn dgm_on_gains(name: &str, gplus: f64, gminus: f64) {
     assert_close("raw_pct", single(&log, "raw_pct"), expected);
     assert_close("trimmed_pct", single(&log, "trimmed_pct"), expected);
 
-    // no code moves the error, so the search falls back to code 0
+    // no code moves the error, so the search falls back to code 0; the top-code search is the top end's
     assert_eq!(single(&log, "trim_code"), 0.0);
-    assert_eq!(single(&log, "top_code_lsb"), 0.0);
+    assert!(figure(&log, "top_code_lsb").is_err(), "the bottom end printed top_code_lsb\n{log}");
 
     // The stand-in drives OUTN from REF - IN, so a positive s2d_gminus is a
     // current into OUTN that falls with IN.
@@ -356,9 +356,11 @@ fn dgm_passes_just_over_the_floor() {
 
 #[test]
 fn dgm_refuses_no_gain_at_the_other_code() {
-    // each end also searches at the other code, at 27 C
-    let result = on_signed("dgm_dead_high", "dgm.sp", 0.0, (120.0, -100.0), (0.0, 0.0));
+    // the top end also searches at the bottom code at 27 C, and the bottom end stays at its own code
+    let result = on_signed("dgm_dead_high", "dgm.sp", 1.0, (120.0, -100.0), (0.0, 0.0));
     assert_refused(result, "dgm: too little gain at code 63");
+    let result = on_signed("dgm_dead_high_unvisited", "dgm.sp", 0.0, (120.0, -100.0), (0.0, 0.0));
+    assert!(result.is_ok(), "the bottom end visited code 63: {result:?}");
     let result = on_signed("dgm_dead_low", "dgm.sp", 1.0, (0.0, 0.0), (120.0, -100.0));
     assert_refused(result, "dgm: too little gain at code 41");
 }
@@ -388,7 +390,7 @@ fn dgm_refuses_the_opposite_sense() {
     let result = on_signed(
         "dgm_opposite_high",
         "dgm.sp",
-        0.0,
+        1.0,
         (120.0, -100.0),
         (-120.0, 100.0),
     );
@@ -459,11 +461,15 @@ impl Trim {
 fn trim_search(name: &str, trim: &Trim, gm_end: f64, temp: f64, held: f64, top: f64) {
     let (_, log) = simulate(name, "dgm.sp", "s2d_linear.sp", temp, &trim.params(gm_end));
     assert_eq!(single(&log, "trim_code"), held, "held code\n{log}");
-    assert_eq!(
-        single(&log, "top_code_lsb"),
-        (top - held).abs(),
-        "top code\n{log}"
-    );
+    if gm_end == 1.0 {
+        assert_eq!(
+            single(&log, "top_code_lsb"),
+            (top - held).abs(),
+            "top code\n{log}"
+        );
+    } else {
+        assert!(figure(&log, "top_code_lsb").is_err(), "the bottom end printed top_code_lsb\n{log}");
+    }
     assert_close(
         "raw_pct",
         single(&log, "raw_pct"),
@@ -497,6 +503,7 @@ fn trim_search_at_the_low_end() {
         drift: 2.0,
     };
     trim_search("trim_low", &trim, 0.0, -40.0, -15.0, -14.0);
+    trim_search("trim_low_top", &trim, 1.0, -40.0, -15.0, -14.0);
 }
 
 #[test]
@@ -508,6 +515,7 @@ fn trim_search_at_the_high_end() {
         drift: 2.0,
     };
     trim_search("trim_high", &trim, 0.0, 125.0, 15.0, 15.0);
+    trim_search("trim_high_top", &trim, 1.0, 125.0, 15.0, 15.0);
 }
 
 // common mode and supply current

@@ -266,10 +266,17 @@ fn fourier(log: &str) -> (f64, f64) {
 }
 
 fn thd_case(name: &str, polynomial: &Polynomial) {
+    thd_case_in_form(name, polynomial, &[]);
+}
+
+fn thd_case_in_form(name: &str, polynomial: &Polynomial, form: &[(&'static str, f64)]) {
     let deck = bench_deck("thd.sp");
     assert_eq!(deck.matches("\n.endc").count(), 1);
     let deck = deck.replace("\n.endc", "\nfourier 1meg differential\n.endc");
-    let (folder, log) = simulate_text(name, &deck, "s2d_poly.sp", 27.0, &polynomial.params());
+    let params = [polynomial.params(), form.to_vec()].concat();
+    let (folder, log) = simulate_text(name, &deck, "s2d_poly.sp", 27.0, &params);
+    let short = form.contains(&("short_form", 1.0));
+    assert_eq!(single(&log, "settle_periods"), if short { 1.0 } else { 3.0 });
 
     let run = thd_script(&folder, true);
     let stdout = String::from_utf8_lossy(&run.stdout).to_string();
@@ -316,6 +323,16 @@ fn thd_of_a_cube() {
 }
 
 #[test]
+fn thd_of_a_cube_in_the_short_form() {
+    let cube = Polynomial {
+        linear: 1.0,
+        cube: 1.0,
+        ..Default::default()
+    };
+    thd_case_in_form("thd_cube_short", &cube, &[("short_form", 1.0)]);
+}
+
+#[test]
 fn thd_of_a_square_and_a_cube() {
     let both = Polynomial {
         linear: 1.0,
@@ -337,9 +354,9 @@ fn thd_counts_the_ninth_harmonic_and_not_the_tenth() {
     thd_case("thd_ninth", &high); // 1.00 %
 }
 
-/// Lines of a wave of 0.2 V at 1 MHz with 2 mV of third harmonic, every 1 ns from `first` to 5 us.
-fn wave_lines(first: usize) -> Vec<String> {
-    (first..=5000)
+/// Lines of a wave of 0.2 V at 1 MHz with 2 mV of third harmonic, every 1 ns from `first` to `last` ns.
+fn wave_lines(first: usize, last: usize) -> Vec<String> {
+    (first..=last)
         .map(|step| {
             let time = step as f64 * 1e-9;
             let phase = 2.0 * PI * 1e6 * time;
@@ -349,12 +366,25 @@ fn wave_lines(first: usize) -> Vec<String> {
         .collect()
 }
 
-fn thd_on_file(name: &str, lines: Option<Vec<String>>) -> Output {
+/// The full form's wave, 3 settling and 2 analysed periods.
+fn full_wave() -> Vec<String> {
+    wave_lines(0, 5000)
+}
+
+/// Runs thd.py on a wave and a log that holds `log` as the deck's printed lines.
+fn thd_on_files(name: &str, lines: Option<Vec<String>>, log: Option<&str>) -> Output {
     let folder = scratch(name);
     if let Some(lines) = lines {
         fs::write(folder.join("thd_wave.txt"), lines.join("\n")).unwrap();
     }
+    if let Some(log) = log {
+        fs::write(folder.join("run.log"), log).unwrap();
+    }
     thd_script(&folder, true)
+}
+
+fn thd_on_file(name: &str, lines: Option<Vec<String>>) -> Output {
+    thd_on_files(name, lines, Some("Circuit: thd\nsettle_periods = 3\n"))
 }
 
 fn assert_refused(name: &str, run: &Output) {
@@ -364,10 +394,7 @@ fn assert_refused(name: &str, run: &Output) {
     assert!(!run.stderr.is_empty(), "{name} gave no reason");
 }
 
-#[test]
-fn thd_script_on_a_wave_just_long_enough() {
-    // 3 settling and 2 analysed periods exactly
-    let run = thd_on_file("thd_long_enough", Some(wave_lines(0)));
+fn assert_one_percent(run: &Output) {
     let stdout = String::from_utf8_lossy(&run.stdout).to_string();
     assert!(
         run.status.success(),
@@ -379,9 +406,47 @@ fn thd_script_on_a_wave_just_long_enough() {
 }
 
 #[test]
+fn thd_script_on_a_wave_just_long_enough() {
+    // 3 settling and 2 analysed periods exactly
+    assert_one_percent(&thd_on_file("thd_long_enough", Some(full_wave())));
+}
+
+#[test]
 fn thd_script_refuses_a_wave_just_too_short() {
-    let run = thd_on_file("thd_too_short", Some(wave_lines(1)));
+    let run = thd_on_file("thd_too_short", Some(wave_lines(1, 5000)));
     assert_refused("a wave 1 ns short", &run);
+}
+
+#[test]
+fn thd_script_on_the_short_form() {
+    // 1 settling and 2 analysed periods, as the short form runs them
+    let log = Some("settle_periods = 1\n");
+    assert_one_percent(&thd_on_files("thd_short_form", Some(wave_lines(0, 3000)), log));
+    assert_refused(
+        "a short-form wave 1 ns short",
+        &thd_on_files("thd_short_form_short", Some(wave_lines(1, 3000)), log),
+    );
+    assert_refused(
+        "a short-form wave under a full-form log",
+        &thd_on_file("thd_short_under_full", Some(wave_lines(0, 3000))),
+    );
+}
+
+#[test]
+fn thd_script_refuses_a_missing_or_garbled_settle_count() {
+    let cases = [
+        ("no_log", None),
+        ("no_line", Some("Circuit: thd\n")),
+        ("twice", Some("settle_periods = 3\nsettle_periods = 3\n")),
+        ("garbled", Some("settle_periods = 3x\n")),
+        ("zero", Some("settle_periods = 0\n")),
+        ("fraction", Some("settle_periods = 1.5\n")),
+        ("nan", Some("settle_periods = nan\n")),
+    ];
+    for (case, log) in cases {
+        let run = thd_on_files(&format!("thd_settle_{case}"), Some(full_wave()), log);
+        assert_refused(case, &run);
+    }
 }
 
 #[test]
@@ -409,7 +474,7 @@ fn thd_script_refuses_a_garbled_wave() {
         ("nan", |lines| lines[2500] = " 2.50000000e-06  nan ".into()),
     ];
     for (case, garble) in cases {
-        let mut lines = wave_lines(0);
+        let mut lines = full_wave();
         garble(&mut lines);
         assert_refused(case, &thd_on_file(&format!("thd_{case}"), Some(lines)));
     }
@@ -417,7 +482,7 @@ fn thd_script_refuses_a_garbled_wave() {
 
 #[test]
 fn thd_script_refuses_a_repeated_time() {
-    let mut lines = wave_lines(0);
+    let mut lines = full_wave();
     lines[2501] = lines[2500].clone();
     assert_refused("a repeated time", &thd_on_file("thd_repeated", Some(lines)));
 }
@@ -459,23 +524,23 @@ fn overshoot_pct(zeta: f64) -> f64 {
 /// Runs the step deck with the dampings of the differential rising and falling edges and of the
 /// common-mode rising and falling edges, and checks the four lines in that order.
 fn step_case(name: &str, dampings: [f64; 4]) {
-    let (_, log) = simulate(
-        name,
-        "step.sp",
-        "s2d_rlc.sp",
-        27.0,
-        &[
-            ("gm_end", 0.0),
-            ("s2d_natural", NATURAL_HERTZ),
-            ("s2d_gain", 2.0),
-            ("s2d_zeta_rise", dampings[0]),
-            ("s2d_zeta_fall", dampings[1]),
-            ("s2d_zeta_cm_rise", dampings[2]),
-            ("s2d_zeta_cm_fall", dampings[3]),
-            ("s2d_kick", 0.0),
-            ("s2d_ring", 0.0),
-        ],
-    );
+    step_case_in_form(name, dampings, &[]);
+}
+
+fn step_case_in_form(name: &str, dampings: [f64; 4], form: &[(&'static str, f64)]) {
+    let params = [
+        ("gm_end", 0.0),
+        ("s2d_natural", NATURAL_HERTZ),
+        ("s2d_gain", 2.0),
+        ("s2d_zeta_rise", dampings[0]),
+        ("s2d_zeta_fall", dampings[1]),
+        ("s2d_zeta_cm_rise", dampings[2]),
+        ("s2d_zeta_cm_fall", dampings[3]),
+        ("s2d_kick", 0.0),
+        ("s2d_ring", 0.0),
+    ];
+    let params = [params.to_vec(), form.to_vec()].concat();
+    let (_, log) = simulate(name, "step.sp", "s2d_rlc.sp", 27.0, &params);
     let measured = all(&log, "overshoot_pct", 4);
 
     // The deck's 1 ns time step moves a 50 MHz ring by up to 0.45 points from the exact figure.
@@ -498,6 +563,13 @@ fn step_overshoot_of_each_edge() {
 #[test]
 fn step_overshoot_of_each_edge_reversed() {
     step_case("step_rising_larger", [0.2, 0.3, 0.4, 0.5]); // 52.4, 37.1, 25.3, 16.2 %
+}
+
+#[test]
+fn step_overshoot_of_each_edge_in_the_short_form() {
+    let short = [("short_form", 1.0)];
+    step_case_in_form("step_short_falling_larger", [0.5, 0.4, 0.3, 0.2], &short);
+    step_case_in_form("step_short_rising_larger", [0.2, 0.3, 0.4, 0.5], &short);
 }
 
 #[test]
@@ -525,23 +597,23 @@ fn step_overshoot_when_overdamped() {
 }
 
 fn settle_case(name: &str, kick: f64, ring: f64) -> Vec<f64> {
-    let (_, log) = simulate(
-        name,
-        "step.sp",
-        "s2d_rlc.sp",
-        27.0,
-        &[
-            ("gm_end", 0.0),
-            ("s2d_natural", NATURAL_HERTZ),
-            ("s2d_gain", 2.0),
-            ("s2d_zeta_rise", 0.5),
-            ("s2d_zeta_fall", 0.5),
-            ("s2d_zeta_cm_rise", 0.5),
-            ("s2d_zeta_cm_fall", 0.5),
-            ("s2d_kick", kick),
-            ("s2d_ring", ring),
-        ],
-    );
+    settle_case_in_form(name, kick, ring, &[])
+}
+
+fn settle_case_in_form(name: &str, kick: f64, ring: f64, form: &[(&'static str, f64)]) -> Vec<f64> {
+    let params = [
+        ("gm_end", 0.0),
+        ("s2d_natural", NATURAL_HERTZ),
+        ("s2d_gain", 2.0),
+        ("s2d_zeta_rise", 0.5),
+        ("s2d_zeta_fall", 0.5),
+        ("s2d_zeta_cm_rise", 0.5),
+        ("s2d_zeta_cm_fall", 0.5),
+        ("s2d_kick", kick),
+        ("s2d_ring", ring),
+    ];
+    let params = [params.to_vec(), form.to_vec()].concat();
+    let (_, log) = simulate(name, "step.sp", "s2d_rlc.sp", 27.0, &params);
     all(&log, "settle_pct", 4)
 }
 
@@ -549,6 +621,15 @@ fn settle_case(name: &str, kick: f64, ring: f64) -> Vec<f64> {
 fn step_settle_sees_a_ring_that_never_dies() {
     // 1 mV of ring is 2 mV peak to peak on the 50 mV VOCM step, so 4 %, and nothing differential
     let settle = settle_case("step_ring", 0.0, 1e-3);
+    assert_near("settle_pct of the IN rise", settle[0], 0.0, 0.05);
+    assert_near("settle_pct of the IN fall", settle[1], 0.0, 0.05);
+    assert_near("settle_pct of the VOCM rise", settle[2], 4.0, 0.05);
+    assert_near("settle_pct of the VOCM fall", settle[3], 4.0, 0.05);
+}
+
+#[test]
+fn step_settle_sees_a_ring_in_the_short_form() {
+    let settle = settle_case_in_form("step_short_ring", 0.0, 1e-3, &[("short_form", 1.0)]);
     assert_near("settle_pct of the IN rise", settle[0], 0.0, 0.05);
     assert_near("settle_pct of the IN fall", settle[1], 0.0, 0.05);
     assert_near("settle_pct of the VOCM rise", settle[2], 4.0, 0.05);
@@ -596,7 +677,8 @@ fn step_refuses_a_dead_differential_output() {
 // startup
 
 /// Offsets of the output common mode in V, after the ramp alone and after a release from VDD, and
-/// the drift through the window at 28.1 us to 29.7 us (outside), 31 us, 35 us and 40 us. `wrong` moves
+/// the drift through the window: a plateau just before it (28.1 us to 29.7 us in the full form), then
+/// a tenth and a half of the way through it (31 us and 35 us) and at its end (40 us). `wrong` moves
 /// X1 off IN once the stand-in has latched, which only the state check sees.
 struct Startup {
     follow: f64,
@@ -606,29 +688,46 @@ struct Startup {
     wrong: f64,
 }
 
+/// The bench's error window, 30 us to 40 us in the full form and 17 us to 20 us in the short one.
+#[derive(Clone, Copy)]
+enum Form {
+    Full,
+    Short,
+}
+
+impl Form {
+    fn window(self) -> (f64, f64) {
+        match self {
+            Form::Full => (30e-6, 40e-6),
+            Form::Short => (17e-6, 20e-6),
+        }
+    }
+}
+
 /// error_mv of the three starts: the ramp, the release from VDD and the late reference current.
 fn startup_case(name: &str, startup: &Startup) -> Vec<f64> {
-    startup_run(name, startup).0
+    startup_run(name, startup, Form::Full).0
 }
 
 /// error_mv and state_mv of the three starts.
-fn startup_run(name: &str, startup: &Startup) -> (Vec<f64>, Vec<f64>) {
-    let (_, log) = simulate(
-        name,
-        "startup.sp",
-        "s2d_startup.sp",
-        27.0,
-        &[
-            ("s2d_follow", startup.follow),
-            ("s2d_offset", startup.offset),
-            ("s2d_latched", startup.latched),
-            ("s2d_before", startup.drift[0]),
-            ("s2d_first", startup.drift[1]),
-            ("s2d_second", startup.drift[2]),
-            ("s2d_last", startup.drift[3]),
-            ("s2d_wrong", startup.wrong),
-        ],
-    );
+fn startup_run(name: &str, startup: &Startup, form: Form) -> (Vec<f64>, Vec<f64>) {
+    let (open, close) = form.window();
+    let mut params = vec![
+        ("s2d_follow", startup.follow),
+        ("s2d_offset", startup.offset),
+        ("s2d_latched", startup.latched),
+        ("s2d_before", startup.drift[0]),
+        ("s2d_first", startup.drift[1]),
+        ("s2d_second", startup.drift[2]),
+        ("s2d_last", startup.drift[3]),
+        ("s2d_wrong", startup.wrong),
+        ("s2d_open", open),
+        ("s2d_close", close),
+    ];
+    if let Form::Short = form {
+        params.push(("short_form", 1.0));
+    }
+    let (_, log) = simulate(name, "startup.sp", "s2d_startup.sp", 27.0, &params);
     (all(&log, "error_mv", 3), all(&log, "state_mv", 3))
 }
 
@@ -716,6 +815,28 @@ fn startup_reports_the_worst_of_a_drift_above() {
 }
 
 #[test]
+fn startup_reports_the_worst_of_a_drift_in_the_short_form() {
+    // the same drifts within the short form's 17 us to 20 us
+    let below = Startup {
+        follow: 1.0,
+        offset: 0.0,
+        latched: 0.0,
+        drift: [20e-3, -6e-3, 4e-3, -1e-3],
+        wrong: 0.0,
+    };
+    for value in startup_run("startup_short_below", &below, Form::Short).0 {
+        assert_near("error_mv", value, 6.0, STARTUP_TOLERANCE_MV);
+    }
+    let above = Startup {
+        drift: [-20e-3, 7e-3, -4e-3, 2e-3],
+        ..below
+    };
+    for value in startup_run("startup_short_above", &above, Form::Short).0 {
+        assert_near("error_mv", value, 7.0, STARTUP_TOLERANCE_MV);
+    }
+}
+
+#[test]
 fn startup_of_dead_outputs_reads_as_a_failure() {
     let startup = Startup {
         follow: 0.0,
@@ -739,7 +860,7 @@ fn startup_state_sees_a_wrong_node_with_the_right_common_mode() {
         drift: [0.0; 4],
         wrong: 0.1,
     };
-    let (errors, states) = startup_run("startup_wrong_state", &startup);
+    let (errors, states) = startup_run("startup_wrong_state", &startup, Form::Full);
     for error in errors {
         assert_near("error_mv", error, 3.0, STARTUP_TOLERANCE_MV);
     }
@@ -760,10 +881,17 @@ fn startup_state_against_the_operating_point() {
         drift: [0.0, 0.0, 0.0, 2e-3],
         wrong: 0.0,
     };
-    let (_, states) = startup_run("startup_state_outputs", &startup);
+    let (_, states) = startup_run("startup_state_outputs", &startup, Form::Full);
     assert_near("state_mv after the ramp", states[0], 1.6, STARTUP_TOLERANCE_MV);
     assert_near("state_mv after the release", states[1], 6.6, STARTUP_TOLERANCE_MV);
     assert_near("state_mv after a late reference current", states[2], 1.6, STARTUP_TOLERANCE_MV);
+
+    // In the short form the drift starts at 18.5 us, so the mean over 18 to 20 us is 1.5/2 of its
+    // 1 mV mean.
+    let (_, states) = startup_run("startup_state_outputs_short", &startup, Form::Short);
+    assert_near("short state_mv after the ramp", states[0], 0.75, STARTUP_TOLERANCE_MV);
+    assert_near("short state_mv after the release", states[1], 5.75, STARTUP_TOLERANCE_MV);
+    assert_near("short state_mv after a late reference current", states[2], 0.75, STARTUP_TOLERANCE_MV);
 }
 
 // noise

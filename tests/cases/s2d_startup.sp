@@ -5,9 +5,12 @@
 clatch latch VSS 0.1n
 blatch VSS latch i = 1m * u(v(OUTP,VSS) - v(VDD,VSS) + 0.1) * u(v(OUTN,VSS) - v(VDD,VSS) + 0.1) * u(v(VDD,VSS) - 1.5) * (1 - v(latch,VSS))
 
-* drift of the output common mode: a plateau that ends just before the 30 us to 40 us window, then
-* straight lines through corners at 31 us and 35 us to the end
-vdrift drift VSS pwl(0 0 28u 0 28.1u {s2d_before} 29.7u {s2d_before} 29.9u 0 31u {s2d_first} 35u {s2d_second} 40u {s2d_last})
+* drift of the output common mode: a plateau that ends just before the window from s2d_open to s2d_close,
+* then straight lines through corners a tenth and a half of the way through the window to its end (31 us
+* and 35 us in the full form's 30 us to 40 us)
+.param s2d_first_at = {s2d_open + 0.1 * (s2d_close - s2d_open)} s2d_second_at = {s2d_open + 0.5 * (s2d_close - s2d_open)}
+vdrift drift VSS pwl(0 0 {s2d_open - 2u} 0 {s2d_open - 1.9u} {s2d_before} {s2d_open - 0.3u} {s2d_before} {s2d_open - 0.1u} 0
++ {s2d_first_at} {s2d_first} {s2d_second_at} {s2d_second} {s2d_close} {s2d_last})
 
 * Offset in proportion to the supply, and 1 kOhm output resistances that the bench switches can override.
 * A follow of 0 leaves the outputs near ground.

@@ -84,8 +84,8 @@ pub fn bench_deck(deck: &str) -> String {
 }
 
 /// Runs a deck of benches/ on a stand-in of tests/cases the way the sign-off does: a header with the
-/// supply, the bench parameters and the temperature, then the cell, then the deck without its title
-/// line. Returns the run folder and the log.
+/// supply, the bench parameters, the bench form and the temperature, then the cell, then the deck without
+/// its title line. A `short_form` parameter takes the place of the full form's file. Returns the run folder and the log.
 pub fn simulate(
     name: &str,
     deck: &str,
@@ -120,6 +120,11 @@ pub fn try_simulate_text(
     let mut text = format!("* {name} at {temp} C\n.param vdd=1.8\n");
     for (param, value) in params {
         text += &format!(".param {param}={value:e}\n");
+    }
+
+    // the sign-off includes one of the bench forms; the full one unless the test names its own
+    if !params.iter().any(|(param, _)| *param == "short_form") {
+        text += &format!(".include {}\n", project().join("benches/form_full.spice").display());
     }
     text += &format!(".temp {temp}\n");
     text += &format!(

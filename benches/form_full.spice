@@ -1,0 +1,2 @@
+* Bench form for the datasheet: the long runs
+.param short_form = 0
