@@ -205,7 +205,11 @@ AC and transient benches
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The other rows have their own decks in ``benches/``, all at trim code 0 and with ``gm_end`` mapped to code 41
-or 63 through G4, G2 and G1.
+or 63 through G4, G2 and G1. The THD, step and start-up decks have a full form, which the table gives, and a
+shorter one for CI, which the configuration's ``form`` entry chooses (``-D form=full`` runs the full one).
+The short THD run settles for one period instead of three, the short step run puts its edges 0.6 us apart
+instead of 1 us, and each short start runs 20 us and takes the error over its last 3 us.
+``doc/runs/short_forms`` has both forms' figures at tt side by side.
 
 .. list-table::
    :header-rows: 1
