@@ -8,6 +8,16 @@ vref ref 0 0.42
 vin in 0 dc 0.42 ac 1
 vvocm vocm 0 0.55
 
+* follower wells to the deep n-well
+* The extraction holds each p-well's junction to the deep n-well (VDD) only as 120 aF/um2 of linear
+* capacitance, so the kit's diode goes on X1 and X2 whole and that linear part is taken back out. Each well,
+* as s2d_followers draws it, is the 2.44 x 10 um island with its 0.485 um gate head, grown by 0.27 um to the
+* p-tap ring, 0.41 um of ring and 0.13 um to the n-well: 4.06 x 12.105 um, 49.146 um2 and 32.33 um of edge.
+xwell1 xdut.x1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=49.146 perim=32.33
+xwell2 xdut.x2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=49.146 perim=32.33
+cwell1 xdut.x1 vdd -5.898f
+cwell2 xdut.x2 vdd -5.898f
+
 * outputs: 0.5 pF each, and 1 MOhm across only to define the differential DC level
 cp outp 0 0.5p
 cn outn 0 0.5p
