@@ -207,6 +207,198 @@ pub fn phase_budget(node: &NodeX1, outputs: &Outputs, r: f64, fraction: f64, her
     phase_error_deg(node.admittance(hertz)?, r, fraction, outputs.common_mode_ratio(hertz)?)
 }
 
+// Phase budget with phases kept
+
+/// A complex figure at one frequency, such as an admittance, an impedance or a loop gain.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Complex {
+    pub re: f64,
+    pub im: f64,
+}
+
+impl Complex {
+    pub fn new(re: f64, im: f64) -> Self {
+        Complex { re, im }
+    }
+
+    /// From a magnitude and a phase in degrees.
+    pub fn polar(magnitude: f64, degrees: f64) -> Self {
+        let radians = degrees.to_radians();
+        Complex { re: magnitude * radians.cos(), im: magnitude * radians.sin() }
+    }
+
+    pub fn abs(self) -> f64 {
+        self.re.hypot(self.im)
+    }
+
+    pub fn add(self, other: Complex) -> Complex {
+        Complex::new(self.re + other.re, self.im + other.im)
+    }
+
+    pub fn mul(self, other: Complex) -> Complex {
+        Complex::new(self.re * other.re - self.im * other.im, self.re * other.im + self.im * other.re)
+    }
+
+    pub fn scale(self, factor: f64) -> Complex {
+        Complex::new(self.re * factor, self.im * factor)
+    }
+
+    /// 1/z; zero has none.
+    pub fn inverse(self, what: &str) -> Result<Complex, Error> {
+        let norm = self.re * self.re + self.im * self.im;
+        if !norm.is_finite() || norm == 0.0 {
+            return Err(Error(format!("{what}: {} + j{} has no finite inverse", self.re, self.im)));
+        }
+        Ok(Complex::new(self.re / norm, -self.im / norm))
+    }
+
+    fn checked(self, what: &str) -> Result<Complex, Error> {
+        finite(what, self.re)?;
+        finite(what, self.im)?;
+        Ok(self)
+    }
+}
+
+/// Impedance of the driven sink with its boost amplifier's gain at the frequency, ro + R12 + ro R12 (gm (1 + A) + gmb).
+/// At 20 MHz the gain is a few units with well over 90 degrees of lag, so the sink is far from its DC Ro1
+/// but still far from unboosted. The boost_gain field of the point is not read.
+pub fn sink_impedance(point: &SinkPoint, boost_gain: Complex) -> Result<Complex, Error> {
+    let (gm, gds, gmb, r12, _) = SinkPoint { boost_gain: 0.0, ..*point }.checked()?;
+    let gain = boost_gain.checked("boost gain at the frequency")?;
+    let ro = 1.0 / gds;
+    let loop_term = Complex::new(gm * (1.0 + gain.re) + gmb, gm * gain.im).scale(ro * r12);
+    Ok(loop_term.add(Complex::new(ro + r12, 0.0)))
+}
+
+/// Admittance of X1: the sink's impedance in parallel with the capacitance to AC-quiet nodes.
+pub fn x1_admittance(capacitance: f64, sink: Complex, hertz: f64) -> Result<Complex, Error> {
+    let omega = 2.0 * std::f64::consts::PI * positive("frequency", hertz)?;
+    let capacitance = not_negative("X1 capacitance", capacitance)?;
+    Ok(sink.checked("sink impedance")?.inverse("sink impedance")?.add(Complex::new(0.0, omega * capacitance)))
+}
+
+/// Each output node, its CMFB loop and what sits between the outputs.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct OutputLoop {
+    /// Each output to the rails, bench load included.
+    pub capacitance: f64,
+    /// Each output's own conductance to the rails.
+    pub conductance: f64,
+    /// Bypass capacitor across each sense leg, seen by the differential mode only.
+    pub bypass_capacitance: f64,
+    /// Each sense leg, infinite for none.
+    pub leg_ohms: f64,
+    /// Load between the outputs, infinite for none.
+    pub differential_ohms: f64,
+    /// CMFB return ratio at the frequency, with the loop cut at the sense node; positive for negative feedback.
+    pub cmfb_loop: Complex,
+}
+
+fn ohms_or_none(what: &str, ohms: f64) -> Result<f64, Error> {
+    if ohms.is_nan() || ohms <= 0.0 {
+        return Err(Error(format!("{what}: {ohms} must be a positive number or infinite")));
+    }
+    Ok(1.0 / ohms)
+}
+
+impl OutputLoop {
+    /// Z_cm/Z_dm of one output at the frequency, as a complex ratio.
+    /// The sense node is a virtual ground for the differential mode, so each leg and its bypass load that mode
+    /// only, while the common mode sees the output's own admittance times 1 + T.
+    pub fn common_mode_ratio(&self, hertz: f64) -> Result<Complex, Error> {
+        let omega = 2.0 * std::f64::consts::PI * positive("frequency", hertz)?;
+        let own = Complex::new(
+            not_negative("output conductance", self.conductance)?,
+            omega * positive("output capacitance", self.capacitance)?,
+        );
+        let legs = Complex::new(
+            ohms_or_none("sense leg", self.leg_ohms)? + 2.0 * ohms_or_none("differential load", self.differential_ohms)?,
+            omega * not_negative("bypass capacitance", self.bypass_capacitance)?,
+        );
+        let closed = own.mul(self.cmfb_loop.checked("CMFB loop gain")?.add(Complex::new(1.0, 0.0)));
+        Ok(own.add(legs).mul(closed.inverse("common-mode admittance")?))
+    }
+}
+
+/// Phase error in degrees from the quadrature part of Y_X1 R/|f| Z_cm/Z_dm, as the bench reads it
+/// (180 less |phase(OUTP/OUTN)|, which has no sign). The in-phase part only scales the outputs alike.
+pub fn phase_quadrature_deg(admittance: Complex, r: f64, fraction: f64, common_mode_ratio: Complex) -> Result<f64, Error> {
+    let fraction = finite("fraction f", fraction)?;
+    if fraction == 0.0 {
+        return Err(Error("fraction f is 0, where the phase of a zero differential current is undefined".into()));
+    }
+    if fraction.abs() > 1.0 {
+        return Err(Error(format!("fraction f = {fraction} is outside -1 to 1")));
+    }
+    let product = admittance.checked("X1 admittance")?.mul(common_mode_ratio.checked("common-mode ratio")?);
+    Ok((product.im * positive("R", r)? / fraction.abs()).abs().to_degrees())
+}
+
+/// Phase budget with phases kept: the sink with its complex boost gain, the capacitance on X1, and the CMFB
+/// loop with the outputs' conductance and the bypasses.
+pub fn phase_budget_complex(
+    sink: &SinkPoint,
+    boost_gain: Complex,
+    x1_capacitance: f64,
+    outputs: &OutputLoop,
+    r: f64,
+    fraction: f64,
+    hertz: f64,
+) -> Result<f64, Error> {
+    let admittance = x1_admittance(x1_capacitance, sink_impedance(sink, boost_gain)?, hertz)?;
+    phase_quadrature_deg(admittance, r, fraction, outputs.common_mode_ratio(hertz)?)
+}
+
+// Leak over temperature
+
+/// The driven sink and R at one temperature.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct LeakPoint {
+    pub celsius: f64,
+    pub sink: SinkPoint,
+    pub r: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct LeakReport {
+    /// Temperature and |Delta gm/gm|, in the order given.
+    pub leaks: Vec<(f64, f64)>,
+    /// The largest move from the leak at 27 C, where the trim is found.
+    pub drift: f64,
+}
+
+impl LeakReport {
+    /// The trim found at 27 C holds only while the leak moves less than the limit.
+    pub fn check_drift(&self, limit: f64) -> Result<(), Error> {
+        if self.drift > positive("drift limit", limit)? {
+            return Err(Error(format!("the leak moves by {} from its value at 27 C, more than {limit}", self.drift)));
+        }
+        Ok(())
+    }
+}
+
+/// |Delta gm/gm| at gm code k at each temperature, R/(Ro1 |f|), and its largest move from 27 C.
+pub fn leak_over_temperature(points: &[LeakPoint], code: i64) -> Result<LeakReport, Error> {
+    let mut leaks = Vec::with_capacity(points.len());
+    for point in points {
+        let celsius = finite("temperature", point.celsius)?;
+        if !(-60.0..=175.0).contains(&celsius) {
+            return Err(Error(format!("temperature {celsius} C is outside the models' range")));
+        }
+        if leaks.iter().any(|(seen, _)| *seen == celsius) {
+            return Err(Error(format!("temperature {celsius} C is given twice")));
+        }
+        leaks.push((celsius, cmos_dgm_at_code(point.r, sink_ro1(&point.sink)?, code)?));
+    }
+    let room = leaks
+        .iter()
+        .find(|(celsius, _)| *celsius == ROOM_C)
+        .map(|(_, leak)| *leak)
+        .ok_or_else(|| Error("the leak needs a point at 27 C, where the trim is found".into()))?;
+    let drift = leaks.iter().map(|(_, leak)| (leak - room).abs()).fold(0.0, f64::max);
+    Ok(LeakReport { leaks, drift })
+}
+
 // Headroom
 
 /// Node voltages and device figures of one corner at the input peaks, in volts.

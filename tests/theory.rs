@@ -2,7 +2,7 @@ use std::fmt::Debug;
 
 use rigpair::error::Error;
 use rigpair::kit::{Kit, ResistorData};
-use rigpair::theory::{self, Margin, NodeX1, Outputs, RowBias, SinkPoint, Stack, Strip};
+use rigpair::theory::{self, Complex, LeakPoint, Margin, NodeX1, OutputLoop, Outputs, RowBias, SinkPoint, Stack, Strip};
 
 fn near(actual: f64, expected: f64, relative: f64) -> bool {
     (actual - expected).abs() <= relative * expected.abs()
@@ -701,4 +701,199 @@ fn peak_load_guards_at_zero() {
         positive_guard("nominal R", 1e-3, |ohms| theory::peak_load(0.2, 2.7e3, ohms, 70e-6, bias));
         positive_guard("row current", 1e-12, |amperes| theory::peak_load(0.2, 2.7e3, 4e3, amperes, bias));
     }
+}
+
+// phase budget with phases kept
+
+fn loop_outputs(cmfb_loop: Complex) -> OutputLoop {
+    OutputLoop {
+        capacitance: 0.5e-12,
+        conductance: 0.0,
+        bypass_capacitance: 0.0,
+        leg_ohms: f64::INFINITY,
+        differential_ohms: f64::INFINITY,
+        cmfb_loop,
+    }
+}
+
+#[test]
+fn sink_impedance_with_a_lagging_boost() {
+    // ro = 100 kOhm, R12 = 500 Ohm, A = -j2: ro R12 gm (1 + A) = 5e7 (1e-3 - j2e-3) = 50 k - j100 k
+    let point = SinkPoint { gm: 1e-3, gds: 1e-5, gmb: 0.0, r12: 500.0, boost_gain: 7.0 };
+    let z = passed(theory::sink_impedance(&point, Complex::polar(2.0, -90.0)), "sink");
+    check(z.re, 150_500.0, 1e-9, "Re Z");
+    check(z.im, -100_000.0, 1e-9, "Im Z");
+
+    // a real gain gives the DC formula, whatever the point's own gain says
+    let real = passed(theory::sink_impedance(&point, Complex::new(100.0, 0.0)), "real gain");
+    check(real.re, theory::sink_ro1(&SinkPoint { boost_gain: 100.0, ..point }).unwrap(), 1e-12, "A = 100");
+    assert_eq!(real.im, 0.0);
+
+    // gmb adds ro R12 gmb to the real part only
+    let body = passed(theory::sink_impedance(&SinkPoint { gmb: 2e-4, ..point }, Complex::polar(2.0, -90.0)), "gmb");
+    check(body.re - z.re, 1e4, 1e-9, "gmb term");
+    check(body.im, z.im, 1e-12, "gmb leaves Im Z");
+}
+
+#[test]
+fn garbled_sink_impedance_fails() {
+    let point = SinkPoint { gm: 1e-3, gds: 1e-5, gmb: 0.0, r12: 500.0, boost_gain: 0.0 };
+    for gain in [Complex::new(f64::NAN, 0.0), Complex::new(1.0, f64::INFINITY)] {
+        refused_by(theory::sink_impedance(&point, gain), "boost gain at the frequency");
+    }
+    positive_guard("sink gds", 1e-12, |gds| theory::sink_impedance(&SinkPoint { gds, ..point }, Complex::new(2.0, -1.0)));
+    positive_guard("R12", 1e-6, |r12| theory::sink_impedance(&SinkPoint { r12, ..point }, Complex::new(2.0, -1.0)));
+    // a garbled DC gain on the point is not read
+    passed(theory::sink_impedance(&SinkPoint { boost_gain: f64::NAN, ..point }, Complex::new(2.0, -1.0)), "DC gain unread");
+}
+
+#[test]
+fn x1_admittance_by_hand() {
+    // 100 kOhm and 79.58 fF are 10 uS each at 20 MHz
+    let farads = 1.0 / (2.0 * std::f64::consts::PI * 20e6 * 1e5);
+    let y = passed(theory::x1_admittance(farads, Complex::new(1e5, 0.0), 20e6), "X1");
+    check(y.re, 10e-6, 1e-12, "G");
+    check(y.im, 10e-6, 1e-12, "B");
+    zero_or_more_guard("X1 capacitance", 1e-21, |c| theory::x1_admittance(c, Complex::new(1e5, 0.0), 20e6));
+    positive_guard("frequency", 1e-3, |hertz| theory::x1_admittance(farads, Complex::new(1e5, 0.0), hertz));
+    refused_by(theory::x1_admittance(farads, Complex::new(0.0, 0.0), 20e6), "sink impedance");
+    refused_by(theory::x1_admittance(farads, Complex::new(f64::NAN, 0.0), 20e6), "sink impedance");
+}
+
+#[test]
+fn common_mode_ratio_by_hand() {
+    let open = passed(loop_outputs(Complex::new(0.0, 0.0)).common_mode_ratio(20e6), "no loop");
+    check(open.re, 1.0, 1e-12, "no loop");
+    assert!(open.im.abs() < 1e-12);
+
+    // T = 4 takes the common mode down five times
+    let real = passed(loop_outputs(Complex::new(4.0, 0.0)).common_mode_ratio(20e6), "T = 4");
+    check(real.re, 0.2, 1e-12, "T = 4");
+
+    // T = -j4: 1/(1 - j4) = (1 + j4)/17, a lead that a swapped sign would turn into a lag
+    let lagging = passed(loop_outputs(Complex::new(0.0, -4.0)).common_mode_ratio(20e6), "T = -j4");
+    check(lagging.re, 1.0 / 17.0, 1e-12, "Re");
+    check(lagging.im, 4.0 / 17.0, 1e-12, "Im");
+
+    // a bypass equal to the output capacitance doubles the differential admittance
+    let bypassed = OutputLoop { bypass_capacitance: 0.5e-12, ..loop_outputs(Complex::new(0.0, 0.0)) };
+    check(passed(bypassed.common_mode_ratio(20e6), "bypass").re, 2.0, 1e-12, "bypass");
+
+    // legs and the load conduct in the differential mode only: 2/R of the load and 1/R of a leg
+    let omega_c = 2.0 * std::f64::consts::PI * 20e6 * 0.5e-12;
+    let loaded = OutputLoop { leg_ohms: 1.0 / omega_c, differential_ohms: 2.0 / omega_c, ..loop_outputs(Complex::new(0.0, 0.0)) };
+    let ratio = passed(loaded.common_mode_ratio(20e6), "legs");
+    check(ratio.re, 1.0, 1e-12, "Re with legs");
+    check(ratio.im, -2.0, 1e-12, "Im with legs");
+}
+
+#[test]
+fn garbled_output_loop_fails() {
+    let base = loop_outputs(Complex::new(4.0, -1.0));
+    positive_guard("output capacitance", 1e-21, |capacitance| OutputLoop { capacitance, ..base }.common_mode_ratio(20e6));
+    zero_or_more_guard("output conductance", 1e-12, |conductance| OutputLoop { conductance, ..base }.common_mode_ratio(20e6));
+    zero_or_more_guard("bypass capacitance", 1e-21, |bypass_capacitance| OutputLoop { bypass_capacitance, ..base }.common_mode_ratio(20e6));
+    positive_guard("frequency", 1e-3, |hertz| base.common_mode_ratio(hertz));
+    for ohms in [0.0, -1.0, f64::NAN] {
+        refused_by(OutputLoop { leg_ohms: ohms, ..base }.common_mode_ratio(20e6), "sense leg");
+        refused_by(OutputLoop { differential_ohms: ohms, ..base }.common_mode_ratio(20e6), "differential load");
+    }
+    passed(OutputLoop { leg_ohms: 1e-3, ..base }.common_mode_ratio(20e6), "small leg");
+    refused_by(OutputLoop { cmfb_loop: Complex::new(f64::NAN, 0.0), ..base }.common_mode_ratio(20e6), "CMFB loop gain");
+    // T = -1 leaves the common mode without any admittance
+    refused_by(OutputLoop { cmfb_loop: Complex::new(-1.0, 0.0), ..base }.common_mode_ratio(20e6), "common-mode admittance");
+}
+
+#[test]
+fn quadrature_phase_by_hand() {
+    // (10 + j10) uS times (0.1 + j0.2) is (-1 + j3) uS; 3 uS x 4 kOhm / 0.3 = 0.04 rad
+    let y = Complex::new(10e-6, 10e-6);
+    let degrees = passed(theory::phase_quadrature_deg(y, 4e3, 0.3, Complex::new(0.1, 0.2)), "phase");
+    check(degrees, 0.04f64.to_degrees(), 1e-12, "quadrature");
+    // the conjugate ratio gives (3 - j1) uS, a third of it
+    let conjugate = passed(theory::phase_quadrature_deg(y, 4e3, 0.3, Complex::new(0.1, -0.2)), "conjugate");
+    check(conjugate, (0.04f64 / 3.0).to_degrees(), 1e-12, "conjugate");
+    // the sign of f does not matter, and f at its ends passes
+    check(passed(theory::phase_quadrature_deg(y, 4e3, -0.3, Complex::new(0.1, 0.2)), "f < 0"), degrees, 1e-12, "f < 0");
+    for edge in [1.0, -1.0] {
+        passed(theory::phase_quadrature_deg(y, 4e3, edge, Complex::new(0.1, 0.2)), "f at an end");
+    }
+    for outside in [1.0 + f64::EPSILON, -1.0 - f64::EPSILON] {
+        refused(theory::phase_quadrature_deg(y, 4e3, outside, Complex::new(0.1, 0.2)), "outside -1 to 1");
+    }
+    refused(theory::phase_quadrature_deg(y, 4e3, 0.0, Complex::new(0.1, 0.2)), "fraction f is 0");
+    refused_by(theory::phase_quadrature_deg(y, 4e3, f64::NAN, Complex::new(0.1, 0.2)), "fraction f");
+    positive_guard("R", 1e-6, |ohms| theory::phase_quadrature_deg(y, ohms, 0.3, Complex::new(0.1, 0.2)));
+    refused_by(theory::phase_quadrature_deg(Complex::new(f64::NAN, 0.0), 4e3, 0.3, Complex::new(0.1, 0.2)), "X1 admittance");
+    refused_by(theory::phase_quadrature_deg(y, 4e3, 0.3, Complex::new(0.1, f64::INFINITY)), "common-mode ratio");
+}
+
+#[test]
+fn complex_budget_matches_its_parts() {
+    let point = SinkPoint { gm: 1.571e-3, gds: 19.12e-6, gmb: 0.335e-3, r12: 499.3, boost_gain: 0.0 };
+    let gain = Complex::polar(2.2, -145.0);
+    let outputs = OutputLoop { conductance: 18e-6, bypass_capacitance: 215e-15, leg_ohms: 218e3, differential_ohms: 1e6, ..loop_outputs(Complex::polar(4.3, -89.0)) };
+    let whole = passed(theory::phase_budget_complex(&point, gain, 70e-15, &outputs, 3994.5, 19.0 / 63.0, 20e6), "budget");
+    let y = theory::x1_admittance(70e-15, theory::sink_impedance(&point, gain).unwrap(), 20e6).unwrap();
+    let parts = theory::phase_quadrature_deg(y, 3994.5, 19.0 / 63.0, outputs.common_mode_ratio(20e6).unwrap()).unwrap();
+    check(whole, parts, 1e-12, "budget against its parts");
+    assert!((1.0..5.0).contains(&whole), "{whole} deg");
+}
+
+// leak over temperature
+
+fn leak_point(celsius: f64, boost_gain: f64) -> LeakPoint {
+    LeakPoint { celsius, sink: sink(boost_gain), r: 4e3 }
+}
+
+#[test]
+fn leak_at_three_temperatures_by_hand() {
+    // A = 100: Ro1 = 16.393 k + 500 + 16.393 k x 500 x 1.14e-3 x 101 = 960.66 kOhm, and at code 63 the leak is R/Ro1
+    let report = passed(theory::leak_over_temperature(&[leak_point(27.0, 100.0)], 63), "one point");
+    check(report.leaks[0].1, 4e3 / 960_663.0, 1e-5, "leak at A = 100");
+    assert_eq!(report.drift, 0.0);
+
+    // at code 41 it is 63/19 times more
+    let bottom = passed(theory::leak_over_temperature(&[leak_point(27.0, 100.0)], 41), "code 41");
+    check(bottom.leaks[0].1, 4e3 / 960_663.0 * 63.0 / 19.0, 1e-5, "leak at code 41");
+
+    // the largest move from 27 C, whichever side and order it comes in
+    let hot = leak_point(125.0, 50.0);
+    let cold = leak_point(-40.0, 120.0);
+    let room = leak_point(27.0, 100.0);
+    let leak = |point: LeakPoint| theory::cmos_dgm_at_code(4e3, theory::sink_ro1(&point.sink).unwrap(), 63).unwrap();
+    let expected = (leak(hot) - leak(room)).abs().max((leak(cold) - leak(room)).abs());
+    check(expected, leak(hot) - leak(room), 1e-12, "the hot point moves most");
+    for order in [[cold, room, hot], [hot, room, cold], [room, hot, cold]] {
+        let report = passed(theory::leak_over_temperature(&order, 63), "three points");
+        check(report.drift, expected, 1e-12, "drift");
+        assert_eq!(report.leaks.iter().map(|(celsius, _)| *celsius).collect::<Vec<_>>(), order.iter().map(|p| p.celsius).collect::<Vec<_>>());
+    }
+    let swapped = [leak_point(-40.0, 50.0), room, leak_point(125.0, 120.0)];
+    check(passed(theory::leak_over_temperature(&swapped, 63), "swapped").drift, expected, 1e-12, "drift with the cold point worst");
+
+    // the drift limit, either side of the figure
+    let report = theory::leak_over_temperature(&[cold, room, hot], 63).unwrap();
+    passed(report.check_drift(report.drift * (1.0 + 1e-9)), "just above the drift");
+    passed(report.check_drift(report.drift), "at the drift");
+    refused(report.check_drift(report.drift * (1.0 - 1e-9)), "more than");
+    positive_guard("drift limit", 1.0, |limit| report.check_drift(limit));
+}
+
+#[test]
+fn garbled_leak_points_fail() {
+    let room = leak_point(27.0, 100.0);
+    refused(theory::leak_over_temperature(&[leak_point(125.0, 50.0)], 41), "needs a point at 27 C");
+    refused(theory::leak_over_temperature(&[], 41), "needs a point at 27 C");
+    refused(theory::leak_over_temperature(&[room, leak_point(27.0, 90.0)], 41), "given twice");
+    passed(theory::leak_over_temperature(&[room, leak_point(175.0, 50.0), leak_point(-60.0, 120.0)], 41), "ends of the models");
+    for outside in [175.0 + 1e-9, -60.0 - 1e-9] {
+        refused(theory::leak_over_temperature(&[room, leak_point(outside, 50.0)], 41), "outside the models' range");
+    }
+    refused_by(theory::leak_over_temperature(&[room, leak_point(f64::NAN, 50.0)], 41), "temperature");
+    refused_by(theory::leak_over_temperature(&[LeakPoint { r: 0.0, ..room }], 41), "R");
+    refused_by(theory::leak_over_temperature(&[LeakPoint { r: -4e3, ..room }], 41), "R");
+    refused_by(theory::leak_over_temperature(&[LeakPoint { sink: SinkPoint { gds: 0.0, ..sink(100.0) }, ..room }], 41), "sink gds");
+    refused_by(theory::leak_over_temperature(&[LeakPoint { sink: sink(f64::NAN), ..room }], 41), "boost gain");
+    refused(theory::leak_over_temperature(&[room], 64), "outside 0 to 63");
 }
