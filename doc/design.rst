@@ -598,137 +598,14 @@ total includes the coupling to other nets, and the part to the rails and substra
      - 102 fF
      - 11.8 fF
 
-The extractor gives each follower's p-well only the area term of its junction to the deep n-well, 120 aF/um²
-or 5.9 fF, while the kit's pw2dn diode model gives 21 fF at tt with X1 at 0.42 V, 25 fF at slow_hot and
-17 fF at fast_cold (``doc/runs/follower_well.sp``). The theory's budget at tt and code 41 takes the devices'
-39 fF on X1 (see "The budget against the phase bench") and 0 for the well and the wiring, and gives 1.52
-degrees. With the well at the kit model's 21 fF and the 32 fF of the parts' wiring on X1 (the followers'
-without their well term, the sink pair, R and the OTA input) it gives 2.10 degrees, and at slow_hot, with
-25 fF and the corner's R and CMFB, 3.21 degrees (``doc/runs/phase_budget/phase_budget``, run with those
-inputs). The bench read 1.38 and 1.48 times the budget on the schematic, so the row keeps room after
-extraction, but the top level's own wiring between the parts is still to come. The folding nodes carry
-about 139 fF of wiring from the three parts, most of it in the rows, where half is coupling to OUTP and
-OUTN; the theory's budget has no term for F1.
-
-Current sinks
-~~~~~~~~~~~~~
-
-Each sink is 48 um wide and 0.5 um long, drawn as six islands of two 4 um fingers. It was 32/1 at first,
-but the slow corner left a 32/1 device out of saturation at X1 = REF - 0.2 V, and the shorter device has
-0.12 V of Vdsat there. An island is source,
-gate, drain, gate, source, so the drain, which later sits on X1 or X2, has one diffusion per island and the
-least capacitance. The two devices are placed ABBA in the first row and BAAB in the second, with a dummy
-island at each end of each row, so they share one centroid in both directions. Gates, sources and drains
-leave on met2 tracks above and below each row, and the tracks of the two rows are joined on met3 outside
-the ring, where the ports are.
-
-The run ``doc/runs/sink_op.sp`` (ngspice, tt, 27 C, one 32/1 device, the first size, at 0.2 V of drain
-voltage, which is X1 at its negative peak less the drop on R12) gave the operating point that the plan's
-headroom table needed:
-
-.. list-table::
-   :header-rows: 1
-
-   * - quantity
-     - value at I0 = 100 uA
-   * - VGS
-     - 0.737 V
-   * - Vdsat
-     - 0.151 V
-   * - gm
-     - 1.14 mS
-   * - gds
-     - 61 uS
-
-The unboosted output resistance at that point is only about 16 kOhm, so the sink's boost loop has to supply
-nearly all of Ro1. That is the reason for the boost amplifiers, and the theory module will take these
-figures from the operating point at every corner.
-
-Fold sources
-~~~~~~~~~~~~
-
-Each fold source is 128 um wide and 1 um long, drawn as eight islands of two 8 um fingers, ABBA and BAAB
-on two rows with dummy islands tied to VDD, inside an n-tap ring to VDD. One n-well covers the ring and
-every island, so the ring is the body contact of both devices. The two gates share one track, because
-both sources take the same bias.
-
-The run ``doc/runs/fold_op.sp`` (ngspice, one 128/1 device at IF = 170 uA and 0.35 V of source-drain
-voltage, which is the fold-source margin of the headroom table) gives:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - VSG
-     - Vdsat
-     - gm
-     - gds
-   * - tt, 27 C
-     - 1.21 V
-     - 0.19 V
-     - 1.59 mS
-     - 17 uS
-   * - ss, 125 C
-     - 1.09 V
-     - 0.22 V
-     - 1.32 mS
-     - 22 uS
-
-SKY130's pfet_01v8 has a large threshold, so the source needs about 1.2 V of VSG even at this width.
-The 0.22 V of Vdsat at the slow and hot corner fits inside the 0.3 V of fold-source margin. These sizes
-will change with the schematic of the whole converter, and the generator redraws the cell from them.
-
-Degeneration resistor
-~~~~~~~~~~~~~~~~~~~~~
-
-R is 4 kOhm as four 1 kOhm units of ``sky130_fd_pr__res_high_po_2p85`` in series. The strips used to be
-res_xhigh_po, but that model's voltage term (bp2 = -0.1228) takes its resistance to zero and below at large
-voltages, and ngspice's DC solver settled on false operating points through it. res_high_po is a plain
-linear resistor of 325 Ohm per square with a single head resistor. The generator finds the unit's marker
-length l from the model's own terms, which are kept in the ``[resistor]`` table of ``kits/sky130.toml``::
-
-    weff = w - 0.001 - 0.0672 max(0.69 - w, 0)
-    R    = 325 (l + 0.247) / weff + 345.8312 / (weff + 0.1558)
-
-For 1 kOhm at w = 2.85 um this gives l = 7.51 um, with 884.9 Ohm of body and 115.1 Ohm of head. The test
-``strip_formula_agrees_with_the_kit_model`` checks the formula against ngspice on the kit's model at three
-widths, driven with 10 mV. Note that ngspice gives 998.6 Ohm for the unit at 27 C, because the body's
-temperature terms are referred to 30 C, and we leave that 0.14 % alone. Only the total value of R sets gm,
-so the 2.85 um width keeps the strip at a moderate length with a small share of head resistance. A 1 kOhm
-unit narrower than 0.69 um would need a body shorter than the 0.51 um that the extractor accepts.
-
-Each strip is drawn by our own code with the layers below. Magic reads a strip as res_high_po (its
-``xhrpoly`` type) where poly, POLYRES, RPM, PSDM and NPC overlap, and the KLayout LVS deck does the same
-with poly, POLYRES, PSDM and RPM.
-
-.. list-table::
-   :header-rows: 1
-
-   * - layer
-     - GDS
-     - drawn
-   * - poly
-     - 66/20
-     - the strip, 2.85 um wide, with a 2.08 um head at each end
-   * - POLYRES
-     - 66/13
-     - over the body only, as long as l
-   * - licon
-     - 66/44
-     - 2.0 x 0.19 um slots in each head, as Magic writes them
-   * - NPC
-     - 95/20
-     - 0.095 um around each strip's poly
-   * - PSDM
-     - 94/20
-     - fills the inside of the tap ring
-   * - RPM
-     - 86/20
-     - one rectangle 0.2 um around all strips (res_xhigh_po took URPM, 79/20)
-
-The heads are 2.08 um of contacted poly beyond the marker, because Magic's contact area is 2.16 um long and
-its POLYRES reaches 0.08 um into it. The dummies have both heads tied to the ring on li1, so they carry no
-current and the sign-off's comparison drops them. The cell is 21.47 x 13.74 um.
+The extractor gives each follower's p-well only 120 aF/um² of area capacitance to the deep n-well, 5.9 fF,
+while the kit's pw2dn diode model gives 21.4 fF at tt with X1 at 0.42 V, 27.1 fF at slow_hot and 15.8 fF at
+fast_cold. The phase bench therefore adds the kit's diode of the drawn well on X1 and X2 and takes the
+extracted 5.9 fF back out (see "Source followers"). With it the extracted phase error at code 41 is 2.60,
+4.20 and 1.70 degrees at tt, slow_hot and fast_cold, against 3.09, 4.52 and 2.24 degrees without it
+(``doc/runs/theory_extracted``, commits 2e51935 and 3364623). The junction lowers the figure, which the
+budget does not explain. The folding nodes carry about 139 fF of wiring from the three parts, most of it in
+the rows, where half is coupling to OUTP and OUTN; the theory's budget has no term for F1.
 
 Source followers
 ~~~~~~~~~~~~~~~~
@@ -772,6 +649,13 @@ point (``doc/runs/follower_well.sp``, X at 0.42 V):
    * - ff, -40 C, 1.98 V
      - 16.9 fF
      - 23.7 fF
+
+Each well is the island's 2.44 x 10 um of diffusion with the 0.485 um gate head above it, grown on every
+side by 0.27 um to the p-tap ring, 0.41 um of ring and 0.13 um to the n-well, so 4.06 x 12.105 um, 49.146 um²
+and 32.33 um of edge. The phase bench hangs the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` of that
+size between each of X1 and X2 and VDD, with -5.898 fF beside it for the 120 aF/um² that the extraction
+already holds. A diode of the perimeter alone would leave 3 to 10 fF out, because the model's area term at
+the point (184 to 322 aF/um² over the corners) is well above the extractor's figure.
 
 The pex netlist of the cell gives these wiring capacitances for one side (the other is equal):
 
@@ -917,8 +801,8 @@ view back with lef21.
 Theory
 ------
 
-The module ``theory`` holds the hand arithmetic that the benches will be compared with: the Δgm leak, the
-phase budget at 20 MHz, the headroom stack and R over temperature. Every function takes plain figures in SI
+The module ``theory`` holds the hand arithmetic that the benches are compared with: the Δgm leak and its
+move over temperature, the phase budget at 20 MHz, the headroom stack and R over temperature. Every function takes plain figures in SI
 units, so the same code serves the reference sizing now and operating-point data from ngspice later. A zero
 or negative resistance, a code outside 0 to 63 or f = 0 returns an error. The tests in ``tests/theory.rs``
 reproduce the figures in the table at the end of this section.
@@ -943,30 +827,63 @@ where A is the boost amplifier's DC gain. The gate draws no current, so unlike t
 R12 above its grounded body. With the figures of ``doc/runs/sink_op.sp`` (gmb left out) the unboosted sink
 gives 26 kOhm, and A must be at least 104 for the 1 MOhm that the trim needs at 27 C.
 
+``theory::leak_over_temperature`` gives the leak at each temperature from the sink's point and R there, and
+its largest move from 27 C, which ``check_drift`` holds to the 0.25 % that a trim found at room temperature
+allows. On the extracted converter at tt and code 41 (``doc/runs/theory_extracted``, commit 2e51935) it
+compares with the dgm bench's raw figure as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - boost gain
+     - theory
+     - dgm raw
+   * - -40 C
+     - 20040
+     - 0.001469 %
+     - 0.001492 %
+   * - 27 C
+     - 17516
+     - 0.001843 %
+     - 0.001869 %
+   * - 125 C
+     - 12093
+     - 0.003075 %
+     - 0.003108 %
+
+The leak moves by 0.0012 % over the range.
+
 Phase budget
 ~~~~~~~~~~~~
 
-The phase error at 20 MHz is ``|Y_X1| R / |f|`` times ``|Z_cm/Z_dm|``, in radians. Y_X1 adds j2πf0 C_X1, where
-C_X1 sums the follower source, its own p-well, the sink drain, the OTA input gate and the wiring, to the
-conductance of the unboosted sink. We model the CMFB as one pole, a conductance 2π fu C that only the common
-mode sees, so its loop gain falls to one at fu. The output capacitance then cancels and::
+The phase error at 20 MHz is the quadrature part of ``Y_X1 R / |f| × Z_cm/Z_dm``, in radians
+(``theory::phase_budget_complex``). The in-phase part only scales both outputs alike. Y_X1 adds j2πf0 C_X1, the
+capacitance from X1 to nodes that stay still at 20 MHz (the sink's drain, the wiring to the rails and the
+follower's well), to the admittance of the driven sink with its boost amplifier's complex gain A at 20 MHz::
 
-    |Z_cm/Z_dm| = 1 / sqrt(1 + (fu/f0)²)
+    Z_sink = ro + R12 + ro R12 (gm (1 + A) + gmb)
 
-which is 0.196 for fu = 100 MHz at 20 MHz. Half of any resistor between the outputs is seen by the
-differential mode only, and 1 MOhm moves the ratio by less than 0.1 %.
+The boost loop still acts at 20 MHz, with a gain of about 2.2 and 144 to 148 degrees of lag, so the sink is
+neither its DC Ro1 nor unboosted. The outputs are modelled with the CMFB's return ratio T at 20 MHz, cut at
+the sense node. The sense node is a virtual ground for the differential mode, so each sense leg and its
+bypass load that mode only::
+
+    Z_cm/Z_dm = (Y_out + 1/R_leg + 2/R_load + j2πf0 C_b) / (Y_out (1 + T))
+
+where Y_out is each output's own capacitance and conductance. The first form of the budget multiplied
+magnitudes, took the sink as unboosted and the CMFB as one pole, and read 0.67 to 0.76 of the bench on the
+schematic of commit 2da73c2 (``doc/runs/phase_budget/``). Those functions (``phase_budget``) are kept for the
+plan's example.
 
 The budget against the phase bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``doc/runs/phase_budget/`` compares ``theory::phase_budget`` with the phase bench at code 41, at each corner
-of the specification (``run.sh``, on the schematic of commit 2da73c2). One deck runs the converter at the
-bench's conditions with a 0 V source on every terminal of X1, X2, F1 and F2, so that it gives the bench's own
-figure and, from the same operating point, the inputs of the budget: the capacitance from X1 to nodes that
-stay still at 20 MHz (the sink's drain and the OTA gate's overlap to its drain), the unboosted sink from its
-gm, gds and gmbs with the corner's R12, the corner's R from a 1 kHz point, and the CMFB's unity-gain
-frequency from a Tian probe at the sense node. The theory figure comes from the Rust function itself, and a
-copy of the formula in the script checks it.
+``doc/runs/theory_extracted/`` compares the budget with the sign-off's phase bench on the extracted converter
+at code 41, with the follower wells' junction in the bench (commit 2e51935). A probe copy of the bench run
+gives the budget's inputs: the sink's gm, gds, gmbs and drain capacitances from the operating point, A from
+the bench run, R from a 1 kHz run, T from a Tian cut at the sense node, and each output's own admittance from
+a differential injection less the legs, the bypasses and the load.
 
 .. list-table::
    :header-rows: 1
@@ -974,44 +891,39 @@ copy of the formula in the script checks it.
    * - corner
      - C_X1
      - R
-     - CMFB unity gain
-     - \|Y_X1\| theory, AC
-     - \|Z_cm/Z_dm\| theory, AC
-     - phase theory, bench
+     - A at 20 MHz
+     - T at 20 MHz
+     - budget, bench
+     - ratio
    * - tt
-     - 39 fF
+     - 73.6 fF
      - 3.99 kOhm
-     - 107 MHz
-     - 10.9, 21.6 uS
-     - 0.18, 0.24
-     - 1.52, 2.10 degrees
+     - 2.21 at -146 degrees
+     - 4.34 at -89 degrees
+     - 2.89, 2.60 degrees
+     - 1.11
    * - slow_hot
-     - 44 fF
+     - 83.5 fF
      - 4.77 kOhm
-     - 83 MHz
-     - 9.9, 20.6 uS
-     - 0.24, 0.30
-     - 2.11, 3.13 degrees
+     - 2.29 at -148 degrees
+     - 3.42 at -92 degrees
+     - 4.46, 4.20 degrees
+     - 1.06
    * - fast_cold
-     - 35 fF
+     - 64.0 fF
      - 3.34 kOhm
-     - 134 MHz
-     - 12.6, 23.2 uS
-     - 0.15, 0.20
-     - 1.18, 1.55 degrees
+     - 2.20 at -144 degrees
+     - 5.25 at -87 degrees
+     - 2.03, 1.70 degrees
+     - 1.19
 
-The budget reads 0.67 to 0.76 of the bench, and it is low for two reasons. The boost amplifier still has a
-gain of about 2.2 at 20 MHz, with about -138 degrees of phase, so the driven sink looks like about 137 kOhm
-in parallel with 130 to 150 fF rather than like its unboosted 85 to 120 kOhm. That is where most of the AC
-admittance of X1 comes from (18.7 of 21.6 uS at tt), and the plan's premise that the boost loop no longer acts
-at 20 MHz does not hold. The one-pole CMFB also gives a common-mode ratio 20 to 30 % below the measured one.
-Against that, the formula multiplies magnitudes, while the measured Z_cm/Z_dm has about 70 degrees of phase,
-so only part of the common mode turns into phase error. With the AC admittance and ratio the formula gives
-3.9 degrees at tt in magnitude and 2.5 degrees with the phases kept, against the bench's 2.1. The deck also
-splits the bench figure by the current that leaves each node (``summary.txt`` of each corner): at tt the
-driven sink gives 2.3 degrees and the fold sources and follower gates on F1 and F2 nearly cancel. The bench
-figure in this deck differs from the sign-off run's by 0.05 degrees at fast_cold (1.55 against 1.50 degrees),
-and we have not traced why.
+The budget's Z_cm/Z_dm is 0.27 at tt against 0.34 measured, and its Y_X1 is 25.6 uS against 22.5 uS for the
+sink and the OTA gate in the run, so the two errors partly cancel. The wiring from X1 to nets that move with
+the signal (9.4 fF to the sink's source, 6.1 fF to F1, 2.6 fF to the sink's gate) is left out. The probe
+copy's 0 V sources on X1 and X2 shift the operating point of F1 by about 0.9 mV and its own bench figure reads
+0.64 to 0.66 degrees above the sign-off's, so the extracted phase figure carries about that much uncertainty
+from a poorly conditioned operating point, whose cause is not traced. Against the probe copy's figure the
+budget reads 0.86 to 0.92.
 
 Headroom
 ~~~~~~~~

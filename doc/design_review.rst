@@ -148,10 +148,11 @@ the architecture plan.
        the bipolar one". The follower loops are sized for THD and gm droop.
      - The phase bench (``benches/phase.sp``, 3.1 degrees at most on the
        schematic) and its comparison with ``theory::phase_budget`` in
-       ``doc/runs/phase_budget/``. The budget reads 0.67 to 0.76 of the
-       bench, because the boost loop still acts at 20 MHz; held by
-       ``rigpair:review:phase_budget``. The extracted netlist waits for the
-       layout (``s2d_sky130:spec:phase_error``).
+       ``doc/runs/phase_budget/``. On the extracted converter with the
+       wells' junction the bench reads 2.60, 4.20 and 1.70 degrees at code
+       41, and ``theory::phase_budget_complex`` 1.11, 1.06 and 1.19 of it at
+       tt, slow_hot and fast_cold (``doc/runs/theory_extracted``, commit
+       2e51935).
    * - 10
      - The supply-ramp bench starts every node at VSS, so the CMFB is never
        started from the upper rail, where its PMOS sense pair is cut off.
@@ -241,8 +242,9 @@ the design description must follow from now on.
        node.
      - ``s2d_followers`` draws the two wells apart (LVS gives each body its
        own net, X1 and X2). The guard-ring check is held by
-       ``rigpair:check:guard_ring``, and the well junction that the
-       extraction reads short by ``rigpair:review:well_junction``.
+       ``rigpair:check:guard_ring``. The extraction reads the well junction
+       short (``rigpair:review:well_junction``), and the phase bench adds the
+       kit's diode of each drawn well (``doc/runs/theory_extracted``).
 
 
 Review of the changes
@@ -280,9 +282,11 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
        at most 0.4 %, and the theory module reports the leak at -40, 27 and
        125 °C and requires it to move by no more than 0.25 %.
      - The dgm bench's raw and held figures at every corner (built). The
-       boost amplifiers give Ro1 of 722 MOhm at tt (``tests/leak.rs`` on the flat schematic). The
-       theory module does not report the leak at -40, 27 and 125 °C yet. Held
-       by ``rigpair:review:leak_temperature``.
+       boost amplifiers give Ro1 of 722 MOhm at tt (``tests/leak.rs`` on the flat schematic).
+       ``theory::leak_over_temperature`` gives 0.001469, 0.001843 and
+       0.003075 % at -40, 27 and 125 °C, 0.985 to 0.989 of the dgm bench's
+       raw figure on the extracted converter (``doc/runs/theory_extracted``,
+       commit 2e51935).
    * - R2
      - At the top code one trim LSB moves dgm by only 0.04 %, so a held code
        up to 24 LSB wrong still passes there, and the top-code figure alone
@@ -318,9 +322,11 @@ and the cost of ``alterparam`` with ``reset`` (``alter_cost*.cir``).
        path crosses over at 60 MHz or more at the slow and hot corner.
      - The phase bench is built (3.1 degrees at most on the schematic, with
        the CMFB crossing over at 83 MHz at slow_hot) and compared with the
-       theory budget in ``doc/runs/phase_budget/``. The schematic has no
-       isolated well, so the extracted netlist decides this row. Held by
-       ``s2d_sky130:spec:phase_error`` and ``rigpair:review:well_junction``.
+       theory budget in ``doc/runs/phase_budget/``. On the extracted
+       converter the phase bench adds the kit's pw2dn diode of each drawn
+       well and reads 4.20 degrees at slow_hot and code 41
+       (``doc/runs/theory_extracted``, commit 2e51935); the extraction's own
+       shortfall stays as ``rigpair:review:well_junction``.
    * - R5
      - With the deep n-well at VDD, supply ripple reaches X1 through the well
        capacitance, about -28 dB input-referred at 20 MHz and -54 dB at
@@ -547,9 +553,9 @@ that choice, and the row says so.
      - The 206 fF bypasses add to the differential load at 20 MHz and raise the phase error by 16 to 18 %
        against 7 x 7 um caps (``gen_zratio.py`` and arithmetic).
      - minor
-     - Kept; the phase bench includes them (3.1 degrees at most). The theory's budget does not count
-       them yet.
-     - The phase bench, and ``rigpair:review:phase_budget``.
+     - Kept; the phase bench includes them, and ``theory::phase_budget_complex`` counts them in the
+       differential mode.
+     - The phase bench and the budget in ``doc/runs/theory_extracted`` (commit 2e51935).
    * - B7
      - The MIM bottom plate and 10 to 30 fF of wiring on the sense node leave the fast loop at 63 to
        160 MHz with 66 to 84 degrees of margin. The kit's MIM model has no bottom-plate parasitic.
