@@ -8,11 +8,11 @@ IHP SG13G2. Its architecture plan went through a design review by others
 before any of it was built, and this table follows each finding of that review
 to the test or run that covers it.
 
-On SKY130 the whole converter now exists as a schematic with every bench of the specification, the theory
-module, and three drawn cells (the sink pair, the fold-source pair and R as four res_high_po units), which
-pass drc, lvs, pex and lef in signoff. The converter's layout, the guard-ring check, the loop-gain and code
+On SKY130 the converter is laid out whole, and every bench of the specification runs on its extracted
+netlist at the three corners and in the 10 mismatch samples. The guard-ring check, the loop-gain and code
 sweep benches and all of SG13G2 are not built yet. Where the covering test or run is not built, the row says
-so and names the row of ``signoff/pending`` that holds it.
+so and names the row of ``signoff/pending`` that holds it. Rows written before the layout name runs on the
+schematic of their time.
 
 
 Review of the plan
