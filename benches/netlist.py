@@ -1,15 +1,40 @@
 """The converter's netlist as the benches see it: kit devices flattened under xdut, and the code logic told
-apart by the nets that its devices touch, since extraction renumbers the devices."""
+apart by the nets that its devices touch, since extraction renumbers the devices.
+
+An extraction with wire resistance splits a net into NET and pieces NET__*, joined by wire resistors. Each
+piece is read here as its whole net, so the code inputs, the rails and the ports keep their plain names.
+"""
 
 import re
 
 RAILS = {"VDD", "VSS"}
 CODE_PORT = re.compile(r"[GT]\d")
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet\w*|sg13_\w*mos\w*", re.IGNORECASE)
+PIECE = "__"
 
 
 class Garbled(Exception):
     pass
+
+
+def whole(node):
+    """The net that a node of the extraction belongs to: NET for NET or a piece NET__*."""
+    net = node.split(PIECE, 1)[0]
+    if not net:
+        raise Garbled(f"node '{node}' names a piece of no net")
+    return net
+
+
+def split_nets(text):
+    """The nets that an extraction with wire resistance split into pieces, from the nodes of every element."""
+    found = set()
+    for line in text.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0][0].upper() not in "XMRC":
+            continue
+        nodes = words[1:-1] if words[0][0].upper() in "XM" else words[1:3]
+        found |= {whole(node).upper() for node in nodes if PIECE in node}
+    return found
 
 
 def subcircuits(text):
@@ -43,7 +68,7 @@ def subcircuits(text):
             positional = [word for word in words[1:] if "=" not in word]
             if len(positional) < 2 or (head[0] == "M" and len(positional) != 5):
                 raise Garbled(f"'{line}' names no nodes and master")
-            current[1].append((head, [word.upper() for word in positional[:-1]], positional[-1]))
+            current[1].append((head, [whole(word).upper() for word in positional[:-1]], positional[-1]))
     if current is not None:
         raise Garbled("the netlist ends inside a subcircuit")
     return found
