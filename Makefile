@@ -4,7 +4,7 @@ CARGO ?= cargo
 RIGPAIR := target/debug/rigpair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs kits/*.toml)
 
-.PHONY: all views test misses signoff check update-views nodeset clean
+.PHONY: all views test misses signoff check update-views nodeset nodeset-rc clean
 
 all: views
 
@@ -43,6 +43,12 @@ nodeset: views
 	signoff extract signoff/s2d_$(KIT).toml s2d
 	python3 benches/nodeset.py build/extracted/s2d.spice > signoff/s2d_nodeset.spice.new
 	mv signoff/s2d_nodeset.spice.new signoff/s2d_nodeset.spice
+
+# The same from the extraction with wire resistance, for signoff/s2d_$(KIT)_rc.toml outside CI
+nodeset-rc: views
+	signoff extract signoff/s2d_$(KIT)_rc.toml s2d
+	python3 benches/nodeset.py build/extracted/s2d.spice > signoff/s2d_nodeset_rc.spice.new
+	mv signoff/s2d_nodeset_rc.spice.new signoff/s2d_nodeset_rc.spice
 
 clean:
 	rm -rf build target
