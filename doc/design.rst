@@ -610,6 +610,21 @@ extraction, but the top level's own wiring between the parts is still to come. T
 about 139 fF of wiring from the three parts, most of it in the rows, where half is coupling to OUTP and
 OUTN; the theory's budget has no term for F1.
 
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The benches run on the extraction with capacitances only. With wire resistance as well (``parasitics = "rc"``
+on ``s2d``, run outside CI on commit 95fcc4b at tt, as given in "Wire resistance on the converter"), no row of
+gm_high, dgm_trimmed and phase_error moves by more than a fifth of its distance to its nearest limit. gm falls
+by 4.1 % at both ends of the range, gm_high from 247.8 to 237.6 uS, which is a tenth of its margin.
+dgm_trimmed rises from 0.0019 to 0.018 % at the bottom code and from 0.0006 to 0.0054 % at the top code, with
+trim code 0 in both extractions. phase_error moves by under 0.04 degrees at either end.
+
+On the rc netlist Newton does not settle at the benches' vntol of 1 nV without a 1 pS shunt on every node,
+and ngspice's fallback to a transient operating point gives a false dgm. The rc configuration therefore
+carries the shunt. On the c netlist the same shunt leaves gm and phase as printed and moves dgm by under
+0.0001 %.
+
 Current sinks
 ~~~~~~~~~~~~~
 

@@ -53,6 +53,7 @@ headroom figures and the resistor models.
 | `make misses` | runs the listed misses, the ignored tests that each stand on a `rigpair:miss:` row of `signoff/pending`, and prints their results; their failures do not fail the build |
 | `make update-views` | copies the freshly built SPICE and LEF views over the committed ones in `views/` |
 | `make nodeset` | extracts the converter (`signoff extract`) and rewrites the benches' starting guesses, `signoff/s2d_nodeset.spice`, from the tt operating point of the extracted netlist under its names; run it after a change to the layout or to that point, since a guess on a net that the simulated netlist lacks fails the bench run |
+| `make nodeset-rc` | the same from the extraction with wire resistance, `signoff/s2d_nodeset_rc.spice`, for `signoff/s2d_sky130_rc.toml` |
 
 `make views` runs `target/debug/rigpair build --kit sky130 --out build/sky130`, which reads
 `designs/s2d/sky130.toml`. A kit that rigpair does not know, a missing sizes file or a garbled one ends the
@@ -74,6 +75,10 @@ The corner crossings outside CI (slow and cold, fast and hot at low supply, the 
 corners, and sf and fs) are in `signoff/s2d_sky130_crossings.toml`, which CI does not run. They run on the
 extracted netlist of the converter, as CI does, one bench at one crossing at a time, for example
 `signoff sim signoff/s2d_sky130_crossings.toml thd --corner slow_cold --samples 0` after `make views`.
+
+`signoff/s2d_sky130_rc.toml` is the CI configuration with wire resistance on `s2d`, also outside CI, with a
+1 pS shunt on every node so that Newton settles on that netlist. `doc/runs/rc` compares its gm, dgm and phase
+figures at tt with the CI extraction.
 
 ## Continuous integration
 
