@@ -611,6 +611,141 @@ extracted 5.9 fF back out (see "Source followers"). With it the extracted phase 
 budget does not explain. The folding nodes carry about 139 fF of wiring from the three parts, most of it in
 the rows, where half is coupling to OUTP and OUTN; the theory's budget has no term for F1.
 
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The benches run on the extraction with capacitances only. With wire resistance as well (``parasitics = "rc"``
+on ``s2d``, run outside CI on commit 95fcc4b at tt, as given in "Wire resistance on the converter"), no row of
+gm_high, dgm_trimmed and phase_error moves by more than a fifth of its distance to its nearest limit. gm falls
+by 4.1 % at both ends of the range, gm_high from 247.8 to 237.6 uS, which is a tenth of its margin.
+dgm_trimmed rises from 0.0019 to 0.018 % at the bottom code and from 0.0006 to 0.0054 % at the top code, with
+trim code 0 in both extractions. phase_error moves by under 0.04 degrees at either end.
+
+On the rc netlist Newton does not settle at the benches' vntol of 1 nV without a 1 pS shunt on every node,
+and ngspice's fallback to a transient operating point gives a false dgm. The rc configuration therefore
+carries the shunt. On the c netlist the same shunt leaves gm and phase as printed and moves dgm by under
+0.0001 %.
+
+Current sinks
+~~~~~~~~~~~~~
+
+Each sink is 48 um wide and 0.5 um long, drawn as six islands of two 4 um fingers. It was 32/1 at first,
+but the slow corner left a 32/1 device out of saturation at X1 = REF - 0.2 V, and the shorter device has
+0.12 V of Vdsat there. An island is source,
+gate, drain, gate, source, so the drain, which later sits on X1 or X2, has one diffusion per island and the
+least capacitance. The two devices are placed ABBA in the first row and BAAB in the second, with a dummy
+island at each end of each row, so they share one centroid in both directions. Gates, sources and drains
+leave on met2 tracks above and below each row, and the tracks of the two rows are joined on met3 outside
+the ring, where the ports are.
+
+The run ``doc/runs/sink_op.sp`` (ngspice, tt, 27 C, one 32/1 device, the first size, at 0.2 V of drain
+voltage, which is X1 at its negative peak less the drop on R12) gave the operating point that the plan's
+headroom table needed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value at I0 = 100 uA
+   * - VGS
+     - 0.737 V
+   * - Vdsat
+     - 0.151 V
+   * - gm
+     - 1.14 mS
+   * - gds
+     - 61 uS
+
+The unboosted output resistance at that point is only about 16 kOhm, so the sink's boost loop has to supply
+nearly all of Ro1. That is the reason for the boost amplifiers, and the theory module will take these
+figures from the operating point at every corner.
+
+Fold sources
+~~~~~~~~~~~~
+
+Each fold source is 128 um wide and 1 um long, drawn as eight islands of two 8 um fingers, ABBA and BAAB
+on two rows with dummy islands tied to VDD, inside an n-tap ring to VDD. One n-well covers the ring and
+every island, so the ring is the body contact of both devices. The two gates share one track, because
+both sources take the same bias.
+
+The run ``doc/runs/fold_op.sp`` (ngspice, one 128/1 device at IF = 170 uA and 0.35 V of source-drain
+voltage, which is the fold-source margin of the headroom table) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VSG
+     - Vdsat
+     - gm
+     - gds
+   * - tt, 27 C
+     - 1.21 V
+     - 0.19 V
+     - 1.59 mS
+     - 17 uS
+   * - ss, 125 C
+     - 1.09 V
+     - 0.22 V
+     - 1.32 mS
+     - 22 uS
+
+SKY130's pfet_01v8 has a large threshold, so the source needs about 1.2 V of VSG even at this width.
+The 0.22 V of Vdsat at the slow and hot corner fits inside the 0.3 V of fold-source margin. These sizes
+will change with the schematic of the whole converter, and the generator redraws the cell from them.
+
+Degeneration resistor
+~~~~~~~~~~~~~~~~~~~~~
+
+R is 4 kOhm as four 1 kOhm units of ``sky130_fd_pr__res_high_po_2p85`` in series. The strips used to be
+res_xhigh_po, but that model's voltage term (bp2 = -0.1228) takes its resistance to zero and below at large
+voltages, and ngspice's DC solver settled on false operating points through it. res_high_po is a plain
+linear resistor of 325 Ohm per square with a single head resistor. The generator finds the unit's marker
+length l from the model's own terms, which are kept in the ``[resistor]`` table of ``kits/sky130.toml``::
+
+    weff = w - 0.001 - 0.0672 max(0.69 - w, 0)
+    R    = 325 (l + 0.247) / weff + 345.8312 / (weff + 0.1558)
+
+For 1 kOhm at w = 2.85 um this gives l = 7.51 um, with 884.9 Ohm of body and 115.1 Ohm of head. The test
+``strip_formula_agrees_with_the_kit_model`` checks the formula against ngspice on the kit's model at three
+widths, driven with 10 mV. Note that ngspice gives 998.6 Ohm for the unit at 27 C, because the body's
+temperature terms are referred to 30 C, and we leave that 0.14 % alone. Only the total value of R sets gm,
+so the 2.85 um width keeps the strip at a moderate length with a small share of head resistance. A 1 kOhm
+unit narrower than 0.69 um would need a body shorter than the 0.51 um that the extractor accepts.
+
+Each strip is drawn by our own code with the layers below. Magic reads a strip as res_high_po (its
+``xhrpoly`` type) where poly, POLYRES, RPM, PSDM and NPC overlap, and the KLayout LVS deck does the same
+with poly, POLYRES, PSDM and RPM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - GDS
+     - drawn
+   * - poly
+     - 66/20
+     - the strip, 2.85 um wide, with a 2.08 um head at each end
+   * - POLYRES
+     - 66/13
+     - over the body only, as long as l
+   * - licon
+     - 66/44
+     - 2.0 x 0.19 um slots in each head, as Magic writes them
+   * - NPC
+     - 95/20
+     - 0.095 um around each strip's poly
+   * - PSDM
+     - 94/20
+     - fills the inside of the tap ring
+   * - RPM
+     - 86/20
+     - one rectangle 0.2 um around all strips (res_xhigh_po took URPM, 79/20)
+
+The heads are 2.08 um of contacted poly beyond the marker, because Magic's contact area is 2.16 um long and
+its POLYRES reaches 0.08 um into it. The dummies have both heads tied to the ring on li1, so they carry no
+current and the sign-off's comparison drops them. The cell is 21.47 x 13.74 um.
+
 Source followers
 ~~~~~~~~~~~~~~~~
 
