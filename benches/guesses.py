@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Fails a bench run whose log shows a starting guess on a net that the simulated netlist lacks."""
+"""Fails a bench run whose log shows a starting guess on a net that the simulated netlist lacks, or an
+operating point that ngspice found only by its transient fallback."""
 
 import os
 import sys
 
 IGNORED = "Nodeset on non-existent node"
+FALLBACK = "Transient op started"
 
 
 def main():
@@ -29,6 +31,11 @@ def main():
     missing = [line.split(IGNORED, 1)[1].strip(" -,") for line in text.splitlines() if IGNORED in line]
     if missing:
         print(f"guesses: {len(missing)} starting guesses name nets that the netlist lacks, first {missing[0]}; run make nodeset", file=sys.stderr)
+        return 1
+
+    # On the rc netlist this fallback settled on a false dgm, and the run still exits 0
+    if FALLBACK in text:
+        print(f"guesses: {log} shows an operating point from ngspice's transient fallback ('{FALLBACK}'), which is not trusted", file=sys.stderr)
         return 1
     return 0
 

@@ -1,4 +1,5 @@
-// benches/guesses.py fails a bench run whose starting guesses name a net that the netlist lacks.
+// benches/guesses.py fails a bench run whose starting guesses name a net that the netlist lacks, or whose
+// operating point came from ngspice's transient fallback.
 
 use std::fs;
 use std::path::Path;
@@ -60,4 +61,15 @@ fn refuses_a_missing_an_empty_and_a_foreign_log() {
     assert_refused(&guesses(&folder), "a log of no run", "holds no ngspice run");
     let run = Command::new("python3").arg(project().join("benches/guesses.py")).env_remove("SIGNOFF_DIR").output().unwrap();
     assert!(!run.status.success());
+}
+
+#[test]
+fn refuses_an_operating_point_from_the_transient_fallback() {
+    // ngspice prints these two lines when gmin and source stepping fail and the fallback takes over
+    let folder = run_with_guesses("guesses_fallback", &["xdut.mid"]);
+    let log = fs::read_to_string(folder.join("run.log")).unwrap();
+    let fallback = log.replacen("Circuit:", "Transient op started\nTransient op finished successfully\nCircuit:", 1);
+    assert_ne!(fallback, log);
+    fs::write(folder.join("run.log"), fallback).unwrap();
+    assert_refused(&guesses(&folder), "a transient fallback", "transient fallback");
 }
