@@ -619,7 +619,12 @@ on ``s2d``, run outside CI on commit 95fcc4b at tt, as given in "Wire resistance
 gm_high, dgm_trimmed and phase_error moves by more than a fifth of its distance to its nearest limit. gm falls
 by 4.1 % at both ends of the range, gm_high from 247.8 to 237.6 uS, which is a tenth of its margin.
 dgm_trimmed rises from 0.0019 to 0.018 % at the bottom code and from 0.0006 to 0.0054 % at the top code, with
-trim code 0 in both extractions. phase_error moves by under 0.04 degrees at either end.
+trim code 0 in both extractions. phase_error moved by under 0.04 degrees at either end before the phase
+bench added the follower wells' junction. With the junction (commit 97e4e2b, ``doc/runs/rc``) phase_error at
+the bottom code reads 1.07 degrees with wire resistance against 2.60 without, a move of 1.53 degrees, which
+is just over a fifth of its 7.4 degree margin. It moves down, so the CI figure is the higher one, but the
+cause is not traced, and ``rigpair:review:phase_conditioning`` holds it with the other unexplained moves of
+that figure.
 
 On the rc netlist Newton does not settle at the benches' vntol of 1 nV without a 1 pS shunt on every node,
 and ngspice's fallback to a transient operating point gives a false dgm. The rc configuration therefore

@@ -26,6 +26,20 @@ gm_high, so the tuning ratio stays at 3.316. The trim search finds code 0 at bot
 resistance, so dgm_trimmed equals the raw figure. With "rc" the raw error at the bottom code is g+ 71.622 uS
 against g- 71.635 uS, which is still well under one trim step.
 
+The phase bench gained the follower wells' junction (the kit's pw2dn diode of each drawn well, less the
+extracted area term) after these runs. With it, on commit 97e4e2b at tt, `signoff sim CONFIG phase --corner
+tt --samples 0 -j 2` gives these figures.
+
+| row | gm_end | c | rc | move | margin from c | move / margin |
+| --- | --- | --- | --- | --- | --- | --- |
+| phase_error | 0 | 2.5968 deg | 1.0680 deg | -1.529 deg | 7.40 deg (to 10) | 0.21 |
+| phase_error | 1 | 0.9269 deg | 0.3798 deg | -0.547 deg | 9.07 deg (to 10) | 0.06 |
+
+With the wells, phase_error at the bottom code moves by just over a fifth of its margin, and it moves down,
+so the CI extraction reads the higher error. Before the wells both extractions read about 3.07 degrees. The
+phase figure is sensitive to small changes on X1 and F1 (see "Parasitics on X1, X2, F1 and F2" in the design
+notes), and the cause of this move is not traced.
+
 | run | c | rc |
 | --- | --- | --- |
 | gm | 10.7 s | 31.1 s |
