@@ -834,12 +834,22 @@ fn route_supplies(board: &mut Board, columns: &BTreeMap<String, Rect>) -> Result
     // the lowest pair of finger heights on the riser that keeps clear of every finger placed so far
     let pitch = 2 * FINGER + kit.rule("met5.space");
     let clear = |y: Coord| contacts.iter().all(|(_, _, other)| (y - other).abs() >= pitch);
+    // the stacks' met4 landings also keep clear of the lines that cross the channel on met4
+    let (vdd_met4, vss_met4) = (board.foreign("VDD", "met4"), board.foreign("VSS", "met4"));
+    let pad = (kit.rule("via4.size") + 2 * kit.rule("via4.met4_enc")).max(LANDING);
+    let landed = |net: &str, foreign: &[Rect], x: Coord, y: Coord| board.free(net, "met4", &Rect::centred(x, y, pad, pad), foreign);
+    let landings_clear = |y: Coord| {
+        landed("VDD", &vdd_met4, vdd_column.cx(), y)
+            && landed("VDD", &vdd_met4, cmfb_vdd.cx(), y)
+            && landed("VSS", &vss_met4, vss_column.cx(), y + pitch)
+            && landed("VSS", &vss_met4, cmfb_vss.cx(), y + pitch)
+    };
     let lowest = (cmfb_vdd.y0 + 1000).max(vdd_column.y0 + 300).max(vss_column.y0 + 300 - pitch);
     let highest = (cmfb_vdd.y1 - 1000).min(vdd_column.y1 - 300).min(vss_column.y1 - 300 - pitch);
     let vdd_y = (0..)
         .map(|step| lowest + step * 100)
         .take_while(|y| *y <= highest)
-        .find(|y| clear(*y) && clear(y + pitch))
+        .find(|y| clear(*y) && clear(y + pitch) && landings_clear(*y))
         .ok_or_else(|| Error("s2d: no room on the CMFB's VDD riser for the supply fingers".into()))?;
     let vss_y = vdd_y + pitch;
     on_met3(board, "VDD", vdd_column.cx(), vdd_y, &mut contacts);
