@@ -319,8 +319,8 @@ runs of the same ``signoff sim`` line on the schematic of commit 6c9ffc6.
    :header-rows: 1
 
    * - bench
-     - sf (slow NMOS, fast PMOS)
-     - fs (fast NMOS, slow PMOS)
+     - sf (NMOS fast, PMOS slow, as measured)
+     - fs (NMOS slow, PMOS fast, as measured)
    * - headroom (at least 0 mV)
      - 78 mV, the trim taps
      - -20.4 mV, OTA1's pair at IN = REF - 0.2 V (VDS 82 mV, Vdsat 102 mV)
@@ -878,6 +878,83 @@ did not move.
 
 The wiring to the rails on the sense node adds about 1.5 % to the overshoot of a VOCM step, by the rule of
 thumb in "Common-mode feedback". The capacitance to the outputs only adds to the bypasses.
+
+The stacks over NMOS diodes
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Four PMOS pairs sense a low level over NMOS diodes or loads: the CMFB's fast and slow pairs at the 0.55 V
+sense level, the follower OTAs' pairs at the input (0.22 V at the negative peak) and the bias amplifier's
+pair at REF. A pair stays saturated while::
+
+    V_in + VSG(pair) - VGS(load) >= Vdsat(pair)
+
+and its tail while VDD - V_in(high) - VSG(pair) >= Vdsat(tail). The first condition is tightest where the
+PMOS is fast and the NMOS slow, hot and at low supply. In the kit's fs section the NMOS is the slow device:
+at 125 C and 1.62 V the fast path's 1.6/0.5 diode needs 0.785 V at 10 uA against 0.714 V at sf, while the
+lvt 16/0.35 pair needs only 0.170 V of VSG against 0.420 V. The second condition is tightest at ss, -40 C
+and 1.62 V.
+
+At fs, 125 C and 1.62 V the hand calculation, with each device taken alone at its current under the
+sign-off's corner header, gives these margins. The bench figure is the worst device of the stack from
+``signoff sim signoff/s2d_sky130_crossings.toml headroom --corner fs_hot_low --samples 0`` on commit 699094f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stack
+     - V_in
+     - VSG
+     - VGS(load)
+     - Vdsat
+     - hand
+     - bench
+   * - CMFB fast, lvt 16/0.35 over 1.6/0.5 at 10 uA
+     - 0.55 V
+     - 0.170 V
+     - 0.785 V
+     - 0.112 V
+     - -176 mV
+     - -165 mV
+   * - CMFB slow, lvt 16/1.5, well on its tail
+     - 0.55 V
+     - 0.229 V
+     - 0.785 V
+     - 0.149 V
+     - -155 mV
+     - -150 mV
+   * - OTA, lvt 24/0.7 over 4/0.5 at 5 uA
+     - 0.22 V
+     - 0.356 V
+     - 0.641 V
+     - 0.109 V
+     - -174 mV
+     - -149 mV
+   * - bias amplifier, lvt 8/1 over 2/2 at 5 uA
+     - 0.42 V
+     - 0.457 V
+     - 0.762 V
+     - 0.187 V
+     - -72 mV
+     - -97 mV
+
+The bench reads the fast pair at 52 mV of VDS against 217 mV of Vdsat, with 0.31 V of VSG, because a pair in
+triode needs more gate drive for its current than the hand calculation's saturated device. The lvt
+threshold rises steeply with length (VSG - Vdsat of a 16 um pair at fs and 125 C is 0.06 V at 0.35 um and
+0.22 V at 0.7 um), and each doubling of an NMOS diode's width lowers its VGS there by 40 to 75 mV. A fast
+pair of 16/0.7 over loads and diodes of 3.2/0.5, the slow pair's well on VDD and a 8/1 bias mirror give
++57, +78 and +88 mV by hand and +59, +86 and +84 mV on the bench, and leave the tails at slow and cold with
+38 mV or more. Those sizes raise the overshoot of the VOCM step from 16 to 30 % at tt, though, and every
+variant tried so far stays above 21 % at tt or 25 % at fast_cold, so the converter keeps its present sizes
+until that is understood. The runs are in ``doc/runs/stack``.
+
+The OTA cannot be mended by sizes. Adding its two conditions gives::
+
+    VDD - Vdsat(tail) - VGS(mirror) - 0.4 V >= VSG(ss, -40 C, 0.62 V) - (VSG - Vdsat)(fs, 125 C, 0.22 V)
+
+where the left side is 1.62 - 0.219 - 0.641 - 0.4 = 0.360 V and the right side 0.727 - 0.247 = 0.480 V for the
+24/0.7 pair. No pair size closes 120 mV, and with the mirror and second stage at 16/0.5 and four times the
+VBP density the best pair still only reaches 0 mV. A folded first stage, whose pair drains sit on NMOS
+current sinks at about 0.15 V of Vdsat instead of a diode's 0.64 V, would leave 0.22 + 0.247 - 0.15 = 0.32 V.
 
 Ports in the LEF view
 ~~~~~~~~~~~~~~~~~~~~~
