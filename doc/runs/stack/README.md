@@ -101,6 +101,6 @@ positive peak. The tap device, whose gate is also at VSS, needs VSD >= F - |Vth|
 most about one PMOS threshold above VSS. Both conditions together ask for a PMOS threshold of about 0.73 V
 or more at every corner. The halves miss by 26.8 and 46.2 mV at slow_hot and slow_low_res
 before, and by 16.4 to 57.1 mV at sf_hot_low, fs_hot_low and fast_hot_low in attempt 1, and the tap by
-7.7 mV at fs_cold_high. The halves' size moves the tap node within that window but cannot open it where the threshold is lower, so this is an analysis
-and no attempt on their sizes was run. A mend needs the
+7.7 mV at fs_cold_high. The halves' size moves the tap node within that window but cannot open it where
+the threshold is lower, so this is an analysis and no attempt on their sizes was run. A mend needs the
 halves' gates or the tap's gate at a level other than VSS, which is a change of the rows' drivers.
