@@ -784,3 +784,37 @@ planned. The table gives what we did with each and the test or run that covers i
      - The row has the exit of the lvt row: analysis and three recorded attempts with res_xhigh_po, after
        which it may stand at a release, named in its notes.
      - ``rigpair:device:res_xhigh_po`` (Q9 above).
+
+Review of main at 3364623
+-------------------------
+
+A review of main at commit 3364623 ran the extracted converter at crossings that the specification's ranges
+allow and found one case. The fix is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Finding and case
+     - Severity
+     - What we did
+     - Test or run that covers it
+   * - 21
+     - At fs, 125 °C and 1.62 V the CMFB's fast pair keeps 52 mV of VDS against 217 mV of Vdsat (headroom
+       -165 mV), because its NMOS diode loads need 0.785 V of VGS there while the lvt pair's source sits
+       only about 0.29 V above the 0.55 V sense level. The converter then misses phase (21.3°), THD
+       (1.75 %), cm_error (44 to 80 mV in 5 of 10 samples) and start-up (23.6 mV). OTA1's pair falls into
+       triode the same way at fs, 27 °C and IN = REF - 0.2 V, and the trim halves leave saturation at
+       slow_hot and at ss, 125 °C with low R and C.
+     - major
+     - The stacks were worked by hand at every skew ("The stacks over NMOS diodes" in ``doc/design.rst``)
+       and three sizings were run. Wider NMOS loads, a 16/0.7 fast pair, the slow pair's well on VDD and
+       an 8/1 bias mirror bring the CMFB to +59 mV and the bias amplifier to +84 mV at the crossing, but
+       raise the VOCM step's overshoot to 21.9 to 30.3 % against 25 %, so none is adopted. OTA1's pair
+       needs a folded first stage, and the trim halves need a drive level other than VSS, both changes to
+       the architecture that are not reviewed or built yet. The crossings file holds sf and fs at 125 °C
+       and 1.62 V and at -40 °C and 1.98 V.
+     - ``doc/runs/stack`` (headroom at the three corners and every crossing, before and for each attempt);
+       held by ``rigpair:crossing:fs_hot_low`` and the other crossing rows, and by
+       ``s2d_sky130:goals:spec.headroom``. The crossing is not in CI yet.
