@@ -50,6 +50,7 @@ headroom figures and the resistor models.
 | --- | --- |
 | `make views` | builds the generator and writes `build/sky130/{gds,spice,lef}/CELL.*` for every cell |
 | `make check` | the test command: `cargo test`, then `make misses`, then `make views`, prints `signoff/pending`, and runs `signoff run signoff/s2d_sky130.toml` |
+| `signoff run signoff/s2d_sky130.toml -D form=full` | the sign-off with the long forms of the THD, step and start-up decks, for the datasheet; CI runs the short forms (`doc/runs/short_forms`) |
 | `make misses` | runs the listed misses, the ignored tests that each stand on a `rigpair:miss:` row of `signoff/pending`, and prints their results; their failures do not fail the build |
 | `make update-views` | copies the freshly built SPICE and LEF views over the committed ones in `views/` |
 | `make nodeset` | extracts the converter (`signoff extract`) and rewrites the benches' starting guesses, `signoff/s2d_nodeset.spice`, from the tt operating point of the extracted netlist under its names; run it after a change to the layout or to that point, since a guess on a net that the simulated netlist lacks fails the bench run |
@@ -86,8 +87,8 @@ figures at tt with the CI extraction.
 runs `make check`. It fails when the tests or the sign-off fail.
 
 We time CI from a fresh clone of main, with the shared lock beside it, an empty `HOME`, and the whole run
-held to two cores by `taskset -c` on the `bash .ci/run` that we start (cores 0 and 1 until 10393e2, cores 6
-and 7 for d790cea).
+held to two cores by `taskset -c` on the `bash .ci/run` that we start (cores 0 and 1, except cores 6 and 7
+for d790cea).
 
 | run | wall time | of which |
 | --- | --- | --- |
@@ -96,12 +97,28 @@ and 7 for d790cea).
 | `.ci/run` on commit d790cea, two cores | 22 min 3 s | build and `cargo test` about 1.5 min, `signoff run` about 20.5 min: the benches 1073 s, the two faults 125 s, drc, lvs and pex of the ten drawn cells 36 s |
 | `.ci/run` on commit c0b50b7, two cores | 18 min 12 s | `signoff run` about 16 min: the benches 881 s, the two faults 99 s; the listed misses and the new bench tests add under a minute to `cargo test` |
 | `.ci/run` on commit 93dfa9f, two cores | 20 min 48 s | every row judged on the extracted converter: `signoff run` about 19.5 min, the benches 1013 s (about 80 runs), the two faults 116 s, drc of the eleven cells 26 s and lvs and pex 35 s each |
+| `.ci/run` on commit 3364623, two cores | 13 min 49 s | the same benches on a quieter machine: the benches 641 s, the two faults 96 s, drc 20 s, lvs and pex 27 s each |
+| `.ci/run` on commit c38d002, two cores | 13 min 31 s | the short bench forms, and the mismatch rows also at the corners: build and `cargo test` about 2 min, the benches 592 s (79 runs), the two faults 101 s, drc 28 s, lvs and pex 33 s each |
 
-The benches come to about 80 ngspice runs of the whole converter at the three corners and in the 10
-mismatch samples, most of them 15 to 70 s on one core. The run of d790cea shared the machine with a second
-CI run on two other cores for part of its time. The budget of about 33 minutes of wall time for both kits no
-longer holds once SG13G2 doubles the benches, so the extracted benches of the next issues will need fewer
-runs or shorter transients to stay within the hour.
+The benches of the run on c38d002 took these times, summed over their runs on one core each. Other work ran
+on the machine's other six cores at the time, so a quiet machine is somewhat faster.
+
+| bench | runs | time | longest run |
+| --- | --- | --- | --- |
+| dgm | 26 | 339 s | 82 s (slow_hot) |
+| step | 6 | 290 s | 55 s |
+| thd | 6 | 119 s | 24 s |
+| cm | 13 | 113 s | 15 s |
+| startup | 3 | 111 s | 41 s |
+| gm | 13 | 73 s | 18 s |
+| headroom | 3 | 30 s | 13 s |
+| phase | 6 | 25 s | 5 s |
+| noise | 3 | 25 s | 11 s |
+| all | 79 | 1123 s | |
+
+The same benches took 1238 s on 3364623 before the short forms. The dgm runs at slow_hot are the longest,
+because the tt guesses are far from that corner's operating point and every DC sweep steps gmin. With
+SKY130 at about 14 minutes on two cores, SG13G2 has about 45 minutes of the hour.
 
 ## Crates
 
