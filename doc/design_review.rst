@@ -133,7 +133,9 @@ the architecture plan.
        to the datasheet. The budget counts runs, and the first issue measures
        a whole CI run held to two cores.
      - A CI run timed with the process held to two cores. The README records
-       it.
+       it: 13 min 31 s for SKY130 on commit c38d002, with the benches in their
+       short form (``doc/runs/short_forms``) and every row judged after
+       extraction.
    * - 9
      - The phase budget treated the finite gain of the grounded loop as a loss
        on one side. All of the signal current passes the grounded follower, so
