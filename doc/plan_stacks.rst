@@ -1,0 +1,78 @@
+Change to the plan: the input stacks at the skewed crossings
+=============================================================
+
+On SKY130 four PMOS pairs of the converter sense a low level over NMOS diodes or loads: the CMFB's fast and
+slow pairs at the 0.55 V sense level, the follower OTAs' pairs at the input (0.22 V at the negative peak,
+0.62 V at the positive one) and the bias amplifier's pair at REF (0.42 V). All four are pfet_01v8_lvt,
+because at ss, -40 °C and 1.62 V a pfet_01v8 pair needs over 1 V of VSG. A pair stays saturated while::
+
+    V_in + VSG(pair) - VGS(load) >= Vdsat(pair)
+
+This is tightest at fs, 125 °C and 1.62 V, where the kit's fs section makes the NMOS slow and the PMOS fast.
+There the extracted converter misses headroom by up to 165 mV (the CMFB's fast pair) and misses phase,
+THD, cm_error and start-up. The trim halves leave saturation at ss, 125 °C and 1.62 V as well. This change
+covers the follower OTAs, the CMFB and the trim drivers. The bias amplifier's pair is mended by sizes alone
+(an 8/1 NMOS mirror under it gives +84 mV at fs, 125 °C, 1.62 V).
+
+Follower OTAs: a folded first stage
+-----------------------------------
+
+Today each follower OTA is a two-stage Miller amplifier: an lvt PMOS pair (24/0.7, 10 uA tail) over an
+NMOS current mirror (4/0.5), then an NMOS common-source second stage with a PMOS current-source load that
+drives the follower's gate, 0.2 pF of Miller capacitance with a nulling resistor. Adding the pair's
+condition at the negative peak to its tail's condition at the positive peak gives::
+
+    VDD - Vdsat(tail) - VGS(mirror) - 0.4 V >= VSG(ss, -40 C, 0.62 V) - (VSG - Vdsat)(fs, 125 C, 0.22 V)
+
+which is 0.360 V against 0.480 V with the present sizes, so no sizing of this stage closes it.
+
+The new first stage folds the pair's drains onto NMOS current sinks. Each pair drain sits on an NMOS sink
+of about 15 uA with a Vdsat near 0.15 V, and an NMOS common-gate cascode carries each sink's remainder
+(about 10 uA) up to a PMOS current mirror, whose output node drives the NMOS second stage as today. The
+cascode gate comes from the bias block, about 0.45 V above VSS. The pair then keeps about::
+
+    0.22 V + 0.247 V - 0.15 V = +0.32 V
+
+at fs, 125 °C and 1.62 V, and the tail keeps its present margin at ss, -40 °C. The second stage, the Miller
+capacitor and the follower are unchanged. Each OTA draws about 20 uA more, 40 uA for the two, which takes
+the supply current at tt from about 0.52 mA to about 0.56 mA (0.59 mA at fast_cold today). The boost amplifiers keep the present
+stage, since their inputs sit at V12 and they show no stack miss.
+
+CMFB: wider loads and a longer fast pair
+----------------------------------------
+
+The fast path's NMOS loads and diodes go from 1.6/0.5 to 3.2/0.5, the fast pair from lvt 16/0.35 to
+lvt 16/0.7, and the slow pair's well from its tail to VDD. At fs, 125 °C and 1.62 V this gives the fast pair
++59 mV and the slow pair +86 mV on the extracted converter, and it leaves the tails 38 mV or more at
+ss, -40 °C and 1.62 V. With these sizes alone the overshoot of a 50 mV VOCM step rose from 16 % to 30 % at
+tt (the limit is 25 %), and no variant tried so far (bypasses of 12 x 12 and 14 x 14 um, slow mirrors of
+24/4 and 12/16, a 12/0.7 fast pair) stayed under 21 % at tt and 25 % at fast_cold. The CMFB's loop has two
+paths: a fast PMOS pair whose drain currents meet on an NMOS diode that drives five of the seven NMOS loads
+of each output, and a slow mirror-loaded pair that integrates on 1 pF and drives the other two. The output
+common mode is sensed by two 218 kOhm legs with 206 fF bypasses, into 0.5 pF on each output. The mechanism
+of the larger overshoot is not known yet, and this part of the change is to be sized once it is.
+
+Trim halves: an on-level above VSS
+----------------------------------
+
+Each steering row has a trim tap (a PMOS 0.42/0.7 from its folding node into a tap node) that feeds 30
+equal PMOS halves (4/0.5), each switched to its output or to VSS. Today every gate that is on sits at VSS.
+At trim code 0 every half conducts from the tap node to an output at a few nanoamperes, so the tap node sits
+one half's VSG above VSS, 0.65 to 0.69 V, while a half needs VSG >= V(output) + Vdsat and the tap needs the
+tap node within about one PMOS threshold of its gate. Together they ask for a PMOS threshold of about 0.73 V
+at every corner, which fails at ss, 125 °C (26.8 mV) and at the fast-PMOS hot crossings.
+
+The trim drivers (the NOR gates that switch the halves, and the tap's gate) will run between VDD and an
+on-level of about 0.3 V made by the bias block from a diode-connected NMOS at a fixed current, in place of
+VSS. Every condition above then gains that on-level. The steering rows' own drivers are unchanged.
+
+What the change must keep
+-------------------------
+
+Every binding row of the specification after extraction at tt, slow_hot (ss, 125 °C, 1.62 V, high R and C)
+and fast_cold (ff, -40 °C, 1.98 V, low R and C), with the 10 mismatch samples at tt, and headroom of at
+least 0 at those corners and at every crossing: ss at -40 °C and 1.62 V, ff at 125 °C and 1.62 V, ss at
+125 °C with low R and C, ff at -40 °C with high R and C, sf and fs at 27 °C and 1.8 V, at 125 °C and
+1.62 V, and at -40 °C and 1.98 V. Every loop (the two follower loops, the two boost loops, the bias loop
+and the CMFB) needs 45 degrees of phase margin at every corner and crossing, and the CMFB's fast path must
+cross over at 60 MHz or more at slow_hot.
