@@ -4,10 +4,11 @@ use super::top;
 use crate::cell::{Cell, Port, Role};
 use crate::device::{self, MosSpec, TapKind};
 use crate::error::Error;
-use crate::geom::{nm, Coord, Rect};
+use crate::geom::{nm, Coord, Rect, Transform};
 use crate::kit::Kit;
 use crate::prim::{self, Drawn};
 use crate::sizes::Sizes;
+use std::rc::Rc;
 
 /// One follower in its p-tap ring, drawn with its island at the origin.
 struct Half {
@@ -35,16 +36,21 @@ pub fn followers(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     let twice_axis = 2 * left.well.x1 + middle;
     let mirror = |r: &Rect| Rect::new(twice_axis - r.x1, r.y0, twice_axis - r.x0, r.y1);
 
+    // Each follower stays a cell of its own, so that the guard-ring check finds its ring with it. The right
+    // one is drawn mirrored rather than placed mirrored, because a placement can only flip about the x axis.
     let mut core = Cell::new("s2d_followers_core");
     let mut drawn = Drawn::default();
-    for shape in &left.cell.shapes {
-        core.add(&shape.layer, shape.rect);
-    }
+    let mut mirrored = Cell::new(&right.cell.name);
     for shape in &right.cell.shapes {
-        core.add(&shape.layer, mirror(&shape.rect));
+        mirrored.add(&shape.layer, mirror(&shape.rect));
     }
     for device in left.cell.devices.iter().chain(&right.cell.devices) {
         core.device(device.clone());
+    }
+    for (name, half) in [("MF1", &left.cell), ("MF2", &mirrored)] {
+        let mut shapes_only = Cell::new(&half.name);
+        shapes_only.shapes = half.shapes.clone();
+        core.place(name, Rc::new(shapes_only), Transform::shift(0, 0));
     }
     drawn.terminals.extend(left.terminals);
     drawn.terminals.extend(right.terminals.iter().map(|(net, layer, rect)| (net.clone(), layer.clone(), mirror(rect))));
