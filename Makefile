@@ -4,7 +4,7 @@ CARGO ?= cargo
 RIGPAIR := target/debug/rigpair
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs kits/*.toml)
 
-.PHONY: all views test misses signoff check update-views nodeset clean
+.PHONY: all views test misses rules signoff check update-views nodeset clean
 
 all: views
 
@@ -24,12 +24,16 @@ misses:
 	@echo "Listed misses (signoff/pending, rigpair:miss:*):"
 	-$(CARGO) test --locked --no-fail-fast -- --ignored
 
+# Our own layout rules on the built GDS: every matched group in a closed guard ring of its own
+rules: views
+	python3 rules/guard_ring.py --kit $(KIT) build/$(KIT)/gds/*.gds
+
 signoff: views
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 	signoff run signoff/s2d_$(KIT).toml
 
-check: test misses signoff
+check: test misses rules signoff
 
 # Copy freshly built text views over the committed ones, after a change that moves them.
 update-views: views
