@@ -557,6 +557,90 @@ Before the flat schematic was retired, the sign-off's LVS compared the assembled
 (``doc/runs/flat_lvs``): 676 devices and 19 ports matched. The same run with each boost amplifier sensing the
 other sink's source fails, which the part check of the earlier cells could not see.
 
+Guard rings
+~~~~~~~~~~~
+
+Every matched group is one cell of its own in the GDS: each centroid pair, mirror row and resistor array that
+``prim`` draws, the steering rows (``s2d_rows_core``), and each follower (``s2d_followers_1`` and
+``s2d_followers_2``, which ``s2d_followers_core`` places unmirrored, the right one drawn mirrored). Our check
+``rules/guard_ring.py`` reads a GDS with KLayout and treats every cell that holds a gate (poly over
+diffusion) or a resistor body (poly under the res_high_po marker) as a group. It judges each placement of
+that cell in the top cell, so the OTA's groups are judged twice, once in OTA1 and once in OTA2. The ring
+that a group needs follows from its devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices of the group
+     - ring
+     - net of the ring
+   * - NMOS on the substrate, resistors
+     - p-tap
+     - VSS
+   * - NMOS over deep n-well (each follower)
+     - p-tap, inside a closed n-tap ring on VDD
+     - a net that every device of the group touches with its source or drain, not a supply
+   * - PMOS
+     - n-tap
+     - VDD
+   * - PMOS of ``s2d_cmfb_slow_pair`` and ``s2d_boost_pair``
+     - n-tap
+     - the pair's tail, by the same test as the followers
+
+The two tail-biased pairs are named in the check itself, because nothing in the layout tells their well
+from an n-well on VDD. A ring counts only if its tap is drawn in the group's own cell, so a ring further out
+never stands in for a missing one. The tap must close around every device of the group and hold no device
+of another group. The li1 and met1 over it must close as well, and no spot of the ring may lie more than
+0.5 um from a licon and from an mcon. The ring's net comes from a LayoutToNetlist run on the flattened GDS,
+through the contacts and vias up to the labels. Source and drain regions are cut from their gates, resistor
+bodies from their heads, and the via3 over a MIM top plate from the met3 below, so that no device joins two
+nets. A cell that mixes NMOS over deep n-well with other devices, a gate with neither or both implants, a
+resistor over n-well, or a listed pair without PMOS cannot be judged and fails. So does a file that cannot
+be read, a file with no device at all, and a kit name with no ``kits/NAME.toml``.
+
+The check prints one line for each group, with its ring's net, and a last line ``guard_ring: PASS`` or
+``guard_ring: FAIL (N)``, and exits 1 on any failure. ``make rules`` runs it on every GDS of ``make views``,
+and ``make check`` runs ``make rules`` before the sign-off. ``python3 rules/guard_ring.py
+build/sky130/gds/s2d.gds`` after ``make views`` on commit 2d025c6 passes all 36 groups of ``s2d``, among them
+the followers on X1 and X2, the slow pair on ``cmfb_stail`` and the boost pairs on their unlabelled tails.
+
+The tests in ``tests/guard_ring.rs`` make their cases at test time from the generator's own cells, and
+``tests/cases/guard_ring_edit.py`` damages the GDS where a case needs it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - verdict
+   * - ``s2d_sink_pair`` as built
+     - pass
+   * - the whole converter
+     - pass, with the followers, the slow pair, the rows, the fold pair and R on their nets
+   * - the sink pair's ring cut at the bottom by a gap of 0.155 um, just wider than the tap's minimum width
+     - fail, its p-tap is open
+   * - the sink pair's rightmost island moved 0.27 um past the ring's outer edge
+     - fail, 2 of 32 devices outside
+   * - the sink pair inside an extra p-tap ring on VSS
+     - pass
+   * - the same with the pair's own ring removed
+     - fail, no ring of its own, and the ring further out does not count
+   * - ``s2d_followers`` with follower 1's ring removed
+     - fail for ``s2d_followers_1``, pass for ``s2d_followers_2``
+   * - the slow pair drawn by ``prim::mirror`` with its well on ``stail``
+     - pass
+   * - the same with its well and ring on VDD
+     - fail, ring on VDD instead of the group's own body net
+   * - a missing file, and the first half of a GDS
+     - fail, cannot read
+   * - the sink pair without its implants
+     - fail, cannot judge
+   * - the kit ``nokit``
+     - fail, no kit data
+
+The fault ``guard_removed`` of ``signoff/s2d_sky130.toml`` applies ``tests/faults/guard_removed.patch``,
+which draws follower 2 without its p-tap ring while the n-tap ring to VDD stays. It is caught by
+``make rules``, which prints ``no closed ring of its own`` for ``s2d_followers_2``.
+
 Parasitics on X1, X2, F1 and F2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

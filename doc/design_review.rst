@@ -9,8 +9,8 @@ before any of it was built, and this table follows each finding of that review
 to the test or run that covers it.
 
 On SKY130 the converter is laid out whole, and every bench of the specification runs on its extracted
-netlist at the three corners and in the 10 mismatch samples. The guard-ring check, the loop-gain and code
-sweep benches and all of SG13G2 are not built yet. Where the covering test or run is not built, the row says
+netlist at the three corners and in the 10 mismatch samples. The loop-gain and code sweep benches and all
+of SG13G2 are not built yet. Where the covering test or run is not built, the row says
 so and names the row of ``signoff/pending`` that holds it. Rows written before the layout name runs on the
 schematic of their time.
 
@@ -95,9 +95,12 @@ the architecture plan.
      - The check finds each matched group by its primitive cell and requires a
        ring of its own directly around it. The followers' ring ties to their
        body inside an n-tap ring to VDD. Case 4 below splits this ring in two.
-     - The guard-ring check with its fixtures, including a nested inner ring
-       removed, and the guard_removed fault. Neither is written yet. Held by
-       ``rigpair:check:guard_ring`` and ``rigpair:fault:guard_removed``.
+     - ``a_ring_further_out_does_not_stand_for_a_removed_inner_ring``,
+       ``one_follower_without_its_ring_fails_while_the_other_passes`` and
+       the other cases of ``tests/guard_ring.rs`` (design notes, "Guard
+       rings"), and the fault ``guard_removed`` on SKY130, caught by
+       ``make rules``. The SG13G2 fault is held by
+       ``rigpair:fault:guard_removed``.
    * - 6
      - A CMFB with a single path at 100 MHz and 0.5 pF on each output gives
        only about 0.3 mS of DC correction, so 20 mV allows 6 uA of current
@@ -241,8 +244,11 @@ the design description must follow from now on.
        junction capacitance of each well enters the phase budget on its own
        node.
      - ``s2d_followers`` draws the two wells apart (LVS gives each body its
-       own net, X1 and X2). The guard-ring check is held by
-       ``rigpair:check:guard_ring``. The extraction reads the well junction
+       own net, X1 and X2). ``make rules`` finds each follower's ring on its
+       own source (X1 and X2 in ``s2d``), and
+       ``one_follower_without_its_ring_fails_while_the_other_passes`` in
+       ``tests/guard_ring.rs`` fails follower 1 alone when its ring is
+       removed. The extraction reads the well junction
        short (``rigpair:review:well_junction``), and the phase bench adds the
        kit's diode of each drawn well (``doc/runs/theory_extracted``).
 
@@ -604,7 +610,7 @@ that choice, and the row says so.
        right net for them is VDD.
      - minor
      - Taken into the layout of the OTA, bias and CMFB cells.
-     - DRC of those cells; the guard-ring check is held by ``rigpair:check:guard_ring``.
+     - DRC of those cells; ``make rules`` finds the rings of the OTA, bias and fast CMFB pairs on VDD.
    * - B13
      - With the body on VDD the drain-to-well junctions couple the supply into each OTA's first stage
        (reasoning only).
@@ -775,8 +781,9 @@ planned. The table gives what we did with each and the test or run that covers i
      - The CMFB's slow lvt pair has its well on its own tail, which the guard-ring rule did not allow for.
      - minor
      - The rule in the plan allows n-type to the body net around a PMOS in a well of its own. The guard-ring
-       check is not written yet.
-     - ``rigpair:check:guard_ring`` and ``rigpair:fault:guard_removed``.
+       check names the slow pair and the boost pairs as such and requires their ring on the pair's tail.
+     - ``the_slow_pair_ring_must_be_on_its_tail`` in ``tests/guard_ring.rs``, which passes the slow pair on
+       ``stail`` and fails it on VDD.
    * - 20
      - The resistor row stood until the sign-off's models serve res_xhigh_po, which the kit on this machine
        never will.

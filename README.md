@@ -49,7 +49,8 @@ headroom figures and the resistor models.
 | command | what it does |
 | --- | --- |
 | `make views` | builds the generator and writes `build/sky130/{gds,spice,lef}/CELL.*` for every cell |
-| `make check` | the test command: `cargo test`, then `make misses`, then `make views`, prints `signoff/pending`, and runs `signoff run signoff/s2d_sky130.toml` |
+| `make check` | the test command: `cargo test`, then `make misses`, then `make views` and `make rules`, prints `signoff/pending`, and runs `signoff run signoff/s2d_sky130.toml` |
+| `make rules` | builds the views and runs our guard-ring check, `rules/guard_ring.py`, on every GDS; it fails when a matched group lacks a closed ring of its own on the right net |
 | `make misses` | runs the listed misses, the ignored tests that each stand on a `rigpair:miss:` row of `signoff/pending`, and prints their results; their failures do not fail the build |
 | `make update-views` | copies the freshly built SPICE and LEF views over the committed ones in `views/` |
 | `make nodeset` | extracts the converter (`signoff extract`) and rewrites the benches' starting guesses, `signoff/s2d_nodeset.spice`, from the tt operating point of the extracted netlist under its names; run it after a change to the layout or to that point, since a guess on a net that the simulated netlist lacks fails the bench run |
@@ -110,6 +111,7 @@ The GDS and LEF writers use `gds21` and `lef21` at version 3.0.0-pre.2, as serve
 | `kits/sky130.toml` | SKY130 layers, rules, model names and resistor model terms, as data |
 | `designs/s2d/sky130.toml` | sizes of the converter on SKY130 |
 | `benches/` | the ngspice decks of the benches and the scripts that read the headroom and THD benches |
+| `rules/` | our own layout checks in KLayout Python, so far the guard-ring check |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `views/` | committed SPICE and LEF views, compared with the rebuilt ones in CI |
 | `tests/`, `tests/cases/` | our tests and the inputs we wrote for them, among them behavioural stand-ins of the converter for the bench tests (`tests/benches.rs` for the DC benches, `tests/dynamic.rs` for the others) |
