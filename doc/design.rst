@@ -639,7 +639,9 @@ The tests in ``tests/guard_ring.rs`` make their cases at test time from the gene
 
 The fault ``guard_removed`` of ``signoff/s2d_sky130.toml`` applies ``tests/faults/guard_removed.patch``,
 which draws follower 2 without its p-tap ring while the n-tap ring to VDD stays. It is caught by
-``make rules``, which prints ``no closed ring of its own`` for ``s2d_followers_2``.
+``make rules``, which prints ``no closed ring of its own`` for ``s2d_followers_2``, in ``s2d_followers`` and
+in ``s2d``, and passes follower 1. ``signoff run signoff/s2d_sky130.toml --only faults`` on commit 2d025c6,
+held to two cores, caught all three faults in 1122 s, this one by the check's exit of 2 from ``make``.
 
 Parasitics on X1, X2, F1 and F2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
