@@ -115,6 +115,21 @@ fn a_gap_just_wider_than_the_tap_fails() {
 }
 
 #[test]
+fn contacts_must_stand_within_reach_of_every_spot_of_the_ring() {
+    // The check wants a licon and an mcon within 0.5 um of every spot, so two cuts may stand 1 um apart.
+    let dir = scratch("reach");
+    let gds = converter_cell("s2d_sink_pair", &dir);
+    for cut in ["licon", "mcon"] {
+        let inside = dir.join(format!("{cut}_inside.gds"));
+        edit(&gds, &inside, &["spread", "s2d_sink_pair_core", cut, "0.995"]);
+        passes(&check(&[&inside]));
+        let past = dir.join(format!("{cut}_past.gds"));
+        edit(&gds, &past, &["spread", "s2d_sink_pair_core", cut, "1.005"]);
+        fails(&check(&[&past]), &format!("no {cut} within 0.5 um of the ring"));
+    }
+}
+
+#[test]
 fn a_device_just_outside_its_ring_fails() {
     let dir = scratch("outside");
     let gds = converter_cell("s2d_sink_pair", &dir);

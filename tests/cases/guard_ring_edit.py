@@ -81,6 +81,24 @@ def drop_ring(layout, cell_name):
         replace(cell, layout, name, own(cell, layout, name) - band)
 
 
+def spread(layout, cell_name, cut_name, gap_um):
+    """Leave one bare stretch of exactly gap_um between two cuts on the ring's bottom side."""
+    cell = layout.cell(cell_name)
+    band = ring(cell, layout)
+    hole = db.Polygon(list(band.each_point_hole(0))).bbox()
+    side = db.Box(band.bbox().left, band.bbox().bottom, band.bbox().right, hole.bottom)
+    shapes = cell.shapes(layer(layout, cut_name))
+    cuts = sorted((shape.box for shape in shapes.each() if side.contains(shape.box.center())), key=lambda box: box.left)
+    if len(cuts) < 6:
+        sys.exit(f"edit: {cell_name} has {len(cuts)} {cut_name} on the ring's bottom side")
+    anchor = cuts[len(cuts) // 2 - 2]
+    start = anchor.right + nm(float(gap_um))
+    doomed = [shape for shape in shapes.each() if side.contains(shape.box.center()) and anchor.right < shape.box.right and shape.box.left < start + anchor.width()]
+    for shape in doomed:
+        shapes.erase(shape)
+    shapes.insert(db.Box(start, anchor.bottom, start + anchor.width(), anchor.top))
+
+
 def strip_implants(layout, cell_name):
     """Remove the cell's source and drain implants, which leaves its devices of no known type."""
     cell = layout.cell(cell_name)
@@ -125,7 +143,7 @@ def main():
         return
     layout = db.Layout()
     layout.read(source)
-    steps = {"gap": gap, "outside": outside, "drop-ring": drop_ring, "outer-ring": outer_ring, "strip-implants": strip_implants}
+    steps = {"gap": gap, "outside": outside, "drop-ring": drop_ring, "outer-ring": outer_ring, "strip-implants": strip_implants, "spread": spread}
     steps[step](layout, *args)
     layout.write(target)
 
