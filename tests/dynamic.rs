@@ -784,56 +784,33 @@ fn startup_offsets_after_ramp_and_release_reversed() {
     );
 }
 
-#[test]
-fn startup_reports_the_worst_of_a_drift_below() {
-    // 20 mV ends before the window, and -6 mV at 31 us beats +4 mV at 35 us and -1 mV at the end
+/// error_mv of every start under a drift through the window, in both forms.
+fn assert_worst_drift(name: &str, drift: [f64; 4], worst_mv: f64) {
     let startup = Startup {
         follow: 1.0,
         offset: 0.0,
         latched: 0.0,
-        drift: [20e-3, -6e-3, 4e-3, -1e-3],
+        drift,
         wrong: 0.0,
     };
-    for value in startup_case("startup_drift_below", &startup) {
-        assert_near("error_mv", value, 6.0, STARTUP_TOLERANCE_MV);
+    for (form, label) in [(Form::Full, "full"), (Form::Short, "short")] {
+        for value in startup_run(&format!("{name}_{label}"), &startup, form).0 {
+            assert_near(&format!("error_mv, {label} form"), value, worst_mv, STARTUP_TOLERANCE_MV);
+        }
     }
+}
+
+#[test]
+fn startup_reports_the_worst_of_a_drift_below() {
+    // 20 mV ends before the window, and -6 mV a tenth of the way in (31 us in the full form) beats +4 mV
+    // half way and -1 mV at the end
+    assert_worst_drift("startup_drift_below", [20e-3, -6e-3, 4e-3, -1e-3], 6.0);
 }
 
 #[test]
 fn startup_reports_the_worst_of_a_drift_above() {
-    // -20 mV ends before the window, and +7 mV at 31 us beats -4 mV at 35 us and +2 mV at the end
-    let startup = Startup {
-        follow: 1.0,
-        offset: 0.0,
-        latched: 0.0,
-        drift: [-20e-3, 7e-3, -4e-3, 2e-3],
-        wrong: 0.0,
-    };
-    for value in startup_case("startup_drift_above", &startup) {
-        assert_near("error_mv", value, 7.0, STARTUP_TOLERANCE_MV);
-    }
-}
-
-#[test]
-fn startup_reports_the_worst_of_a_drift_in_the_short_form() {
-    // the same drifts within the short form's 17 us to 20 us
-    let below = Startup {
-        follow: 1.0,
-        offset: 0.0,
-        latched: 0.0,
-        drift: [20e-3, -6e-3, 4e-3, -1e-3],
-        wrong: 0.0,
-    };
-    for value in startup_run("startup_short_below", &below, Form::Short).0 {
-        assert_near("error_mv", value, 6.0, STARTUP_TOLERANCE_MV);
-    }
-    let above = Startup {
-        drift: [-20e-3, 7e-3, -4e-3, 2e-3],
-        ..below
-    };
-    for value in startup_run("startup_short_above", &above, Form::Short).0 {
-        assert_near("error_mv", value, 7.0, STARTUP_TOLERANCE_MV);
-    }
+    // -20 mV ends before the window, and +7 mV a tenth of the way in beats -4 mV half way and +2 mV at the end
+    assert_worst_drift("startup_drift_above", [-20e-3, 7e-3, -4e-3, 2e-3], 7.0);
 }
 
 #[test]
