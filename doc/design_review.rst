@@ -827,3 +827,96 @@ allow and found one case. The fix is not built yet.
      - ``doc/runs/stack`` (headroom at the three corners and every crossing, before and for each attempt);
        held by ``rigpair:crossing:fs_hot_low`` and the other crossing rows, and by
        ``s2d_sky130:goals:spec.headroom``. The crossing is not in CI yet.
+
+Review of the changed stack plan
+--------------------------------
+
+The changed plan for the input stacks (``doc/plan_stacks.rst``) was read by a reviewer who had only the
+specification, the locked SKY130 limits and that plan, and who probed the kit's models in ngspice with
+small decks of its own, with ideal bias sources and sizes of its own where the plan gives none
+(``doc/runs/stack_plan_review``). Nothing of the change is built, so every covering test below is still to
+be written, and the change waits on findings 22 to 24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Finding and case
+     - Severity
+     - Fix in the plan
+     - Test or run that should cover it
+   * - 22
+     - A cascode gate fixed at 0.45 V cuts the folded stage off. A 4/0.5 NMOS cascode at 10 uA needs
+       0.627 V of VGS at sf and 125 °C up to 0.773 V at fs and -40 °C. With the gate at 0.45 V, a 15 uA
+       sink and 5 uA of pair current, the fold node sat at 31 to 49 mV and the cascode carried 0 to
+       0.21 uA instead of 10 uA at all 11 corners probed.
+     - blocker
+     - The cascode gate tracks the cascode's VGS plus the sink's Vdsat and a margin, from a replica (a
+       4/0.5 replica over 20 kOhm at 10 uA gave 0.945 V at tt and held the fold node at 0.206 to
+       0.212 V at every corner probed).
+     - The headroom bench at the three corners and every crossing, with the sinks and cascodes among its
+       devices.
+   * - 23
+     - The plan's +0.32 V for the OTA pair leaves out the pair's own Vdsat. With its well on its source
+       the 24/0.7 lvt pair at 5 uA has 0.155 V of VSG and 0.118 V of Vdsat at fs, 125 °C and 0.22 V of
+       input, so with the fold node at 0.212 V it keeps +45 mV (+108 mV at ff and 125 °C).
+     - major
+     - The condition is V_in + VSG - V_fold - Vdsat(pair) >= 0 with V_fold = Vdsat(sink) plus a margin.
+       A sink of lower Vdsat lowers the fold node. A pair well on VDD gives 0.392 V of VSG but leaves
+       only 0.165 V for the tail at ss, -40 °C and 0.62 V of input.
+     - The headroom bench at fs and ff, 125 °C, 1.62 V and IN = REF - 0.2 V, and in the 10 samples.
+   * - 24
+     - The CMFB's new sizes do not reproduce the plan's +59 mV on a probe. A 16/0.7 pair on a 20 uA tail
+       over a 3.2/0.5 diode, sensing 0.55 V at fs, 125 °C and 1.62 V, kept VSD - Vdsat = -76 mV
+       (-261 mV with the old sizes). The probe's currents and Vdsat may differ from the extracted
+       converter's.
+     - major
+     - Give the currents and the Vdsat definition behind +59 mV, or size again for at least 0 against the
+       probe.
+     - The fs crossing at 125 °C and 1.62 V in CI as rows of its own, as the plan asks.
+   * - 25
+     - The VOCM step's 30 % overshoot with the new CMFB sizes is not explained by the fast path alone.
+       In the probe's fast path the new sizes cut the phase margin from 80.0 to 71.0 degrees at tt
+       (84.9 to 71.0 at slow_hot), since each 3.2/0.5 device has 8.26 fF of gate against 4.3 fF on a
+       node of 11 devices while gm rises only from 113 to 146 uS, but the probe's 50 mV step overshoots
+       only 1.3 to 2.3 %.
+     - major
+     - Break the extracted loop at the sense node at tt and fast_cold and measure both paths' gains and
+       the doublet before sizing again.
+     - step_overshoot at the three corners, and the CMFB's margin from the loop-gain bench.
+   * - 26
+     - An on-level from an NMOS diode (40/1 at 1 uA) moves by -92 mV from 27 to 125 °C and by +64 mV to
+       -40 °C, and spans 0.362 to 0.572 V over the 11 corners. The tap (0.42/0.7 at 840 nA, 30 LSB) has
+       a gm/Id of 7.8 to 11.4 per volt, so a trim current that follows the tap's gate would move by
+       about 88 % over that range, and a code held at 15 LSB would move Δgm by about 0.5 %.
+     - major
+     - Make the on-level from a PMOS replica so that the tap's VSG stays fixed, or set the tap current by
+       a current, and give the on-level's temperature coefficient.
+     - In the dgm bench, codes +15 and -15 set at 27 °C and measured at slow_hot and fast_cold, with a
+       bound on the LSB's change.
+   * - 27
+     - The folded stage adds noise. In the probe's follower loop (2/0.5 sinks, a 4/0.5 PMOS mirror) the
+       input-referred noise from 1 kHz to 20 MHz rose from 236 to 395 uVrms at tt and from 310 to
+       403 uVrms at ss and 125 °C.
+     - minor
+     - Size the sinks and the mirror for low gm (longer channels) within the fold node's headroom, and
+       count them in the noise budget.
+     - The noise bench (stretch) at tt and slow_hot, old against new.
+   * - 28
+     - The plan counts +20 uA for each OTA. The probe's folded OTA drew 91.2 uA against 49.5 uA for the
+       old one at tt (+41.7 uA), with its own 15 uA sink reference and 10 uA cascode bias, about
+       0.67 mA in all at fast_cold against the 1000 uA limit.
+     - minor
+     - Count the sink and cascode bias branches, or share them with the bias block.
+     - supply_current at fast_cold.
+
+The reviewer found these to hold: the kit's fs section slows the NMOS (a 1.6/0.5 diode at 10 uA needs
+0.785 V at fs and 125 °C against 0.714 V at sf, and a 16/0.7 lvt pair 0.262 V of VSG against 0.530 V); the
+old stage loses the 0.22 V input at fs and 125 °C (its follower node at 0.534 V against 0.289 V at tt); a
+folded stage with a tracking cascode gate follows 0.22 V within 4 mV at the 7 corners probed; the tail keeps
+0.334 V at ss, -40 °C and 0.62 V of input; the follower loop with the folded stage keeps at least 82.7
+degrees of margin at 7 corners; the CMFB's tail keeps 0.315 V at ss and -40 °C with the new sizes; and the
+on-level still mends the 26.8 mV miss of the trim halves at slow_hot. Start-up of the new bias levels, the
+extraction, mismatch, the R and C corners, the phase, THD and cm rows, the boost and bias loops, the real
+trim halves and drivers, and the CMFB's real slow path were not checked.
