@@ -29,13 +29,19 @@ which is 0.360 V against 0.480 V with the present sizes, so no sizing of this st
 The new first stage folds the pair's drains onto NMOS current sinks. Each pair drain sits on an NMOS sink
 of about 15 uA with a Vdsat near 0.15 V, and an NMOS common-gate cascode carries each sink's remainder
 (about 10 uA) up to a PMOS current mirror, whose output node drives the NMOS second stage as today. The
-cascode gate comes from the bias block, about 0.45 V above VSS. The pair then keeps about::
+cascode gate comes from a replica in the bias block that tracks the cascode's VGS plus the sink's Vdsat and
+a margin (about 0.95 V at tt, which holds the fold node near 0.21 V at every corner). A fixed gate of
+0.45 V cuts the stage off at every corner (finding 22 of the review record). The pair stays saturated
+while::
 
-    0.22 V + 0.247 V - 0.15 V = +0.32 V
+    V_in + VSG(pair) - V_fold - Vdsat(pair) >= 0
 
-at fs, 125 °C and 1.62 V, and the tail keeps its present margin at ss, -40 °C. The second stage, the Miller
-capacitor and the follower are unchanged. Each OTA draws about 20 uA more, 40 uA for the two, which takes
-the supply current at tt from about 0.52 mA to about 0.56 mA (0.59 mA at fast_cold today). The boost amplifiers keep the present
+which at fs, 125 °C, 1.62 V and 0.22 V of input, with the pair's well on its source, is
+0.22 + 0.155 - 0.212 - 0.118 = +45 mV on the review's probe (finding 23). A sink of lower Vdsat widens it.
+The tail keeps about 0.33 V at ss, -40 °C and 0.62 V of input. The second stage, the Miller
+capacitor and the follower are unchanged. Each OTA draws about 20 uA more in its sinks, and about 40 uA more with its own sink reference and
+cascode bias unless the bias block shares them, which takes the supply current at fast_cold from 0.59 mA
+to about 0.67 mA at most (finding 28). The boost amplifiers keep the present
 stage, since their inputs sit at V12 and they show no stack miss.
 
 CMFB: wider loads and a longer fast pair
@@ -50,7 +56,9 @@ tt (the limit is 25 %), and no variant tried so far (bypasses of 12 x 12 and 14 
 paths: a fast PMOS pair whose drain currents meet on an NMOS diode that drives five of the seven NMOS loads
 of each output, and a slow mirror-loaded pair that integrates on 1 pF and drives the other two. The output
 common mode is sensed by two 218 kOhm legs with 206 fF bypasses, into 0.5 pF on each output. The mechanism
-of the larger overshoot is not known yet, and this part of the change is to be sized once it is.
+of the larger overshoot is not known yet, and the review's probe of a 16/0.7 pair over a 3.2/0.5 diode
+kept only -76 mV at fs, 125 °C (findings 24 and 25). This part of the change is to be sized once the
+extracted loop has been broken at the sense node at tt and fast_cold and both paths' gains are known.
 
 Trim halves: an on-level above VSS
 ----------------------------------
@@ -63,8 +71,10 @@ tap node within about one PMOS threshold of its gate. Together they ask for a PM
 at every corner, which fails at ss, 125 °C (26.8 mV) and at the fast-PMOS hot crossings.
 
 The trim drivers (the NOR gates that switch the halves, and the tap's gate) will run between VDD and an
-on-level of about 0.3 V made by the bias block from a diode-connected NMOS at a fixed current, in place of
-VSS. Every condition above then gains that on-level. The steering rows' own drivers are unchanged.
+on-level of about 0.3 V made by the bias block, in place of VSS. Every condition above then gains that
+on-level. The steering rows' own drivers are unchanged. The on-level comes from a PMOS replica of the tap,
+so that the tap's VSG and with it the trim's LSB stay fixed over temperature; an NMOS diode moves by
+-92 mV from 27 to 125 °C, which would move a held code of 15 LSB by about 0.5 % of Δgm (finding 26).
 
 What the change must keep
 -------------------------
