@@ -100,6 +100,7 @@ for d790cea).
 | `.ci/run` on commit 93dfa9f, two cores | 20 min 48 s | every row judged on the extracted converter: `signoff run` about 19.5 min, the benches 1013 s (about 80 runs), the two faults 116 s, drc of the eleven cells 26 s and lvs and pex 35 s each |
 | `.ci/run` on commit 3364623, two cores | 13 min 49 s | the same benches on a quieter machine: the benches 641 s, the two faults 96 s, drc 20 s, lvs and pex 27 s each |
 | `.ci/run` on commit c38d002, two cores | 13 min 31 s | the short bench forms, and the mismatch rows also at the corners: build and `cargo test` about 2 min, the benches 592 s (79 runs), the two faults 101 s, drc 28 s, lvs and pex 33 s each |
+| `.ci/run` on commit 89a5c46, two cores | 11 min 6 s | with the guard-ring check and its fault, on a quieter machine: the benches 473 s (79 runs, 895 s on one core), the three faults 87 s, drc 25 s, lvs and pex 26 s each |
 
 The benches of the run on c38d002 took these times, summed over their runs on one core each. Other work ran
 on the machine's other six cores at the time, so a quiet machine is somewhat faster.
@@ -119,7 +120,7 @@ on the machine's other six cores at the time, so a quiet machine is somewhat fas
 
 The same benches took 1238 s on 3364623 before the short forms. The dgm runs at slow_hot are the longest,
 because the tt guesses are far from that corner's operating point and every DC sweep steps gmin. With
-SKY130 at about 14 minutes on two cores, SG13G2 has about 45 minutes of the hour.
+SKY130 at 11 to 14 minutes on two cores, SG13G2 has about 45 minutes of the hour.
 
 ## Crates
 
@@ -137,4 +138,4 @@ The GDS and LEF writers use `gds21` and `lef21` at version 3.0.0-pre.2, as serve
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `views/` | committed SPICE and LEF views, compared with the rebuilt ones in CI |
 | `tests/`, `tests/cases/` | our tests and the inputs we wrote for them, among them behavioural stand-ins of the converter for the bench tests (`tests/benches.rs` for the DC benches, `tests/dynamic.rs` for the others) |
-| `doc/` | design notes, the review table and the runs they name (`doc/runs/`: the phase budget against the bench, the CMFB loop gain, the noise split and the reviews' decks) |
+| `doc/` | design notes, the review table, the changed plan for the input stacks (`plan_stacks.rst`, not built) and the runs they name (`doc/runs/`: the short and full bench forms, wire resistance, the theory against the extracted benches, the stack attempts, the CMFB loop gain, the noise split and the reviews' decks) |
