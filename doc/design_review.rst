@@ -822,7 +822,8 @@ allow and found one case. The fix is not built yet.
        an 8/1 bias mirror bring the CMFB to +59 mV and the bias amplifier to +84 mV at the crossing, but
        raise the VOCM step's overshoot to 21.9 to 30.3 % against 25 %, so none is adopted. OTA1's pair
        needs a folded first stage, and the trim halves need a drive level other than VSS, both changes to
-       the architecture that are not reviewed or built yet. The crossings file holds sf and fs at 125 °C
+       the architecture, written in ``doc/plan_stacks.rst`` and read by a reviewer (findings 22 to 28
+       below), and not built yet. The crossings file holds sf and fs at 125 °C
        and 1.62 V and at -40 °C and 1.98 V.
      - ``doc/runs/stack`` (headroom at the three corners and every crossing, before and for each attempt);
        held by ``rigpair:crossing:fs_hot_low`` and the other crossing rows, and by

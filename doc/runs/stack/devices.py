@@ -14,7 +14,7 @@ import subprocess
 import sys
 import tempfile
 
-LIBS = "/opt/pdk/sky130A/libs.tech/combined"
+LIBS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")
 CORNERS = [("tt", "tt", 27, 1.8), ("slow_hot", "ss", 125, 1.62), ("fast_cold", "ff", -40, 1.98),
            ("slow_cold", "ss", -40, 1.62), ("fast_hot_low", "ff", 125, 1.62), ("sf", "sf", 27, 1.8),
            ("fs", "fs", 27, 1.8), ("sf_hot_low", "sf", 125, 1.62), ("fs_hot_low", "fs", 125, 1.62),

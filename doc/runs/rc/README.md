@@ -94,7 +94,7 @@ point. Its dgm run at gm_end 0 (same commit and command form, 196 s) ends in tha
 DC points and reads g+ 71.629 and g- 71.630 uS, a raw error of 0.0015 %, where the run with the shunt reads
 0.018 %.
 
-The true figure was found by hand-written ngspice decks, not kept in the repository, that solve the bench's
+The true figure was found by ngspice decks written for this check, not kept in the repository, that solve the bench's
 circuit at code 41, trim 0 and IN at 0.41 and 0.43 V on the rc netlist of the same views. Each point first
 converged at reltol 1e-3, and every node was then guessed from that point for a run at the benches' reltol and
 abstol. Without the shunt at vntol 1e-6 the slopes are g+ 71.6223 and g- 71.6352 uS, and with the shunt at

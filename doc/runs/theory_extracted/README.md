@@ -16,7 +16,7 @@ signoff/s2d_sky130.toml s2d`). Every ngspice run was held to cores 6 and 7 with 
 | fast_cold | 2.241 | 1.702 | 0.835 | 0.667 |
 
 The figures are in degrees. The junction lowers the error. With the diodes on X1 alone the tt figure is
-2.661 degrees and on X2 alone 3.023 (copies of the tt run deck, edited by hand), so most of the fall comes
+2.661 degrees and on X2 alone 3.023 (edited copies of the tt run deck), so most of the fall comes
 from X1. The budget does not explain this: by its formula a capacitance on X1 raises the error a little,
 since Z_cm/Z_dm leads by about 74 degrees. The cause is not traced; the conditioning of the operating point
 (below) may be part of it.
