@@ -35,8 +35,8 @@ None of these sizes is committed as the design. The corner headers are the sign-
 ## The loop at the sense node
 
 `loops.sh LABEL NETLIST` (`results/main_loop.txt`, `results/att1_loop.txt`, `results/c18_loop.txt` for
-candidate A, `results/c5_loop.txt` for candidate B, `results/cc_loop.txt` for candidate C). "Slow alone" is the slow path's own crossover and
-margin with the fast sense gate held; the hand-over is where |T_slow| falls below |T_fast|.
+candidate A, `results/c5_loop.txt` for candidate B, `results/cc_loop.txt` for candidate C). "Slow alone"
+is the slow path's own crossover and margin with the fast sense gate held; the hand-over is where |T_slow| falls below |T_fast|.
 
 | sizes | corner | crossover | phase margin | fast alone | slow alone | hand-over | phase there, fast and slow | gain at 10 kHz, whole and fast |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -99,7 +99,8 @@ node overshoots its final shift ten times, and the outputs carry the hump of 24 
 Two trials on attempt 1's netlist confirm the path (`results/vocm.txt`). A resistor of 217.66 kOhm in
 series with the slow pair's VOCM gate, which matches the lag of slow_in, cuts the hump at 40 ns from 24.1 to
 13.7 % (added by hand, see the trials). A slow pair of 4/1.5 on a 0.5/1 tail (a quarter of the gate area
-and, nominally, of the tail current) cuts it to 7.7 %. The overshoot stays above 27 % in both, because of the ring.
+and, nominally, of the tail current) cuts it to 7.7 %. The overshoot stays above 27 % in both, because of
+the ring.
 
 ### The ring: the fast loop's margin and the sense node
 
@@ -218,8 +219,8 @@ seen but not built:
   larger bypasses load the outputs in the differential mode, so the phase and cm rows must be run before a
   candidate is used.
 - The headroom bench at the three corners and at the crossings other than fs_hot_low and slow_cold.
-- The step at fast_cold and slow_hot for candidate A's sizes with the slow tail at 1/1 (interrupted and dropped after its
-  slow_cold headroom missed).
+- The step at fast_cold and slow_hot for candidate A's sizes with the slow tail at 1/1 (interrupted, and
+  dropped after its slow_cold headroom missed).
 - The matched resistor as a drawn string, and a search of the fast node's sizes for margin.
 - Two trials with only one device of the fast pair narrowed were run and are left out, because the pair's
   mismatch moves the operating point and their figures say nothing about the loop.
