@@ -35,9 +35,9 @@ None of these sizes is committed as the design. The corner headers are the sign-
 ## The loop at the sense node
 
 `loops.sh LABEL NETLIST HEADER_FOLDER WORK` (`results/main_loop.txt`, `results/att1_loop.txt`,
-`results/c18_loop.txt` for candidate A, `results/c5_loop.txt` for candidate B, `results/cc_loop.txt` for candidate C). "Slow alone"
-is the slow path's own crossover and margin with the fast sense gate held. The hand-over is where |T_slow|
-falls below |T_fast|.
+`results/c18_loop.txt` for candidate A, `results/c5_loop.txt` for candidate B, `results/cc_loop.txt` for
+candidate C). "Slow alone" is the slow path's own crossover and margin with the fast sense gate held. The
+hand-over is where |T_slow| falls below |T_fast|.
 
 | sizes | corner | crossover | phase margin | fast alone | slow alone | hand-over | phase there, fast and slow | gain at 10 kHz, whole and fast |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
