@@ -885,7 +885,14 @@ be written, and the change waits on findings 22 to 24.
      - major
      - Break the extracted loop at the sense node at tt and fast_cold and measure both paths' gains and
        the doublet before sizing again.
-     - step_overshoot at the three corners, and the CMFB's margin from the loop-gain bench.
+     - step_overshoot at the three corners, and the CMFB's margin from the loop-gain bench. The loop
+       broken at the sense node on the extracted converter (``doc/runs/cmfb_overshoot``, code 41) shows
+       two causes: the slow pair's sense gate trails its VOCM gate through RS, so the slow path winds up
+       in the first 40 ns (a hump of 24 % against 8 %), and the fast loop loses 8 degrees of margin
+       (62.4 to 54.6 at tt) to the longer fast pair's gate on the sense node. A fast pair of 8/0.7, a slow
+       pair of 8/0.75 on a 1/1 tail, 14 x 14 um bypasses and a 31 x 31 um slow capacitor gave 16.2, 18.5
+       and 14.1 % at tt, fast_cold and slow_hot with +60.8 mV at fs, 125 °C, but only 9.6 mV on the fast
+       tail at ss, -40 °C, and its other rows are not run.
    * - 26
      - An on-level from an NMOS diode (40/1 at 1 uA) moves by -92 mV from 27 to 125 °C and by +64 mV to
        -40 °C, and spans 0.362 to 0.572 V over the 11 corners. The tap (0.42/0.7 at 840 nA, 30 LSB) has
