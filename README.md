@@ -138,4 +138,4 @@ The GDS and LEF writers use `gds21` and `lef21` at version 3.0.0-pre.2, as serve
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `views/` | committed SPICE and LEF views, compared with the rebuilt ones in CI |
 | `tests/`, `tests/cases/` | our tests and the inputs we wrote for them, among them behavioural stand-ins of the converter for the bench tests (`tests/benches.rs` for the DC benches, `tests/dynamic.rs` for the others) |
-| `doc/` | design notes, the review table, the changed plan for the input stacks (`plan_stacks.rst`, not built) and the runs they name (`doc/runs/`: the short and full bench forms, wire resistance, the theory against the extracted benches, the stack attempts, the CMFB loop gain, the noise split and the reviews' decks) |
+| `doc/` | design notes, the review table, the changed plan for the input stacks (`plan_stacks.rst`, not built) and the runs they name (`doc/runs/`: the short and full bench forms, wire resistance, the theory against the extracted benches, every crossing, the stack attempts, the CMFB's overshoot, the CMFB loop gain, the noise split and the reviews' decks) |
