@@ -1,7 +1,8 @@
 * Junction capacitance of one s2d follower's isolated p-well to the deep n-well (49.1 um2, 32.3 um of edge)
 * The kit's pw2dn model takes area in um2 and pj in um. The slow figure comes from the ss section with
 * .temp 125 and VDD = 1.62 V, the fast one from ff with .temp -40 and VDD = 1.98 V; X stays at 0.42 V.
-* The combined library lacks the parasitic diode models, so this deck reads the ngspice one.
+* The combined library holds the diode as a subcircuit (area and perim), which the phase bench uses; this
+* deck reads the ngspice library's model of the same name, which takes area and pj.
 .lib "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
 .temp 27
 vdd nd 0 1.8
