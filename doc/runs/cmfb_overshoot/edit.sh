@@ -1,5 +1,5 @@
 #!/bin/sh
-# Sizes changed by hand in an extracted s2d netlist, for quick trials with vocm.sh. The wiring is the
+# Sizes changed directly in an extracted s2d netlist, for quick trials with vocm.sh. The wiring is the
 # netlist's own and does not follow the change, so a trial is only a guide until the generator builds it.
 # usage: edit.sh NETLIST EDIT... > EDITED_NETLIST
 # EDIT: slowcap31 slowcap44 bypass12 bypass14 fastpair12 fastpair8 slowpair8 slowpair4 slowtail1 slowtail05 sense20f

@@ -26,7 +26,7 @@ None of these sizes is committed as the design. The corner headers are the sign-
 | `vocm.sp`, `vocm.sh` | the closed loop from VOCM: AC to the output common mode and the sense node, and a 50 mV VOCM step at IN = REF - 0.2 V as at the step bench's VOCM edges |
 | `tail.py` | the step's overshoot, the time of its peak and the excess at fixed times after the edge |
 | `lag.py` | the error at each path's input, the slow integrating node, the slow mirror's diode and the fast output node after the step |
-| `edit.sh` | sizes changed by hand in an extracted netlist, for quick trials; the wiring does not follow |
+| `edit.sh` | sizes changed directly in an extracted netlist, for quick trials; the wiring does not follow |
 | `results/` | the text output of the runs above |
 
 `vocm.sh` reproduces the step bench at tt: 16.16 % for main and 30.34 % for attempt 1, against 16.158 % and
@@ -99,7 +99,7 @@ node overshoots its final shift ten times, and the outputs carry the hump of 24 
 
 Two trials on attempt 1's netlist confirm the path (`results/vocm.txt`). A resistor of 217.66 kOhm in
 series with the slow pair's VOCM gate, which matches the lag of slow_in, cuts the hump at 40 ns from 24.1 to
-13.7 % (added by hand, see the trials). A slow pair of 4/1.5 on a 0.5/1 tail (a quarter of the gate area
+13.7 % (added to a copy of the netlist, see the trials). A slow pair of 4/1.5 on a 0.5/1 tail (a quarter of the gate area
 and, nominally, of the tail current) cuts it to 7.7 %. The overshoot stays above 27 % in both, because of
 the ring.
 
@@ -149,7 +149,7 @@ overshoot in percent:
 | as above with bypasses 12 x 12 um | 19.3 | 21.7 | 17.5 |
 | 217.66 kOhm ideal resistor in series with the slow pair's VOCM gate | 27.3 | | |
 
-The last row's resistor is an ideal element added by hand (`Rmatch` from VOCM to the slow pair's reference
+The last row's resistor is an ideal element added to a copy of the netlist (`Rmatch` from VOCM to the slow pair's reference
 gate), not an edit of `edit.sh`.
 
 On candidate B's extracted netlist (below), with `edit.sh`:
