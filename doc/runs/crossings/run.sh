@@ -4,5 +4,5 @@
 set -uo pipefail
 
 signoff sim signoff/s2d_sky130_crossings.toml headroom phase cm thd startup step \
-    --corner slow_cold,fast_hot_low,slow_low_res,fast_high_res,sf,fs,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high \
+    --corner slow_cold,fast_hot_low,fast_hot_high,slow_low_res,fast_high_res,sf,fs,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high \
     --samples 10 -j 4 --out build/signoff/crossings_all > build/crossings_all.txt
