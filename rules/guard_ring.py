@@ -16,7 +16,7 @@ KITS = os.path.join(HERE, "..", "kits")
 
 # Cells whose PMOS sit in an n-well of their own, tied to the pair's tail. Every other PMOS group has its ring
 # on VDD, so a cell that moves into or out of this list changes what the check asks of it.
-OWN_WELL = {"s2d_cmfb_slow_pair", "s2d_boost_pair"}
+OWN_WELL = {"s2d_boost_pair"}
 
 SUPPLY = {"p": "VSS", "n": "VDD"}
 TAP_NAME = {"p": "p-tap", "n": "n-tap"}

@@ -116,7 +116,9 @@ fn the_groups_beside_the_array_set_the_height() {
     let cell = cmfb(&setup().1).unwrap();
     let (_, legs) = group(&cell, "LEGS");
     let (_, slow) = group(&cell, "SLOWPAIR");
-    assert!(legs.y1 < slow.y1, "the array reaches {} um, the slow pair {} um", legs.y1 as f64 / 1000.0, slow.y1 as f64 / 1000.0);
+    // the slow capacitor stands beside the slow pair and may be the taller of the two
+    let beside = capacitors(&cell).into_iter().filter(|plate| plate.y0 >= slow.y0).map(|plate| plate.y1).chain([slow.y1]).max().unwrap();
+    assert!(legs.y1 < beside, "the array reaches {} um, the slow pair and its capacitor {} um", legs.y1 as f64 / 1000.0, beside as f64 / 1000.0);
 }
 
 #[test]

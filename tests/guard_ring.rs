@@ -93,7 +93,7 @@ fn every_group_of_the_converter_has_its_ring() {
     for (cell, ring) in [
         ("s2d_followers_1", "p-tap ring on X1"),
         ("s2d_followers_2", "p-tap ring on X2"),
-        ("s2d_cmfb_slow_pair", "n-tap ring on cmfb_stail"),
+        ("s2d_cmfb_slow_pair", "n-tap ring on VDD"),
         ("s2d_rows_core", "n-tap ring on VDD"),
         ("s2d_fold_pair_core", "n-tap ring on VDD"),
         ("s2d_rdeg_core", "p-tap ring on VSS"),
@@ -165,11 +165,12 @@ fn one_follower_without_its_ring_fails_while_the_other_passes() {
     assert!(verdict.line("PASS  s2d_followers_2 ").contains("p-tap ring on S2"), "{}", verdict.text);
 }
 
-/// The CMFB's slow pair as cmfb.rs draws it, with its well on `body`, and its nets labelled.
-fn slow_pair(body: &str, dir: &Path) -> PathBuf {
+/// A PMOS pair drawn as cmfb.rs draws the CMFB's slow pair, under a cell name and size of the converter,
+/// with its well on `body` and its nets labelled.
+fn pair(name: &str, size: &str, body: &str, dir: &Path) -> PathBuf {
     let kit = kit();
     let sizes = sizes();
-    let mos = sizes.mos("cmfb_slow_in").unwrap();
+    let mos = sizes.mos(size).unwrap();
     let nets = |drain: &str, gate: &str, source: &str| MosNets { drain: drain.into(), gate: gate.into(), source: source.into() };
     let spec = RowSpec {
         model: kit.mos_model("pfet", mos.flavor.as_deref(), mos.l).unwrap().to_string(),
@@ -178,25 +179,36 @@ fn slow_pair(body: &str, dir: &Path) -> PathBuf {
         body: body.into(),
         ring: TapKind::N,
     };
-    let (pair, drawn) = prim::mirror(&kit, "s2d_cmfb_slow_pair", &spec).unwrap();
-    let mut top = Cell::new("slow_pair_on_its_own");
-    top.place("SLOWPAIR", Rc::new(pair), Transform::shift(0, 0));
+    let (pair, drawn) = prim::mirror(&kit, name, &spec).unwrap();
+    let mut top = Cell::new("pair_on_its_own");
+    top.place("PAIR", Rc::new(pair), Transform::shift(0, 0));
     for (net, layer, rect) in &drawn.terminals {
         top.pin(net, layer, *rect);
     }
-    let path = dir.join(format!("slow_pair_{body}.gds"));
+    let path = dir.join(format!("{name}_{body}.gds"));
     rigpair::write::gds::save(&kit, &top, &path).unwrap();
     path
 }
 
 #[test]
-fn the_slow_pair_ring_must_be_on_its_tail() {
+fn the_slow_pair_ring_must_be_on_vdd() {
     let dir = scratch("slow_pair");
-    let verdict = check(&[&slow_pair("stail", &dir)]);
+    let verdict = check(&[&pair("s2d_cmfb_slow_pair", "cmfb_slow_in", "VDD", &dir)]);
     passes(&verdict);
-    assert!(verdict.line("PASS  s2d_cmfb_slow_pair ").contains("n-tap ring on stail"), "{}", verdict.text);
+    assert!(verdict.line("PASS  s2d_cmfb_slow_pair ").contains("n-tap ring on VDD"), "{}", verdict.text);
 
-    let verdict = check(&[&slow_pair("VDD", &dir)]);
+    let verdict = check(&[&pair("s2d_cmfb_slow_pair", "cmfb_slow_in", "stail", &dir)]);
+    fails(&verdict, "ring on stail instead of VDD");
+}
+
+#[test]
+fn the_boost_pair_ring_must_be_on_its_tail() {
+    let dir = scratch("boost_pair");
+    let verdict = check(&[&pair("s2d_boost_pair", "boost_in", "stail", &dir)]);
+    passes(&verdict);
+    assert!(verdict.line("PASS  s2d_boost_pair ").contains("n-tap ring on stail"), "{}", verdict.text);
+
+    let verdict = check(&[&pair("s2d_boost_pair", "boost_in", "VDD", &dir)]);
     fails(&verdict, "ring on VDD instead of the group's own body net");
 }
 

@@ -208,7 +208,7 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
     }
     let model = |fet: &str, mos: &Mos| kit.mos_model(fet, mos.flavor.as_deref(), mos.l).map(str::to_string);
 
-    // loads and fast-path NMOS, 1.6/0.5: the diode, the output diode and the mirror in the middle, and the
+    // loads and fast-path NMOS: the diode, the output diode and the mirror in the middle, and the
     // loads of the two outputs mirrored about them with P and N swapped
     let unit = |nets: MosNets| (nm(load_fast.w), nets);
     let half = [("OUTN", "fast"), ("OUTP", "fast"), ("OUTN", "fast"), ("OUTP", "fast"), ("OUTP", "slow"), ("OUTN", "slow"), ("OUTP", "fast")];
@@ -247,7 +247,7 @@ pub fn cmfb(kit: &Kit, sizes: &Sizes) -> Result<Cell, Error> {
         model: model("pfet", slow_in)?,
         l: nm(slow_in.l),
         devices: vec![(nm(slow_in.w), nets("slow", "VOCM", "stail")), (nm(slow_in.w), nets("sdiode", "slow_in", "stail"))],
-        body: "stail".into(),
+        body: "VDD".into(),
         ring: TapKind::N,
     };
     let slow_loads = RowSpec {
