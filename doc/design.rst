@@ -30,7 +30,7 @@ passed (``doc/runs/flat_lvs``). The figures of the earlier sections that name it
      - IBIAS into an NMOS diode, mirrored to the 4/1 PMOS diode that makes VBP (10 uA) for every tail; a
        one-stage amplifier forces REF on one 8/1 fold finger that feeds 35 units of R and a 4.5-unit
        replica of R12, so IF = 16 and I0 = 9 replica currents, and both follow 1/R
-     - pair 8/1 lvt, mirror 2/2
+     - pair 8/1 lvt, mirror 8/1
    * - follower OTA (two)
      - two-stage Miller amplifier, low-threshold PMOS pair with its body on VDD, NMOS second stage, PMOS
        load, 0.2 pF with a nulling resistor
@@ -56,10 +56,10 @@ passed (``doc/runs/flat_lvs``). The figures of the earlier sections that name it
      - inverters for G5 to G0 and T4 to T0, and a NOR for each trim bit and side
      - 0.84 and 0.42 over 0.15
    * - loads and CMFB
-     - five fast and two slow NMOS loads per output; sense legs of 218 kOhm with 200 fF across; a fast
+     - five fast and two slow NMOS loads per output; sense legs of 218 kOhm with 400 fF across; a fast
        pair whose two drain currents meet on a diode fed by a fixed source, and a slow mirror-loaded pair
-       that integrates on 1 pF
-     - loads 1.6/0.5, fast pair 16/0.35 lvt, slow pair 16/1.5 lvt
+       with its well on VDD that integrates on 1.9 pF
+     - loads 3.2/0.5, fast pair 10/0.7 lvt, slow pair 8/0.75 lvt, slow mirror 6/16
 
 The current into OUTP rises with IN and the current into OUTN falls. A rise of IN lifts X1 against X2, so
 follower 1 takes more of its fold source's current out of F1 and follower 2 less out of F2. At every code
@@ -107,13 +107,11 @@ of the analog devices (it skips the code logic and devices carrying under 1 nA).
 calculation.
 
 The schematic column comes from the run ``signoff run signoff/s2d_sky130.toml --only spec`` on commit
-2da73c2, when the sign-off held the flat schematic to the rows, and the CI run of commit d790cea gave the same
-figures. The extracted column comes from the whole ``signoff run signoff/s2d_sky130.toml`` on commit 6b1a463
-(table in ``build/signoff/s2d_sky130/spec/table.md``), where every row is judged on the extracted netlist of
-the laid-out converter with its wiring capacitance, and its headroom from ``signoff sim
-signoff/s2d_sky130.toml headroom --corner CORNER --samples 0`` on commit 13a30ab, once the headroom script
-read a channel that the extraction names backwards. The mismatch figures are the 10 fixed-seed samples at
-tt, with the AC and transient benches of the next section.
+2da73c2, when the sign-off held the flat schematic to the rows, with the CMFB sizes of that time, and the CI
+run of commit d790cea gave the same figures. The extracted column comes from the whole ``signoff run
+signoff/s2d_sky130.toml`` on commit a55abfd (table in ``build/signoff/s2d_sky130/spec/table.md``), where every
+row is judged on the extracted netlist of the laid-out converter with its wiring capacitance. The mismatch
+figures are the 10 fixed-seed samples at tt, with the AC and transient benches of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -128,15 +126,15 @@ tt, with the AC and transient benches of the next section.
      - 150 to 400 uS
    * - gm_ratio
      - 3.20 to 3.42 over the samples
-     - 3.20 to 3.43
+     - 3.23 to 3.38
      - at least 3
    * - dgm_trimmed
      - at most 0.051 %
-     - at most 0.044 %
+     - at most 0.092 %
      - at most 1 %
    * - phase_error
      - 0.42 to 3.14 degrees, the most at slow_hot and code 41
-     - 0.83 to 4.52 degrees, the most at slow_hot and code 41
+     - 0.73 to 4.13 degrees, the most at slow_hot and code 41
      - at most 10 degrees
    * - thd
      - 0.12 to 0.27 %
@@ -144,31 +142,31 @@ tt, with the AC and transient benches of the next section.
      - at most 1 %
    * - supply_current
      - 465 to 592 uA
-     - 465 to 592 uA
+     - 465 to 593 uA
      - at most 1000 uA
    * - cm_error
      - at most 7.7 mV
-     - at most 6.6 mV
+     - at most 9.4 mV
      - at most 20 mV
    * - startup_cm
      - 0.45 to 1.3 mV
-     - 0.45 to 1.3 mV
+     - 0.44 to 1.5 mV
      - at most 20 mV
    * - step_overshoot
      - 0.54 to 7.2 %, the most for the VOCM step at fast_cold
-     - 0.46 to 18.2 %, the most for the VOCM step at fast_cold
+     - 0.43 to 20.6 %, the most for the VOCM step at fast_cold
      - at most 25 %
    * - step_settle (own)
      - at most 0.054 %
-     - at most 0.085 %
+     - at most 0.84 %
      - at most 2 %
    * - noise (stretch)
      - 755 to 1055 uVrms
-     - 755 to 1055 uVrms
+     - 755 to 1050 uVrms
      - at most 80 uVrms
    * - headroom (own)
      - -26 mV at slow_hot
-     - -26.8 mV at slow_hot, 13.7 mV at fast_cold, 59.6 mV at tt
+     - -25.8 mV at slow_hot, 13.6 mV at fast_cold, 59.5 mV at tt
      - at least 0 mV
    * - top_code (own)
      - 0 LSB
@@ -176,14 +174,15 @@ tt, with the AC and transient benches of the next section.
      - at most 1 LSB
    * - startup_state (own)
      - at most 0.0011 mV
-     - at most 0.0035 mV
+     - at most 0.16 mV
      - at most 5 mV
 
-Extraction moved two rows. The phase error at slow_hot and code 41 grew from 3.14 to 4.52 degrees with the
-wiring on X1, X2 and the outputs. The VOCM step's overshoot grew from about 6 to 14 to 18 %, while the
-differential step stayed under 1 %. We have not found the cause of the second yet. The CMFB cell's extraction gives
-the sense node only 6.3 fF of wiring to the rails, which by the rule of thumb in "Common-mode feedback" adds about
-1.5 % (6.6 fF in the whole block's extraction), so the cause stays open as ``rigpair:review:vocm_step``.
+Extraction moved two rows. With the CMFB sizes of commit 2da73c2 the phase error at slow_hot and code 41
+grew from 3.14 to 4.52 degrees with the wiring on X1, X2 and the outputs, and the VOCM step's overshoot grew
+from about 6 % to 14 to 18 %, while the differential step stayed under 1 %. ``doc/runs/cmfb_overshoot`` splits
+the VOCM step into a ring of the fast loop and a hump from the slow path's wind-up. The CMFB cell's extraction
+gives the sense node only 7.6 fF of wiring to the rails, which by the rule of thumb in "Common-mode feedback"
+adds about 2 %, so what extraction adds to the step stays open as ``rigpair:review:vocm_step``.
 
 The two rows of the step and startup benches' own checks, step_settle and startup_state, come from
 ``signoff sim signoff/s2d_sky130.toml step`` and ``startup`` with ``--schematic --samples 0`` on commit
@@ -198,7 +197,7 @@ fast_cold. The ratio at tt without mismatch is exactly 63/19, and the spread ove
 mismatch of the steering units at code 41. The headroom miss is the trim halves that steer towards the
 higher output at slow_hot and IN = REF + 0.2 V: the tap node sits only about 0.74 V above VSS there, so those
 halves are 26 mV inside triode. Every other device is saturated at both peaks at the three corners, the
-tightest being the sinks at the negative peak (78 mV at tt, 55 mV at slow_hot) and the trim taps (14 mV at
+tightest being the sinks at the negative peak (77 mV at tt, 54 mV at slow_hot) and the trim taps (14 mV at
 fast_cold). The miss is listed in ``signoff/pending``.
 
 AC and transient benches
@@ -287,62 +286,18 @@ Corner crossings
 
 The crossings outside CI have their own configuration, ``signoff/s2d_sky130_crossings.toml``, which holds
 the crossing corners, the benches that they need and stretch rows with the specification's limits, so that
-``signoff sim signoff/s2d_sky130_crossings.toml BENCH --corner CROSSING --schematic --samples 0`` runs a
-bench there and judges it. The slow and cold crossing keeps the slow corner's resistors and capacitors. These
-are the runs on the schematic of commit 2da73c2.
+``signoff sim signoff/s2d_sky130_crossings.toml BENCH --corner CROSSING --samples 0`` runs a bench there on
+the extracted converter and judges it. The slow and cold crossing keeps the slow corner's resistors and
+capacitors, and the two fast and hot crossings the fast corner's. In the kit's fs section the NMOS is the
+slow device and the PMOS the fast one.
 
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - slow_cold (ss, -40 C, 1.62 V)
-     - fast_hot_low (ff, 125 C, 1.62 V)
-   * - headroom (at least 0 mV)
-     - 31 mV, the trim taps and OTA1's load
-     - -57 mV, the CMFB slow pair; OTA1's pair -54 mV at the negative peak
-   * - thd, codes 41 and 63 (at most 1 %)
-     - 0.15, 0.17 %
-     - 0.24, 0.26 %
-   * - startup, ramp and release (at most 20 mV)
-     - 0.29, 0.29 mV
-     - 9.1, 9.1 mV
-   * - step, every edge (at most 25 %)
-     - at most 8.5 %
-     - at most 15.3 %
-
-Every row holds at slow and cold. The step and startup benches as they now stand (the IN step over the whole
-range, three starts and the state check, commit b88fd90) give 8.4 % and 0.29 mV there, with every loop node
-within 0.0001 mV of the operating point. At the fast and hot crossing the low-threshold pairs leave saturation (see
-the next section), and that crossing stays in ``signoff/pending`` with the two crossings of swapped resistor
-corners, which are defined in the file but not run yet.
-
-The skewed corners sf and fs run at 1.8 V and 27 C with the nominal resistors and capacitors. These are the
-runs of the same ``signoff sim`` line on the schematic of commit 6c9ffc6.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - sf (NMOS fast, PMOS slow, as measured)
-     - fs (NMOS slow, PMOS fast, as measured)
-   * - headroom (at least 0 mV)
-     - 78 mV, the trim taps
-     - -20.4 mV, OTA1's pair at IN = REF - 0.2 V (VDS 82 mV, Vdsat 102 mV)
-   * - thd, codes 41 and 63 (at most 1 %)
-     - 0.18, 0.18 %
-     - 0.15, 0.16 %
-   * - startup, ramp and release (at most 20 mV)
-     - 0.24 mV
-     - 3.6 mV
-   * - step, every edge (at most 25 %)
-     - at most 7.1 %
-     - at most 9.4 %
-
-At fs OTA1's lvt pair falls into triode at the negative peak, as at the fast and hot crossing. Its source
-sits one VSG (0.556 V) above the 0.22 V input, at 0.776 V, and its drains sit at the VGS of the NMOS mirror
-(0.694 V), which leaves 82 mV of VDS against a Vdsat of 102 mV. The common mode still settles, 3.6 mV above
-VOCM. The miss stays in
-``signoff/pending`` (``rigpair:crossing:fs``) until a design step mends it.
+``doc/runs/crossings`` holds the run of every bench at every crossing, with the cm bench in the 10 mismatch
+samples. On commit a55abfd every crossing meets every row of the specification but THD at fs, 125 C and
+1.62 V (1.68 %), where OTA1's lvt pair sits 149 mV inside triode at the negative input peak. The cm_error in
+the samples reaches 10.6 mV (ff, 125 C, 1.98 V) and the VOCM step 20.4 % (sf, -40 C, 1.98 V). Our own
+headroom bound is missed at seven crossings, by the trim halves and taps at six of them, by OTA1's pair at fs
+and at the three hot crossings with a fast PMOS, and by the bias amplifier's REF device at ff, 125 C and
+1.98 V (see "The stacks over NMOS diodes"). Each miss stays in ``signoff/pending``.
 
 The plan also asked for the two temperature extremes with R moved by the coefficients that the
 res_xhigh_po model drops. Every resistor is now res_high_po, whose temperature terms ngspice keeps (see
@@ -400,14 +355,15 @@ The worst saturation margins (VDS - Vdsat, both input peaks, trim halves left ou
 
 The CMFB pairs followed, once their damping was settled (see "Common-mode feedback"). With 16/0.15 and
 80/0.18 pairs of pfet_01v8 their tails were 66 and 16 mV inside triode at slow and cold (review row S10).
-The fast pair is now lvt 16/0.35 with its body on VDD and the slow pair lvt 16/1.5 with its body on its tail,
-which leaves the tails 184 and 99 mV there. The fast pair's longer gate adds a few femtofarads to the sense
-node, and the VOCM step at slow and cold overshoots by 8.5 %.
+The fast pair is now lvt 10/0.7 and the slow pair lvt 8/0.75, both with their body on VDD, which on the
+extracted converter at slow and cold leaves the fast tail 24.6 mV and the slow tail 49.4 mV (``signoff sim
+signoff/s2d_sky130_crossings.toml headroom --corner slow_cold --samples 0`` on commit a55abfd). Their sizes
+come from the stacks at the hot crossings, below.
 
-The fast and hot crossing at low supply (ff, 125 C, 1.62 V) is the weak point of every lvt pair, because
-their threshold is lowest there. OTA1's pair is 54 mV inside triode at the negative peak, with 77 mV of VDS,
-and the CMFB pairs 34 to 57 mV at the positive peak. The loops still hold (thd 0.26 %, step 15 % and a
-settled common-mode error of 9.1 mV at that crossing), and the crossing stays open in ``signoff/pending``.
+The hot crossings with a fast PMOS are the weak point of every lvt pair, because their threshold is lowest
+there. At ff, 125 C and 1.62 V OTA1's pair is 54 mV inside triode at the negative peak, with 77 mV of VDS,
+while the CMFB pairs keep 118 mV. The loops still hold there (thd 0.27 %, step 16.5 % and a settled
+common-mode error of 1.1 mV), and the crossing stays open in ``signoff/pending``.
 
 Δgm from the sink, against the theory
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -522,7 +478,7 @@ extracted netlist (``xsinks_g1``).
 
 The wiring on the signal nodes of the whole block, from ``python3 benches/node_caps.py
 build/signoff/s2d_sky130/netlists/s2d.spice X1 X2 F1 F2 OUTP OUTN ota1_out ota2_out`` after ``signoff run
-signoff/s2d_sky130.toml --only pex`` on commit 82ad00d, counts the parts' own wiring as well as the top
+signoff/s2d_sky130.toml`` on commit a55abfd, counts the parts' own wiring as well as the top
 cell's.
 
 .. list-table::
@@ -535,23 +491,23 @@ cell's.
      - 46.7, 46.7 fF
      - 19.0, 15.2 fF
    * - F1, F2
-     - 147.6, 149.4 fF
-     - 34.5, 36.4 fF
+     - 147.2, 149.2 fF
+     - 34.0, 36.1 fF
    * - OUTP, OUTN
-     - 273.2, 275.0 fF
-     - 92.8, 101.5 fF
+     - 286.4, 288.6 fF
+     - 96.8, 106.4 fF
    * - ota1_out, ota2_out
      - 39.6, 40.9 fF
      - 17.7, 19.6 fF
 
 X1 carries about 4 fF more to ground than X2, because it crosses the top of OTA1 to reach the inverting input
 on the far edge, and a part can be mirrored only top to bottom, so the two OTAs cannot face the core alike.
-OUTN carries about 9 fF more to ground than OUTP, most of it from the CMFB's CN plate and its longer tab.
+OUTN carries about 10 fF more to ground than OUTP, most of it from the CMFB's CN plate and its longer tab.
 
 The block is 217.2 x 274.0 um, 59,502 um2 (``s2d.area_um2``), against the area stretch row of 30,000 um2.
-The parts alone come to 28,321 um2 (the OTA counted twice), and most of the rest is empty space beside the CMFB and around the
-rows. The largest parts are the CMFB (6,970 um2), the sinks (6,717 um2), the rows (5,735 um2) and the bias
-block (5,115 um2), each with open area inside its own ring.
+The parts alone come to 28,699 um2 (the OTA counted twice), and most of the rest is empty space beside the CMFB and around the
+rows. The largest parts are the CMFB (7,575 um2), the sinks (6,717 um2), the rows (5,735 um2) and the bias
+block (4,889 um2), each with open area inside its own ring.
 
 Before the flat schematic was retired, the sign-off's LVS compared the assembled layout with it once
 (``doc/runs/flat_lvs``): 676 devices and 19 ports matched. The same run with each boost amplifier sensing the
@@ -917,8 +873,8 @@ before. Where a leg's next unit stands beside it the two join on li1, and the ot
 the heads. Folding left the strips 0.35 um wide, because half of each strip's poly capacitance sits on its
 end nodes and the sense node now carries only the first unit's half (15.8 fF of the model's strip
 capacitance at tt, against 45.9 fF with one strip each). The slow pair stands above the loads with the slow
-capacitor beside it, and the slow mirror lies 2 um above the taller of the array and the groups, across the
-top. The cell is 70.35 by 99.075 um (6,970 um²), against 70.35 by 236.585 um with one strip each.
+capacitor beside it, and the slow mirror lies 2 um above the tallest of the array, the groups and the
+capacitors (now the slow capacitor), across the top. The cell is 70.35 by 107.675 um (7,575 um²).
 
 Every other group sits right of a channel of met3 risers, one for each net between groups. From the bottom
 up they are:
@@ -930,10 +886,10 @@ up they are:
      - devices
      - ring
    * - bypass capacitors
-     - CP and CN, 10 x 10 um cap_mim_m3_1, side by side
+     - CP and CN, 14 x 14 um cap_mim_m3_1 (400 fF each), side by side
      - none
    * - fast pair
-     - the reference and sense devices, lvt 16/0.35
+     - the reference and sense devices, lvt 10/0.7
      - n-tap to VDD
    * - tails
      - the two fast tail fingers with the output diode's source between them, and the slow tail, all on VBP
@@ -943,17 +899,17 @@ up they are:
        placed symmetrically about them and P and N swapped
      - p-tap to VSS
    * - slow capacitor
-     - 22 x 22 um cap_mim_m3_1, top plate on the integrating node, bottom plate on VSS
+     - 31 x 31 um cap_mim_m3_1 (1.94 pF), top plate on the integrating node, bottom plate on VSS
      - none
    * - slow pair
-     - lvt 16/1.5 in an n-well on its tail, just below the far end of RS
-     - n-tap to the tail
+     - lvt 8/0.75, just below the far end of RS
+     - n-tap to VDD
    * - slow mirror
      - 6/16, across the top of the cell
      - p-tap to VSS
 
-Each MOS group is a mirror row with a dummy at each end. The slow pair's well and ring are on its tail, not
-on VDD, so that group keeps 2 um from every other well. The top plate of each bypass sits on the sense node,
+Each MOS group is a mirror row with a dummy at each end, and every PMOS group has its n-well and ring on
+VDD. The top plate of each bypass sits on the sense node,
 because the bottom plate faces the substrate and the top plate is shielded by it. The netlist gives the top
 plate first, which is why the converter's schematic names the sense node first on CMFB_CP and CMFB_CN. No
 signal metal runs under the plates. The bottom plates are reached by met3 tabs below their left corners, and
@@ -962,11 +918,11 @@ gate track is the lowest one and the sense riser reaches it without passing anot
 
 In the channel the VSS riser runs the whole length of the two outputs, between them, so that they hardly
 couple to each other. With the shorter risers of the folded array the two outputs no longer balance: the CN
-plate and its longer tab add about 1 fF to OUTN, and OUTP's riser no longer runs beside the array's ring for
-220 um.
+plate and its longer tab add about 2 fF to OUTN, 5 fF of it to the rails, and OUTP's riser no longer runs
+beside the array's ring for 220 um.
 
 The sign-off's pex netlist (``build/signoff/s2d_sky130/netlists/s2d_cmfb.spice`` after ``signoff run
-signoff/s2d_sky130.toml --only pex`` on commit 82ad00d, read by ``benches/node_caps.py``) gives these wiring
+signoff/s2d_sky130.toml`` on commit a55abfd, read by ``benches/node_caps.py``) gives these wiring
 capacitances:
 
 .. list-table::
@@ -976,21 +932,21 @@ capacitances:
      - total
      - to the rails and substrate
    * - sense node
-     - 28.0 fF
-     - 6.3 fF
+     - 46.0 fF
+     - 7.6 fF
    * - OUTP
-     - 39.2 fF
-     - 18.2 fF
+     - 52.4 fF
+     - 22.4 fF
    * - OUTN
-     - 41.0 fF
-     - 22.5 fF
+     - 54.5 fF
+     - 27.7 fF
 
 The VOCM step moved little with the fold: the schematic's step bench (``signoff sim signoff/s2d_sky130.toml
 step --corner CORNER --schematic --samples 0``) gave 6.13 and 6.01 % overshoot at tt before and after, 4.32
 and 4.19 % at slow_hot, and 7.16 and 7.07 % at fast_cold, and the common-mode error of the cm bench at tt
 did not move.
 
-The wiring to the rails on the sense node adds about 1.5 % to the overshoot of a VOCM step, by the rule of
+The wiring to the rails on the sense node adds about 2 % to the overshoot of a VOCM step, by the rule of
 thumb in "Common-mode feedback". The capacitance to the outputs only adds to the bypasses.
 
 The stacks over NMOS diodes
@@ -1004,62 +960,66 @@ pair at REF. A pair stays saturated while::
 
 and its tail while VDD - V_in(high) - VSG(pair) >= Vdsat(tail). The first condition is tightest where the
 PMOS is fast and the NMOS slow, hot and at low supply. In the kit's fs section the NMOS is the slow device:
-at 125 C and 1.62 V the fast path's 1.6/0.5 diode needs 0.785 V at 10 uA against 0.714 V at sf, while the
-lvt 16/0.35 pair needs only 0.170 V of VSG against 0.420 V. The second condition is tightest at ss, -40 C
-and 1.62 V.
+at 125 C and 1.62 V a 1.6/0.5 diode needs 0.785 V at 10 uA against 0.714 V at sf. The second condition is
+tightest at ss, -40 C and 1.62 V. ``doc/runs/stack`` works both by hand, device by device, against the bench.
 
-At fs, 125 C and 1.62 V the hand calculation, with each device taken alone at its current under the
-sign-off's corner header, gives these margins. The bench figure is the worst device of the stack from
-``signoff sim signoff/s2d_sky130_crossings.toml headroom --corner fs_hot_low --samples 0`` on commit 699094f.
+The CMFB and the bias amplifier are sized for the first condition. The NMOS loads and both fast-path diodes
+are 3.2/0.5, which lowers their VGS, and the pairs are longer and narrower, with the slow pair's well on VDD,
+which raises their VSG. The bias amplifier's mirror is 8/1. The margins of the worst device of each stack,
+from ``signoff sim signoff/s2d_sky130_crossings.toml headroom --corner CROSSING --samples 0``, before (commit
+699094f, and 8a5f744 at ff, 125 C, 1.98 V) and now (commit a55abfd):
 
 .. list-table::
    :header-rows: 1
 
    * - stack
-     - V_in
-     - VSG
-     - VGS(load)
-     - Vdsat
-     - hand
-     - bench
-   * - CMFB fast, lvt 16/0.35 over 1.6/0.5 at 10 uA
-     - 0.55 V
-     - 0.170 V
-     - 0.785 V
-     - 0.112 V
-     - -176 mV
+     - fs, 125 C, 1.62 V, before
+     - now
+     - ff, 125 C, 1.98 V, before
+     - now
+   * - CMFB fast pair, lvt 10/0.7 (was 16/0.35)
      - -165 mV
-   * - CMFB slow, lvt 16/1.5, well on its tail
-     - 0.55 V
-     - 0.229 V
-     - 0.785 V
-     - 0.149 V
-     - -155 mV
+     - +66 mV
+     - -14 mV
+     - +225 mV
+   * - CMFB slow pair, lvt 8/0.75, well on VDD (was 16/1.5, well on its tail)
      - -150 mV
-   * - OTA, lvt 24/0.7 over 4/0.5 at 5 uA
-     - 0.22 V
-     - 0.356 V
-     - 0.641 V
-     - 0.109 V
-     - -174 mV
+     - +40 mV
+     - -75 mV
+     - +151 mV
+   * - OTA, lvt 24/0.7 over 4/0.5
      - -149 mV
-   * - bias amplifier, lvt 8/1 over 2/2 at 5 uA
-     - 0.42 V
-     - 0.457 V
-     - 0.762 V
-     - 0.187 V
-     - -72 mV
+     - -149 mV
+     - -9 mV
+     - -9 mV
+   * - bias amplifier, lvt 8/1 over an 8/1 mirror (was 2/2)
      - -97 mV
+     - +84 mV
+     - -100 mV
+     - -98 mV
 
-The bench reads the fast pair at 52 mV of VDS against 217 mV of Vdsat, with 0.31 V of VSG, because a pair in
-triode needs more gate drive for its current than the hand calculation's saturated device. The lvt
-threshold rises steeply with length (VSG - Vdsat of a 16 um pair at fs and 125 C is 0.06 V at 0.35 um and
-0.22 V at 0.7 um), and each doubling of an NMOS diode's width lowers its VGS there by 40 to 75 mV. A fast
-pair of 16/0.7 over loads and diodes of 3.2/0.5, the slow pair's well on VDD and a 8/1 bias mirror give
-+57, +78 and +88 mV by hand and +59, +86 and +84 mV on the bench, and leave the tails at slow and cold with
-38 mV or more. Those sizes raise the overshoot of the VOCM step from 16 to 30 % at tt, though, and every
-variant tried so far stays above 21 % at tt or 25 % at fast_cold, so the converter keeps its present sizes
-until that is understood. The runs are in ``doc/runs/stack``.
+The slow pair's VOCM device at ff, 125 C and 1.98 V was 75 mV inside triode before, with 97 mV of VDS. The
+slow path then lost its gain, the mismatch offset was no longer integrated away, and cm_error reached
+26.3 mV in the 10 samples there. It now reaches 10.6 mV. The tails keep 24.6 mV or more at ss, -40 C and
+1.62 V.
+
+The first sizes that closed the stacks (a 16/0.7 fast pair, the 24/4 slow mirror and the CMFB's other sizes
+of that time) raised the overshoot of the VOCM step from 16 to 30 % at tt. ``doc/runs/cmfb_overshoot`` traces
+it to two causes. The slow pair's sense gate trails its VOCM gate through RS, so the slow path winds up in the
+first 40 ns, and the fast pair's gate on the sense node costs the fast loop 8 degrees of margin. The present
+sizes answer both: a narrower fast pair, a slow pair of a quarter of the gate area on a 1/1 tail, 400 fF
+bypasses and a 1.94 pF slow capacitor. The step then reaches 20.6 % at fast_cold. The slow mirror stays 6/16,
+whose diode sits near the VGS of the slow loads, so the slow pair's two drains match. A 24/4 mirror sat
+170 mV lower and left 6.2 mV of output common-mode offset at tt. The smaller slow pair has about twice the
+offset of the 16/1.5 pair, and cm_error in the samples at tt rose from 6.6 to 9.4 mV.
+
+The bias amplifier's REF device is the exception. Its drain is the amplifier's output, VPR, which sits one
+fold-source VSG below VDD, so it stays saturated while REF + VSG(pair) + VSG(fold) - VDD >= Vdsat(pair).
+That is tightest at the highest supply with a fast, hot PMOS. At ff, 125 C and 1.98 V VPR sits at 0.93 V
+and the margin is -97 to -157 mV for every pair size tried (``doc/runs/bias_pair``), while the sizes that come
+closest leave the tail short at ss, -40 C and 1.62 V. The REF side then pulls the replica's top to 0.468 V
+instead of 0.42 V, so I0 and IF run about 11 % high there. Every row of the specification still holds at that
+crossing, and the miss stays in ``signoff/pending`` until VPR is held lower, which needs a change to the plan.
 
 The OTA cannot be mended by sizes. Adding its two conditions gives::
 
@@ -1429,10 +1389,10 @@ Common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~
 
 Both CMFB paths take the output common mode from the sense node, the middle of two 218 kOhm legs with a MIM
-bypass Cb across each. The fast path is a PMOS pair (lvt 16/0.35, 20 uA) with its sense side on an NMOS diode
+bypass Cb across each. The fast path is a PMOS pair (lvt 10/0.7, 20 uA) with its sense side on an NMOS diode
 that is mirrored 1:1 onto the reference side's diode, so the output diode carries a fixed 10 uA (one tail
 finger) plus the difference of the two drain currents. Five of the seven NMOS loads of each output hang on
-that diode. The slow path is a mirror-loaded pair that integrates on 1 pF and drives the other two loads,
+that diode. The slow path is a mirror-loaded pair that integrates on 1.94 pF and drives the other two loads,
 and it holds the DC level.
 
 The first common-mode step bench overshot by 25 to 29 %, although the loop had 66 to 71 degrees of phase
@@ -1447,8 +1407,9 @@ which is 1 at DC and 2Cb/(2Cb + Cp) above the zero at 1/(2 pi R Cb). VOCM reache
 output follows a VOCM step by T/(1 + T)/beta. It jumps to about 1 + Cp/2Cb of the step and comes back with the
 time constant (R/2)(2Cb + Cp). With 0.69 um legs and 100 fF bypasses Cp was about 63 fF, which gives 31 %,
 and the zero and pole sat at 7.2 and 5.5 MHz. The legs and the input resistor are now 0.35 um wide (7.6 fF of
-poly each instead of 34 fF) and Cb is 10 x 10 um (206 fF), so Cp is about 24 fF and Cp/2Cb is 6 %. The larger
-bypass loads each output with another 100 fF in the differential mode only. The higher feedback factor at
+poly each instead of 34 fF) and Cb was 10 x 10 um (206 fF), so Cp was about 24 fF and Cp/2Cb 6 %. The larger
+bypass loads each output with another 100 fF in the differential mode only. Cb is now 14 x 14 um (400 fF),
+for the reason given in "The stacks over NMOS diodes". The higher feedback factor at
 20 MHz more than makes up for it in the phase row. Extraction adds the wiring of the sense node to Cp, at
 about 2.5 % of overshoot for every 10 fF, so the sense node must stay short, and the plate of each bypass
 with the smaller capacitance to the substrate should face the sense node.
@@ -1462,10 +1423,11 @@ still by 41 % with the new divider. With the 1:1 mirror a change of the tail cur
 alike and cancels.
 
 The loop gain is measured by ``doc/runs/cmfb_loop/loop.sp``, a Tian probe between the sense node and the
-inputs of both paths (``probe.sh`` writes the probe copy of the netlist and ``run.sh`` runs one corner). It
-is 53 dB at low frequencies. The hand-over from the slow to the fast path shows as a phase dip to about
--110 degrees near 2.5 MHz, where the gain is still 30 dB. Above that the output capacitance sets a single
-roll-off, and the second pole is the output diode's node, which carries the gates of ten loads.
+inputs of both paths. ``doc/runs/cmfb_overshoot/run.sh`` runs its deck on a probe copy of the extracted
+netlist at one corner (mode ``both``). At tt the loop has 60 dB at low frequencies. Between 0.1 and 10 MHz,
+where the slow path hands over to the fast one, its phase stays between -63 and -86 degrees. Above that the
+output capacitance sets a single roll-off, and the second pole is the output diode's node, which carries the
+gates of ten loads.
 
 .. list-table::
    :header-rows: 1
@@ -1475,28 +1437,29 @@ roll-off, and the second pole is the output diode's node, which carries the gate
      - phase margin
      - VOCM step overshoot (up, down)
    * - tt
-     - 107 MHz
-     - 70 degrees
-     - 6.2, 4.7 %
+     - 77 MHz
+     - 58 degrees
+     - 18.2, 15.6 %
    * - slow_hot
-     - 83 MHz
-     - 72 degrees
-     - 4.4, 3.7 %
+     - 63 MHz
+     - 58 degrees
+     - 16.1, 13.9 %
    * - fast_cold
-     - 134 MHz
-     - 69 degrees
-     - 7.2, 5.1 %
+     - 94 MHz
+     - 57 degrees
+     - 20.6, 17.4 %
    * - ss, -40 C, 1.62 V (res and cap high)
-     - 123 MHz
-     - 68 degrees
-     - 8.5 % at most
+     - 85 MHz
+     - 57 degrees
+     - 19.1, 16.4 %
 
-The loop figures are from ``run.sh`` at code 41 on commit 2da73c2, with the lvt CMFB pairs; the overshoot is
-from the sign-off run named under "Benches and their figures" and, for ss at -40 C, from
-``signoff sim signoff/s2d_sky130_crossings.toml step --corner slow_cold --schematic --samples 0``. Code 63
-gives the same loop gain and the overshoot within 0.2 %. With the pfet_01v8 pairs of the first fix the
-crossover was 112, 89, 131 and 117 MHz and the VOCM step overshot by up to 8.4 % at the three corners and
-12.5 % at ss and -40 C.
+The loop figures are from ``run.sh`` at code 41 on the extracted netlist of commit a55abfd, and the
+overshoot from the sign-off run named under "Benches and their figures" and, for ss at -40 C, from
+``signoff sim signoff/s2d_sky130_crossings.toml step --corner slow_cold --samples 0`` on the same commit.
+The fast path crosses over above the 60 MHz that the phase row needs at slow_hot. On the schematic of commit
+2da73c2, with the CMFB sizes of that time, the loop crossed over at 83 to 134 MHz with 68 to 72 degrees of
+margin and the VOCM step overshot by 3.7 to 8.5 %. Extraction and the present sizes together give the
+larger step, which ``doc/runs/cmfb_overshoot`` splits into its parts.
 
 Changes from building the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

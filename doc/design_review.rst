@@ -928,3 +928,22 @@ degrees of margin at 7 corners; the CMFB's tail keeps 0.315 V at ss and -40 °C 
 on-level still mends the 26.8 mV miss of the trim halves at slow_hot. Start-up of the new bias levels, the
 extraction, mismatch, the R and C corners, the phase, THD and cm rows, the boost and bias loops, the real
 trim halves and drivers, and the CMFB's real slow path were not checked.
+
+Review of main at 14842f6
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Finding and case
+     - Severity
+     - What we did
+     - Test or run that covers it
+   * - 29
+     - At ff, 125 °C and 1.98 V the CMFB's slow pair left saturation, and cm_error reached 26.3 mV in the
+       samples.
+     - major
+     - Wider loads, longer pairs, the slow pair's well on VDD (a55abfd): 10.6 mV.
+     - ``doc/runs/crossings``, ``rigpair:crossing:fast_hot_high``

@@ -12,7 +12,8 @@ This is tightest at fs, 125 °C and 1.62 V, where the kit's fs section makes the
 There the extracted converter misses headroom by up to 165 mV (the CMFB's fast pair) and misses phase,
 THD, cm_error and start-up. The trim halves leave saturation at ss, 125 °C and 1.62 V as well. This change
 covers the follower OTAs, the CMFB and the trim drivers. The bias amplifier's pair is mended by sizes alone
-(an 8/1 NMOS mirror under it gives +84 mV at fs, 125 °C, 1.62 V).
+(an 8/1 NMOS mirror under it gives +84 mV at fs, 125 °C, 1.62 V). The CMFB part and the bias mirror are built
+(commit a55abfd); the follower OTAs and the trim drivers are not.
 
 Follower OTAs: a folded first stage
 -----------------------------------
@@ -44,21 +45,16 @@ cascode bias unless the bias block shares them, which takes the supply current a
 to about 0.67 mA at most (finding 28). The boost amplifiers keep the present
 stage, since their inputs sit at V12 and they show no stack miss.
 
-CMFB: wider loads and a longer fast pair
-----------------------------------------
+CMFB: wider loads and longer pairs
+----------------------------------
 
-The fast path's NMOS loads and diodes go from 1.6/0.5 to 3.2/0.5, the fast pair from lvt 16/0.35 to
-lvt 16/0.7, and the slow pair's well from its tail to VDD. At fs, 125 °C and 1.62 V this gives the fast pair
-+59 mV and the slow pair +86 mV on the extracted converter, and it leaves the tails 38 mV or more at
-ss, -40 °C and 1.62 V. With these sizes alone the overshoot of a 50 mV VOCM step rose from 16 % to 30 % at
-tt (the limit is 25 %), and no variant tried so far (bypasses of 12 x 12 and 14 x 14 um, slow mirrors of
-24/4 and 12/16, a 12/0.7 fast pair) stayed under 21 % at tt and 25 % at fast_cold. The CMFB's loop has two
-paths: a fast PMOS pair whose drain currents meet on an NMOS diode that drives five of the seven NMOS loads
-of each output, and a slow mirror-loaded pair that integrates on 1 pF and drives the other two. The output
-common mode is sensed by two 218 kOhm legs with 206 fF bypasses, into 0.5 pF on each output. The mechanism
-of the larger overshoot is not known yet, and the review's probe of a 16/0.7 pair over a 3.2/0.5 diode
-kept only -76 mV at fs, 125 °C (findings 24 and 25). This part of the change is to be sized once the
-extracted loop has been broken at the sense node at tt and fast_cold and both paths' gains are known.
+The fast path's NMOS loads and diodes go from 1.6/0.5 to 3.2/0.5 and the slow pair's well from its tail to
+VDD, as planned. The pairs were sized once the extracted loop had been broken at the sense node
+(``doc/runs/cmfb_overshoot``): the fast pair is lvt 10/0.7, the slow pair lvt 8/0.75 on a 1/1 tail, the
+bypasses 14 x 14 um and the slow capacitor 31 x 31 um, and the slow mirror stays 6/16. At fs, 125 °C and
+1.62 V the fast pair keeps +66 mV and the slow pair +40 mV on the extracted converter, the tails keep 24.6 mV
+or more at ss, -40 °C and 1.62 V, and the VOCM step overshoots by 20.6 % at most at the three corners. The
+design notes ("The stacks over NMOS diodes") give the runs.
 
 Trim halves: an on-level above VSS
 ----------------------------------

@@ -73,8 +73,8 @@ and met.
 The locked specification is copied from the shared lock with `rsync -rl --exclude pending` into `signoff/`
 and included by `signoff/s2d_sky130.toml`. Its limits are never changed here.
 
-The corner crossings outside CI (slow and cold, fast and hot at low supply, the two with swapped resistor
-corners, and sf and fs) are in `signoff/s2d_sky130_crossings.toml`, which CI does not run. They run on the
+The corner crossings outside CI (slow and cold, fast and hot at low and at high supply, the two with swapped
+resistor corners, and sf and fs) are in `signoff/s2d_sky130_crossings.toml`, which CI does not run. They run on the
 extracted netlist of the converter, as CI does, one bench at one crossing at a time, for example
 `signoff sim signoff/s2d_sky130_crossings.toml thd --corner slow_cold --samples 0` after `make views`.
 
@@ -138,4 +138,4 @@ The GDS and LEF writers use `gds21` and `lef21` at version 3.0.0-pre.2, as serve
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `views/` | committed SPICE and LEF views, compared with the rebuilt ones in CI |
 | `tests/`, `tests/cases/` | our tests and the inputs we wrote for them, among them behavioural stand-ins of the converter for the bench tests (`tests/benches.rs` for the DC benches, `tests/dynamic.rs` for the others) |
-| `doc/` | design notes, the review table, the changed plan for the input stacks (`plan_stacks.rst`, not built) and the runs they name (`doc/runs/`: the short and full bench forms, wire resistance, the theory against the extracted benches, every crossing, the stack attempts, the CMFB's overshoot, the CMFB loop gain, the noise split and the reviews' decks) |
+| `doc/` | design notes, the review table, the changed plan for the input stacks (`plan_stacks.rst`, not built) and the runs they name (`doc/runs/`: the short and full bench forms, wire resistance, the theory against the extracted benches, every crossing, the stack attempts, the bias amplifier's pair, the CMFB's overshoot, the CMFB loop gain, the noise split and the reviews' decks) |

@@ -12,7 +12,8 @@ the extracted converter (`make views`, then `signoff extract signoff/s2d_sky130.
 - "candidate A", "candidate B" and "candidate C" are `candidate_a.toml`, `candidate_b.toml` and
   `candidate_c.toml` beside this file, run with the same well change.
 
-None of these sizes is committed as the design. The corner headers are the sign-off's own, the lines above
+These runs predate the design's present CMFB, which is candidate C with the slow mirror at 6/16 and the
+fast pair at 10/0.7 (commit a55abfd). The corner headers are the sign-off's own, the lines above
 `.param gm_end` in a `run.sp` of `signoff sim signoff/s2d_sky130.toml step --corner CORNER --samples 0
 --at gm_end=0`.
 
