@@ -9,6 +9,32 @@ hold what we have built so far, the sizes we chose and why, and the changes we m
 The converter schematic
 -----------------------
 
+Every figure in these documents is taken at the operating conditions below, which are also those of every
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - VOCM
+     - 0.55 V. A higher VOCM takes VSD from the steering rows, and at ff, 125 C and 1.62 V the THD row fails
+       with VOCM at 0.75 V (1.23 %).
+   * - REF
+     - 0.42 V. REF sets the sink and fold currents through the replica, so it must not follow the signal's
+       own common mode.
+   * - IN
+     - REF ± 0.2 V
+   * - IBIAS
+     - 10 uA into the block
+   * - test load
+     - 5 kOhm across OUTP and OUTN with 0.5 pF from each output to VSS. A larger resistance raises THD, and
+       at ff, 125 C and 1.62 V THD reads 0.95 % into 10 kOhm across against 0.27 % into 5 kOhm. The phase
+       row uses 0.5 pF per side with 1 MOhm across.
+
+The THD figures away from these conditions are from ``doc/runs/operating_conditions`` (commit 48aa3e4, code
+63).
+
 On SKY130 the converter is the cell ``s2d``, which the generator writes from ``src/block/top.rs`` and the
 part files of ``src/block/`` with the sizes of ``designs/s2d/sky130.toml``. Its netlist holds one instance
 of each part's own subcircuit (see "The top cell"). Every size is looked up by its role (``[mos.ota_in]``,

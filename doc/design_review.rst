@@ -947,3 +947,9 @@ Review of main at 14842f6
      - major
      - Wider loads, longer pairs, the slow pair's well on VDD (a55abfd): 10.6 mV.
      - ``doc/runs/crossings``, ``rigpair:crossing:fast_hot_high``
+   * - 30
+     - No document stated the operating conditions (VOCM, REF, IBIAS, test load), and VOCM at 0.75 V fails
+       THD at ff, 125 °C and 1.62 V.
+     - minor
+     - A table opens "The converter schematic".
+     - ``doc/runs/operating_conditions``

@@ -12,7 +12,9 @@ Its netlist is written from the same placement, one instance of each part's own 
 GDS and LEF of every cell come from one description. The sign-off judges every cell in drc, lvs, pex and
 lef, and holds the extracted converter to every row of the specification at the three corners and in the
 10 mismatch samples. `doc/design.rst` explains the design and the cells, and `signoff/pending` lists
-everything of the specification that is not built or not met yet.
+everything of the specification that is not built or not met yet. The specification's rows are taken at the
+operating conditions in the table that opens "The converter schematic" in `doc/design.rst`: VOCM at 0.55 V,
+REF at 0.42 V, IBIAS of 10 uA and the test load of 5 kOhm across the outputs with 0.5 pF on each.
 
 | cell | part |
 | --- | --- |
@@ -138,4 +140,4 @@ The GDS and LEF writers use `gds21` and `lef21` at version 3.0.0-pre.2, as serve
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `views/` | committed SPICE and LEF views, compared with the rebuilt ones in CI |
 | `tests/`, `tests/cases/` | our tests and the inputs we wrote for them, among them behavioural stand-ins of the converter for the bench tests (`tests/benches.rs` for the DC benches, `tests/dynamic.rs` for the others) |
-| `doc/` | design notes, the review table, the changed plan for the input stacks (`plan_stacks.rst`, not built) and the runs they name (`doc/runs/`: the short and full bench forms, wire resistance, the theory against the extracted benches, every crossing, the stack attempts, the bias amplifier's pair, the CMFB's overshoot, the CMFB loop gain, the noise split and the reviews' decks) |
+| `doc/` | design notes, the review table, the changed plan for the input stacks (`plan_stacks.rst`, not built) and the runs they name (`doc/runs/`: the short and full bench forms, wire resistance, the theory against the extracted benches, every crossing, the stack attempts, the bias amplifier's pair, THD away from the operating conditions, the CMFB's overshoot, the CMFB loop gain, the noise split and the reviews' decks) |
