@@ -103,6 +103,7 @@ for d790cea).
 | `.ci/run` on commit 3364623, two cores | 13 min 49 s | the same benches on a quieter machine: the benches 641 s, the two faults 96 s, drc 20 s, lvs and pex 27 s each |
 | `.ci/run` on commit c38d002, two cores | 13 min 31 s | the short bench forms, and the mismatch rows also at the corners: build and `cargo test` about 2 min, the benches 592 s (79 runs), the two faults 101 s, drc 28 s, lvs and pex 33 s each |
 | `.ci/run` on commit 89a5c46, two cores | 11 min 6 s | with the guard-ring check and its fault, on a quieter machine: the benches 473 s (79 runs, 895 s on one core), the three faults 87 s, drc 25 s, lvs and pex 26 s each |
+| `.ci/run` on commit b1261f6, two cores | 8 min 47 s | the CMFB sizes of a55abfd: the spec group 360 s, the three faults 72 s, drc 23 s, lvs and pex 25 s each |
 
 The benches of the run on c38d002 took these times, summed over their runs on one core each. Other work ran
 on the machine's other six cores at the time, so a quiet machine is somewhat faster.
