@@ -987,7 +987,7 @@ pair at REF. A pair stays saturated while::
 and its tail while VDD - V_in(high) - VSG(pair) >= Vdsat(tail). The first condition is tightest where the
 PMOS is fast and the NMOS slow, hot and at low supply. In the kit's fs section the NMOS is the slow device:
 at 125 C and 1.62 V a 1.6/0.5 diode needs 0.785 V at 10 uA against 0.714 V at sf. The second condition is
-tightest at ss, -40 C and 1.62 V. ``doc/runs/stack`` works both by hand, device by device, against the bench.
+tightest at ss, -40 C and 1.62 V. ``doc/runs/stack`` works both out device by device and sets them against the bench.
 
 The CMFB and the bias amplifier are sized for the first condition. The NMOS loads and both fast-path diodes
 are 3.2/0.5, which lowers their VGS. The fast pair is longer and narrower, and the slow pair narrower with
@@ -1042,8 +1042,8 @@ offset of the 16/1.5 pair, and cm_error in the samples at tt rose from 6.6 to 9.
 The bias amplifier's REF device is the exception. Its drain is the amplifier's output, VPR, which sits one
 fold-source VSG below VDD, so it stays saturated while REF + VSG(pair) + VSG(fold) - VDD >= Vdsat(pair).
 That is tightest at the highest supply with a fast, hot PMOS. At ff, 125 C and 1.98 V VPR sits at 0.905 V on
-the bench, and the margin by hand is -97 to -157 mV for every pair size tried (``doc/runs/bias_pair``), while the sizes that come
-closest leave the tail short at ss, -40 C and 1.62 V. The REF side then pulls the replica's top to 0.468 V
+the bench, and taken device by device the margin is -97 to -157 mV for every pair size tried
+(``doc/runs/bias_pair``), while the sizes that come closest leave the tail short at ss, -40 C and 1.62 V. The REF side then pulls the replica's top to 0.468 V
 instead of 0.42 V, so I0 and IF run about 11 % high there. Every row of the specification still holds at that
 crossing, and the miss stays in ``signoff/pending`` until VPR is held lower, which needs a change to the plan.
 
