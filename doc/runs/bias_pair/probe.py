@@ -11,25 +11,18 @@ usage: probe.py > margins.txt
 import os
 import re
 import subprocess
+import sys
 import tempfile
 
-LIBS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "stack"))
+from devices import header  # noqa: E402
+
 CORNERS = [("tt", "tt", 27, 1.8), ("slow_hot", "ss", 125, 1.62), ("fast_cold", "ff", -40, 1.98),
            ("slow_cold", "ss", -40, 1.62), ("fast_hot_low", "ff", 125, 1.62), ("fast_hot_high", "ff", 125, 1.98),
            ("sf", "sf", 27, 1.8), ("fs", "fs", 27, 1.8), ("sf_hot_low", "sf", 125, 1.62), ("fs_hot_low", "fs", 125, 1.62),
            ("sf_cold_high", "sf", -40, 1.98), ("fs_cold_high", "fs", -40, 1.98)]
 PAIRS = [(8, 1), (4, 1), (2, 1), (4, 2), (2, 2), (1, 2), (2, 4), (1, 1)]
 REF = 0.42
-
-
-def header(process, temp, vdd):
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1",
-             f".include {LIBS}/continuous/parameters_fet_{process}.spice"]
-    lines += [f".include {LIBS}/continuous/{name}.spice" for name in
-              ["parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet"]]
-    lines += [f".include {LIBS}/corners/{process}.spice", f".temp {temp}", f".param vdd={vdd}"]
-    return lines
 
 
 def measure(process, temp, vdd, folder):
